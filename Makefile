@@ -1,0 +1,50 @@
+# liftree build
+
+# The kit is fixed; 'make PDK=nokit' on the command line still overrides it for tests
+PDK = ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+export PDK PDK_ROOT
+
+CELLS = build/cells
+
+# Sign-off cells of the primitives: generator and parameters
+PRIMITIVES = pair_nmos pair_pmos pair_input ring_ptap ring_nwell guarded_pair_pmos guarded_pair_input
+pair_nmos = pair type=nmos
+pair_pmos = pair type=pmos
+pair_input = pair type=nmos w=4 l=0.2 fingers=4 rows=2
+ring_ptap = ring_ptap
+ring_nwell = ring_nwell
+guarded_pair_pmos = guarded_pair type=pmos
+guarded_pair_input = guarded_pair type=nmos w=4 l=0.2 fingers=4 rows=2
+
+GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
+
+.PHONY: all cells signoff test deps lvs-klayout lock clean
+
+all: cells
+
+cells: $(PRIMITIVES:%=$(CELLS)/%.gds)
+
+$(CELLS)/%.gds $(CELLS)/%.mag $(CELLS)/%.spice &: $(GENERATOR_SOURCES) Makefile
+	generators/gencell $(firstword $($*)) $* $(wordlist 2,99,$($*))
+
+signoff: cells
+	signoff run signoff/liftree.toml
+
+deps:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r tests/requirements.txt
+
+lvs-klayout: cells
+	$(PYTHON) rules/klayout_lvs.py --pending signoff/pending --work build/klayout_lvs $(PRIMITIVES:%=$(CELLS)/%.gds)
+
+test: deps cells
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory lvs-klayout
+
+# Copy the locked specification; run by hand when the lock changes, never in CI
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,175 @@
+Design review
+=============
+
+This record covers the design review of the plan for the 4-bit binary-search sub-ADC
+``bsadc`` (liftree architecture) against the locked specification (liftree sub-ADC
+specification, SG13G2 at 1.2 V). The review took in ordinary operation, limits, errors and
+mode changes, and the budgets of the comparator tree, the reference ladder with its trim, the
+layout generators and the CI load. Of the sub-ADC, only the layout primitives are built so far.
+Most findings will therefore be checked by benches and fault entries that later steps of the
+plan, section Order of work, will build. Until its check exists, a finding stands as a row of
+``signoff/pending`` with a key that starts with ``liftree-own:``.
+
+Findings of the first review
+----------------------------
+
+The table lists the nine findings of the first design review (Design review of the liftree
+plan). The plan carries each fix that the table names. In the last column, "step" refers to
+the plan, section Order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 14 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan, or reason for none
+     - Covered by
+   * - 1
+     - Reference kickback scales and shifts the thresholds
+     - With the reference behind 100 kOhm and 25 fF and an ideal input, comparator 15
+       (350 mV) decided at 194 mV on its first firing and at 375 mV to 400 mV when fired
+       every 10 ns. Comparators 1 to 5 and 11 to 15 fell outside the trim range.
+     - Breaks the specification, rows ``threshold_error``, ``trim_range`` and
+       ``conversion_codes``.
+     - The signal reaches each comparator through a replica of its reference path, so both
+       pairs see the same kick at the threshold. With three transmission gates in each path,
+       comparator 15 decided at 346.8 mV to 348.5 mV at tt, ss and ff (the plan, section
+       Comparator).
+     - The comparator threshold rows for first and repeated firing at comparators 1, 8
+       and 15, built with the comparator (step 3). The consistency run of the tree against
+       the slice bench within 1/32 LSB, which needs the calibration bench (step 4) and the
+       full ``bsadc`` layout (step 5). Listed in ``signoff/pending`` until then.
+   * - 2
+     - Wake budget left out the load behind the trim switches
+     - At ss_wcs the reference capacitors alone took comparator 15 to 1/8 LSB in 41 ns to
+       49 ns, and with the trim-tree nodes in 135 ns to 147 ns, so READY came after 50 ns.
+     - Breaks the specification, row ``wake_to_first_valid_code`` (50 ns).
+     - A boost string of about R_T/10 is connected to the threshold taps through wide switches
+       for about 20 ns after PD falls. The reference decoupling capacitors are dropped, and
+       the full tap load of about 2.5 pF is budgeted. The estimate is 15 ns at ss, res_wcs
+       (the plan, section Budgets).
+     - The wake bench at 15 corners, built with the full layout (step 5). Listed in
+       ``signoff/pending`` until then.
+   * - 3
+     - The trimmed-threshold figure could not fail
+     - A 4-step bisection inside the 1/4 LSB bracket of the sweep reported at most 0.14 LSB
+       whatever the comparator did, and +0.125 LSB with the references of comparator 11
+       shorted.
+     - The specification, rows ``threshold_error`` and ``threshold_error_mc``, cannot fail.
+     - The bisection spans the ideal threshold +- 1/2 LSB in 6 steps after checking that its
+       ends decide differently. A comparator without a straddle, or a sweep that ends without
+       a flip, prints 1 LSB of error and 0 headroom.
+     - A test of the bench figure on a deck with a stuck comparator, and the shorted-tap
+       fault entry, both built with the calibration bench (step 4). Listed in
+       ``signoff/pending`` until then.
+   * - 4
+     - The shorted-tap fault sat outside its bench or inside the trim range
+     - The short was planned in the ``bsadc`` layout, which the slice-level calibration bench
+       does not contain. Two adjacent taps differ by only 6.25 mV, which the trim removes.
+     - The fault could not fail CI (the plan, section Deliberate faults).
+     - The ladder is folded at its centre, and the fault shorts taps +3 and -3 inside the
+       ladder cell, which both benches use. Comparator 11 then reaches only 114 mV at t = +8,
+       0.7 LSB short.
+     - The shorted-tap fault entry against ``threshold_error``, which needs the folded ladder
+       and the calibration bench (step 4). Listed in ``signoff/pending`` until then.
+   * - 5
+     - Halving the tail cannot fail the delay row
+     - With 4 um / 0.2 um pairs at ss the decision time rose from 219 ps to 261 ps. A chain
+       simulation gave 1.57 ns from TRIG to READY, and 1.70 ns with the tail halved, against
+       3 ns.
+     - The halved-tail fault cannot fail the specification, row ``trigger_to_ready``.
+     - None. Slowing the design only to make a fault visible is not wanted, and the limit is
+       locked.
+     - The halved-tail fault entry on the conversion bench (step 5). Once the bench exists,
+       the fault stays a listed miss in ``signoff/pending`` with its measured figures.
+   * - 6
+     - A generator without the kit's tech file exited 0
+     - With the magicrc missing, Magic loads the technology "minimum", prints a Tcl error and
+       still exits 0, so make goes on with stale outputs.
+     - Breaks the requirement that a generator fails without the kit (the plan, section
+       Layout).
+     - Each generator checks that the loaded technology is ihp-sg13g2. If it is not, the
+       generator deletes its outputs, names the missing file on stderr and exits 1.
+     - The generator tests in ``tests/test_generators.py``, which run every generator with
+       ``PDK=nokit`` and with an empty ``PDK_ROOT``. Built now.
+   * - 7
+     - CI cannot end within 60 minutes
+     - The first plan needed 1,329 conversions at about 20 s each, 55 minutes on 8 cores
+       before builds, DRC, LVS, extraction and fault rebuilds. The current plan needs 1,201
+       conversions at 25 s, about 63 minutes on 8 cores.
+     - Breaks the CI limit of 60 minutes.
+     - Fewer conversions, with 8 a corner in the conversion bench, the 16-code check at the
+       typical corner only and a short wake bench. The standing lever is the transistor count
+       of the selectors, predecoders and replicas (the plan, section Simulation cost).
+     - The CI time recorded with each landing. Nothing beyond the primitives is simulated
+       yet.
+   * - 8
+     - Half of the wake conversions tested nothing
+     - Comparator 8 takes both references from one tap through identical trees, so its
+       threshold stays at 0 during wake. With comparator 15 settling at 39 ns, t_wake read
+       32 ns instead of 42 ns.
+     - The specification, row ``wake_to_first_valid_code``, read up to 10 ns low.
+     - Inputs alternate 1/4 LSB inside the thresholds of comparators 1 and 15, and t_wake is
+       READY of the conversion after the last wrong one.
+     - The wake bench, built with the full layout (step 5). Listed in ``signoff/pending``
+       until then.
+   * - 9
+     - The pair-width fault was caught by 1 mV
+     - With the reference pair 20 % wider, comparator 15 left 0.75 LSB of headroom at tt but
+       1 LSB at ss, right at the limit, so the fault was not caught there. These runs still
+       had the kick of finding 1.
+     - Weakens the fault check against the specification, row ``trim_range``.
+     - Recheck with the replica comparator. If the margin stays under 1/16 LSB, an entry
+       against ``trim_range_mc`` is added.
+     - The pair-width fault entry against ``trim_range``, which needs the comparator
+       (step 3) and the calibration bench (step 4). Listed in ``signoff/pending`` until then.
+
+A fault entry can be added as soon as the bench that must catch it exists. Step 7 adds the
+faults that are still missing by then.
+
+Cases of the second review
+--------------------------
+
+A second review of the plan adds two cases that concern the layer-1 clock logic, the READY
+logic and the wake and conversion benches. Note that both cases were found by reading the plan
+and have not been simulated. None of these parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 36 10 24 18
+
+   * - Case
+     - Failing case
+     - Status
+     - Rule for the part that will build it
+     - How it will be checked
+   * - Case A. Releasing PD with TRIG low starts a conversion and raises READY with a false code.
+     - PD falls with TRIG low and the input at +25 mV (code 8). NOR(TRIG, PD) rises at once,
+       so comparator 8 evaluates while the taps are still near 0 V and the trim path needs
+       about 5 ns to settle. Only the signal pair decides, comparators 12, 14 and 15 read
+       above, and READY rises with D = 15. The wake bench judges only the conversions it
+       triggers from 10 ns on, so every row passes.
+     - Not built yet.
+     - A latch that PD sets, with PD dominant, and that TRIG high clears holds the layer-1
+       clock low while it is set. A conversion then starts only on the falling edge of the
+       first TRIG pulse after PD falls.
+     - The wake bench fails on any READY edge before the first TRIG pulse.
+   * - Case B. READY stays high while the code is erased and can outlast a legal TRIG pulse.
+     - At ss, with code 15 held and READY high, TRIG rises for the permitted 0.5 ns. The
+       layers reset one after another at about 150 ps a layer, plus 250 ps for the READY OR,
+       so READY falls about 850 ps after TRIG rises and about 350 ps after TRIG falls.
+       Meanwhile D passes through wrong codes such as 7 and 3 with READY high. The rows time
+       only the rising edge of READY, and no bench sets the TRIG width.
+     - Not built yet.
+     - Every child clock and READY are ANDed with the layer-1 clock, so all layers reset
+       together and READY falls before D changes. Each AND sits in the steering path, so its
+       delay counts against the 150 ps a layer that the plan, section Budgets, allows for
+       steering and wire.
+     - The conversion bench drives 0.5 ns TRIG pulses and checks D throughout READY high.
+
+Each rule is written into the description of the logic that step 5 of the order of work
+builds. Each case stands as a row of ``signoff/pending`` until that logic is built and the case
+is simulated.

@@ -1,0 +1,32 @@
+# Pair inside its guard rings
+
+source [file join [file dirname [info script]] pair.tcl]
+source [file join [file dirname [info script]] ring_ptap.tcl]
+source [file join [file dirname [info script]] ring_nwell.tcl]
+
+set liftree::guarded_pair_parameters [concat \
+    [lsearch -all -inline -not -index 0 $liftree::pair_parameters body] {
+    {ring_width number 0.5}
+}]
+
+# An NMOS pair sits in a substrate ring. A PMOS pair sits in an n-well ring, and that
+# ring in a substrate ring, so both bodies are tied by the rings as well as by the pair.
+proc liftree::guarded_pair {values} {
+    set ring_width [dict get $values ring_width]
+    liftree::within ring_width $ring_width 0.3 10.0
+    set body [expr {[dict get $values type] eq "nmos" ? "VSS" : "VDD"}]
+    set pair [dict remove $values ring_width]
+    dict set pair body $body
+    set outline [liftree::pair $pair]
+
+    # The pair's own n-well reaches 0.4 um past its outline
+    set clearance 900
+    set opening [lmap value $outline sign {-1 -1 1 1} {expr {$value + $sign * $clearance}}]
+    set box [lmap value $opening {expr {$value / 1000.0}}]
+    if {[dict get $values type] eq "pmos"} {
+        set well [liftree::ring_nwell [dict create box $box width $ring_width rows 1 net VDD]]
+        set opening [lmap value $well sign {-1 -1 1 1} {expr {$value + $sign * 600}}]
+        set box [lmap value $opening {expr {$value / 1000.0}}]
+    }
+    return [liftree::ring_ptap [dict create box $box width $ring_width rows 1 net VSS]]
+}

@@ -1,0 +1,45 @@
+# liftree generator entry for batch Magic
+
+set here [file dirname [file normalize [info script]]]
+source $here/lib.tcl
+
+foreach variable {LIFTREE_GENERATOR LIFTREE_CELL LIFTREE_OUT LIFTREE_RCFILE} {
+    if {![info exists env($variable)]} {
+        puts stderr "run.tcl: $variable is not set; call generators/gencell"
+        exit 1
+    }
+}
+set liftree::generator $env(LIFTREE_GENERATOR)
+set cell $env(LIFTREE_CELL)
+set out [file normalize $env(LIFTREE_OUT)]
+set words [expr {[info exists env(LIFTREE_PARAMS)] ? $env(LIFTREE_PARAMS) : ""}]
+
+# Remove stale outputs before anything can fail
+file delete -force {*}[lmap suffix {mag gds spice} {file join $out $cell.$suffix}]
+
+# Refuse any technology but the kit's
+if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
+    liftree::fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
+}
+
+if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+    liftree::fail "cell name '$cell' is not a plain identifier"
+}
+set source [file join $here $liftree::generator.tcl]
+if {![file exists $source]} {
+    liftree::fail "no generator file $source"
+}
+source $source
+
+# Draw into a scratch cell, then write the flattened cell
+load liftree_scratch -silent
+set values [liftree::parameters [set liftree::${liftree::generator}_parameters] $words]
+if {[catch {
+    liftree::$liftree::generator $values
+    liftree::finish $cell $out "drawn by generators/$liftree::generator.tcl with $values"
+} message]} {
+    file delete -force {*}[lmap suffix {mag gds spice} {file join $out $cell.$suffix}]
+    liftree::fail "drawing failed: $message"
+}
+puts "$liftree::generator: wrote $cell into $out"
+exit 0

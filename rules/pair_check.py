@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+# Common-centroid pair check
+
+import argparse
+import os
+import sys
+from fractions import Fraction
+
+import klayout.db as db
+
+DRAWN = {
+    "activ": (1, 0),
+    "poly": (5, 0),
+    "cont": (6, 0),
+    "metal1": (8, 0),
+    "via1": (19, 0),
+    "metal2": (10, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+}
+LABELS = {"metal1": (8, 25), "metal3": (30, 25)}
+STACK = ["poly", "cont", "metal1", "via1", "metal2", "via2", "metal3"]
+
+
+class CannotCheck(Exception):
+    pass
+
+
+class Gate:
+    def __init__(self, polygon, kind):
+        self.kind = kind
+        self.box = polygon.bbox()
+        self.area2, self.moment_x, self.moment_y = polygon_moments(polygon)
+
+    def doubled_x(self):
+        return self.box.left + self.box.right
+
+
+# Shoelace sums: twice the area and six times the first moments
+def contour_moments(points):
+    area2 = moment_x = moment_y = 0
+    for here, there in zip(points, points[1:] + points[:1]):
+        cross = here.x * there.y - there.x * here.y
+        area2 += cross
+        moment_x += (here.x + there.x) * cross
+        moment_y += (here.y + there.y) * cross
+    return area2, moment_x, moment_y
+
+
+# Hull counts positive and holes negative whatever their winding
+def polygon_moments(polygon):
+    contours = [(list(polygon.each_point_hull()), 1)]
+    for hole in range(polygon.holes()):
+        contours.append((list(polygon.each_point_hole(hole)), -1))
+    totals = [0, 0, 0]
+    for points, sign in contours:
+        values = contour_moments(points)
+        if values[0] * sign < 0:
+            values = [-value for value in values]
+        totals = [total + value for total, value in zip(totals, values)]
+    return totals
+
+
+# Exact centroid in database units
+def centroid(gates):
+    area2 = sum(gate.area2 for gate in gates)
+    x = Fraction(sum(gate.moment_x for gate in gates), 3 * area2)
+    y = Fraction(sum(gate.moment_y for gate in gates), 3 * area2)
+    return x, y
+
+
+def read_top(path):
+    if not os.path.exists(path):
+        raise CannotCheck("no such file")
+    if not os.path.isfile(path):
+        raise CannotCheck("not a file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0].replace(" in Layout.read", "")
+        raise CannotCheck(f"cannot read the GDS ({reason})") from None
+    tops = layout.top_cells()
+    if not tops:
+        raise CannotCheck("the GDS holds no top cell")
+    if len(tops) > 1:
+        names = ", ".join(cell.name for cell in tops)
+        raise CannotCheck(f"the GDS holds {len(tops)} top cells ({names}), expected one")
+    return layout, tops[0]
+
+
+def extract_gates(layout, top, nets):
+    top.flatten(True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    # Load layers
+    drawn = {name: extractor.make_layer(layout.layer(*number), name)
+             for name, number in DRAWN.items()}
+    labels = {name: extractor.make_text_layer(layout.layer(*number), name + "_label")
+              for name, number in LABELS.items()}
+    gate = drawn["activ"] & drawn["poly"]
+    diffusion = drawn["activ"] - drawn["poly"]
+    extractor.register(gate, "gate")
+    extractor.register(diffusion, "diffusion")
+
+    # Connect layers; diffusion reaches metal1 only through contacts
+    extractor.connect(gate)
+    extractor.connect(diffusion)
+    extractor.connect(gate, drawn["poly"])
+    extractor.connect(diffusion, drawn["cont"])
+    for lower, upper in zip(STACK, STACK[1:]):
+        extractor.connect(drawn[lower])
+        extractor.connect(drawn[lower], drawn[upper])
+    extractor.connect(drawn[STACK[-1]])
+    for name, label in labels.items():
+        extractor.connect(drawn[name], label)
+    extractor.extract_netlist()
+
+    # Sort gates by the labels of their net
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    gates = []
+    shorted = []
+    for net in circuit.each_net() if circuit else []:
+        shapes = extractor.shapes_of_net(net, gate, True).merged()
+        if shapes.is_empty():
+            continue
+        names = {text.string for label in labels.values()
+                 for text in extractor.shapes_of_net(net, label, True).each()}
+        if nets[0] in names and nets[1] in names:
+            shorted.append(net)
+            continue
+        kind = "A" if nets[0] in names else "B" if nets[1] in names else "dummy"
+        gates.extend(Gate(polygon, kind) for polygon in shapes.each())
+    return gates, shorted
+
+
+# Gates whose y-extents overlap, directly or through a chain, share a row
+def split_rows(gates):
+    rows = []
+    ceiling = None
+    for gate in sorted(gates, key=lambda gate: gate.box.bottom):
+        if rows and gate.box.bottom < ceiling:
+            rows[-1].append(gate)
+            ceiling = max(ceiling, gate.box.top)
+        else:
+            rows.append([gate])
+            ceiling = gate.box.top
+    return rows
+
+
+def check(path, nets, tolerance_nm):
+    layout, top = read_top(path)
+    dbu_nm = Fraction(layout.dbu).limit_denominator(10**9) * 1000
+    tolerance = tolerance_nm / dbu_nm
+
+    def um(value):
+        return f"{float(value * dbu_nm / 1000):.4f}"
+
+    def nm(value):
+        return f"{float(value * dbu_nm):g}"
+
+    gates, shorted = extract_gates(layout, top, nets)
+    if shorted:
+        raise CannotCheck(f"{len(shorted)} gate net(s) carry both {nets[0]} and {nets[1]} labels")
+    if not gates:
+        raise CannotCheck("no gate (GatPoly over Activ) in the top cell")
+    sides = {kind: [gate for gate in gates if gate.kind == kind] for kind in ("A", "B", "dummy")}
+    for kind, net in zip("AB", nets):
+        if not sides[kind]:
+            raise CannotCheck(f"no gate on a net labelled {net}")
+
+    # Compare centroids
+    findings = []
+    centre_a = centroid(sides["A"])
+    centre_b = centroid(sides["B"])
+    for axis, a, b in zip("xy", centre_a, centre_b):
+        if abs(a - b) > tolerance:
+            findings.append(f"centroid d{axis} = {nm(a - b)} nm is past the "
+                            f"{nm(tolerance)} nm tolerance")
+
+    # Check row ends
+    rows = split_rows(gates)
+    open_ends = []
+    for number, row in enumerate(rows, 1):
+        ends = [("left", min(row, key=Gate.doubled_x)), ("right", max(row, key=Gate.doubled_x))]
+        for side, gate in ends:
+            if gate.kind != "dummy":
+                where = Fraction(gate.doubled_x(), 2)
+                open_ends.append(f"row {number} (y {um(gate.box.bottom)} um) {side} end is "
+                                 f"the {gate.kind} gate at x {um(where)} um, not a dummy")
+    findings += open_ends
+
+    # Report
+    counts = f"{len(sides['A'])} A, {len(sides['B'])} B, {len(sides['dummy'])} dummy gates"
+    centres = (f"A centroid ({um(centre_a[0])}, {um(centre_a[1])}) um, "
+               f"B centroid ({um(centre_b[0])}, {um(centre_b[1])}) um")
+    if len(rows) == 1:
+        row_note = "1 row" if open_ends else "1 row ends in dummies"
+    else:
+        row_note = f"{len(rows)} rows" if open_ends else f"{len(rows)} rows end in dummies"
+    verdict = "FAIL" if findings else "pass"
+    print(f"{path}: {verdict}: {counts}, {centres}, {row_note}")
+    for finding in findings:
+        print(f"{path}:   {finding}")
+    return not findings
+
+
+def nanometres(text):
+    try:
+        value = Fraction(text)
+    except (ValueError, ZeroDivisionError):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a length in nm") from None
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"'{text}' is negative")
+    return value
+
+
+def net_pair(text):
+    names = text.split(",")
+    if len(names) != 2 or not all(names) or names[0] == names[1]:
+        raise argparse.ArgumentTypeError(f"'{text}' is not two different net names GA,GB")
+    return names
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Check the gate centroids and row ends of a common-centroid MOS pair.")
+    parser.add_argument("gds", nargs="+", help="GDS file of the pair")
+    parser.add_argument("--tolerance", type=nanometres, default=Fraction(5),
+                        help="largest centroid offset per axis in nm (default 5)")
+    parser.add_argument("--nets", type=net_pair, default=["GA", "GB"],
+                        help="gate nets of devices A and B (default GA,GB)")
+    arguments = parser.parse_args()
+
+    passed = 0
+    for path in arguments.gds:
+        try:
+            passed += check(path, arguments.nets, arguments.tolerance)
+        except CannotCheck as problem:
+            print(f"{path}: FAIL: cannot check: {problem}", file=sys.stderr)
+        except RuntimeError as error:
+            print(f"{path}: FAIL: cannot check: KLayout stopped ({error})", file=sys.stderr)
+        sys.stdout.flush()
+    total = len(arguments.gds)
+    print(f"pair_check: {passed} of {total} file{'s' if total != 1 else ''} pass")
+    return 0 if passed == total else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

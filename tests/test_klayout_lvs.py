@@ -1,0 +1,130 @@
+# KLayout LVS check
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CHECK = ROOT / "rules/klayout_lvs.py"
+
+specification = importlib.util.spec_from_file_location("klayout_lvs", CHECK)
+klayout_lvs = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(klayout_lvs)
+
+
+def check(*arguments):
+    print("klayout_lvs", *arguments)
+    return subprocess.run([sys.executable, str(CHECK), *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    env = dict(os.environ, PDK="ihp-sg13g2", LIFTREE_OUT=str(out))
+    result = subprocess.run([str(ROOT / "generators/gencell"), "pair", "pair_small"],
+                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def copy_cell(source, target, edit=None):
+    target.mkdir(parents=True, exist_ok=True)
+    (target / "pair_small.gds").write_bytes((source / "pair_small.gds").read_bytes())
+    netlist = (source / "pair_small.spice").read_text()
+    (target / "pair_small.spice").write_text(edit(netlist) if edit else netlist)
+    return target / "pair_small.gds"
+
+
+def test_shorted_dummy_is_dropped():
+    text = ".subckt c A G B\nMDUM1 B B B B sg13_lv_nmos w=1u l=0.13u\nM1 A G B B sg13_lv_nmos w=1u l=0.13u\n.ends c\n"
+    kept, dropped = klayout_lvs.drop_shorted_devices(text)
+    assert dropped == 1
+    assert "MDUM1" not in kept and "M1 A G B B" in kept
+
+
+def test_device_with_one_free_terminal_is_kept():
+    text = ".subckt c A B\nM1 B B B A sg13_lv_nmos w=1u l=0.13u\nM2 A B B B sg13_lv_nmos w=1u l=0.13u\n.ends c\n"
+    kept, dropped = klayout_lvs.drop_shorted_devices(text)
+    assert dropped == 0 and "M1 B B B A" in kept and "M2 A B B B" in kept
+
+
+def test_continuation_line_is_joined():
+    text = ".subckt c A\nMDUM1 A A A A sg13_lv_nmos\n+ w=1u l=0.13u\n.ends c\n"
+    kept, dropped = klayout_lvs.drop_shorted_devices(text)
+    assert dropped == 1 and "w=1u" not in kept
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt c A\nthis is not spice\n.ends c\n", "unparsed netlist line"),
+    ("M1 A B C D sg13_lv_nmos\n", "netlist holds no .subckt"),
+    (".subckt c A\nM1 A B sg13_lv_nmos\n.ends c\n", "MOS line with too few fields"),
+    ("+ w=1u\n.subckt c A\n.ends c\n", "continuation line before any element"),
+])
+def test_garbled_netlist_is_refused(text, message):
+    with pytest.raises(klayout_lvs.CheckError, match=message):
+        klayout_lvs.drop_shorted_devices(text)
+
+
+def test_drawn_pair_matches(drawn, tmp_path):
+    result = check("--work", tmp_path / "work", drawn / "pair_small.gds")
+    assert result.returncode == 0, result.stdout
+    assert "pass  pair_small: 2 device(s) match, 2 shorted dummy line(s)" in result.stdout
+
+
+def test_wrong_width_fails(drawn, tmp_path):
+    gds = copy_cell(drawn, tmp_path / "cell", lambda text: text.replace("MA1 DA GA S B sg13_lv_nmos w=1u", "MA1 DA GA S B sg13_lv_nmos w=1.2u"))
+    result = check("--work", tmp_path / "work", gds)
+    assert result.returncode == 1
+    assert "FAIL  pair_small" in result.stdout
+
+
+def test_swapped_gates_fail(drawn, tmp_path):
+    gds = copy_cell(drawn, tmp_path / "cell", lambda text: text.replace("MB1 DB GB", "MB1 DB GA"))
+    result = check("--work", tmp_path / "work", gds)
+    assert result.returncode == 1
+    assert "FAIL  pair_small" in result.stdout
+
+
+def test_missing_layout_fails(tmp_path):
+    result = check("--work", tmp_path / "work", tmp_path / "absent.gds")
+    assert result.returncode == 1
+    assert "missing file" in result.stdout
+
+
+def test_garbled_layout_fails(drawn, tmp_path):
+    gds = copy_cell(drawn, tmp_path / "cell")
+    gds.write_bytes(os.urandom(4096))
+    result = check("--work", tmp_path / "work", gds)
+    assert result.returncode == 1
+    assert "FAIL  pair_small" in result.stdout
+
+
+def test_listed_miss_passes_and_unlisted_fails(drawn, tmp_path):
+    gds = copy_cell(drawn, tmp_path / "cell", lambda text: text.replace("w=1u", "w=2u"))
+    pending = tmp_path / "pending"
+    pending.write_text("liftree-own:klayout_lvs:pair_small  planted width error\n")
+    listed = check("--pending", pending, "--work", tmp_path / "work", gds)
+    assert listed.returncode == 0, listed.stdout
+    assert "miss  pair_small" in listed.stdout
+    pending.write_text("liftree-own:klayout_lvs:other_cell  another cell\n")
+    unlisted = check("--pending", pending, "--work", tmp_path / "work", gds)
+    assert unlisted.returncode == 1
+
+
+def test_listed_cell_that_matches_fails(drawn, tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("liftree-own:klayout_lvs:pair_small  stale row\n")
+    result = check("--pending", pending, "--work", tmp_path / "work", drawn / "pair_small.gds")
+    assert result.returncode == 1
+    assert "its pending row must go" in result.stdout
+
+
+def test_missing_pending_list_fails(drawn, tmp_path):
+    result = check("--pending", tmp_path / "absent", "--work", tmp_path / "work", drawn / "pair_small.gds")
+    assert result.returncode == 1
+    assert "missing pending list" in result.stdout

@@ -1,0 +1,135 @@
+# liftree
+
+liftree is a library of layout generators for the IHP SG13G2 1.2 V devices, written in Magic
+Tcl, and the 4-bit self-timed binary-search sub-ADC (`bsadc`) that is built from it. The
+sub-ADC is the second stage of a pipeline SAR/binary-search converter: 15 dual-input strong-arm
+comparators in a binary-search tree, a folded rppd reference ladder and a trim for every
+comparator.
+
+Every transistor is drawn by one of the library's generators, which call the kit's Magic device
+generators and add their own geometry. No kit cell is copied or placed. The first primitives
+are built: the common-centroid pair, the substrate and n-well guard rings, and a pair placed
+inside its rings. The comparator, the ladder and the sub-ADC itself are not built yet. Every
+part of the plan that is still missing is a row of `signoff/pending`.
+
+## Setting up
+
+You need two commands on a fresh machine, run from the top of the repository:
+
+```
+make signoff    # draws every cell into build/cells, then runs the sign-off
+make test       # installs pytest if needed, runs the tests and the KLayout LVS check
+```
+
+The sign-off is the `signoff` command of the machine, and only its last line `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which
+CI prints. `.ci/run` runs both commands, prints `signoff/pending` and its own run time, and
+fails when the sign-off fails.
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | generators, extraction inside `signoff` |
+| IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | Magic technology and device generators, KLayout DRC and LVS decks, ngspice models |
+| `signoff` | DRC, LVS and extraction of every listed cell, and the specification rows |
+| KLayout 0.30 with its Python module (`$PYTHON_EXE`) | the kit's LVS deck, the project's layout checks |
+| netgen, ngspice | called by `signoff` |
+| GNU make, bash, rsync | the build; rsync only for `make lock` |
+| pytest | the tests, installed by `make test` from `tests/requirements.txt` |
+
+The Makefile sets `PDK=ihp-sg13g2` itself, because the machine may name another kit in its
+environment. `make lock` copies the locked specification into `signoff/`. It must only be run
+when the lock changes, and the copy is never edited.
+
+## Running a generator
+
+```
+PDK=ihp-sg13g2 generators/gencell pair my_pair type=pmos w=4 l=0.2 fingers=4 rows=2
+```
+
+This writes `my_pair.mag`, `my_pair.gds` and `my_pair.spice` (the netlist that the generator
+meant to draw) into `build/cells/`, or into `$LIFTREE_OUT` if that is set. The cell is
+flattened, so its ports are labelled in the top cell. Lengths are in um on the 5 nm grid. A
+parameter that is unknown, garbled or out of range is refused with a message, and the generator
+exits 1 without leaving outputs behind. It does the same when Magic has not loaded the
+ihp-sg13g2 technology, and it names the start-up file that it looked for.
+
+A layout script can call the generators in its own edit cell. Source `generators/lib.tcl` and
+the generator's file, then call `liftree::pair` (or `liftree::ring_ptap`, `liftree::ring_nwell`)
+with a dictionary of parameters, as `generators/guarded_pair.tcl` does.
+
+### pair
+
+Two matched devices A and B in common centroid. Each device is split into equal units placed
+A B B A on the first row and B A A B on the second, so the two centroids coincide in both
+directions. Every row ends in dummy devices whose terminals are tied to the body, and a body tap
+strip runs under every row. Source and drain tracks run on Metal3 below each row and gate
+tracks above it. With two rows, Metal2 risers at the left join the tracks of both rows.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| type | nmos | `nmos` (sg13_lv_nmos) or `pmos` (sg13_lv_pmos) |
+| w | 2.0 | total width of each device, um |
+| l | 0.13 | gate length, 0.13 um to 10 um |
+| fingers | 2 | fingers of each device, a multiple of 2 x rows, each at least 0.15 um wide and a multiple of 10 nm |
+| rows | 1 | 1 or 2 |
+| dummies | 1 | dummy devices at each end of every row, 1 to 4 |
+| shared_source | 1 | 1 gives one source S, 0 gives SA and SB |
+| body | B | name of the body net |
+
+| Port | Layer | Net |
+|---|---|---|
+| DA, DB | Metal3 | drains |
+| GA, GB | Metal3 | gates |
+| S (or SA, SB) | Metal3 | sources |
+| B | Metal1 | body, dummies and tap strips |
+
+A PMOS pair is drawn in one n-well that covers the whole cell.
+
+### ring_ptap and ring_nwell
+
+A closed guard ring whose opening is the given box. `ring_ptap` draws P+ substrate taps and
+`ring_nwell` draws N+ taps in an n-well that covers the opening, the ring, and 0.31 um beyond
+it. Both carry contacts all round and a Metal1 ring on top.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| box | 0,0,4,4 | opening x0,y0,x1,y1 in um |
+| width | 0.5 | ring width, um, enough for the contact rows with 0.07 um of diffusion around them |
+| rows | 1 | contact rows, 1 to 4 |
+| net | VSS or VDD | name of the ring's net, labelled on Metal1 |
+
+### guarded_pair
+
+A pair inside its guard rings. An NMOS pair sits in a substrate ring with its body on VSS. A
+PMOS pair sits in an n-well ring with its body on VDD, and that ring sits in a substrate ring.
+It takes the pair's parameters, apart from `body`, and `ring_width` (default 0.5 um).
+
+## Checks
+
+| Check | Command | What it judges |
+|---|---|---|
+| sign-off | `signoff run signoff/liftree.toml` | the kit's DRC, LVS by Magic and netgen, and extraction of every cell in `signoff/liftree.toml`, and every row of the specification |
+| KLayout LVS | `make lvs-klayout` | every cell against its netlist in the kit's KLayout deck (`run_lvs.py --run_mode=deep`) |
+| pair check | `rules/pair_check.py GDS ...` | the A and B gate centroids of a drawn pair agree within 5 nm, and every row ends in dummies |
+| tests | `make test` | the generators' refusals and outputs, and the two checks above on good and planted bad inputs |
+
+The kit's KLayout deck exits 0 on a mismatch, so `rules/klayout_lvs.py` reads its LVS database
+instead, and it fails on any mismatch, a missing report, a crash or a comparison that held no
+device. The deck purges devices whose four terminals share one net from the extracted layout
+only, so the check drops such dummy lines from its copy of the schematic before comparing. A
+cell that is listed as `liftree-own:klayout_lvs:CELL` in `signoff/pending` is an expected miss,
+and the check fails when such a cell matches, so the row is removed.
+
+Neither LVS tool compares a cell without devices, so the lone rings are listed misses in both.
+The rings are compared with devices inside them in `guarded_pair_pmos` and
+`guarded_pair_input`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `generators/` | one Magic Tcl generator a primitive, `lib.tcl` with the shared helpers, `run.tcl` and `gencell` to run one in batch Magic |
+| `rules/` | the project's layout checks |
+| `signoff/` | the sign-off configuration, the locked specification copy and `pending` |
+| `tests/` | the tests, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for planted faults |
+| `doc/` | the design review record |
