@@ -9,10 +9,13 @@ export PDK PDK_ROOT
 CELLS = build/cells
 
 # Sign-off cells of the primitives: generator and parameters
-PRIMITIVES = pair_nmos pair_pmos pair_input ring_ptap ring_nwell guarded_pair_pmos guarded_pair_input
+PRIMITIVES = pair_nmos pair_pmos pair_input pair_narrow pair_wide \
+	ring_ptap ring_nwell guarded_pair_pmos guarded_pair_input
 pair_nmos = pair type=nmos
 pair_pmos = pair type=pmos
 pair_input = pair type=nmos w=4 l=0.2 fingers=4 rows=2
+pair_narrow = pair type=pmos w=0.88 fingers=2
+pair_wide = pair type=pmos w=30 l=0.3 fingers=12 rows=2 dummies=4 shared_source=0
 ring_ptap = ring_ptap
 ring_nwell = ring_nwell
 guarded_pair_pmos = guarded_pair type=pmos

@@ -30,8 +30,9 @@ proc liftree::pair {values} {
     set unit_fingers [expr {$fingers / $units_per_device}]
     set length [liftree::nm l $l]
     set finger_width [expr {$w / double($fingers)}]
-    if {$finger_width < 0.15} {
-        fail "w / fingers = [format %.4g $finger_width] um is under the kit's 0.15 um finger width"
+    # The kit's source and drain metal1 meets the 0.09 um2 area rule only from 0.44 um
+    if {$finger_width < 0.44} {
+        fail "w / fingers = [format %.4g $finger_width] um is under 0.44 um, the narrowest finger whose source and drain metal1 meets the Metal1 area rule"
     }
     set finger [liftree::nm "w / fingers" $finger_width]
     set pitch [expr {$length + 380}]
@@ -52,8 +53,10 @@ proc liftree::pair {values} {
     set risers [expr {$rows > 1 ? [concat $drain_tracks $gate_tracks] : {}}]
 
     # Columns from the left: risers, then dummies, units and dummies
-    set x [expr {[llength $risers] ? 250 + 500 * [llength $risers] + 300 : 0}]
-    set track_left [expr {[llength $risers] ? 150 : $x}]
+    set track 200
+    set track_pitch 410
+    set x [expr {[llength $risers] ? 100 + $track_pitch * [llength $risers] + 400 : 0}]
+    set track_left [expr {[llength $risers] ? 50 : $x}]
     set dummy_width [expr {$pitch + 300}]
     set unit_width [expr {$unit_fingers * $pitch + 300}]
     set slots {}
@@ -96,20 +99,20 @@ proc liftree::pair {values} {
         set y [expr {$base + 700}]
         foreach net $drain_tracks {
             dict set track_y $net $y
-            liftree::rect metal3 $track_left $y $track_right [expr {$y + 300}]
-            incr y 600
+            liftree::rect metal3 $track_left $y $track_right [expr {$y + $track}]
+            incr y $track_pitch
         }
-        set centre [expr {$y - 300 + 400 + $half_finger + 370}]
+        set centre [expr {$y - $track_pitch + $track + 400 + $half_finger + 370}]
         set top [expr {$centre + $half_finger}]
 
         # Gate tracks above the devices
         set y [expr {$top + 570 + 400}]
         foreach net $gate_tracks {
             dict set track_y $net $y
-            liftree::rect metal3 $track_left $y $track_right [expr {$y + 300}]
-            incr y 600
+            liftree::rect metal3 $track_left $y $track_right [expr {$y + $track}]
+            incr y $track_pitch
         }
-        set next_base [expr {$y - 300 + 400}]
+        set next_base [expr {$y - $track_pitch + $track + 400}]
         if {$row == 0} {
             set first_tracks $track_y
         }
@@ -139,9 +142,9 @@ proc liftree::pair {values} {
                 set column [liftree::column $x $length $unit_fingers $k]
                 set net [expr {$k % 2 ? $source : $drain}]
                 set y [dict get $track_y $net]
-                liftree::rect metal2 [expr {$column - 100}] $y [expr {$column + 100}] \
+                liftree::rect metal2 [expr {$column - 100}] [expr {$y - 50}] [expr {$column + 100}] \
                     [expr {$centre - $half_finger + 100}]
-                liftree::via via2 $column [expr {$y + 150}]
+                liftree::via via2 $column [expr {$y + $track / 2}]
             }
 
             set gate [liftree::gate $x $length $unit_fingers 0]
@@ -153,8 +156,8 @@ proc liftree::pair {values} {
             liftree::rect metal1 [expr {$gate - 150}] [expr {$top + 140}] [expr {$gate + 150}] [expr {$top + 570}]
             liftree::via via1 $gate [expr {$top + 420}]
             set y [dict get $track_y G$side]
-            liftree::rect metal2 [expr {$gate - 100}] [expr {$top + 270}] [expr {$gate + 100}] [expr {$y + 300}]
-            liftree::via via2 $gate [expr {$y + 150}]
+            liftree::rect metal2 [expr {$gate - 100}] [expr {$top + 270}] [expr {$gate + 100}] [expr {$y + $track + 50}]
+            liftree::via via2 $gate [expr {$y + $track / 2}]
             liftree::element "M$name $drain G$side $source $body $device w=${w_unit}u l=${l_um}u"
         }
         set base $next_base
@@ -165,13 +168,13 @@ proc liftree::pair {values} {
     # Risers join the tracks of both rows, and a metal1 spine joins the tap strips
     set index 0
     foreach net $risers {
-        set x [expr {250 + 500 * $index}]
+        set x [expr {200 + $track_pitch * $index}]
         incr index
         set bottom [dict get [lindex $row_tracks 0] $net]
         set upper [dict get [lindex $row_tracks end] $net]
-        liftree::rect metal2 [expr {$x - 100}] $bottom [expr {$x + 100}] [expr {$upper + 300}]
+        liftree::rect metal2 [expr {$x - 100}] [expr {$bottom - 50}] [expr {$x + 100}] [expr {$upper + $track + 50}]
         foreach tracks $row_tracks {
-            liftree::via via2 $x [expr {[dict get $tracks $net] + 150}]
+            liftree::via via2 $x [expr {[dict get $tracks $net] + $track / 2}]
         }
     }
     if {$rows > 1} {
@@ -181,7 +184,7 @@ proc liftree::pair {values} {
     # Ports on the first row's tracks
     foreach net [concat [lrange $drain_tracks 0 1] $gate_tracks [lrange $drain_tracks 2 end]] {
         set y [dict get $first_tracks $net]
-        liftree::pin $net metal3 $track_left $y [expr {$track_left + 300}] [expr {$y + 300}]
+        liftree::pin $net metal3 $track_left $y [expr {$track_left + $track}] [expr {$y + $track}]
     }
     liftree::pin $body metal1 0 50 300 350
 

@@ -76,7 +76,7 @@ def test_defaults_write_every_view(generator, tmp_path):
     ("pair", ["fingers=3"], "fingers = 3 cannot be split into 2 equal units"),
     ("pair", ["rows=2", "fingers=2"], "fingers = 2 cannot be split into 4 equal units"),
     ("pair", ["rows=3", "fingers=6"], "rows = 3  is outside 1 to 2"),
-    ("pair", ["w=0.4", "fingers=4"], "under the kit's 0.15 um finger width"),
+    ("pair", ["w=0.86", "fingers=2"], "w / fingers = 0.43 um is under 0.44 um"),
     ("pair", ["w=2.003", "fingers=2"], "off the 5 nm grid"),
     ("pair", ["w=2.01", "fingers=2"], "is not a multiple of 10 nm"),
     ("pair", ["dummies=0"], "dummies = 0  is outside 1 to 4"),
@@ -111,6 +111,12 @@ def test_unknown_generator_is_refused(tmp_path):
     result = run("spiral", "cell", [], tmp_path)
     assert result.returncode == 1
     assert "no generator file" in result.stderr
+
+
+def test_narrowest_finger_is_drawn(tmp_path):
+    result = run("pair", "cell", ["type=pmos", "w=0.88", "fingers=2"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "w=0.44u l=0.13u" in (tmp_path / "cell.spice").read_text()
 
 
 def test_pair_netlist_names_every_unit(tmp_path):

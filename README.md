@@ -70,7 +70,7 @@ tracks above it. With two rows, Metal2 risers at the left join the tracks of bot
 | type | nmos | `nmos` (sg13_lv_nmos) or `pmos` (sg13_lv_pmos) |
 | w | 2.0 | total width of each device, um |
 | l | 0.13 | gate length, 0.13 um to 10 um |
-| fingers | 2 | fingers of each device, a multiple of 2 x rows, each at least 0.15 um wide and a multiple of 10 nm |
+| fingers | 2 | fingers of each device, a multiple of 2 x rows, each at least 0.44 um wide (the Metal1 area rule on the kit's source and drain contacts) and a multiple of 10 nm |
 | rows | 1 | 1 or 2 |
 | dummies | 1 | dummy devices at each end of every row, 1 to 4 |
 | shared_source | 1 | 1 gives one source S, 0 gives SA and SB |
@@ -113,6 +113,19 @@ It takes the pair's parameters, apart from `body`, and `ring_width` (default 0.5
 | pair check | `rules/pair_check.py GDS ...` | the A and B gate centroids of a drawn pair agree within 5 nm, and every row ends in dummies |
 | tests | `make test` | the generators' refusals and outputs, and the two checks above on good and planted bad inputs |
 
+The cells in `signoff/liftree.toml` are the generators at their defaults and at the sizes that
+the comparator will use, with the extremes of the pair's parameters.
+
+| Cell | Generator and parameters |
+|---|---|
+| pair_nmos, pair_pmos | `pair` at its defaults, NMOS and PMOS |
+| pair_input | `pair type=nmos w=4 l=0.2 fingers=4 rows=2`, the comparator's input pair |
+| pair_narrow | `pair type=pmos w=0.88 fingers=2`, the narrowest finger |
+| pair_wide | `pair type=pmos w=30 l=0.3 fingers=12 rows=2 dummies=4 shared_source=0` |
+| ring_ptap, ring_nwell | the rings at their defaults |
+| guarded_pair_pmos | `guarded_pair type=pmos`, a PMOS pair in an n-well ring in a substrate ring |
+| guarded_pair_input | `guarded_pair type=nmos w=4 l=0.2 fingers=4 rows=2`, the input pair in its substrate ring |
+
 The kit's KLayout deck exits 0 on a mismatch, so `rules/klayout_lvs.py` reads its LVS database
 instead, and it fails on any mismatch, a missing report, a crash or a comparison that held no
 device. The deck purges devices whose four terminals share one net from the extracted layout
@@ -131,5 +144,5 @@ The rings are compared with devices inside them in `guarded_pair_pmos` and
 | `generators/` | one Magic Tcl generator a primitive, `lib.tcl` with the shared helpers, `run.tcl` and `gencell` to run one in batch Magic |
 | `rules/` | the project's layout checks |
 | `signoff/` | the sign-off configuration, the locked specification copy and `pending` |
-| `tests/` | the tests, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for planted faults |
+| `tests/` | the tests and their requirements |
 | `doc/` | the design review record |
