@@ -23,7 +23,7 @@ guarded_pair_input = guarded_pair type=nmos w=4 l=0.2 fingers=4 rows=2
 
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
-.PHONY: all cells signoff test deps lvs-klayout lock clean
+.PHONY: all cells signoff test deps lvs-klayout clean
 
 all: cells
 
@@ -44,10 +44,6 @@ lvs-klayout: cells
 test: deps cells
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory lvs-klayout
-
-# Copy the locked specification; run by hand when the lock changes, never in CI
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ proc liftree::guarded_pair {values} {
     dict set pair body $body
     set outline [liftree::pair $pair]
 
-    # The pair's own n-well reaches 0.4 um past its outline
+    # Keep the rings 0.9 um off the outline, clear of the pair's own n-well (0.4 um)
     set clearance 900
     set opening [lmap value $outline sign {-1 -1 1 1} {expr {$value + $sign * $clearance}}]
     set box [lmap value $opening {expr {$value / 1000.0}}]

@@ -229,3 +229,16 @@ proc liftree::box_nm {name values} {
     }
     return $box
 }
+
+# Draw a guard ring from its parameters and label its net on the left side
+proc liftree::guard_ring {diffusion values} {
+    dict with values {}
+    within rows $rows 1 4 ""
+    within width $width 0.3 10.0
+    set box [box_nm box $box]
+    set width [nm width $width]
+    tap_ring $diffusion $box $width $rows
+    lassign $box x0 y0 x1 y1
+    pin $net metal1 [expr {$x0 - $width}] $y0 $x0 [expr {$y0 + $width}]
+    return [list $box $width]
+}

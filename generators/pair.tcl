@@ -74,7 +74,6 @@ proc liftree::pair {values} {
         incr x [expr {$dummy_width + 420}]
     }
     set right [expr {$x - 420}]
-    set devices_right $right
     if {$rows > 1} {
         set right [expr {$right + 700}]
     }
@@ -87,7 +86,7 @@ proc liftree::pair {values} {
     set counts {A 0 B 0 DUM 0}
 
     set base 0
-    set first_tracks {}
+    set row_tracks {}
     for {set row 0} {$row < $rows} {incr row} {
         set pattern [expr {$row % 2 ? {B A A B} : {A B B A}}]
 
@@ -113,9 +112,6 @@ proc liftree::pair {values} {
             incr y $track_pitch
         }
         set next_base [expr {$y - $track_pitch + $track + 400}]
-        if {$row == 0} {
-            set first_tracks $track_y
-        }
 
         # Devices
         foreach {slot x} $slots {
@@ -147,9 +143,8 @@ proc liftree::pair {values} {
                 liftree::via via2 $column [expr {$y + $track / 2}]
             }
 
-            set gate [liftree::gate $x $length $unit_fingers 0]
-
             # Gate up to its track; the lower gate strap alone is under the metal1 area rule
+            set gate [liftree::gate $x $length $unit_fingers 0]
             set last [liftree::gate $x $length $unit_fingers [expr {$unit_fingers - 1}]]
             liftree::rect metal1 [expr {$gate - 255}] [expr {$centre - $half_finger - 400}] \
                 [expr {$last + 255}] [expr {$centre - $half_finger - 140}]
@@ -183,7 +178,7 @@ proc liftree::pair {values} {
 
     # Ports on the first row's tracks
     foreach net [concat [lrange $drain_tracks 0 1] $gate_tracks [lrange $drain_tracks 2 end]] {
-        set y [dict get $first_tracks $net]
+        set y [dict get [lindex $row_tracks 0] $net]
         liftree::pin $net metal3 $track_left $y [expr {$track_left + $track}] [expr {$y + $track}]
     }
     liftree::pin $body metal1 0 50 300 350

@@ -14,7 +14,13 @@ set cell $env(LIFTREE_CELL)
 set out [file normalize $env(LIFTREE_OUT)]
 set words [expr {[info exists env(LIFTREE_PARAMS)] ? $env(LIFTREE_PARAMS) : ""}]
 
-# Remove stale outputs before anything can fail
+foreach {what name} [list "cell name" $cell "generator name" $liftree::generator] {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        liftree::fail "$what '$name' is not a plain identifier"
+    }
+}
+
+# Remove stale outputs before anything else can fail
 file delete -force {*}[lmap suffix {mag gds spice} {file join $out $cell.$suffix}]
 
 # Refuse any technology but the kit's
@@ -22,9 +28,6 @@ if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
     liftree::fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
 }
 
-if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
-    liftree::fail "cell name '$cell' is not a plain identifier"
-}
 set source [file join $here $liftree::generator.tcl]
 if {![file exists $source]} {
     liftree::fail "no generator file $source"

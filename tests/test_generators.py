@@ -107,6 +107,12 @@ def test_bad_cell_name_is_refused(tmp_path):
     assert "cell name '9cell' is not a plain identifier" in result.stderr
 
 
+def test_generator_outside_the_library_is_refused(tmp_path):
+    result = run("../tests/evil", "cell", [], tmp_path)
+    assert result.returncode == 1
+    assert "generator name '../tests/evil' is not a plain identifier" in result.stderr
+
+
 def test_unknown_generator_is_refused(tmp_path):
     result = run("spiral", "cell", [], tmp_path)
     assert result.returncode == 1

@@ -33,12 +33,14 @@ fails when the sign-off fails.
 | `signoff` | DRC, LVS and extraction of every listed cell, and the specification rows |
 | KLayout 0.30 with its Python module (`$PYTHON_EXE`) | the kit's LVS deck, the project's layout checks |
 | netgen, ngspice | called by `signoff` |
-| GNU make, bash, rsync | the build; rsync only for `make lock` |
+| GNU make, bash, rsync | the build; rsync only to copy the lock |
 | pytest | the tests, installed by `make test` from `tests/requirements.txt` |
 
 The Makefile sets `PDK=ihp-sg13g2` itself, because the machine may name another kit in its
-environment. `make lock` copies the locked specification into `signoff/`. It must only be run
-when the lock changes, and the copy is never edited.
+environment. The locked specification `signoff/liftree.limits.toml` is a copy that is never
+edited. When the lock changes, copy it again from the shared folder beside the repository with
+`rsync -rl --exclude pending ../shared/lock/ .`, and `signoff` compares the two in its lock
+check.
 
 ## Running a generator
 
