@@ -23,7 +23,7 @@ guarded_pair_input = guarded_pair type=nmos w=4 l=0.2 fingers=4 rows=2
 
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
-.PHONY: all cells signoff test deps lvs-klayout clean
+.PHONY: all cells signoff test deps lvs-klayout pair-check clean
 
 all: cells
 
@@ -41,8 +41,12 @@ deps:
 lvs-klayout: cells
 	$(PYTHON) rules/klayout_lvs.py --pending signoff/pending --work build/klayout_lvs $(PRIMITIVES:%=$(CELLS)/%.gds)
 
+pair-check: cells
+	$(PYTHON) rules/pair_check.py $(addprefix $(CELLS)/,$(addsuffix .gds,$(filter pair_% guarded_pair_%,$(PRIMITIVES))))
+
 test: deps cells
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory pair-check
 	$(MAKE) --no-print-directory lvs-klayout
 
 clean:

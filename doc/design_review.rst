@@ -170,6 +170,6 @@ and have not been simulated. None of these parts is built yet.
        steering and wire.
      - The conversion bench drives 0.5 ns TRIG pulses and checks D throughout READY high.
 
-Each rule is written into the description of the logic that step 5 of the order of work
-builds. Each case stands as a row of ``signoff/pending`` until that logic is built and the case
-is simulated.
+Each rule is written in this table and in the case's row of ``signoff/pending``, and the logic
+that step 5 of the order of work builds must follow it. Each case stands as a row of
+``signoff/pending`` until that logic is built and the case is simulated.

@@ -113,7 +113,8 @@ It takes the pair's parameters, apart from `body`, and `ring_width` (default 0.5
 | sign-off | `signoff run signoff/liftree.toml` | the kit's DRC, LVS by Magic and netgen, and extraction of every cell in `signoff/liftree.toml`, and every row of the specification |
 | KLayout LVS | `make lvs-klayout` | every cell against its netlist in the kit's KLayout deck (`run_lvs.py --run_mode=deep`) |
 | pair check | `rules/pair_check.py GDS ...` | the A and B gate centroids of a drawn pair agree within 5 nm, and every row ends in dummies |
-| tests | `make test` | the generators' refusals and outputs, and the two checks above on good and planted bad inputs |
+| tests | `make test` | the generators' refusals and outputs, the two checks above on good and planted bad inputs, and the pair check and KLayout LVS on every built cell |
+| planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks the generator on purpose, and the pair check must fail on the cells it then draws |
 
 The cells in `signoff/liftree.toml` are the generators at their defaults and at the sizes that
 the comparator will use, with the extremes of the pair's parameters.
@@ -146,5 +147,5 @@ The rings are compared with devices inside them in `guarded_pair_pmos` and
 | `generators/` | one Magic Tcl generator a primitive, `lib.tcl` with the shared helpers, `run.tcl` and `gencell` to run one in batch Magic |
 | `rules/` | the project's layout checks |
 | `signoff/` | the sign-off configuration, the locked specification copy and `pending` |
-| `tests/` | the tests and their requirements |
+| `tests/` | the tests, their requirements, and the planted faults in `faults/` |
 | `doc/` | the design review record |
