@@ -55,6 +55,11 @@ proc liftree::port_names {} {
     return $names
 }
 
+# Delete the views that a run writes for the cell
+proc liftree::remove_outputs {out cell} {
+    file delete -force {*}[lmap suffix {mag gds spice} {file join $out $cell.$suffix}]
+}
+
 # Flatten the scratch drawing into the cell, label its ports and write it out
 proc liftree::finish {cell out title} {
     variable ports

@@ -21,7 +21,7 @@ foreach {what name} [list "cell name" $cell "generator name" $liftree::generator
 }
 
 # Remove stale outputs before anything else can fail
-file delete -force {*}[lmap suffix {mag gds spice} {file join $out $cell.$suffix}]
+liftree::remove_outputs $out $cell
 
 # Refuse any technology but the kit's
 if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
@@ -41,7 +41,7 @@ if {[catch {
     liftree::$liftree::generator $values
     liftree::finish $cell $out "drawn by generators/$liftree::generator.tcl with $values"
 } message]} {
-    file delete -force {*}[lmap suffix {mag gds spice} {file join $out $cell.$suffix}]
+    liftree::remove_outputs $out $cell
     liftree::fail "drawing failed: $message"
 }
 puts "$liftree::generator: wrote $cell into $out"
