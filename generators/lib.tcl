@@ -3,6 +3,7 @@
 namespace eval liftree {
     variable netlist {}
     variable ports {}
+    variable gds_shapes {}
 }
 
 # Report a refused parameter or a drawing fault and stop
@@ -42,6 +43,15 @@ proc liftree::pin {name layer x0 y0 x1 y1} {
     lappend ports [list $name $layer $x0 $y0 $x1 $y1]
 }
 
+# Record a rectangle (nm) on a GDS layer that Magic does not write, added after the GDS is written
+proc liftree::gds_rect {layer datatype x0 y0 x1 y1} {
+    variable gds_shapes
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        fail "empty GDS $layer/$datatype rectangle $x0 $y0 $x1 $y1"
+    }
+    lappend gds_shapes [list $layer $datatype $x0 $y0 $x1 $y1]
+}
+
 # Port names in netlist order
 proc liftree::port_names {} {
     variable ports
@@ -57,13 +67,14 @@ proc liftree::port_names {} {
 
 # Delete the views that a run writes for the cell
 proc liftree::remove_outputs {out cell} {
-    file delete -force {*}[lmap suffix {mag gds spice} {file join $out $cell.$suffix}]
+    file delete -force {*}[lmap suffix {mag gds spice shapes} {file join $out $cell.$suffix}]
 }
 
 # Flatten the scratch drawing into the cell, label its ports and write it out
 proc liftree::finish {cell out title} {
     variable ports
     variable netlist
+    variable gds_shapes
     flatten -nolabels $cell
     load $cell -silent
     set names [port_names]
@@ -78,6 +89,11 @@ proc liftree::finish {cell out title} {
     cd $out
     save $cell
     gds write $cell
+    if {[llength $gds_shapes]} {
+        set file [open $cell.shapes w]
+        puts $file [join $gds_shapes \n]
+        close $file
+    }
     set file [open $cell.spice w]
     puts $file "* $cell, $title"
     puts $file ".subckt $cell [join $names]"
