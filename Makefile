@@ -10,12 +10,20 @@ CELLS = build/cells
 
 # Sign-off cells of the primitives: generator and parameters
 PRIMITIVES = pair_nmos pair_pmos pair_input pair_narrow pair_wide \
+	mirror mirror_pmos single_nmos stack_nmos stack_narrow tgate tgate_min \
 	ring_ptap ring_nwell guarded_pair_pmos guarded_pair_input
 pair_nmos = pair type=nmos
 pair_pmos = pair type=pmos
 pair_input = pair type=nmos w=4 l=0.2 fingers=4 rows=2
 pair_narrow = pair type=pmos w=0.88 fingers=2
 pair_wide = pair type=pmos w=30 l=0.3 fingers=12 rows=2 dummies=4 shared_source=0
+mirror = mirror
+mirror_pmos = mirror type=pmos ratio=3 w=1.2 l=0.5 cascode_w=1.2 cascode_l=0.3
+single_nmos = pair form=single body=VSS
+stack_nmos = pair form=stack body=VSS
+stack_narrow = pair form=stack type=pmos series=3 w=0.3 fingers=1 body=VDD
+tgate = pair form=tgate
+tgate_min = pair form=tgate w=0.3 fingers=1
 ring_ptap = ring_ptap
 ring_nwell = ring_nwell
 guarded_pair_pmos = guarded_pair type=pmos

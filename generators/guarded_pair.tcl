@@ -4,10 +4,14 @@ source [file join [file dirname [info script]] pair.tcl]
 source [file join [file dirname [info script]] ring_ptap.tcl]
 source [file join [file dirname [info script]] ring_nwell.tcl]
 
-set liftree::guarded_pair_parameters [concat \
-    [lsearch -all -inline -not -index 0 $liftree::pair_parameters body] {
-    {ring_width number 0.5}
-}]
+# The pair's own parameters but its form and body, and the ring width
+set liftree::guarded_pair_parameters {}
+foreach row $liftree::pair_parameters {
+    if {[lindex $row 0] ni {form pmos_w series body}} {
+        lappend liftree::guarded_pair_parameters $row
+    }
+}
+lappend liftree::guarded_pair_parameters {ring_width number 0.5}
 
 # An NMOS pair sits in a substrate ring. A PMOS pair sits in an n-well ring, and that
 # ring in a substrate ring, so both bodies are tied by the rings as well as by the pair.
@@ -17,6 +21,9 @@ proc liftree::guarded_pair {values} {
     set body [expr {[dict get $values type] eq "nmos" ? "VSS" : "VDD"}]
     set pair [dict remove $values ring_width]
     dict set pair body $body
+    dict set pair form pair
+    dict set pair pmos_w {}
+    dict set pair series 2
     set outline [liftree::pair $pair]
 
     # Keep the rings 0.9 um off the outline, clear of the pair's own n-well (0.4 um)

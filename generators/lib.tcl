@@ -136,6 +136,11 @@ proc liftree::parameters {table words} {
                     fail "$key = '$value' is not a number"
                 }
             }
+            optional_number {
+                if {$value ne "" && ![string is double -strict $value]} {
+                    fail "$key = '$value' is not a number"
+                }
+            }
             integer {
                 if {![string is integer -strict $value]} {
                     fail "$key = '$value' is not a whole number"
@@ -176,24 +181,27 @@ proc liftree::within {name value low high {unit um}} {
     }
 }
 
-# Place a kit MOS device centred on (x, y) in nm, and check where it landed.
-# Without stubs the source and drain stay on metal1, as dummies want.
-proc liftree::mos {instance type finger_nm length_nm fingers x y {stubs 1}} {
+# Place a kit MOS device with its diffusion centred on (x, y) in nm, and check where it
+# landed. Without stubs the source and drain stay on metal1, as dummies want. Without a
+# bottom gate contact the poly ends 0.18 um below the diffusion, and a PMOS device's n-well
+# 0.31 um below it.
+proc liftree::mos {instance type finger_nm length_nm fingers x y {stubs 1} {bottom_contact 1}} {
     set device sg13_lv_$type
     set pitch [expr {$length_nm + 380}]
     set half_x [expr {$fingers * $pitch / 2 + ($type eq "pmos" ? 460 : 150)}]
-    set half_y [expr {$finger_nm / 2 + 370}]
-    box values [um [expr {$x - $half_x}]] [um [expr {$y - $half_y}]] \
-        [um [expr {$x - $half_x}]] [um [expr {$y - $half_y}]]
+    set below [expr {$finger_nm / 2 + ($bottom_contact ? 370 : ($type eq "pmos" ? 310 : 180))}]
+    set above [expr {$finger_nm / 2 + 370}]
+    box values [um [expr {$x - $half_x}]] [um [expr {$y - $below}]] \
+        [um [expr {$x - $half_x}]] [um [expr {$y - $below}]]
     magic::gencell sg13g2::$device $instance \
         w [expr {$finger_nm / 1000.0}] l [expr {$length_nm / 1000.0}] nf $fingers \
-        guard 0 conn_gates 1 viagate 0 topc 1 botc 1 \
+        guard 0 conn_gates 1 viagate 0 topc 1 botc $bottom_contact \
         viasrc [expr {100 * $stubs}] viadrn [expr {100 * $stubs}]
     select cell $instance
     set placed [lmap v [box values] {expr {int(round($v * 1000.0))}}]
     select clear
-    set expected [list [expr {$x - $half_x}] [expr {$y - $half_y}] \
-        [expr {$x + $half_x}] [expr {$y + $half_y}]]
+    set expected [list [expr {$x - $half_x}] [expr {$y - $below}] \
+        [expr {$x + $half_x}] [expr {$y + $above}]]
     if {$placed ne $expected} {
         fail "kit device $device landed at $placed instead of $expected"
     }
@@ -212,6 +220,226 @@ proc liftree::gate {x length_nm fingers k} {
 # Paint a via of the given kind centred on (x, y)
 proc liftree::via {kind x y} {
     rect $kind [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+}
+
+# Check a finger width in nm against what the kit's device and the row's metal allow
+proc liftree::finger_nm {name width fingers} {
+    set finger [expr {$width / double($fingers)}]
+    # Under 0.3 um the kit draws dog-bone diffusion, which the rows do not place
+    if {$finger < 0.3} {
+        fail "$name / fingers = [format %.4g $finger] um is under 0.3 um, the narrowest finger the rows draw without dog-bone diffusion"
+    }
+    set finger_nm [nm "$name / fingers" $finger]
+    if {$finger_nm % 10 != 0} {
+        fail "$name / fingers = [format %.4g $finger] um is not a multiple of 10 nm, so the device has no centre on the grid"
+    }
+    return $finger_nm
+}
+
+# Draw rows of devices between dummies, each row on its own body tap strip.
+# A row is a dict of type, finger, length (nm), dummies, body, units, below and above; a
+# unit is {name fingers drain gate source}. Nets of a row run on metal3 tracks, sources and
+# drains below the devices and gates above. Nets on more than one row are joined by metal2
+# risers at the left, and a track of the row's own body net is tied down to its tap strip.
+# Ports are labelled on the first track or tap strip that carries them.
+proc liftree::rows {rows ports} {
+    set track 200
+    set track_pitch 410
+
+    # Nets on more than one row
+    set risers {}
+    set seen {}
+    foreach row $rows {
+        set nets {}
+        foreach net [concat [dict get $row below] [dict get $row above]] {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+        foreach net $nets {
+            if {$net in $seen && $net ni $risers} {
+                lappend risers $net
+            }
+            lappend seen $net
+        }
+    }
+    set start [expr {[llength $risers] ? 100 + $track_pitch * [llength $risers] + 400 : 0}]
+    set track_left [expr {[llength $risers] ? 50 : $start}]
+
+    # Columns of every row from the left: dummies, units, dummies
+    set plans {}
+    set right 0
+    foreach row $rows {
+        set pitch [expr {[dict get $row length] + 380}]
+        set dummy_width [expr {$pitch + 300}]
+        set x $start
+        set slots {}
+        for {set i 0} {$i < [dict get $row dummies]} {incr i} {
+            lappend slots [list [expr {$x + $dummy_width / 2}]]
+            incr x [expr {$dummy_width + 420}]
+        }
+        foreach unit [dict get $row units] {
+            set width [expr {[lindex $unit 1] * $pitch + 300}]
+            lappend slots [list [expr {$x + $width / 2}] $unit]
+            incr x [expr {$width + 420}]
+        }
+        set track_right [expr {$x - 420}]
+        for {set i 0} {$i < [dict get $row dummies]} {incr i} {
+            lappend slots [list [expr {$x + $dummy_width / 2}]]
+            incr x [expr {$dummy_width + 420}]
+        }
+        set right [expr {max($right, $x - 420)}]
+        lappend plans [list $slots $track_right]
+    }
+    set bodies [lsort -unique [lmap row $rows {dict get $row body}]]
+    set spine [expr {[llength $rows] > 1 && [llength $bodies] == 1}]
+    if {$spine} {
+        incr right 700
+    }
+
+    set base 0
+    set row_tracks {}
+    set bases {}
+    set dummy_count 0
+    foreach row $rows plan $plans {
+        dict with row {}
+        lassign $plan slots track_right
+        set pitch [expr {$length + 380}]
+        set half_finger [expr {$finger / 2}]
+        set device sg13_lv_$type
+        set l_um [format %g [expr {$length / 1000.0}]]
+        set bottom_contact [expr {$finger >= 440}]
+        lappend bases $base
+
+        # Body tap strip
+        liftree::tap_strip [expr {$type eq "nmos" ? "psd" : "nsd"}] 0 $base $right [expr {$base + 400}]
+
+        # Source and drain tracks below the devices
+        set track_y [dict create]
+        set y [expr {$base + 700}]
+        foreach net $below {
+            dict set track_y $net $y
+            incr y $track_pitch
+        }
+        set centre [expr {$y - $track_pitch + $track + 400 + $half_finger + 370}]
+        set top [expr {$centre + $half_finger}]
+
+        # Gate tracks above the devices
+        set y [expr {$top + 570 + 400}]
+        foreach net $above {
+            dict set track_y $net $y
+            incr y $track_pitch
+        }
+        set next_base [expr {$y - $track_pitch + $track + 400}]
+
+        # Tracks, and the tie of a body track to the tap strip past the last unit
+        dict for {net y} $track_y {
+            set end $track_right
+            if {$net eq $body} {
+                set end [expr {$track_right + 450}]
+                set x [expr {$track_right + 300}]
+                liftree::via via2 $x [expr {$y + $track / 2}]
+                liftree::rect metal2 [expr {$x - 100}] [expr {$base + 50}] [expr {$x + 100}] [expr {$y + $track + 50}]
+                liftree::via via1 $x [expr {$base + 200}]
+            }
+            liftree::rect metal3 $track_left $y $end [expr {$y + $track}]
+        }
+
+        # Devices
+        foreach slot $slots {
+            lassign $slot x unit
+            if {$unit eq ""} {
+                incr dummy_count
+                liftree::mos dum$dummy_count $type $finger $length 1 $x $centre 0 $bottom_contact
+                set half [expr {$pitch / 2 + 150}]
+                liftree::rect metal1 [expr {$x - $half}] [expr {$centre - $half_finger - 300}] \
+                    [expr {$x + $half}] [expr {$top + 300}]
+                liftree::rect metal1 [expr {$x - 150}] [expr {$base + 200}] \
+                    [expr {$x + 150}] [expr {$centre - $half_finger - 300}]
+                liftree::element "MDUM$dummy_count $body $body $body $body $device w=[format %g [expr {$finger / 1000.0}]]u l=${l_um}u"
+                continue
+            }
+            lassign $unit name fingers drain gate source
+            liftree::mos [string tolower $name] $type $finger $length $fingers $x $centre 1 $bottom_contact
+
+            # Sources and drains down to their tracks
+            for {set k 0} {$k <= $fingers} {incr k} {
+                set column [liftree::column $x $length $fingers $k]
+                set y [dict get $track_y [expr {$k % 2 ? $source : $drain}]]
+                liftree::rect metal2 [expr {$column - 100}] [expr {$y - 50}] [expr {$column + 100}] \
+                    [expr {$centre - $half_finger + 100}]
+                liftree::via via2 $column [expr {$y + $track / 2}]
+                # A narrow finger's source and drain metal1 grows down to meet the area rule
+                if {!$bottom_contact} {
+                    liftree::rect metal1 [expr {$column - 150}] [expr {$centre - $half_finger - 100}] \
+                        [expr {$column + 150}] [expr {$centre - $half_finger + 100}]
+                }
+            }
+
+            # Gate up to its track; the lower gate strap alone is under the metal1 area rule
+            set first [liftree::gate $x $length $fingers 0]
+            set last [liftree::gate $x $length $fingers [expr {$fingers - 1}]]
+            if {$bottom_contact} {
+                liftree::rect metal1 [expr {$first - 255}] [expr {$centre - $half_finger - 400}] \
+                    [expr {$last + 255}] [expr {$centre - $half_finger - 140}]
+            }
+            liftree::rect metal1 [expr {$first - 150}] [expr {$top + 140}] [expr {$first + 150}] [expr {$top + 570}]
+            liftree::via via1 $first [expr {$top + 420}]
+            set y [dict get $track_y $gate]
+            liftree::rect metal2 [expr {$first - 100}] [expr {$top + 270}] [expr {$first + 100}] [expr {$y + $track + 50}]
+            liftree::via via2 $first [expr {$y + $track / 2}]
+            liftree::element "M$name $drain $gate $source $body $device w=[format %g [expr {$fingers * $finger / 1000.0}]]u l=${l_um}u"
+        }
+
+        if {$type eq "pmos"} {
+            liftree::rect nwell -400 [expr {$base - 400}] [expr {$right + 400}] $next_base
+        }
+        set base $next_base
+        lappend row_tracks $track_y
+    }
+    set height [expr {$base - 400}]
+
+    # Risers join the tracks of a net on every row that has it
+    set index 0
+    foreach net $risers {
+        set x [expr {200 + $track_pitch * $index}]
+        incr index
+        set ys {}
+        foreach tracks $row_tracks {
+            if {[dict exists $tracks $net]} {
+                lappend ys [dict get $tracks $net]
+                liftree::via via2 $x [expr {[dict get $tracks $net] + $track / 2}]
+            }
+        }
+        liftree::rect metal2 [expr {$x - 100}] [expr {[tcl::mathfunc::min {*}$ys] - 50}] \
+            [expr {$x + 100}] [expr {[tcl::mathfunc::max {*}$ys] + $track + 50}]
+    }
+    if {$spine} {
+        liftree::rect metal1 [expr {$right - 300}] 200 $right [expr {$height - 200}]
+    }
+
+    # Ports on the first tap strip or track that carries them
+    foreach net $ports {
+        set index [lsearch -exact [lmap row $rows {dict get $row body}] $net]
+        if {$index >= 0} {
+            set y [lindex $bases $index]
+            liftree::pin $net metal1 0 [expr {$y + 50}] 300 [expr {$y + 350}]
+            continue
+        }
+        set found 0
+        foreach tracks $row_tracks {
+            if {[dict exists $tracks $net]} {
+                set y [dict get $tracks $net]
+                liftree::pin $net metal3 $track_left $y [expr {$track_left + $track}] [expr {$y + $track}]
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            fail "port $net is on no track or tap strip"
+        }
+    }
+    return [list 0 0 $right $height]
 }
 
 # Draw a tap strip (psd for the substrate, nsd for an n-well) with one contact row and metal1

@@ -56,7 +56,7 @@ exits 1 without leaving outputs behind. It does the same when Magic has not load
 ihp-sg13g2 technology, and it names the start-up file that it looked for.
 
 A layout script can call the generators in its own edit cell. Source `generators/lib.tcl` and
-the generator's file, then call `liftree::pair` (or `liftree::ring_ptap`, `liftree::ring_nwell`)
+the generator's file, then call `liftree::pair` (or `liftree::mirror`, `liftree::ring_ptap`, `liftree::ring_nwell`)
 with a dictionary of parameters, as `generators/guarded_pair.tcl` does.
 
 ### pair
@@ -67,25 +67,66 @@ directions. Every row ends in dummy devices whose terminals are tied to the body
 strip runs under every row. Source and drain tracks run on Metal3 below each row and gate
 tracks above it. With two rows, Metal2 risers at the left join the tracks of both rows.
 
+The same generator draws three other forms, each on the same rows with dummies at both ends:
+
+| form | Draws | Ports |
+|---|---|---|
+| pair | the common-centroid pair above | DA DB GA GB S (or SA SB) and the body |
+| single | one device of `fingers` fingers | D G S and the body |
+| stack | `series` devices in series from D to S, gates G1 (at D) to Gn, inner nodes N1 to Nn-1 | D G1 ... Gn S and the body |
+| tgate | an NMOS device on a substrate row and a PMOS device on an n-well row above it, in parallel from A to Y | A Y GN GP VDD VSS |
+
 | Parameter | Default | Meaning |
 |---|---|---|
-| type | nmos | `nmos` (sg13_lv_nmos) or `pmos` (sg13_lv_pmos) |
-| w | 2.0 | total width of each device, um |
+| form | pair | `pair`, `single`, `stack` or `tgate` |
+| type | nmos | `nmos` (sg13_lv_nmos) or `pmos` (sg13_lv_pmos); the transmission gate takes both |
+| w | 2.0 | total width of each device, um; of the NMOS device in a transmission gate |
+| pmos_w | w | total width of the PMOS device of a transmission gate, um |
 | l | 0.13 | gate length, 0.13 um to 10 um |
-| fingers | 2 | fingers of each device, a multiple of 2 x rows, each at least 0.44 um wide (the Metal1 area rule on the kit's source and drain contacts) and a multiple of 10 nm |
-| rows | 1 | 1 or 2 |
+| fingers | 2 | fingers of each device; in a pair a multiple of 2 x rows |
+| rows | 1 | 1 or 2, pair only |
+| series | 2 | devices in a stack, 2 to 4 |
 | dummies | 1 | dummy devices at each end of every row, 1 to 4 |
-| shared_source | 1 | 1 gives one source S, 0 gives SA and SB |
-| body | B | name of the body net |
+| shared_source | 1 | 1 gives one source S, 0 gives SA and SB, pair only |
+| body | B | name of the body net; the transmission gate's bodies are VSS and VDD |
+
+A parameter that a form does not use must keep its default. Each finger (w / fingers) must be a
+multiple of 10 nm and at least 0.3 um wide, because the kit draws dog-bone diffusion under
+0.3 um. Under 0.44 um the kit's source and drain Metal1 alone breaks the Metal1 area rule, so
+such a device gets its gate contact at the top only and its source and drain Metal1 is extended
+downwards.
 
 | Port | Layer | Net |
 |---|---|---|
-| DA, DB | Metal3 | drains |
-| GA, GB | Metal3 | gates |
-| S (or SA, SB) | Metal3 | sources |
-| B | Metal1 | body, dummies and tap strips |
+| drains, sources, gates, A, Y | Metal3 | on their tracks, labelled at the left end |
+| body, VDD, VSS | Metal1 | on the tap strip of the first row with that body |
 
-A PMOS pair is drawn in one n-well that covers the whole cell.
+PMOS rows are drawn in an n-well that covers the row and its tap strip.
+
+### mirror
+
+A cascoded current mirror. The reference device A is split into two units and the output
+device B into 2 x ratio units, placed symmetrically about the centre of the mirror row
+(A B B A for a ratio of 1, B A B B A B for 2). The cascode devices repeat the pattern on a
+second row above it, and both rows end in dummies. The reference current enters REF, which
+drives the mirror gates and is the drain of the reference cascode, so the reference side is
+diode-connected through its cascode. VC biases both cascode gates.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| type | nmos | `nmos` (sources and bodies on VSS) or `pmos` (on VDD) |
+| w, l | 2.0, 1.0 | total width and length of the reference mirror device, um |
+| cascode_w, cascode_l | 2.0, 0.5 | total width and length of the reference cascode device, um |
+| ratio | 1 | output to reference current, 1 to 8 |
+| fingers | 2 | fingers of each reference device, even, split over its two units |
+| dummies | 1 | dummy devices at each end of both rows, 1 to 4 |
+
+| Port | Layer | Net |
+|---|---|---|
+| REF | Metal3 | reference current input, mirror gates |
+| OUT | Metal3 | output current |
+| VC | Metal3 | cascode gates |
+| VSS or VDD | Metal1 | sources, bodies and dummies |
 
 ### ring_ptap and ring_nwell
 
@@ -123,8 +164,15 @@ the comparator will use, with the extremes of the pair's parameters.
 |---|---|
 | pair_nmos, pair_pmos | `pair` at its defaults, NMOS and PMOS |
 | pair_input | `pair type=nmos w=4 l=0.2 fingers=4 rows=2`, the comparator's input pair |
-| pair_narrow | `pair type=pmos w=0.88 fingers=2`, the narrowest finger |
+| pair_narrow | `pair type=pmos w=0.88 fingers=2`, the narrowest finger with gate contacts at both ends |
 | pair_wide | `pair type=pmos w=30 l=0.3 fingers=12 rows=2 dummies=4 shared_source=0` |
+| mirror | `mirror` at its defaults |
+| mirror_pmos | `mirror type=pmos ratio=3 w=1.2 l=0.5 cascode_w=1.2 cascode_l=0.3` |
+| single_nmos | `pair form=single body=VSS` |
+| stack_nmos | `pair form=stack body=VSS`, two devices |
+| stack_narrow | `pair form=stack type=pmos series=3 w=0.3 fingers=1 body=VDD`, the narrowest finger |
+| tgate | `pair form=tgate` |
+| tgate_min | `pair form=tgate w=0.3 fingers=1`, the minimum transmission gate |
 | ring_ptap, ring_nwell | the rings at their defaults |
 | guarded_pair_pmos | `guarded_pair type=pmos`, a PMOS pair in an n-well ring in a substrate ring |
 | guarded_pair_input | `guarded_pair type=nmos w=4 l=0.2 fingers=4 rows=2`, the input pair in its substrate ring |
