@@ -51,6 +51,7 @@ lvs-klayout: cells
 
 pair-check: cells
 	$(PYTHON) rules/pair_check.py $(addprefix $(CELLS)/,$(addsuffix .gds,$(filter pair_% guarded_pair_%,$(PRIMITIVES))))
+	$(PYTHON) rules/pair_check.py --ends-only VSS,VDD $(addprefix $(CELLS)/,$(addsuffix .gds,$(filter mirror% single_% stack_% tgate%,$(PRIMITIVES))))
 
 test: deps cells
 	$(PYTHON) -m pytest -q tests

@@ -89,7 +89,7 @@ def read_top(path):
     return layout, tops[0]
 
 
-def extract_gates(layout, top, nets):
+def extract_gates(layout, top, nets, dummy_nets=None):
     top.flatten(True)
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
@@ -126,6 +126,10 @@ def extract_gates(layout, top, nets):
             continue
         names = {text.string for label in labels.values()
                  for text in extractor.shapes_of_net(net, label, True).each()}
+        if dummy_nets is not None:
+            kind = "dummy" if names & dummy_nets else "device"
+            gates.extend(Gate(polygon, kind) for polygon in shapes.each())
+            continue
         if nets[0] in names and nets[1] in names:
             shorted.append(net)
             continue
@@ -146,6 +150,46 @@ def split_rows(gates):
             rows.append([gate])
             ceiling = gate.box.top
     return rows
+
+
+def row_ends(rows, um):
+    open_ends = []
+    for number, row in enumerate(rows, 1):
+        ends = [("left", min(row, key=Gate.doubled_x)), ("right", max(row, key=Gate.doubled_x))]
+        for side, gate in ends:
+            if gate.kind != "dummy":
+                where = Fraction(gate.doubled_x(), 2)
+                open_ends.append(f"row {number} (y {um(gate.box.bottom)} um) {side} end is "
+                                 f"the {gate.kind} gate at x {um(where)} um, not a dummy")
+    return open_ends
+
+
+def row_note(rows, open_ends):
+    count = "1 row" if len(rows) == 1 else f"{len(rows)} rows"
+    return count if open_ends else f"{count} end{'s' if len(rows) == 1 else ''} in dummies"
+
+
+# Row ends alone, for single devices, stacks, transmission gates and mirrors
+def check_ends(path, dummy_nets):
+    layout, top = read_top(path)
+    dbu_um = layout.dbu
+
+    def um(value):
+        return f"{float(value) * dbu_um:.4f}"
+
+    gates, _ = extract_gates(layout, top, None, dummy_nets)
+    if not gates:
+        raise CannotCheck("no gate (GatPoly over Activ) in the top cell")
+    dummies = sum(gate.kind == "dummy" for gate in gates)
+    if not dummies:
+        raise CannotCheck(f"no gate on a net labelled {', '.join(sorted(dummy_nets))}")
+    rows = split_rows(gates)
+    open_ends = row_ends(rows, um)
+    verdict = "FAIL" if open_ends else "pass"
+    print(f"{path}: {verdict}: {len(gates) - dummies} device, {dummies} dummy gates, {row_note(rows, open_ends)}")
+    for finding in open_ends:
+        print(f"{path}:   {finding}")
+    return not open_ends
 
 
 def check(path, nets, tolerance_nm):
@@ -180,26 +224,15 @@ def check(path, nets, tolerance_nm):
 
     # Check row ends
     rows = split_rows(gates)
-    open_ends = []
-    for number, row in enumerate(rows, 1):
-        ends = [("left", min(row, key=Gate.doubled_x)), ("right", max(row, key=Gate.doubled_x))]
-        for side, gate in ends:
-            if gate.kind != "dummy":
-                where = Fraction(gate.doubled_x(), 2)
-                open_ends.append(f"row {number} (y {um(gate.box.bottom)} um) {side} end is "
-                                 f"the {gate.kind} gate at x {um(where)} um, not a dummy")
+    open_ends = row_ends(rows, um)
     findings += open_ends
 
     # Report
     counts = f"{len(sides['A'])} A, {len(sides['B'])} B, {len(sides['dummy'])} dummy gates"
     centres = (f"A centroid ({um(centre_a[0])}, {um(centre_a[1])}) um, "
                f"B centroid ({um(centre_b[0])}, {um(centre_b[1])}) um")
-    if len(rows) == 1:
-        row_note = "1 row" if open_ends else "1 row ends in dummies"
-    else:
-        row_note = f"{len(rows)} rows" if open_ends else f"{len(rows)} rows end in dummies"
     verdict = "FAIL" if findings else "pass"
-    print(f"{path}: {verdict}: {counts}, {centres}, {row_note}")
+    print(f"{path}: {verdict}: {counts}, {centres}, {row_note(rows, open_ends)}")
     for finding in findings:
         print(f"{path}:   {finding}")
     return not findings
@@ -222,6 +255,13 @@ def net_pair(text):
     return names
 
 
+def net_list(text):
+    names = text.split(",")
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of net names")
+    return set(names)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Check the gate centroids and row ends of a common-centroid MOS pair.")
     parser.add_argument("gds", nargs="+", help="GDS file of the pair")
@@ -229,12 +269,18 @@ def main():
                         help="largest centroid offset per axis in nm (default 5)")
     parser.add_argument("--nets", type=net_pair, default=["GA", "GB"],
                         help="gate nets of devices A and B (default GA,GB)")
+    parser.add_argument("--ends-only", type=net_list, metavar="NETS",
+                        help="check only that every row ends in dummies, the gates on these "
+                             "comma-separated nets (VSS,VDD, say); for cells that are not pairs")
     arguments = parser.parse_args()
 
     passed = 0
     for path in arguments.gds:
         try:
-            passed += check(path, arguments.nets, arguments.tolerance)
+            if arguments.ends_only:
+                passed += check_ends(path, arguments.ends_only)
+            else:
+                passed += check(path, arguments.nets, arguments.tolerance)
         except CannotCheck as problem:
             print(f"{path}: FAIL: cannot check: {problem}", file=sys.stderr)
         except RuntimeError as error:

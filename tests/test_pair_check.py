@@ -115,3 +115,40 @@ def test_built_cells_pass():
         pytest.skip("run make first")
     result = run_check(*cells)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+ENDS = {"D": "VSS", "E": "VDD", "G": "G", "A": "GA", "B": "GB"}
+
+
+@pytest.mark.parametrize("rows, nets, passes, message", [
+    (["D G G D"], "VSS", True, "1 row ends in dummies"),
+    (["D D G D D"], "VSS", True, "1 row ends in dummies"),
+    (["G G D"], "VSS", False, "row 1 (y -0.5000 um) left end is the device gate"),
+    (["D G G"], "VSS", False, "right end is the device gate"),
+    (["D G D", "E G E"], "VSS,VDD", True, "2 rows end in dummies"),
+    (["D G D", "E G E"], "VSS", False, "row 2 (y 2.5000 um) left end is the device gate"),
+    (["E G E", "D G D"], "VSS", False, "row 1 (y -0.5000 um) left end is the device gate"),
+])
+def test_row_ends_only(tmp_path, rows, nets, passes, message):
+    result = run_check("--ends-only", nets, draw_pair(tmp_path / "cell.gds", rows, nets=ENDS))
+    assert result.returncode == (0 if passes else 1), result.stdout
+    assert message in result.stdout
+
+
+def test_row_ends_without_dummy_net_fail(tmp_path):
+    result = run_check("--ends-only", "VDD", draw_pair(tmp_path / "cell.gds", ["D G D"], nets=ENDS))
+    assert result.returncode == 1
+    assert "no gate on a net labelled VDD" in result.stderr
+
+
+@pytest.mark.parametrize("value", [",", "VSS,", ""])
+def test_row_ends_bad_net_list_is_refused(tmp_path, value):
+    result = run_check("--ends-only", value, draw_pair(tmp_path / "cell.gds", ["D G D"], nets=ENDS))
+    assert result.returncode == 2
+    assert "is not a comma-separated list of net names" in result.stderr
+
+
+def test_row_ends_missing_file_fails(tmp_path):
+    result = run_check("--ends-only", "VSS", tmp_path / "absent.gds")
+    assert result.returncode == 1
+    assert "no such file" in result.stderr

@@ -153,7 +153,7 @@ It takes the pair's parameters, apart from `body`, and `ring_width` (default 0.5
 |---|---|---|
 | sign-off | `signoff run signoff/liftree.toml` | the kit's DRC, LVS by Magic and netgen, and extraction of every cell in `signoff/liftree.toml`, and every row of the specification |
 | KLayout LVS | `make lvs-klayout` | every cell against its netlist in the kit's KLayout deck (`run_lvs.py --run_mode=deep`) |
-| pair check | `rules/pair_check.py GDS ...` | the A and B gate centroids of a drawn pair agree within 5 nm, and every row ends in dummies |
+| pair check | `rules/pair_check.py GDS ...` | the A and B gate centroids of a drawn pair agree within 5 nm, and every row ends in dummies; with `--ends-only VSS,VDD` only the row ends of single devices, stacks, transmission gates and mirrors, whose dummies are the gates on those nets |
 | tests | `make test` | the generators' refusals and outputs, the two checks above on good and planted bad inputs, and the pair check and KLayout LVS on every built cell |
 | planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks the generator on purpose, and the pair check must fail on the cells it then draws |
 
