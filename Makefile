@@ -10,7 +10,8 @@ CELLS = build/cells
 
 # Sign-off cells of the primitives: generator and parameters
 PRIMITIVES = pair_nmos pair_pmos pair_input pair_narrow pair_wide \
-	ring_ptap ring_nwell guarded_pair_pmos guarded_pair_input
+	ring_ptap ring_nwell guarded_pair_pmos guarded_pair_input \
+	cmim_array cmim_binary
 pair_nmos = pair type=nmos
 pair_pmos = pair type=pmos
 pair_input = pair type=nmos w=4 l=0.2 fingers=4 rows=2
@@ -20,10 +21,12 @@ ring_ptap = ring_ptap
 ring_nwell = ring_nwell
 guarded_pair_pmos = guarded_pair type=pmos
 guarded_pair_input = guarded_pair type=nmos w=4 l=0.2 fingers=4 rows=2
+cmim_array = cmim_array
+cmim_binary = cmim_array rows=4 columns=4 groups=1,2,4,8
 
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
-.PHONY: all cells signoff test deps lvs-klayout pair-check clean
+.PHONY: all cells signoff test deps lvs-klayout pair-check mim-check clean
 
 all: cells
 
@@ -44,9 +47,13 @@ lvs-klayout: cells
 pair-check: cells
 	$(PYTHON) rules/pair_check.py $(addprefix $(CELLS)/,$(addsuffix .gds,$(filter pair_% guarded_pair_%,$(PRIMITIVES))))
 
+mim-check: cells
+	$(PYTHON) rules/mim_check.py $(CELLS)/cmim_binary.gds --groups 1,2,4,8
+
 test: deps cells
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory pair-check
+	$(MAKE) --no-print-directory mim-check
 	$(MAKE) --no-print-directory lvs-klayout
 
 clean:

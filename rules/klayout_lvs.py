@@ -38,7 +38,8 @@ def joined_lines(text):
 
 
 def drop_shorted_devices(text):
-    """Return the netlist without MOS devices whose four terminals share one net.
+    """Return the netlist without MOS devices whose four terminals share one net,
+    and without capacitors whose two plates share one net.
 
     The kit's deck purges such dummies from the extracted layout only, so the
     schematic must lose them too or every cell with dummies mismatches.
@@ -62,6 +63,12 @@ def drop_shorted_devices(text):
                 if len(words) < 6:
                     raise CheckError(f"MOS line with too few fields: {line}")
                 if len(set(words[1:5])) == 1:
+                    dropped += 1
+                    continue
+            if head[0] == "c":
+                if len(words) < 4:
+                    raise CheckError(f"capacitor line with too few fields: {line}")
+                if words[1] == words[2]:
                     dropped += 1
                     continue
             kept.append(line)

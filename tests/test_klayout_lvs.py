@@ -59,10 +59,24 @@ def test_continuation_line_is_joined():
     assert dropped == 1 and "w=1u" not in kept
 
 
+def test_shorted_dummy_capacitor_is_dropped():
+    text = ".subckt c T B VSS\nCDUM_1 VSS VSS cap_cmim w=5u l=5u\nC0_1 T B cap_cmim w=5u l=5u\n.ends c\n"
+    kept, dropped = klayout_lvs.drop_shorted_devices(text)
+    assert dropped == 1
+    assert "CDUM_1" not in kept and "C0_1 T B cap_cmim" in kept
+
+
+def test_capacitor_with_two_plate_nets_is_kept():
+    text = ".subckt c T B\nC1 B T cap_cmim w=5u l=5u\nC2 T B cap_cmim w=5u l=5u\n.ends c\n"
+    kept, dropped = klayout_lvs.drop_shorted_devices(text)
+    assert dropped == 0 and "C1 B T" in kept and "C2 T B" in kept
+
+
 @pytest.mark.parametrize("text, message", [
     (".subckt c A\nthis is not spice\n.ends c\n", "unparsed netlist line"),
     ("M1 A B C D sg13_lv_nmos\n", "netlist holds no .subckt"),
     (".subckt c A\nM1 A B sg13_lv_nmos\n.ends c\n", "MOS line with too few fields"),
+    (".subckt c A\nC1 A A\n.ends c\n", "capacitor line with too few fields"),
     ("+ w=1u\n.subckt c A\n.ends c\n", "continuation line before any element"),
 ])
 def test_garbled_netlist_is_refused(text, message):

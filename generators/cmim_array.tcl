@@ -1,0 +1,355 @@
+# MIM capacitor array
+
+set liftree::cmim_array_parameters {
+    {w number 5.0}
+    {l number 5.0}
+    {rows integer 2}
+    {columns integer 2}
+    {groups counts all}
+    {dummy name VSS}
+}
+
+# Split the group list into unit counts, refusing anything that does not fit the array
+proc liftree::cmim_counts {text units rows columns} {
+    if {$text eq "all"} {
+        return [list $units]
+    }
+    if {$text eq ""} {
+        fail "groups = '' is empty: give unit counts such as 1,2,4,8, or all"
+    }
+    if {![regexp {^[0-9]+(,[0-9]+)*$} $text]} {
+        fail "groups = '$text' is not a comma list of unit counts such as 1,2,4,8"
+    }
+    set counts [lmap count [split $text ,] {scan $count %d}]
+    if {0 in $counts} {
+        fail "groups = '$text' holds a group of 0 units"
+    }
+    if {[llength $counts] > 16} {
+        fail "groups = '$text' names [llength $counts] groups, more than 16"
+    }
+    set total [tcl::mathop::+ {*}$counts]
+    if {$total > $units} {
+        fail "groups = '$text' add up to $total units, more than the $rows x $columns = $units active units"
+    }
+    return $counts
+}
+
+# Pairs of active positions that mirror each other through the array centre, as
+# {distance members}, innermost first. The centre of an odd by odd array is a pair of one.
+proc liftree::cmim_orbits {rows columns} {
+    set orbits {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set mirror [list [expr {$rows - 1 - $row}] [expr {$columns - 1 - $column}]]
+            set here [list $row $column]
+            if {[lindex $mirror 0] < $row || ([lindex $mirror 0] == $row && [lindex $mirror 1] < $column)} {
+                continue
+            }
+            set dx [expr {2 * $column - $columns + 1}]
+            set dy [expr {2 * $row - $rows + 1}]
+            set members [expr {$here eq $mirror ? [list $here] : [list $here $mirror]}]
+            lappend orbits [list [expr {$dx * $dx + $dy * $dy}] $members]
+        }
+    }
+    return [lsort -integer -index 0 $orbits]
+}
+
+# Squared distance from a position to the nearest of a list of positions
+proc liftree::cmim_nearest {position others} {
+    lassign $position row column
+    set nearest Inf
+    foreach other $others {
+        lassign $other other_row other_column
+        set nearest [expr {min($nearest, ($row - $other_row) ** 2 + ($column - $other_column) ** 2)}]
+    }
+    return $nearest
+}
+
+# Assign every active position to a group (0, 1, ...) or to the spare units (-1).
+# Whole mirror pairs keep a group's centroid on the array centre. An odd group takes the
+# centre of an odd array, or shares the innermost free pair with another odd group or a
+# spare unit. Then the group that still lacks the largest share of its units takes the
+# next pair, from the innermost ones left the one farthest from its own units, so that
+# every group spreads from the centre to the edge and round it. Spare units take the rest.
+proc liftree::cmim_placement {rows columns counts} {
+    set orbits [cmim_orbits $rows $columns]
+    set spare [expr {$rows * $columns - [tcl::mathop::+ {*}$counts]}]
+    set need [dict create]
+    set index 0
+    foreach count $counts {
+        dict set need $index $count
+        incr index
+    }
+    set place [dict create]
+    set units [dict create]
+
+    # Centre of an odd array
+    lassign [lindex $orbits 0] distance first
+    if {[llength $first] == 1} {
+        set odd [lsort -integer -index 1 [lmap {group count} $need {
+            expr {$count % 2 ? [list $group $count] : [continue]}
+        }]]
+        set owner [expr {[llength $odd] ? [lindex $odd 0 0] : -1}]
+        dict set place [lindex $first 0] $owner
+        dict lappend units $owner [lindex $first 0]
+        if {$owner >= 0} {
+            dict incr need $owner -1
+        } else {
+            incr spare -1
+        }
+        set orbits [lrange $orbits 1 end]
+    }
+
+    # Odd groups share pairs, smallest first, with a spare unit last
+    set odd [lsort -integer -index 1 [lmap {group count} $need {
+        expr {$count % 2 ? [list $group $count] : [continue]}
+    }]]
+    if {$spare % 2} {
+        lappend odd [list -1 $spare]
+    }
+    foreach {one other} $odd {
+        set orbit [lindex $orbits 0 1]
+        set orbits [lrange $orbits 1 end]
+        foreach member $orbit owner [list [lindex $one 0] [lindex $other 0]] {
+            dict set place $member $owner
+            dict lappend units $owner $member
+            if {$owner >= 0} {
+                dict incr need $owner -1
+            } else {
+                incr spare -1
+            }
+        }
+    }
+
+    # Whole pairs by largest share still missing, ties to the smaller group
+    while {[llength $orbits]} {
+        set best -1
+        set best_share 0.0
+        dict for {group count} $need {
+            set share [expr {$count / double([lindex $counts $group])}]
+            if {$count > 0 && ($share > $best_share + 1e-9 || ($best >= 0 &&
+                    abs($share - $best_share) <= 1e-9 && [lindex $counts $group] < [lindex $counts $best]))} {
+                set best $group
+                set best_share $share
+            }
+        }
+        set innermost [lindex $orbits 0 0]
+        set choice 0
+        set farthest -1
+        set own [expr {[dict exists $units $best] ? [dict get $units $best] : {}}]
+        for {set index 0} {$index < [llength $orbits] && [lindex $orbits $index 0] == $innermost} {incr index} {
+            set members [lindex $orbits $index 1]
+            set distance [cmim_nearest [lindex $members 0] $own]
+            if {$distance > $farthest} {
+                set choice $index
+                set farthest $distance
+            }
+        }
+        foreach member [lindex $orbits $choice 1] {
+            dict set place $member $best
+            dict lappend units $best $member
+        }
+        set orbits [lreplace $orbits $choice $choice]
+        if {$best >= 0} {
+            dict incr need $best -2
+        }
+    }
+    return $place
+}
+
+# Units on a grid with a ring of dummy units round the active ones. Top plates (TopMetal1)
+# reach up to TopMetal2 tracks in the channel above their row, and those tracks to TopMetal1
+# spines on the left. Bottom plates (Metal5) reach down to Metal4 tracks in the channel below
+# their row, and those tracks to Metal5 spines on the right. A dummy unit's top plate is tied
+# to its own bottom plate by a TopVia1 just above the unit, and its bottom plate rides the
+# dummy net's Metal4 tracks.
+proc liftree::cmim_array {values} {
+    dict with values {}
+
+    # Check the parameters
+    liftree::within w $w 2.0 30.0
+    liftree::within l $l 2.0 30.0
+    liftree::within rows $rows 1 16 ""
+    liftree::within columns $columns 1 16 ""
+    set width [liftree::nm w $w]
+    set length [liftree::nm l $l]
+    foreach name {w l} value [list $width $length] {
+        if {$value % 10 != 0} {
+            fail "$name = [set $name] um is not a multiple of 10 nm, so the unit has no centre on the grid"
+        }
+    }
+    set counts [liftree::cmim_counts $groups [expr {$rows * $columns}] $rows $columns]
+    set tops [lmap index [lsearch -all $counts *] {string cat T $index}]
+    set bottoms [lmap index [lsearch -all $counts *] {string cat B $index}]
+    if {$dummy in [concat $tops $bottoms]} {
+        fail "dummy = '$dummy' is also a group's plate net"
+    }
+    set place [liftree::cmim_placement $rows $columns $counts]
+
+    # Grid of units, ring included; Metal5 plates are 0.6 um larger than the MIM all round
+    set plate_x [expr {$width + 1200}]
+    set plate_y [expr {$length + 1200}]
+    set pitch_x [expr {$plate_x + 600}]
+    set grid_rows [expr {$rows + 2}]
+    set grid_columns [expr {$columns + 2}]
+    set net {}
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        set line {}
+        for {set column 0} {$column < $grid_columns} {incr column} {
+            set key [list [expr {$row - 1}] [expr {$column - 1}]]
+            set group [expr {[dict exists $place $key] ? [dict get $place $key] : -1}]
+            lappend line $group
+        }
+        lappend net $line
+    }
+
+    # Track and spine pitches; the gaps past the minimum halve the coupling between groups
+    set top_pitch 4000
+    set bottom_pitch 1300
+    set top_spine_pitch 6000
+    set bottom_spine_pitch 2000
+
+    # Every channel takes the height of the fullest, so that the rows keep one pitch and
+    # mirror pairs stay symmetric. TopMetal2 tracks of the row below rise from the channel
+    # floor, and Metal4 tracks of the row above hang from its ceiling, clear of the dummy
+    # ties below.
+    set top_tracks {}
+    set bottom_tracks {}
+    foreach line $net {
+        set groups_here [lsort -integer -unique $line]
+        lappend top_tracks [lsearch -all -inline -not $groups_here -1]
+        lappend bottom_tracks $groups_here
+    }
+    set channel 2000
+    for {set row 1} {$row < $grid_rows} {incr row} {
+        set channel [expr {max($channel, $top_pitch * [llength [lindex $top_tracks $row-1]],
+            $bottom_pitch * [llength [lindex $bottom_tracks $row]] + 1170)}]
+    }
+    set pitch_y [expr {$plate_y + $channel}]
+    set base [expr {600 + $bottom_pitch * [llength [lindex $bottom_tracks 0]]}]
+    set row_y [lmap row [lsearch -all $net *] {expr {$base + $row * $pitch_y}}]
+    set top_edge [expr {[lindex $row_y end] + $plate_y + $channel}]
+    set right [expr {$grid_columns * $pitch_x - 600}]
+
+    # Units
+    set count 0
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        for {set column 0} {$column < $grid_columns} {incr column} {
+            set x0 [expr {$column * $pitch_x}]
+            set y0 [lindex $row_y $row]
+            incr count
+            box values [um $x0] [um $y0] [um $x0] [um $y0]
+            magic::gencell sg13g2::cap_cmim unit$count w [um $width] l [um $length] \
+                nx 1 ny 1 guard 0 doports 0
+            select cell unit$count
+            set placed [lmap v [box values] {expr {int(round($v * 1000.0))}}]
+            select clear
+            set expected [list $x0 $y0 [expr {$x0 + $plate_x}] [expr {$y0 + $plate_y}]]
+            if {$placed ne $expected} {
+                fail "kit device cap_cmim landed at $placed instead of $expected"
+            }
+        }
+    }
+
+    # Top plates up to their tracks, dummies onto their own bottom plates
+    set top_reach [dict create]
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        set plate_top [expr {[lindex $row_y $row] + $plate_y}]
+        set tracks [lindex $top_tracks $row]
+        for {set column 0} {$column < $grid_columns} {incr column} {
+            set group [lindex $net $row $column]
+            set x [expr {$column * $pitch_x + $plate_x / 2}]
+            if {$group < 0} {
+                liftree::rect metal5 [expr {$x - 500}] [expr {$plate_top - 100}] [expr {$x + 500}] [expr {$plate_top + 1120}]
+                liftree::rect metal6 [expr {$x - 1000}] [expr {$plate_top - 800}] [expr {$x + 1000}] [expr {$plate_top + 1440}]
+                liftree::rect via5 [expr {$x - 310}] [expr {$plate_top + 400}] [expr {$x + 310}] [expr {$plate_top + 1020}]
+                continue
+            }
+            set track_y [expr {$plate_top + 1000 + $top_pitch * [lsearch $tracks $group]}]
+            liftree::rect metal6 [expr {$x - 1000}] [expr {$plate_top - 800}] [expr {$x + 1000}] [expr {$track_y + 2000}]
+            liftree::rect via6 [expr {$x - 950}] [expr {$track_y + 50}] [expr {$x + 950}] [expr {$track_y + 1950}]
+            dict lappend top_reach $group [list $track_y [expr {$x + 1000}]]
+        }
+    }
+
+    # Bottom plates down to their tracks
+    set bottom_reach [dict create]
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        set plate_bottom [lindex $row_y $row]
+        set tracks [lindex $bottom_tracks $row]
+        for {set column 0} {$column < $grid_columns} {incr column} {
+            set group [lindex $net $row $column]
+            set x [expr {$column * $pitch_x + $plate_x / 2}]
+            set track_y [expr {$plate_bottom - 900 - $bottom_pitch * [lsearch $tracks $group]}]
+            liftree::rect metal5 [expr {$x - 150}] [expr {$track_y - 50}] [expr {$x + 150}] $plate_bottom
+            liftree::via via4 $x [expr {$track_y + 150}]
+            dict lappend bottom_reach $group [list $track_y [expr {$x - 250}]]
+        }
+    }
+
+    # Top plate tracks and spines, spine 0 nearest the array and 1.64 um or more from the
+    # first column's stubs, which are wider than a small unit
+    set spine_edge [expr {min(-1000, $plate_x / 2 - 1000 - 2000)}]
+    foreach group [lsort -integer [dict keys $top_reach]] {
+        set spine_right [expr {$spine_edge - $top_spine_pitch * $group}]
+        set spine_left [expr {$spine_right - 2000}]
+        set highest 0
+        foreach track [lsort -unique -index 0 [dict get $top_reach $group]] {
+            set track_y [lindex $track 0]
+            set far [tcl::mathfunc::max {*}[lmap reach [dict get $top_reach $group] {
+                expr {[lindex $reach 0] == $track_y ? [lindex $reach 1] : [continue]}
+            }]]
+            liftree::rect metal7 $spine_left $track_y $far [expr {$track_y + 2000}]
+            liftree::rect via6 [expr {$spine_left + 50}] [expr {$track_y + 50}] \
+                [expr {$spine_right - 50}] [expr {$track_y + 1950}]
+            set highest [expr {max($highest, $track_y + 2000)}]
+        }
+        liftree::rect metal6 $spine_left 0 $spine_right $highest
+    }
+
+    # Bottom plate tracks and spines, the dummy net's last
+    set spines [concat [lsort -integer [lsearch -all -inline -not [dict keys $bottom_reach] -1]] -1]
+    set index 0
+    foreach group $spines {
+        set spine_left [expr {$right + 1000 + $bottom_spine_pitch * $index}]
+        set spine_right [expr {$spine_left + 500}]
+        incr index
+        set highest 0
+        foreach track [lsort -unique -index 0 [dict get $bottom_reach $group]] {
+            set track_y [lindex $track 0]
+            set near [tcl::mathfunc::min {*}[lmap reach [dict get $bottom_reach $group] {
+                expr {[lindex $reach 0] == $track_y ? [lindex $reach 1] : [continue]}
+            }]]
+            liftree::rect metal4 $near $track_y $spine_right [expr {$track_y + 300}]
+            liftree::via via4 [expr {$spine_left + 250}] [expr {$track_y + 150}]
+            set highest [expr {max($highest, $track_y + 400)}]
+        }
+        liftree::rect metal5 $spine_left 0 $spine_right $highest
+        dict set bottom_spine $group [list $spine_left $spine_right]
+    }
+
+    # Ports and netlist, top plate first
+    set unit_l [format %g [expr {$length / 1000.0}]]
+    set unit_w [format %g [expr {$width / 1000.0}]]
+    foreach group [lsort -integer [dict keys $top_reach]] {
+        set spine_right [expr {$spine_edge - $top_spine_pitch * $group}]
+        liftree::pin T$group metal6 [expr {$spine_right - 2000}] 0 $spine_right 2000
+        lassign [dict get $bottom_spine $group] spine_left spine_right
+        liftree::pin B$group metal5 $spine_left 0 $spine_right 500
+    }
+    lassign [dict get $bottom_spine -1] spine_left spine_right
+    liftree::pin $dummy metal5 $spine_left 0 $spine_right 500
+    set serial [dict create]
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        for {set column 0} {$column < $grid_columns} {incr column} {
+            set group [lindex $net $row $column]
+            set name [expr {$group < 0 ? "DUM" : $group}]
+            dict incr serial $name
+            set nets [expr {$group < 0 ? "$dummy $dummy" : "T$group B$group"}]
+            liftree::element "C${name}_[dict get $serial $name] $nets cap_cmim w=${unit_w}u l=${unit_l}u"
+        }
+    }
+
+    set left [expr {$spine_edge - $top_spine_pitch * ([llength $counts] - 1) - 2000}]
+    return [list $left 0 [expr {$right + 1000 + $bottom_spine_pitch * ([llength $spines] - 1) + 500}] $top_edge]
+}
