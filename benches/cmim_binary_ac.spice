@@ -2,7 +2,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/extracted/cmim_binary.spice
 
-* Array with every port held at 0 V; one top plate at a time gets 1 V AC
+* Hold every port at 0 V and drive one top plate at a time with 1 V AC
 XARRAY T0 B0 T1 B1 T2 B2 T3 B3 VSS cmim_binary
 VT0 T0 0 dc 0 ac 0
 VB0 B0 0 dc 0 ac 0
@@ -21,7 +21,7 @@ let frequency = 1e6
 foreach group 0 1 2 3
   alter vt$group acmag = 1
   ac lin 1 1e6 1e6
-  * Bottom plate current gives the group's own capacitance, top plate current the whole node
+  * Take the group from the bottom plate current and the whole top node from its own
   let plates = abs(imag(i(vb$group))) / (2 * pi * frequency) * 1e15
   let node = abs(imag(i(vt$group))) / (2 * pi * frequency) * 1e15
   echo "group $group plates_fF $&plates node_fF $&node"

@@ -9,7 +9,7 @@ set liftree::cmim_array_parameters {
     {dummy name VSS}
 }
 
-# Split the group list into unit counts, refusing anything that does not fit the array
+# Split the group list into unit counts, refusing any that do not fit the array
 proc liftree::cmim_counts {text units rows columns} {
     if {$text eq "all"} {
         return [list $units]
@@ -34,8 +34,8 @@ proc liftree::cmim_counts {text units rows columns} {
     return $counts
 }
 
-# Pairs of active positions that mirror each other through the array centre, as
-# {distance members}, innermost first. The centre of an odd by odd array is a pair of one.
+# List the pairs of active positions that mirror each other through the array centre, as
+# {distance members} innermost first. The centre of an odd by odd array is a pair of one.
 proc liftree::cmim_orbits {rows columns} {
     set orbits {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -54,7 +54,7 @@ proc liftree::cmim_orbits {rows columns} {
     return [lsort -integer -index 0 $orbits]
 }
 
-# Squared distance from a position to the nearest of a list of positions
+# Measure the squared distance from a position to the nearest of others
 proc liftree::cmim_nearest {position others} {
     lassign $position row column
     set nearest Inf
@@ -65,12 +65,9 @@ proc liftree::cmim_nearest {position others} {
     return $nearest
 }
 
-# Assign every active position to a group (0, 1, ...) or to the spare units (-1).
-# Whole mirror pairs keep a group's centroid on the array centre. An odd group takes the
-# centre of an odd array, or shares the innermost free pair with another odd group or a
-# spare unit. Then the group that still lacks the largest share of its units takes the
-# next pair, from the innermost ones left the one farthest from its own units, so that
-# every group spreads from the centre to the edge and round it. Spare units take the rest.
+# Assign every active position to a group (0, 1, ...) or to the spare units (-1). Whole
+# mirror pairs keep a group's centroid on the array centre, and an odd group's last unit
+# shares the innermost free pair with another odd group or a spare unit.
 proc liftree::cmim_placement {rows columns counts} {
     set orbits [cmim_orbits $rows $columns]
     set spare [expr {$rows * $columns - [tcl::mathop::+ {*}$counts]}]
@@ -83,7 +80,7 @@ proc liftree::cmim_placement {rows columns counts} {
     set place [dict create]
     set units [dict create]
 
-    # Centre of an odd array
+    # Give the centre of an odd array to the smallest odd group
     lassign [lindex $orbits 0] distance first
     if {[llength $first] == 1} {
         set odd [lsort -integer -index 1 [lmap {group count} $need {
@@ -100,7 +97,7 @@ proc liftree::cmim_placement {rows columns counts} {
         set orbits [lrange $orbits 1 end]
     }
 
-    # Odd groups share pairs, smallest first, with a spare unit last
+    # Pair up the odd groups, smallest first, with a spare unit last
     set odd [lsort -integer -index 1 [lmap {group count} $need {
         expr {$count % 2 ? [list $group $count] : [continue]}
     }]]
@@ -121,7 +118,8 @@ proc liftree::cmim_placement {rows columns counts} {
         }
     }
 
-    # Whole pairs by largest share still missing, ties to the smaller group
+    # Hand out whole pairs to the group that lacks the largest share of its units, taking of
+    # the innermost pairs left the one farthest from its own units
     while {[llength $orbits]} {
         set best -1
         set best_share 0.0
@@ -157,12 +155,9 @@ proc liftree::cmim_placement {rows columns counts} {
     return $place
 }
 
-# Units on a grid with a ring of dummy units round the active ones. Top plates (TopMetal1)
-# reach up to TopMetal2 tracks in the channel above their row, and those tracks to TopMetal1
-# spines on the left. Bottom plates (Metal5) reach down to Metal4 tracks in the channel below
-# their row, and those tracks to Metal5 spines on the right. A dummy unit's top plate is tied
-# to its own bottom plate by a TopVia1 just above the unit, and its bottom plate rides the
-# dummy net's Metal4 tracks.
+# Top plates rise to TopMetal2 tracks above their row, which end on TopMetal1 spines at the
+# left. Bottom plates drop to Metal4 tracks below their row, which end on Metal5 spines at the
+# right. A dummy's top plate is tied to its own bottom plate by a TopVia1 above the unit.
 proc liftree::cmim_array {values} {
     dict with values {}
 
@@ -186,7 +181,7 @@ proc liftree::cmim_array {values} {
     }
     set place [liftree::cmim_placement $rows $columns $counts]
 
-    # Grid of units, ring included; Metal5 plates are 0.6 um larger than the MIM all round
+    # Lay out the grid with its ring of dummies
     set plate_x [expr {$width + 1200}]
     set plate_y [expr {$length + 1200}]
     set pitch_x [expr {$plate_x + 600}]
@@ -203,16 +198,14 @@ proc liftree::cmim_array {values} {
         lappend net $line
     }
 
-    # Track and spine pitches; the gaps past the minimum halve the coupling between groups
+    # Set the pitches, whose gaps past the minimum halve the coupling between groups
     set top_pitch 4000
     set bottom_pitch 1300
     set top_spine_pitch 6000
     set bottom_spine_pitch 2000
 
-    # Every channel takes the height of the fullest, so that the rows keep one pitch and
-    # mirror pairs stay symmetric. TopMetal2 tracks of the row below rise from the channel
-    # floor, and Metal4 tracks of the row above hang from its ceiling, clear of the dummy
-    # ties below.
+    # Size the channels. Every channel takes the height of the fullest so that mirror pairs
+    # stay symmetric, and its Metal4 tracks hang clear of the dummy ties below them.
     set top_tracks {}
     set bottom_tracks {}
     foreach line $net {
@@ -231,7 +224,7 @@ proc liftree::cmim_array {values} {
     set top_edge [expr {[lindex $row_y end] + $plate_y + $channel}]
     set right [expr {$grid_columns * $pitch_x - 600}]
 
-    # Units
+    # Place the units
     set count 0
     for {set row 0} {$row < $grid_rows} {incr row} {
         for {set column 0} {$column < $grid_columns} {incr column} {
@@ -251,7 +244,7 @@ proc liftree::cmim_array {values} {
         }
     }
 
-    # Top plates up to their tracks, dummies onto their own bottom plates
+    # Raise top plates to their tracks and tie the dummies
     set top_reach [dict create]
     for {set row 0} {$row < $grid_rows} {incr row} {
         set plate_top [expr {[lindex $row_y $row] + $plate_y}]
@@ -259,6 +252,7 @@ proc liftree::cmim_array {values} {
         for {set column 0} {$column < $grid_columns} {incr column} {
             set group [lindex $net $row $column]
             set x [expr {$column * $pitch_x + $plate_x / 2}]
+            # Keep the TopVia1 1.2 um above the MIM contact, past the 1.117 um that Magic asks
             if {$group < 0} {
                 liftree::rect metal5 [expr {$x - 500}] [expr {$plate_top - 100}] [expr {$x + 500}] [expr {$plate_top + 1120}]
                 liftree::rect metal6 [expr {$x - 1000}] [expr {$plate_top - 800}] [expr {$x + 1000}] [expr {$plate_top + 1440}]
@@ -272,7 +266,7 @@ proc liftree::cmim_array {values} {
         }
     }
 
-    # Bottom plates down to their tracks
+    # Drop bottom plates to their tracks
     set bottom_reach [dict create]
     for {set row 0} {$row < $grid_rows} {incr row} {
         set plate_bottom [lindex $row_y $row]
@@ -287,8 +281,8 @@ proc liftree::cmim_array {values} {
         }
     }
 
-    # Top plate tracks and spines, spine 0 nearest the array and 1.64 um or more from the
-    # first column's stubs, which are wider than a small unit
+    # Draw the top plate tracks and spines. The first spine keeps 1.64 um from the stubs of
+    # the first column, which are wider than a small unit.
     set spine_edge [expr {min(-1000, $plate_x / 2 - 1000 - 2000)}]
     foreach group [lsort -integer [dict keys $top_reach]] {
         set spine_right [expr {$spine_edge - $top_spine_pitch * $group}]
@@ -307,7 +301,7 @@ proc liftree::cmim_array {values} {
         liftree::rect metal6 $spine_left 0 $spine_right $highest
     }
 
-    # Bottom plate tracks and spines, the dummy net's last
+    # Draw the bottom plate tracks and spines, the dummy net's last
     set spines [concat [lsort -integer [lsearch -all -inline -not [dict keys $bottom_reach] -1]] -1]
     set index 0
     foreach group $spines {
@@ -328,7 +322,7 @@ proc liftree::cmim_array {values} {
         dict set bottom_spine $group [list $spine_left $spine_right]
     }
 
-    # Ports and netlist, top plate first
+    # Label the ports and write the netlist, top plate first
     set unit_l [format %g [expr {$length / 1000.0}]]
     set unit_w [format %g [expr {$width / 1000.0}]]
     foreach group [lsort -integer [dict keys $top_reach]] {

@@ -64,7 +64,7 @@ def read_top(path):
     return layout, tops[0]
 
 
-# Label names on the nets of each unit's top plate (MIM) and bottom plate (Metal5)
+# Find the units and the labels on the nets of their top (MIM) and bottom (Metal5) plates
 def extract_units(layout, top):
     top.flatten(True)
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -75,7 +75,7 @@ def extract_units(layout, top):
     labels = {name: extractor.make_text_layer(layout.layer(*number), name + "_label")
               for name, number in LABELS.items()}
 
-    # Connect layers; the MIM is the top plate and never touches Metal5
+    # Connect layers, the MIM to TopMetal1 through Vmim and never to Metal5
     for lower, upper in zip(STACK, STACK[1:]):
         extractor.connect(drawn[lower])
         extractor.connect(drawn[lower], drawn[upper])
@@ -107,7 +107,7 @@ def extract_units(layout, top):
     return units
 
 
-# Sort doubled centre coordinates into lines: a gap over half a unit starts a new line
+# Sort doubled centre coordinates into lines, starting a new line at a gap over half a unit
 def lines_of(values, gap):
     lines = []
     for value in sorted(values):
@@ -118,7 +118,7 @@ def lines_of(values, gap):
     return [Fraction(median(line)) for line in lines]
 
 
-# Fit origin + index * pitch to the lines, with medians so that one stray unit cannot move it
+# Fit origin + index * pitch to the lines with medians, so that one stray unit cannot move it
 def fit_grid(lines, axis):
     if len(lines) < 3:
         raise CannotCheck(f"the units form {len(lines)} {axis}, too few for a ring around active units")
@@ -144,7 +144,7 @@ def check(path, groups, tolerance_nm):
         raise CannotCheck("no MIM shape (36/0) in the top cell")
     findings = []
 
-    # Unit size against the most common one
+    # Compare unit sizes with the most common one
     sizes = Counter((unit.box.width(), unit.box.height()) for unit in units)
     (width, height), _ = sizes.most_common(1)[0]
     for unit in units:
@@ -153,7 +153,7 @@ def check(path, groups, tolerance_nm):
             findings.append(f"unit at ({um(unit.x2)}, {um(unit.y2)}) um is {um(2 * unit.box.width())} x "
                             f"{um(2 * unit.box.height())} um, the others {um(2 * width)} x {um(2 * height)} um")
 
-    # Grid from the unit centres
+    # Place every unit on the grid
     x0, pitch_x, columns = fit_grid(lines_of([unit.x2 for unit in units], width), "columns")
     y0, pitch_y, rows = fit_grid(lines_of([unit.y2 for unit in units], height), "rows")
     taken = {}
@@ -171,7 +171,7 @@ def check(path, groups, tolerance_nm):
             findings.append(f"row {unit.row}, column {unit.column} holds two units")
         taken[place] = unit
 
-    # Group of each unit from its plates' labels
+    # Find each unit's group from its plates' labels
     pins = {f"{side}{index}": index for index in range(len(groups)) for side in "TB"}
     labelled = set()
     for unit in units:
@@ -204,7 +204,7 @@ def check(path, groups, tolerance_nm):
             unit.group = top_groups[0]
             counts[unit.group] += 1
 
-    # Ring of dummies
+    # Check the ring of dummies
     ring = [(row, column) for row in range(rows) for column in range(columns)
             if row in (0, rows - 1) or column in (0, columns - 1)]
     for row, column in ring:
@@ -217,7 +217,7 @@ def check(path, groups, tolerance_nm):
             names = ", ".join(sorted((unit.top | unit.bottom) & pins.keys()))
             findings.append(f"ring unit at row {row}, column {column} is connected to {names}, not a dummy")
 
-    # Group counts
+    # Count the groups
     for index, expected in enumerate(groups):
         if counts[index] != expected:
             findings.append(f"group {index} (T{index}/B{index}) holds {counts[index]} units, expected {expected}")

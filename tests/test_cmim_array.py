@@ -52,7 +52,7 @@ def binary(tmp_path_factory):
     return out / "binary.gds"
 
 
-# Units as {(row, column): MIM box}, from the check's own grid
+# Map (row, column) to the MIM box of each unit
 def unit_boxes(gds):
     layout = db.Layout()
     layout.read(str(gds))
@@ -282,7 +282,7 @@ def test_group_turned_dummy_fails_klayout_lvs(binary, tmp_path):
     assert "FAIL  binary" in result.stdout
 
 
-# Hand value of cap_cmim from the model files, against the extracted bench
+# Compare the hand value from the model files with the extracted bench
 
 def test_hand_value_of_one_unit():
     parameters = mim_capacitance.model_parameters(os.environ.get("PDK_ROOT", "/opt/pdk"))

@@ -8,8 +8,8 @@ comparator.
 
 Every transistor is drawn by one of the library's generators, which call the kit's Magic device
 generators and add their own geometry. No kit cell is copied or placed. The first primitives
-are built: the common-centroid pair, the substrate and n-well guard rings, and a pair placed
-inside its rings. The comparator, the ladder and the sub-ADC itself are not built yet. Every
+are built: the common-centroid pair, the substrate and n-well guard rings, a pair placed
+inside its rings, and the MIM capacitor array. The comparator, the ladder and the sub-ADC itself are not built yet. Every
 part of the plan that is still missing is a row of `signoff/pending`.
 
 ## Setting up
@@ -106,6 +106,56 @@ A pair inside its guard rings. An NMOS pair sits in a substrate ring with its bo
 PMOS pair sits in an n-well ring with its body on VDD, and that ring sits in a substrate ring.
 It takes the pair's parameters, apart from `body`, and `ring_width` (default 0.5 um).
 
+### cmim_array
+
+An array of identical kit `cap_cmim` units with a complete ring of dummy units around the
+active ones. The active units are split into groups, and group k is a capacitor with its top
+plate on port Tk and its bottom plate on port Bk. It serves the one-shot timing capacitor and
+decoupling.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| w, l | 5.0 | MIM size of one unit, 2 um to 30 um, a multiple of 10 nm |
+| rows, columns | 2 | active units inside the dummy ring, 1 to 16 each |
+| groups | all | unit counts of the groups in order, such as `1,2,4,8`, or `all` for one group of every active unit |
+| dummy | VSS | net of the dummy units' plates |
+
+| Port | Layer | Net |
+|---|---|---|
+| T0, T1, ... | TopMetal1 | top plate of each group |
+| B0, B1, ... | Metal5 | bottom plate of each group |
+| VSS (dummy) | Metal5 | both plates of every dummy unit |
+
+Each group is made of pairs of units that mirror each other through the array centre, so the
+centroid of a group with an even count lies on the centre. A group with an odd count takes the
+centre unit of an odd by odd array, or one unit of the innermost free pair, which it shares
+with another odd group or with a spare unit. Its centroid is then off the centre by half the
+spacing of that pair. The remaining pairs are handed out innermost first, each to the group
+that still lacks the largest share of its units, and of the innermost pairs left it takes the
+one farthest from its own units. Every group therefore spreads from the centre to the edge and
+around it. Active units that no group needs are dummies. The active part of `cmim_binary` is
+placed as follows (top row first, `-` is the spare unit).
+
+```
+3 3 2 3
+2 1 - 3
+3 0 1 2
+3 2 3 3
+```
+
+The units sit on one pitch in both directions, 0.6 um of Metal5 apart in x and one routing
+channel apart in y. Each top plate rises on TopMetal1 to a TopMetal2 track of its group in the
+channel above its row, and the tracks join a TopMetal1 spine per group at the left. Each bottom
+plate drops on Metal5 to a Metal4 track in the channel below its row, and the tracks join a
+Metal5 spine per net at the right. Every channel has the height of the fullest one, so that the
+mirror pairs stay symmetric. A dummy unit's top plate is tied to its own bottom plate by a
+TopVia1 just above the unit, and its bottom plate rides the dummy net's Metal4 tracks.
+
+Both plates of a dummy share one net. signoff's lvs compares the dummies like any other
+device. The kit's KLayout deck purges them from the extracted layout, so `rules/klayout_lvs.py`
+leaves capacitor lines whose two plates share a net out of its copy of the schematic. Each
+group's capacitance is compared with a hand calculation in `doc/hand_calculations.rst`.
+
 ## Checks
 
 | Check | Command | What it judges |
@@ -113,7 +163,9 @@ It takes the pair's parameters, apart from `body`, and `ring_width` (default 0.5
 | sign-off | `signoff run signoff/liftree.toml` | the kit's DRC, LVS by Magic and netgen, and extraction of every cell in `signoff/liftree.toml`, and every row of the specification |
 | KLayout LVS | `make lvs-klayout` | every cell against its netlist in the kit's KLayout deck (`run_lvs.py --run_mode=deep`) |
 | pair check | `rules/pair_check.py GDS ...` | the A and B gate centroids of a drawn pair agree within 5 nm, and every row ends in dummies |
-| tests | `make test` | the generators' refusals and outputs, the two checks above on good and planted bad inputs, and the pair check and KLayout LVS on every built cell |
+| MIM check | `rules/mim_check.py GDS --groups 1,2,4,8` (`make mim-check` on `cmim_binary`) | the MIM units of an array sit on one grid, every outer position holds a dummy unit, and each group holds the given number of units |
+| group capacitance | `benches/mim_capacitance.py` | the group capacitances of the extracted `cmim_binary` at the typical corner against the kit's model |
+| tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the pair check and KLayout LVS on every built cell, and the MIM check on `cmim_binary` |
 | planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks the generator on purpose, and the pair check must fail on the cells it then draws |
 
 The cells in `signoff/liftree.toml` are the generators at their defaults and at the sizes that
@@ -128,6 +180,8 @@ the comparator will use, with the extremes of the pair's parameters.
 | ring_ptap, ring_nwell | the rings at their defaults |
 | guarded_pair_pmos | `guarded_pair type=pmos`, a PMOS pair in an n-well ring in a substrate ring |
 | guarded_pair_input | `guarded_pair type=nmos w=4 l=0.2 fingers=4 rows=2`, the input pair in its substrate ring |
+| cmim_array | `cmim_array` at its defaults, four 5 um units in one group inside a ring of 12 dummies |
+| cmim_binary | `cmim_array rows=4 columns=4 groups=1,2,4,8`, a binary-weighted array with one spare unit |
 
 The kit's KLayout deck exits 0 on a mismatch, so `rules/klayout_lvs.py` reads its LVS database
 instead, and it fails on any mismatch, a missing report, a crash or a comparison that held no
@@ -135,6 +189,14 @@ device. The deck purges devices whose four terminals share one net from the extr
 only, so the check drops such dummy lines from its copy of the schematic before comparing. A
 cell that is listed as `liftree-own:klayout_lvs:CELL` in `signoff/pending` is an expected miss,
 and the check fails when such a cell matches, so the row is removed.
+
+The MIM check finds the units on the MIM layer (36/0) and fits one grid to their centres,
+with medians so that one stray unit cannot move it. A unit's centre must lie within 5 nm of
+its grid point and its size within 5 nm of the most common size (`--tolerance` sets both). A
+unit belongs to group k when its top plate (MIM) is on a net labelled Tk and its bottom plate
+(Metal5) on a net labelled Bk. Every position of the outer ring must hold a unit on no group's
+net. The check exits 0 on a pass and 1 with a line for each failure. It exits 2 when it cannot
+check, on a missing or unreadable GDS, a layout without MIM or bad options.
 
 Neither LVS tool compares a cell without devices, so the lone rings are listed misses in both.
 The rings are compared with devices inside them in `guarded_pair_pmos` and
@@ -146,6 +208,7 @@ The rings are compared with devices inside them in `guarded_pair_pmos` and
 |---|---|
 | `generators/` | one Magic Tcl generator a primitive, `lib.tcl` with the shared helpers, `run.tcl` and `gencell` to run one in batch Magic |
 | `rules/` | the project's layout checks |
+| `benches/` | ngspice benches on extracted netlists and their scripts |
 | `signoff/` | the sign-off configuration, the locked specification copy and `pending` |
 | `tests/` | the tests, their requirements, and the planted faults in `faults/` |
-| `doc/` | the design review record |
+| `doc/` | the design review record and the hand calculations |
