@@ -10,7 +10,8 @@ CELLS = build/cells
 
 # Sign-off cells of the primitives: generator and parameters
 PRIMITIVES = pair_nmos pair_pmos pair_input pair_narrow pair_wide \
-	ring_ptap ring_nwell guarded_pair_pmos guarded_pair_input
+	ring_ptap ring_nwell guarded_pair_pmos guarded_pair_input \
+	ladder_segment ladder_folded16
 pair_nmos = pair type=nmos
 pair_pmos = pair type=pmos
 pair_input = pair type=nmos w=4 l=0.2 fingers=4 rows=2
@@ -20,10 +21,12 @@ ring_ptap = ring_ptap
 ring_nwell = ring_nwell
 guarded_pair_pmos = guarded_pair type=pmos
 guarded_pair_input = guarded_pair type=nmos w=4 l=0.2 fingers=4 rows=2
+ladder_segment = ladder_segment
+ladder_folded16 = ladder_segment n=16 folded=1
 
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
-.PHONY: all cells signoff test deps lvs-klayout pair-check clean
+.PHONY: all cells signoff test deps lvs-klayout pair-check ladder-check ladder-resistance clean
 
 all: cells
 
@@ -44,9 +47,17 @@ lvs-klayout: cells
 pair-check: cells
 	$(PYTHON) rules/pair_check.py $(addprefix $(CELLS)/,$(addsuffix .gds,$(filter pair_% guarded_pair_%,$(PRIMITIVES))))
 
+ladder-check: cells
+	$(PYTHON) rules/ladder_check.py $(CELLS)/ladder_folded16.gds
+
+ladder-resistance: cells
+	signoff extract signoff/liftree.toml ladder_folded16
+	ngspice -b benches/ladder_resistance.spice
+
 test: deps cells
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory pair-check
+	$(MAKE) --no-print-directory ladder-check
 	$(MAKE) --no-print-directory lvs-klayout
 
 clean:

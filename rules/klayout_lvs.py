@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 ELEMENT_PREFIXES = "MRCXDQ"
+POLY_RESISTORS = ("rppd", "rsil", "rhigh")
 
 
 class CheckError(Exception):
@@ -38,7 +39,8 @@ def joined_lines(text):
 
 
 def drop_shorted_devices(text):
-    """Return the netlist without MOS devices whose four terminals share one net.
+    """Return the netlist without MOS devices whose four terminals share one net,
+    and without poly resistors whose two ends and substrate share one net.
 
     The kit's deck purges such dummies from the extracted layout only, so the
     schematic must lose them too or every cell with dummies mismatches.
@@ -62,6 +64,12 @@ def drop_shorted_devices(text):
                 if len(words) < 6:
                     raise CheckError(f"MOS line with too few fields: {line}")
                 if len(set(words[1:5])) == 1:
+                    dropped += 1
+                    continue
+            if head[0] == "r" and any(word.lower() in POLY_RESISTORS for word in words[1:5]):
+                if len(words) < 5 or words[4].lower() not in POLY_RESISTORS:
+                    raise CheckError(f"poly resistor line is not 'R n1 n2 substrate model ...': {line}")
+                if len(set(words[1:4])) == 1:
                     dropped += 1
                     continue
             kept.append(line)

@@ -59,7 +59,21 @@ def test_continuation_line_is_joined():
     assert dropped == 1 and "w=1u" not in kept
 
 
+def test_shorted_dummy_resistor_is_dropped():
+    text = ".subckt c T0 T1 B\nRDUM1 B B B rppd w=2u l=1u\nR1 T0 T1 B rppd w=2u l=1u\n.ends c\n"
+    kept, dropped = klayout_lvs.drop_shorted_devices(text)
+    assert dropped == 1
+    assert "RDUM1" not in kept and "R1 T0 T1 B rppd" in kept
+
+
+def test_resistor_with_one_free_terminal_is_kept():
+    text = ".subckt c T0 B\nR1 T0 T0 B rppd w=2u l=1u\nR2 B B T0 rppd w=2u l=1u\n.ends c\n"
+    kept, dropped = klayout_lvs.drop_shorted_devices(text)
+    assert dropped == 0 and "R1 T0 T0 B" in kept and "R2 B B T0" in kept
+
+
 @pytest.mark.parametrize("text, message", [
+    (".subckt c A B\nR1 A B rppd w=2u l=1u\n.ends c\n", "poly resistor line is not 'R n1 n2 substrate model ...'"),
     (".subckt c A\nthis is not spice\n.ends c\n", "unparsed netlist line"),
     ("M1 A B C D sg13_lv_nmos\n", "netlist holds no .subckt"),
     (".subckt c A\nM1 A B sg13_lv_nmos\n.ends c\n", "MOS line with too few fields"),
@@ -128,3 +142,32 @@ def test_missing_pending_list_fails(drawn, tmp_path):
     result = check("--pending", tmp_path / "absent", "--work", tmp_path / "work", drawn / "pair_small.gds")
     assert result.returncode == 1
     assert "missing pending list" in result.stdout
+
+
+@pytest.fixture(scope="module")
+def ladder(tmp_path_factory):
+    out = tmp_path_factory.mktemp("ladder")
+    env = dict(os.environ, PDK="ihp-sg13g2", LIFTREE_OUT=str(out))
+    result = subprocess.run([str(ROOT / "generators/gencell"), "ladder_segment", "ladder_small", "n=4", "folded=1"],
+                            cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def test_drawn_ladder_matches(ladder, tmp_path):
+    result = check("--work", tmp_path / "work", ladder / "ladder_small.gds")
+    assert result.returncode == 0, result.stdout
+    assert "pass  ladder_small: 4 device(s) match, 4 shorted dummy line(s)" in result.stdout
+
+
+def test_ladder_with_wrong_tap_fails(ladder, tmp_path):
+    cell = tmp_path / "cell"
+    cell.mkdir()
+    (cell / "ladder_small.gds").write_bytes((ladder / "ladder_small.gds").read_bytes())
+    netlist = (ladder / "ladder_small.spice").read_text()
+    changed = netlist.replace("R4 T3 T4 B", "R4 T2 T4 B")
+    assert changed != netlist
+    (cell / "ladder_small.spice").write_text(changed)
+    result = check("--work", tmp_path / "work", cell / "ladder_small.gds")
+    assert result.returncode == 1
+    assert "FAIL  ladder_small" in result.stdout

@@ -8,8 +8,9 @@ comparator.
 
 Every transistor is drawn by one of the library's generators, which call the kit's Magic device
 generators and add their own geometry. No kit cell is copied or placed. The first primitives
-are built: the common-centroid pair, the substrate and n-well guard rings, and a pair placed
-inside its rings. The comparator, the ladder and the sub-ADC itself are not built yet. Every
+are built: the common-centroid pair, the substrate and n-well guard rings, a pair placed
+inside its rings, and the rppd ladder segment. The comparator, the full ladder and the sub-ADC
+itself are not built yet. Every
 part of the plan that is still missing is a row of `signoff/pending`.
 
 ## Setting up
@@ -106,6 +107,36 @@ A pair inside its guard rings. An NMOS pair sits in a substrate ring with its bo
 PMOS pair sits in an n-well ring with its body on VDD, and that ring sits in a substrate ring.
 It takes the pair's parameters, apart from `body`, and `ring_width` (default 0.5 um).
 
+### ladder_segment
+
+A string of n identical rppd units, each drawn by the kit's rppd generator with its body along
+x, a tap on every node of the string and a dummy unit at both ends of every row. The straight
+form is one row that carries T0 to Tn from the left. The folded form (n even) turns at the
+centre tap T(n/2) at its left end, with T(n/2) to Tn on the upper row and T(n/2) down to T0 on
+the lower row, so that T(n/2 + m) lies straight above T(n/2 - m) for every m. The taps of both
+rows then sit at the same x, and both string ends are at the right. A substrate ring encloses
+the rows, and the heads of every dummy are tied to it by Metal1.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| w | 2.11 | unit width, 0.5 um (the kit's minimum) to 20 um |
+| l | 1.0 | unit body length, 0.5 um (the kit's minimum) to 50 um |
+| n | 8 | units in the string, 1 to 256 |
+| folded | 0 | 1 folds the string at its centre tap, and n must then be even |
+| body | B | name of the substrate net, the ring and the dummies |
+
+| Port | Layer | Net |
+|---|---|---|
+| T0 to Tn | Metal2 | taps, in string order; an inner tap covers the heads of both units it joins |
+| B | Metal1 | substrate ring, dummies and the substrate node of every unit |
+
+The default unit is 155.7 Ohm at res_typ, close to the 156 Ohm a unit of the plan's 30 kOhm
+ladder. Hand calculations, section Ladder segment resistance, gives the calculation and
+compares it with the extracted segment. Magic does not write EXTBlock (GDS 111/0), so the generator records it over
+every unit, 0.18 um past the unit's poly on every side (Rppd.d), and `gencell` adds it to the
+GDS. Every unit is written to the netlist as `Rk Ta Tb B rppd w=... l=...` and every dummy as
+`RDUMk B B B rppd ...`, which is the form that both LVS tools read.
+
 ## Checks
 
 | Check | Command | What it judges |
@@ -113,7 +144,9 @@ It takes the pair's parameters, apart from `body`, and `ring_width` (default 0.5
 | sign-off | `signoff run signoff/liftree.toml` | the kit's DRC, LVS by Magic and netgen, and extraction of every cell in `signoff/liftree.toml`, and every row of the specification |
 | KLayout LVS | `make lvs-klayout` | every cell against its netlist in the kit's KLayout deck (`run_lvs.py --run_mode=deep`) |
 | pair check | `rules/pair_check.py GDS ...` | the A and B gate centroids of a drawn pair agree within 5 nm, and every row ends in dummies |
-| tests | `make test` | the generators' refusals and outputs, the two checks above on good and planted bad inputs, and the pair check and KLayout LVS on every built cell |
+| ladder check | `rules/ladder_check.py GDS ...` | a folded ladder segment holds every tap T0 to Tn once, one unit between each two neighbouring taps, a dummy unit beyond both ends of the string, and taps T(n/2 + m) and T(n/2 - m) mirrored across the fold within 5 nm with no tap between them |
+| ladder resistance | `make ladder-resistance` | extracts `ladder_folded16` and prints its resistance from T0 to T16 at res_typ (`benches/ladder_resistance.spice`) |
+| tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance against its hand calculation, and the pair check, the ladder check and KLayout LVS on every built cell |
 | planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks the generator on purpose, and the pair check must fail on the cells it then draws |
 
 The cells in `signoff/liftree.toml` are the generators at their defaults and at the sizes that
@@ -128,11 +161,15 @@ the comparator will use, with the extremes of the pair's parameters.
 | ring_ptap, ring_nwell | the rings at their defaults |
 | guarded_pair_pmos | `guarded_pair type=pmos`, a PMOS pair in an n-well ring in a substrate ring |
 | guarded_pair_input | `guarded_pair type=nmos w=4 l=0.2 fingers=4 rows=2`, the input pair in its substrate ring |
+| ladder_segment | `ladder_segment` at its defaults, a straight string of 8 units |
+| ladder_folded16 | `ladder_segment n=16 folded=1`, a folded string of 16 units |
 
 The kit's KLayout deck exits 0 on a mismatch, so `rules/klayout_lvs.py` reads its LVS database
 instead, and it fails on any mismatch, a missing report, a crash or a comparison that held no
-device. The deck purges devices whose four terminals share one net from the extracted layout
-only, so the check drops such dummy lines from its copy of the schematic before comparing. A
+device. The deck purges devices whose terminals all share one net from the extracted layout
+only, so the check drops such dummy lines from its copy of the schematic before comparing: MOS
+devices with four equal nets and poly resistors (rppd, rsil, rhigh) whose two ends and substrate
+are one net. A
 cell that is listed as `liftree-own:klayout_lvs:CELL` in `signoff/pending` is an expected miss,
 and the check fails when such a cell matches, so the row is removed.
 
@@ -147,5 +184,6 @@ The rings are compared with devices inside them in `guarded_pair_pmos` and
 | `generators/` | one Magic Tcl generator a primitive, `lib.tcl` with the shared helpers, `run.tcl` and `gencell` to run one in batch Magic |
 | `rules/` | the project's layout checks |
 | `signoff/` | the sign-off configuration, the locked specification copy and `pending` |
+| `benches/` | the ladder resistance bench and its hand calculation |
 | `tests/` | the tests, their requirements, and the planted faults in `faults/` |
-| `doc/` | the design review record |
+| `doc/` | the design review record and the hand calculations |
