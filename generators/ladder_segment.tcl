@@ -38,6 +38,15 @@ proc liftree::ladder_segment {values} {
     liftree::within l $l 0.5 50.0
     set width [liftree::nm w $w]
     set length [liftree::nm l $l]
+    # The kit's head Metal2 meets the Metal2 area rule (M2.d) only from 0.53 um
+    if {$width < 530} {
+        fail "w = $w um is under 0.53 um, the narrowest unit whose head Metal2 meets the Metal2 area rule"
+    }
+    foreach name {w l} value [list $width $length] {
+        if {$value % 10} {
+            fail "$name = [set $name] um is not a multiple of 10 nm, so the kit device has no centre on the 5 nm grid"
+        }
+    }
     if {$folded && $n % 2} {
         fail "n = $n is odd, but a folded segment turns at its centre tap T(n/2), so n must be even"
     }

@@ -201,6 +201,9 @@ def test_bad_tolerance_is_refused(folded):
     (["l=0.4"], "l = 0.4 um is outside 0.5 to 50.0 um"),
     (["w=wide"], "w = 'wide' is not a number"),
     (["l=1.003"], "l = 1.003 um is off the 5 nm grid"),
+    (["w=0.52"], "w = 0.52 um is under 0.53 um"),
+    (["w=2.115"], "w = 2.115 um is not a multiple of 10 nm"),
+    (["l=0.505"], "l = 0.505 um is not a multiple of 10 nm"),
     (["folded=2"], "folded = '2' is not one of 0, 1"),
     (["body=9B"], "body = '9B' is not a net name"),
 ])
@@ -215,16 +218,16 @@ def test_bad_parameter_is_refused(tmp_path, words, message):
 
 
 def test_folded_netlist_names_the_string(tmp_path):
-    result = generate("cell", ["n=4", "folded=1", "w=0.5", "l=0.5"], tmp_path)
+    result = generate("cell", ["n=4", "folded=1", "w=0.53", "l=0.5"], tmp_path)
     assert result.returncode == 0, result.stderr
     lines = (tmp_path / "cell.spice").read_text().splitlines()
     assert ".subckt cell T0 T1 T2 T3 T4 B" in lines
     units = sorted(line for line in lines if re.match(r"R\d", line))
     assert units == [
-        "R1 T1 T0 B rppd w=0.5u l=0.5u",
-        "R2 T2 T1 B rppd w=0.5u l=0.5u",
-        "R3 T2 T3 B rppd w=0.5u l=0.5u",
-        "R4 T3 T4 B rppd w=0.5u l=0.5u",
+        "R1 T1 T0 B rppd w=0.53u l=0.5u",
+        "R2 T2 T1 B rppd w=0.53u l=0.5u",
+        "R3 T2 T3 B rppd w=0.53u l=0.5u",
+        "R4 T3 T4 B rppd w=0.53u l=0.5u",
     ]
     assert sum(line.startswith("RDUM") and " B B B rppd" in line for line in lines) == 4
 

@@ -119,8 +119,8 @@ the rows, and the heads of every dummy are tied to it by Metal1.
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| w | 2.11 | unit width, 0.5 um (the kit's minimum) to 20 um |
-| l | 1.0 | unit body length, 0.5 um (the kit's minimum) to 50 um |
+| w | 2.11 | unit width, 0.53 um to 20 um in steps of 10 nm (the kit allows 0.5 um, but its head Metal2 meets the Metal2 area rule only from 0.53 um) |
+| l | 1.0 | unit body length, 0.5 um (the kit's minimum) to 50 um in steps of 10 nm |
 | n | 8 | units in the string, 1 to 256 |
 | folded | 0 | 1 folds the string at its centre tap, and n must then be even |
 | body | B | name of the substrate net, the ring and the dummies |
