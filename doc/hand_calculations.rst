@@ -59,7 +59,7 @@ test. A single unit lost or added moves it by only 6 %, and is left to both LVS 
 
    * - Figure
      - Value
-     - Run (both on commit 6446e0d)
+     - Run (both on commit 62c876a)
    * - Hand value, T0 to T16, res_typ
      - 2491.2 Ohm
      - ``$PYTHON_EXE benches/ladder_hand.py``
@@ -85,7 +85,7 @@ sized with 260 Ohm/sq. At 155.70 Ohm a unit, 192 units are 29.89 kOhm and draw 4
 
 Only the body follows the resistor corners, so the unit moves by less than the sheet
 resistance does. These corner figures are hand values from
-``$PYTHON_EXE benches/ladder_hand.py --corner bcs`` and ``--corner wcs`` on commit 6446e0d.
+``$PYTHON_EXE benches/ladder_hand.py --corner bcs`` and ``--corner wcs`` on commit 62c876a.
 They were not simulated.
 
 .. list-table::
