@@ -12,7 +12,7 @@ CELLS = build/cells
 PRIMITIVES = pair_nmos pair_pmos pair_input pair_narrow pair_wide \
 	mirror mirror_pmos single_nmos stack_nmos stack_narrow tgate tgate_min \
 	ring_ptap ring_nwell guarded_pair_pmos guarded_pair_input \
-	cmim_array cmim_binary
+	cmim_array cmim_binary ladder_segment ladder_folded16
 pair_nmos = pair type=nmos
 pair_pmos = pair type=pmos
 pair_input = pair type=nmos w=4 l=0.2 fingers=4 rows=2
@@ -31,10 +31,12 @@ guarded_pair_pmos = guarded_pair type=pmos
 guarded_pair_input = guarded_pair type=nmos w=4 l=0.2 fingers=4 rows=2
 cmim_array = cmim_array
 cmim_binary = cmim_array rows=4 columns=4 groups=1,2,4,8
+ladder_segment = ladder_segment
+ladder_folded16 = ladder_segment n=16 folded=1
 
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
-.PHONY: all cells signoff test deps lvs-klayout pair-check mim-check clean
+.PHONY: all cells signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance clean
 
 all: cells
 
@@ -59,10 +61,18 @@ pair-check: cells
 mim-check: cells
 	$(PYTHON) rules/mim_check.py $(CELLS)/cmim_binary.gds --groups 1,2,4,8
 
+ladder-check: cells
+	$(PYTHON) rules/ladder_check.py $(CELLS)/ladder_folded16.gds
+
+ladder-resistance: cells
+	signoff extract signoff/liftree.toml ladder_folded16
+	ngspice -b benches/ladder_resistance.spice
+
 test: deps cells
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory pair-check
 	$(MAKE) --no-print-directory mim-check
+	$(MAKE) --no-print-directory ladder-check
 	$(MAKE) --no-print-directory lvs-klayout
 
 clean:

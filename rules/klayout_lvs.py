@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 ELEMENT_PREFIXES = "MRCXDQ"
+POLY_RESISTORS = ("rppd", "rsil", "rhigh")
 
 
 class CheckError(Exception):
@@ -39,7 +40,8 @@ def joined_lines(text):
 
 def drop_shorted_devices(text):
     """Return the netlist without MOS devices whose four terminals share one net,
-    and without capacitors whose two plates share one net.
+    capacitors whose two plates share one net, and poly resistors whose two ends and
+    substrate share one net.
 
     The kit's deck purges such dummies from the extracted layout only, so the
     schematic must lose them too or every cell with dummies mismatches.
@@ -69,6 +71,12 @@ def drop_shorted_devices(text):
                 if len(words) < 4:
                     raise CheckError(f"capacitor line with too few fields: {line}")
                 if words[1] == words[2]:
+                    dropped += 1
+                    continue
+            if head[0] == "r" and any(word.lower() in POLY_RESISTORS for word in words[1:5]):
+                if len(words) < 5 or words[4].lower() not in POLY_RESISTORS:
+                    raise CheckError(f"poly resistor line is not 'R n1 n2 substrate model ...': {line}")
+                if len(set(words[1:4])) == 1:
                     dropped += 1
                     continue
             kept.append(line)
