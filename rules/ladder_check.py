@@ -2,12 +2,13 @@
 # Folded ladder segment check
 
 import argparse
-import os
 import re
 import sys
 from fractions import Fraction
 
 import klayout.db as db
+
+from gds_input import CannotCheck, read_top
 
 DRAWN = {
     "gatpoly": (5, 0),
@@ -25,10 +26,6 @@ STACK = ["heads", "cont", "metal1", "via1", "metal2", "via2", "metal3"]
 TAP = re.compile(r"^T(\d+)$")
 
 
-class CannotCheck(Exception):
-    pass
-
-
 class Unit:
     def __init__(self, body, heads):
         self.box = body.bbox()
@@ -36,26 +33,6 @@ class Unit:
 
     def centre(self):
         return self.box.center()
-
-
-def read_top(path):
-    if not os.path.exists(path):
-        raise CannotCheck("no such file")
-    if not os.path.isfile(path):
-        raise CannotCheck("not a file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0].replace(" in Layout.read", "")
-        raise CannotCheck(f"cannot read the GDS ({reason})") from None
-    tops = layout.top_cells()
-    if not tops:
-        raise CannotCheck("the GDS holds no top cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise CannotCheck(f"the GDS holds {len(tops)} top cells ({names}), expected one")
-    return layout, tops[0]
 
 
 def extract(layout, top):

@@ -2,7 +2,6 @@
 # MIM array check
 
 import argparse
-import os
 import re
 import sys
 from collections import Counter
@@ -10,6 +9,8 @@ from fractions import Fraction
 from statistics import median
 
 import klayout.db as db
+
+from gds_input import CannotCheck, read_top
 
 DRAWN = {
     "metal4": (50, 0),
@@ -26,10 +27,6 @@ LABELS = {"metal4": (50, 25), "metal5": (67, 25), "topmetal1": (126, 25), "topme
 STACK = ["metal4", "via4", "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2"]
 
 
-class CannotCheck(Exception):
-    pass
-
-
 class Unit:
     def __init__(self, box):
         self.box = box
@@ -42,26 +39,6 @@ class Unit:
 
     def centre(self):
         return Fraction(self.x2, 2), Fraction(self.y2, 2)
-
-
-def read_top(path):
-    if not os.path.exists(path):
-        raise CannotCheck("no such file")
-    if not os.path.isfile(path):
-        raise CannotCheck("not a file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0].replace(" in Layout.read", "")
-        raise CannotCheck(f"cannot read the GDS ({reason})") from None
-    tops = layout.top_cells()
-    if not tops:
-        raise CannotCheck("the GDS holds no top cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise CannotCheck(f"the GDS holds {len(tops)} top cells ({names}), expected one")
-    return layout, tops[0]
 
 
 # Find the units and the labels on the nets of their top (MIM) and bottom (Metal5) plates

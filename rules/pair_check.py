@@ -2,11 +2,12 @@
 # Common-centroid pair check
 
 import argparse
-import os
 import sys
 from fractions import Fraction
 
 import klayout.db as db
+
+from gds_input import CannotCheck, read_top
 
 DRAWN = {
     "activ": (1, 0),
@@ -20,10 +21,6 @@ DRAWN = {
 }
 LABELS = {"metal1": (8, 25), "metal3": (30, 25)}
 STACK = ["poly", "cont", "metal1", "via1", "metal2", "via2", "metal3"]
-
-
-class CannotCheck(Exception):
-    pass
 
 
 class Gate:
@@ -67,26 +64,6 @@ def centroid(gates):
     x = Fraction(sum(gate.moment_x for gate in gates), 3 * area2)
     y = Fraction(sum(gate.moment_y for gate in gates), 3 * area2)
     return x, y
-
-
-def read_top(path):
-    if not os.path.exists(path):
-        raise CannotCheck("no such file")
-    if not os.path.isfile(path):
-        raise CannotCheck("not a file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0].replace(" in Layout.read", "")
-        raise CannotCheck(f"cannot read the GDS ({reason})") from None
-    tops = layout.top_cells()
-    if not tops:
-        raise CannotCheck("the GDS holds no top cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise CannotCheck(f"the GDS holds {len(tops)} top cells ({names}), expected one")
-    return layout, tops[0]
 
 
 def extract_gates(layout, top, nets, dummy_nets=None):

@@ -19,6 +19,7 @@ BINARY = ["rows=4", "columns=4", "groups=1,2,4,8"]
 
 
 def load(name, path):
+    sys.path.insert(0, str(path.parent))
     specification = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)

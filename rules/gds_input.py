@@ -1,0 +1,30 @@
+# Reading a generated GDS for the layout checks
+
+import os
+
+import klayout.db as db
+
+
+class CannotCheck(Exception):
+    pass
+
+
+def read_top(path):
+    """Return the layout and its single top cell, or raise CannotCheck saying why not."""
+    if not os.path.exists(path):
+        raise CannotCheck("no such file")
+    if not os.path.isfile(path):
+        raise CannotCheck("not a file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0].replace(" in Layout.read", "")
+        raise CannotCheck(f"cannot read the GDS ({reason})") from None
+    tops = layout.top_cells()
+    if not tops:
+        raise CannotCheck("the GDS holds no top cell")
+    if len(tops) > 1:
+        names = ", ".join(cell.name for cell in tops)
+        raise CannotCheck(f"the GDS holds {len(tops)} top cells ({names}), expected one")
+    return layout, tops[0]
