@@ -155,8 +155,10 @@ proc liftree::cmim_placement {rows columns counts} {
     return $place
 }
 
-# Top plates rise to TopMetal2 tracks above their row, which end on TopMetal1 spines at the
-# left. Bottom plates drop to Metal4 tracks below their row, which end on Metal5 spines at the
+# Each top plate rises on a TopMetal1 pad into the channel above its row and drops through
+# TopVia1 to a Metal5 island, which lands on a Metal4 track of its group low in that channel.
+# Each bottom plate drops on Metal5 to a Metal4 track of its group high in the channel below
+# its row. Top tracks end on Metal5 spines at the left, bottom tracks on Metal5 spines at the
 # right. A dummy's top plate is tied to its own bottom plate by a TopVia1 above the unit.
 proc liftree::cmim_array {values} {
     dict with values {}
@@ -198,30 +200,46 @@ proc liftree::cmim_array {values} {
         lappend net $line
     }
 
-    # Set the pitches, whose gaps past the minimum halve the coupling between groups
-    set top_pitch 4000
-    set bottom_pitch 1300
-    set top_spine_pitch 6000
-    set bottom_spine_pitch 2000
+    # Set the channel geometry above a plate's top edge. The TopVia1 contact keeps the 1.117 um
+    # from the MIM contact below it that Magic asks, and its island keeps 0.24 um from the
+    # plate. Bottom plate vias keep 0.85 um from the MIM above them, past Magic's 0.81 um.
+    # Top tracks keep twice the minimum space, which cuts the coupling between groups' top
+    # plates by over a third.
+    set track_width 200
+    set top_pitch 620
+    set bottom_pitch 410
+    set island_bottom 240
+    set topvia_bottom 320
+    set pad_top 1260
+    set tie_top 940
+    set first_top_track 290
+    set last_bottom_gap 450
+    set spine_width 500
+    set spine_pitch 1500
 
-    # Size the channels. Every channel takes the height of the fullest so that mirror pairs
-    # stay symmetric, and its Metal4 tracks hang clear of the dummy ties below them.
+    # List the tracks of each row, the dummy net's bottom track lowest next to the top tracks
     set top_tracks {}
     set bottom_tracks {}
     foreach line $net {
-        set groups_here [lsort -integer -unique $line]
-        lappend top_tracks [lsearch -all -inline -not $groups_here -1]
-        lappend bottom_tracks $groups_here
+        set groups_here [lsearch -all -inline -not [lsort -integer -unique $line] -1]
+        lappend top_tracks $groups_here
+        lappend bottom_tracks [expr {-1 in $line ? [concat $groups_here -1] : $groups_here}]
     }
-    set channel 2000
-    for {set row 1} {$row < $grid_rows} {incr row} {
-        set channel [expr {max($channel, $top_pitch * [llength [lindex $top_tracks $row-1]],
-            $bottom_pitch * [llength [lindex $bottom_tracks $row]] + 1170)}]
+
+    # Size the channels. Every channel takes the height of the fullest so that mirror pairs
+    # stay symmetric. Top islands and bottom drops keep 0.24 um of Metal5 apart, and the
+    # TopMetal1 pads keep 1.64 um from the next row's top plates.
+    set channel [expr {$pad_top + 1640 - 800}]
+    for {set row 0} {$row < $grid_rows - 1} {incr row} {
+        set top_count [llength [lindex $top_tracks $row]]
+        set bottom_count [llength [lindex $bottom_tracks $row+1]]
+        set island [expr {max($tie_top, $first_top_track + $top_pitch * ($top_count - 1) + $track_width + 50)}]
+        set channel [expr {max($channel, $island + 240 + 50 + $last_bottom_gap + $bottom_pitch * ($bottom_count - 1))}]
     }
     set pitch_y [expr {$plate_y + $channel}]
-    set base [expr {600 + $bottom_pitch * [llength [lindex $bottom_tracks 0]]}]
+    set base [expr {100 + $last_bottom_gap + $bottom_pitch * ([llength [lindex $bottom_tracks 0]] - 1)}]
     set row_y [lmap row [lsearch -all $net *] {expr {$base + $row * $pitch_y}}]
-    set top_edge [expr {[lindex $row_y end] + $plate_y + $channel}]
+    set top_edge [expr {[lindex $row_y end] + $plate_y + $pad_top}]
     set right [expr {$grid_columns * $pitch_x - 600}]
 
     # Place the units
@@ -244,7 +262,7 @@ proc liftree::cmim_array {values} {
         }
     }
 
-    # Raise top plates to their tracks and tie the dummies
+    # Bring top plates down to their tracks and tie the dummies
     set top_reach [dict create]
     for {set row 0} {$row < $grid_rows} {incr row} {
         set plate_top [expr {[lindex $row_y $row] + $plate_y}]
@@ -252,17 +270,18 @@ proc liftree::cmim_array {values} {
         for {set column 0} {$column < $grid_columns} {incr column} {
             set group [lindex $net $row $column]
             set x [expr {$column * $pitch_x + $plate_x / 2}]
-            # Keep the TopVia1 1.2 um above the MIM contact, past the 1.117 um that Magic asks
+            liftree::rect metal6 [expr {$x - 820}] [expr {$plate_top - 800}] [expr {$x + 820}] [expr {$plate_top + $pad_top}]
             if {$group < 0} {
-                liftree::rect metal5 [expr {$x - 500}] [expr {$plate_top - 100}] [expr {$x + 500}] [expr {$plate_top + 1120}]
-                liftree::rect metal6 [expr {$x - 1000}] [expr {$plate_top - 800}] [expr {$x + 1000}] [expr {$plate_top + 1440}]
-                liftree::rect via5 [expr {$x - 310}] [expr {$plate_top + 400}] [expr {$x + 310}] [expr {$plate_top + 1020}]
-                continue
+                liftree::rect metal5 [expr {$x - 310}] [expr {$plate_top - 100}] [expr {$x + 310}] [expr {$plate_top + $tie_top}]
+            } else {
+                set track_y [expr {$plate_top + $first_top_track + $top_pitch * [lsearch $tracks $group]}]
+                liftree::rect metal5 [expr {$x - 310}] [expr {$plate_top + $island_bottom}] \
+                    [expr {$x + 310}] [expr {max($plate_top + $tie_top, $track_y + $track_width + 50)}]
+                liftree::via via4 $x [expr {$track_y + $track_width / 2}]
+                dict lappend top_reach $group [list $track_y [expr {$x + 300}]]
             }
-            set track_y [expr {$plate_top + 1000 + $top_pitch * [lsearch $tracks $group]}]
-            liftree::rect metal6 [expr {$x - 1000}] [expr {$plate_top - 800}] [expr {$x + 1000}] [expr {$track_y + 2000}]
-            liftree::rect via6 [expr {$x - 950}] [expr {$track_y + 50}] [expr {$x + 950}] [expr {$track_y + 1950}]
-            dict lappend top_reach $group [list $track_y [expr {$x + 1000}]]
+            liftree::rect via5 [expr {$x - 310}] [expr {$plate_top + $topvia_bottom}] \
+                [expr {$x + 310}] [expr {$plate_top + $tie_top}]
         }
     }
 
@@ -274,39 +293,38 @@ proc liftree::cmim_array {values} {
         for {set column 0} {$column < $grid_columns} {incr column} {
             set group [lindex $net $row $column]
             set x [expr {$column * $pitch_x + $plate_x / 2}]
-            set track_y [expr {$plate_bottom - 900 - $bottom_pitch * [lsearch $tracks $group]}]
+            set track_y [expr {$plate_bottom - $last_bottom_gap - $bottom_pitch * [lsearch $tracks $group]}]
             liftree::rect metal5 [expr {$x - 150}] [expr {$track_y - 50}] [expr {$x + 150}] $plate_bottom
-            liftree::via via4 $x [expr {$track_y + 150}]
-            dict lappend bottom_reach $group [list $track_y [expr {$x - 250}]]
+            liftree::via via4 $x [expr {$track_y + $track_width / 2}]
+            dict lappend bottom_reach $group [list $track_y [expr {$x - 300}]]
         }
     }
 
-    # Draw the top plate tracks and spines. The first spine keeps 1.64 um from the stubs of
-    # the first column, which are wider than a small unit.
-    set spine_edge [expr {min(-1000, $plate_x / 2 - 1000 - 2000)}]
+    # Draw the top plate tracks and spines, group 0 nearest the array
+    set top_spine [dict create]
     foreach group [lsort -integer [dict keys $top_reach]] {
-        set spine_right [expr {$spine_edge - $top_spine_pitch * $group}]
-        set spine_left [expr {$spine_right - 2000}]
+        set spine_right [expr {-600 - $spine_pitch * $group}]
+        set spine_left [expr {$spine_right - $spine_width}]
         set highest 0
         foreach track [lsort -unique -index 0 [dict get $top_reach $group]] {
             set track_y [lindex $track 0]
             set far [tcl::mathfunc::max {*}[lmap reach [dict get $top_reach $group] {
                 expr {[lindex $reach 0] == $track_y ? [lindex $reach 1] : [continue]}
             }]]
-            liftree::rect metal7 $spine_left $track_y $far [expr {$track_y + 2000}]
-            liftree::rect via6 [expr {$spine_left + 50}] [expr {$track_y + 50}] \
-                [expr {$spine_right - 50}] [expr {$track_y + 1950}]
-            set highest [expr {max($highest, $track_y + 2000)}]
+            liftree::rect metal4 $spine_left $track_y $far [expr {$track_y + $track_width}]
+            liftree::via via4 [expr {$spine_left + $spine_width / 2}] [expr {$track_y + $track_width / 2}]
+            set highest [expr {max($highest, $track_y + $track_width + 50)}]
         }
-        liftree::rect metal6 $spine_left 0 $spine_right $highest
+        liftree::rect metal5 $spine_left 0 $spine_right $highest
+        dict set top_spine $group [list $spine_left $spine_right]
     }
 
     # Draw the bottom plate tracks and spines, the dummy net's last
     set spines [concat [lsort -integer [lsearch -all -inline -not [dict keys $bottom_reach] -1]] -1]
     set index 0
     foreach group $spines {
-        set spine_left [expr {$right + 1000 + $bottom_spine_pitch * $index}]
-        set spine_right [expr {$spine_left + 500}]
+        set spine_left [expr {$right + 600 + $spine_pitch * $index}]
+        set spine_right [expr {$spine_left + $spine_width}]
         incr index
         set highest 0
         foreach track [lsort -unique -index 0 [dict get $bottom_reach $group]] {
@@ -314,9 +332,9 @@ proc liftree::cmim_array {values} {
             set near [tcl::mathfunc::min {*}[lmap reach [dict get $bottom_reach $group] {
                 expr {[lindex $reach 0] == $track_y ? [lindex $reach 1] : [continue]}
             }]]
-            liftree::rect metal4 $near $track_y $spine_right [expr {$track_y + 300}]
-            liftree::via via4 [expr {$spine_left + 250}] [expr {$track_y + 150}]
-            set highest [expr {max($highest, $track_y + 400)}]
+            liftree::rect metal4 $near $track_y $spine_right [expr {$track_y + $track_width}]
+            liftree::via via4 [expr {$spine_left + $spine_width / 2}] [expr {$track_y + $track_width / 2}]
+            set highest [expr {max($highest, $track_y + $track_width + 50)}]
         }
         liftree::rect metal5 $spine_left 0 $spine_right $highest
         dict set bottom_spine $group [list $spine_left $spine_right]
@@ -326,13 +344,13 @@ proc liftree::cmim_array {values} {
     set unit_l [format %g [expr {$length / 1000.0}]]
     set unit_w [format %g [expr {$width / 1000.0}]]
     foreach group [lsort -integer [dict keys $top_reach]] {
-        set spine_right [expr {$spine_edge - $top_spine_pitch * $group}]
-        liftree::pin T$group metal6 [expr {$spine_right - 2000}] 0 $spine_right 2000
+        lassign [dict get $top_spine $group] spine_left spine_right
+        liftree::pin T$group metal5 $spine_left 0 $spine_right $spine_width
         lassign [dict get $bottom_spine $group] spine_left spine_right
-        liftree::pin B$group metal5 $spine_left 0 $spine_right 500
+        liftree::pin B$group metal5 $spine_left 0 $spine_right $spine_width
     }
     lassign [dict get $bottom_spine -1] spine_left spine_right
-    liftree::pin $dummy metal5 $spine_left 0 $spine_right 500
+    liftree::pin $dummy metal5 $spine_left 0 $spine_right $spine_width
     set serial [dict create]
     for {set row 0} {$row < $grid_rows} {incr row} {
         for {set column 0} {$column < $grid_columns} {incr column} {
@@ -344,6 +362,6 @@ proc liftree::cmim_array {values} {
         }
     }
 
-    set left [expr {$spine_edge - $top_spine_pitch * ([llength $counts] - 1) - 2000}]
-    return [list $left 0 [expr {$right + 1000 + $bottom_spine_pitch * ([llength $spines] - 1) + 500}] $top_edge]
+    set left [expr {-600 - $spine_pitch * ([llength $counts] - 1) - $spine_width}]
+    return [list $left 0 [expr {$right + 600 + $spine_pitch * ([llength $spines] - 1) + $spine_width}] $top_edge]
 }

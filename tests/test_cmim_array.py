@@ -87,7 +87,8 @@ def edit_unit(source, target, place, move=(0, 0), widen=0, delete=False, label=N
 def test_drawn_array_passes(binary):
     result = run_check(binary, "--groups", "1,2,4,8")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "6 x 6 positions" in result.stdout and "groups 1,2,4,8, 21 dummies" in result.stdout
+    assert "6 x 6 positions at 6.800 x 10.570 um pitch" in result.stdout
+    assert "groups 1,2,4,8, 21 dummies" in result.stdout
 
 
 @pytest.mark.parametrize("place", [(2, 2), (0, 0), (5, 3)])
