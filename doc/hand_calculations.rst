@@ -162,34 +162,34 @@ Results
      - 1
      - 38.30
      - 38.30
-     - 38.79
-     - +1.3 %
-     - 49.79
-     - +30.0 %
+     - 38.98
+     - +1.8 %
+     - 47.32
+     - +23.5 %
    * - 1
      - 2
      - 76.60
      - 76.60
-     - 77.58
-     - +1.3 %
-     - 97.01
-     - +26.6 %
+     - 77.91
+     - +1.7 %
+     - 93.72
+     - +22.4 %
    * - 2
      - 4
      - 153.20
      - 153.20
-     - 155.21
-     - +1.3 %
-     - 191.03
-     - +24.7 %
+     - 155.74
+     - +1.7 %
+     - 185.14
+     - +20.8 %
    * - 3
      - 8
      - 306.40
      - 306.40
-     - 310.68
-     - +1.4 %
-     - 353.44
-     - +15.4 %
+     - 311.47
+     - +1.7 %
+     - 341.39
+     - +11.4 %
 
 The extraction gives every unit as ``cap_cmim`` with w = 5 um and l = 5 um, with the top
 plate first: 8 units between T3 and B3, 4 between T2 and B2, 2 between T1 and B1 and 1 between
@@ -202,12 +202,39 @@ time is driven with 1 V AC. The current in the group's bottom plate gives the ca
 between its two plates, wiring included (plates column). The current in the driven top plate
 gives all that the top node drives (top node column).
 
-The plate difference of group 3 is 4.28 fF, which is exactly the wiring capacitance between
-T3 and B3 in the extracted netlist. The top node of group 3 carries 47.04 fF of wiring: 22.36 fF
-to the substrate, 14.78 fF to T2, 4.28 fF to B3, 3.27 fF to VSS and 2.35 fF to the other
-nets. Note that a circuit that uses a group as a capacitor to ground sees this top-plate
-parasitic as well. It is 15 % of group 3 and 30 % of group 0, because the spines and tracks
-of a group do not shrink with its unit count.
+The plate difference of group 3 is 5.07 fF, which is exactly the wiring capacitance between
+T3 and B3 in the extracted netlist. The top node of group 3 carries 34.99 fF of wiring: 14.26 fF
+to T2, 7.94 fF to VSS, 5.71 fF to the substrate, 5.07 fF to B3 and 2.02 fF to the other nets.
+Note that a circuit that uses a group as a capacitor to ground sees this top-plate parasitic
+as well. It is 11.4 % of group 3 and 23.5 % of group 0, because the tracks and spines of a
+group do not shrink with its unit count.
+
+Most of the coupling between groups lies between neighbouring Metal4 tracks in the routing
+channels. The top tracks are placed at twice the minimum space and the bottom tracks at the
+minimum, and the dummy net's bottom track runs between the two sets in every channel. The
+table gives the sum of the capacitors between each pair of nets in the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Coupling (fF)
+   * - T2 and T3
+     - 14.26
+   * - T1 and T2
+     - 7.56
+   * - T0 and T1
+     - 4.17
+   * - other pairs of top plates
+     - 1.48
+   * - top plate of one group and bottom plate of another, all pairs
+     - 2.93
+   * - B2 and B3
+     - 24.03
+   * - other pairs of bottom plates
+     - 20.89
+   * - B3 and VSS
+     - 36.83
 
 A factor of 2 in the area coefficient or in the unit count would move the plate figures by
 50 % or more. The test ``test_extracted_groups_match_the_hand_value`` in
@@ -217,7 +244,7 @@ from the model files, and requires every group's plate capacitance within 10 % o
 Runs
 ~~~~
 
-The figures come from commit e9773f2, run from the top of the repository:
+The figures come from commit 4bf2502, run from the top of the repository:
 
 .. code-block:: sh
 
@@ -225,6 +252,7 @@ The figures come from commit e9773f2, run from the top of the repository:
    signoff extract signoff/liftree.toml cmim_binary
    /opt/eda/bin/python3 benches/mim_capacitance.py
 
-Only the typical corner was run. The best and worst corners, temperature and the mismatch
+The coupling table sums the capacitor lines of ``build/extracted/cmim_binary.spice`` from
+the same run by pair of nets. Only the typical corner was run. The best and worst corners, temperature and the mismatch
 model of ``cap_cmim`` were not simulated. The extraction holds coupling capacitances only,
 without wire resistance (the sign-off's default ``parasitics = "c"``).

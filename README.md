@@ -195,9 +195,9 @@ decoupling.
 
 | Port | Layer | Net |
 |---|---|---|
-| T0, T1, ... | TopMetal1 | top plate of each group |
-| B0, B1, ... | Metal5 | bottom plate of each group |
-| VSS (dummy) | Metal5 | both plates of every dummy unit |
+| T0, T1, ... | Metal5, spines at the left | top plate of each group |
+| B0, B1, ... | Metal5, spines at the right | bottom plate of each group |
+| VSS (dummy) | Metal5, last spine at the right | both plates of every dummy unit |
 
 Each group is made of pairs of units that mirror each other through the array centre, so the
 centroid of a group with an even count lies on the centre. A group with an odd count takes the
@@ -216,13 +216,23 @@ placed as follows (top row first, `-` is the spare unit).
 3 2 3 3
 ```
 
-The units sit on one pitch in both directions, 0.6 um of Metal5 apart in x and one routing
-channel apart in y. Each top plate rises on TopMetal1 to a TopMetal2 track of its group in the
-channel above its row, and the tracks join a TopMetal1 spine per group at the left. Each bottom
-plate drops on Metal5 to a Metal4 track in the channel below its row, and the tracks join a
-Metal5 spine per net at the right. Every channel has the height of the fullest one, so that the
-mirror pairs stay symmetric. A dummy unit's top plate is tied to its own bottom plate by a
-TopVia1 just above the unit, and its bottom plate rides the dummy net's Metal4 tracks.
+The units sit on one grid, 0.6 um of Metal5 apart in x and one routing channel apart in y. Each
+top plate rises on a TopMetal1 pad into the channel above its row. A TopVia1 there takes it
+down to a Metal5 island just above the unit, and a Via4 from the island lands on a Metal4 track
+of its group low in the channel. Each bottom plate drops on Metal5 to a Metal4 track of its
+group high in the channel below its row. Top and bottom tracks therefore share a channel in two
+bands, with the dummy net's bottom track between them. The top tracks are 0.2 um wide at a 0.62
+um pitch, and the bottom tracks at 0.41 um. Every top track ends on a Metal5 spine of its group
+at the left, and every bottom track on a Metal5 spine of its net at the right. The ports are
+labelled at the foot of the spines, so you reach both plates of every group on Metal5. A dummy
+unit's top plate is tied to its own bottom plate by a TopVia1 just above the unit, and its
+bottom plate rides the dummy net's tracks.
+
+Every channel has the height of the fullest one, so that the mirror pairs stay symmetric. The
+channel must also keep the TopMetal1 pads 1.64 um (TM1.b) from the top plates of the next row,
+which sets a floor of 2.1 um. In `cmim_binary` the fullest channel holds four top and four
+bottom tracks and is 4.37 um high, so the row pitch is 10.57 um for a 6.2 um unit (`make
+mim-check` prints the pitches).
 
 Both plates of a dummy share one net. signoff's lvs compares the dummies like any other
 device. The kit's KLayout deck purges them from the extracted layout, so `rules/klayout_lvs.py`
