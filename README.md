@@ -252,7 +252,7 @@ group's capacitance is compared with a hand calculation in `doc/hand_calculation
 | ladder check | `rules/ladder_check.py GDS ...` | a folded ladder segment holds every tap T0 to Tn once, one unit between each two neighbouring taps, a dummy unit beyond both ends of the string, and taps T(n/2 + m) and T(n/2 - m) mirrored across the fold within 5 nm with no tap between them |
 | ladder resistance | `make ladder-resistance` | extracts `ladder_folded16` and prints its resistance from T0 to T16 at res_typ (`benches/ladder_resistance.spice`) |
 | tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance and the group capacitances against their hand calculations, and the pair check, the ladder check, the MIM check and KLayout LVS on every built cell |
-| planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks a generator on purpose, and the pair check or the ladder check must fail on the cells it then draws |
+| planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks a generator on purpose, and the pair check, the ladder check or the MIM check must fail on the cells it then draws, while both LVS tools still match |
 
 The cells in `signoff/liftree.toml` are the generators at their defaults and at the sizes that
 the comparator will use, with the extremes of the pair's parameters.
