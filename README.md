@@ -237,7 +237,8 @@ mim-check` prints the pitches).
 Both plates of a dummy share one net. signoff's lvs compares the dummies like any other
 device. The kit's KLayout deck purges them from the extracted layout, so `rules/klayout_lvs.py`
 leaves capacitor lines whose two plates share a net out of its copy of the schematic. Each
-group's capacitance is compared with a hand calculation in `doc/hand_calculations.rst`.
+group's capacitance is compared with a hand calculation in Hand calculations, section MIM
+array capacitance.
 
 ## Checks
 
