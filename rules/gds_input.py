@@ -1,6 +1,8 @@
-# Reading a generated GDS for the layout checks
+# Inputs of the layout checks: a generated GDS and lengths in nm
 
+import argparse
 import os
+from fractions import Fraction
 
 import klayout.db as db
 
@@ -28,3 +30,14 @@ def read_top(path):
         names = ", ".join(cell.name for cell in tops)
         raise CannotCheck(f"the GDS holds {len(tops)} top cells ({names}), expected one")
     return layout, tops[0]
+
+
+def nanometres(text):
+    """Parse a non-negative length in nm for argparse."""
+    try:
+        value = Fraction(text)
+    except (ValueError, ZeroDivisionError):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a length in nm") from None
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"'{text}' is negative")
+    return value

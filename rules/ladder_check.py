@@ -8,7 +8,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from gds_input import CannotCheck, read_top
+from gds_input import CannotCheck, nanometres, read_top
 
 DRAWN = {
     "gatpoly": (5, 0),
@@ -215,16 +215,6 @@ def check(path, tolerance_nm):
     for finding in findings:
         print(f"{path}:   {finding}")
     return not findings
-
-
-def nanometres(text):
-    try:
-        value = Fraction(text)
-    except (ValueError, ZeroDivisionError):
-        raise argparse.ArgumentTypeError(f"'{text}' is not a length in nm") from None
-    if value < 0:
-        raise argparse.ArgumentTypeError(f"'{text}' is negative")
-    return value
 
 
 def main():

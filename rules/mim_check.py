@@ -10,7 +10,7 @@ from statistics import median
 
 import klayout.db as db
 
-from gds_input import CannotCheck, read_top
+from gds_input import CannotCheck, nanometres, read_top
 
 DRAWN = {
     "metal4": (50, 0),
@@ -214,16 +214,6 @@ def unit_counts(text):
     if not re.fullmatch(r"[1-9][0-9]*(,[1-9][0-9]*)*", text):
         raise argparse.ArgumentTypeError(f"'{text}' is not a comma list of unit counts such as 1,2,4,8")
     return [int(count) for count in text.split(",")]
-
-
-def nanometres(text):
-    try:
-        value = Fraction(text)
-    except (ValueError, ZeroDivisionError):
-        raise argparse.ArgumentTypeError(f"'{text}' is not a length in nm") from None
-    if value < 0:
-        raise argparse.ArgumentTypeError(f"'{text}' is negative")
-    return value
 
 
 def main():

@@ -257,8 +257,7 @@ def test_hand_value_is_near_the_plan():
 
 
 def test_bench_agrees_with_hand_value():
-    if not (ROOT / "build/cells/ladder_folded16.gds").is_file():
-        pytest.skip("run make first")
+    assert (ROOT / "build/cells/ladder_folded16.gds").is_file(), "no built cell: run make cells first"
     env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     print("signoff extract signoff/liftree.toml ladder_folded16")
     extract = subprocess.run(["signoff", "extract", "signoff/liftree.toml", "ladder_folded16"],

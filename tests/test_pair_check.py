@@ -111,8 +111,7 @@ def test_missing_ga_label_fails(tmp_path):
 def test_built_cells_pass():
     cells = sorted((ROOT / "build" / "cells").glob("pair*.gds"))
     cells += sorted((ROOT / "build" / "cells").glob("guarded_pair*.gds"))
-    if not cells:
-        pytest.skip("run make first")
+    assert cells, "no built cell: run make cells first"
     result = run_check(*cells)
     assert result.returncode == 0, result.stdout + result.stderr
 
