@@ -1,4 +1,4 @@
-# Inputs of the layout checks: a generated GDS and lengths in nm
+# Inputs of the layout checks: a generated GDS, its layers and lengths in nm
 
 import argparse
 import os
@@ -31,6 +31,17 @@ def read_top(path):
         raise CannotCheck(f"the GDS holds {len(tops)} top cells ({names}), expected one")
     return layout, tops[0]
 
+
+
+def load_layers(layout, top, drawn_layers, label_layers):
+    """Flatten the top cell and load its drawn and label layers into a LayoutToNetlist."""
+    top.flatten(True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    drawn = {name: extractor.make_layer(layout.layer(*number), name)
+             for name, number in drawn_layers.items()}
+    labels = {name: extractor.make_text_layer(layout.layer(*number), name + "_label")
+              for name, number in label_layers.items()}
+    return extractor, drawn, labels
 
 def nanometres(text):
     """Parse a non-negative length in nm for argparse."""

@@ -8,7 +8,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from gds_input import CannotCheck, nanometres, read_top
+from gds_input import CannotCheck, load_layers, nanometres, read_top
 
 DRAWN = {
     "gatpoly": (5, 0),
@@ -36,14 +36,8 @@ class Unit:
 
 
 def extract(layout, top):
-    top.flatten(True)
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
     # Load layers. The rppd body is no conductor here, so each head is its own node.
-    drawn = {name: extractor.make_layer(layout.layer(*number), name)
-             for name, number in DRAWN.items()}
-    labels = {name: extractor.make_text_layer(layout.layer(*number), name + "_label")
-              for name, number in LABELS.items()}
+    extractor, drawn, labels = load_layers(layout, top, DRAWN, LABELS)
     bodies = (drawn["polyres"] & drawn["extblock"]).merged()
     heads = drawn["gatpoly"] - drawn["polyres"]
     extractor.register(heads, "heads")

@@ -10,7 +10,7 @@ from statistics import median
 
 import klayout.db as db
 
-from gds_input import CannotCheck, nanometres, read_top
+from gds_input import CannotCheck, load_layers, nanometres, read_top
 
 DRAWN = {
     "metal4": (50, 0),
@@ -43,14 +43,8 @@ class Unit:
 
 # Find the units and the labels on the nets of their top (MIM) and bottom (Metal5) plates
 def extract_units(layout, top):
-    top.flatten(True)
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
     # Load layers
-    drawn = {name: extractor.make_layer(layout.layer(*number), name)
-             for name, number in DRAWN.items()}
-    labels = {name: extractor.make_text_layer(layout.layer(*number), name + "_label")
-              for name, number in LABELS.items()}
+    extractor, drawn, labels = load_layers(layout, top, DRAWN, LABELS)
 
     # Connect layers, the MIM to TopMetal1 through Vmim and never to Metal5
     for lower, upper in zip(STACK, STACK[1:]):

@@ -5,9 +5,7 @@ import argparse
 import sys
 from fractions import Fraction
 
-import klayout.db as db
-
-from gds_input import CannotCheck, nanometres, read_top
+from gds_input import CannotCheck, load_layers, nanometres, read_top
 
 DRAWN = {
     "activ": (1, 0),
@@ -67,14 +65,8 @@ def centroid(gates):
 
 
 def extract_gates(layout, top, nets, dummy_nets=None):
-    top.flatten(True)
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
     # Load layers
-    drawn = {name: extractor.make_layer(layout.layer(*number), name)
-             for name, number in DRAWN.items()}
-    labels = {name: extractor.make_text_layer(layout.layer(*number), name + "_label")
-              for name, number in LABELS.items()}
+    extractor, drawn, labels = load_layers(layout, top, DRAWN, LABELS)
     gate = drawn["activ"] & drawn["poly"]
     diffusion = drawn["activ"] - drawn["poly"]
     extractor.register(gate, "gate")
