@@ -5,7 +5,7 @@ set liftree::cmim_array_parameters {
     {l number 5.0}
     {rows integer 2}
     {columns integer 2}
-    {groups counts all}
+    {groups text all}
     {dummy name VSS}
 }
 
@@ -170,11 +170,8 @@ proc liftree::cmim_array {values} {
     liftree::within columns $columns 1 16 ""
     set width [liftree::nm w $w]
     set length [liftree::nm l $l]
-    foreach name {w l} value [list $width $length] {
-        if {$value % 10 != 0} {
-            fail "$name = [set $name] um is not a multiple of 10 nm, so the unit has no centre on the grid"
-        }
-    }
+    liftree::even_step w $width unit
+    liftree::even_step l $length unit
     set counts [liftree::cmim_counts $groups [expr {$rows * $columns}] $rows $columns]
     set tops [lmap index [lsearch -all $counts *] {string cat T $index}]
     set bottoms [lmap index [lsearch -all $counts *] {string cat B $index}]

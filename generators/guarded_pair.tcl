@@ -19,11 +19,12 @@ proc liftree::guarded_pair {values} {
     set ring_width [dict get $values ring_width]
     liftree::within ring_width $ring_width 0.3 10.0
     set body [expr {[dict get $values type] eq "nmos" ? "VSS" : "VDD"}]
-    set pair [dict remove $values ring_width]
+    set pair [dict create]
+    foreach row $liftree::pair_parameters {
+        dict set pair [lindex $row 0] [lindex $row 2]
+    }
+    set pair [dict merge $pair [dict remove $values ring_width]]
     dict set pair body $body
-    dict set pair form pair
-    dict set pair pmos_w {}
-    dict set pair series 2
     set outline [liftree::pair $pair]
 
     # Keep the rings 0.9 um off the outline, clear of the pair's own n-well (0.4 um)

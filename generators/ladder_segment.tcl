@@ -42,11 +42,8 @@ proc liftree::ladder_segment {values} {
     if {$width < 530} {
         fail "w = $w um is under 0.53 um, the narrowest unit whose head Metal2 meets the Metal2 area rule"
     }
-    foreach name {w l} value [list $width $length] {
-        if {$value % 10} {
-            fail "$name = [set $name] um is not a multiple of 10 nm, so the kit device has no centre on the 5 nm grid"
-        }
-    }
+    liftree::even_step w $width "kit device"
+    liftree::even_step l $length "kit device"
     if {$folded && $n % 2} {
         fail "n = $n is odd, but a folded segment turns at its centre tap T(n/2), so n must be even"
     }

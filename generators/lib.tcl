@@ -28,6 +28,13 @@ proc liftree::nm {name value} {
     return $rounded
 }
 
+# Refuse a length (nm) off the 10 nm step, whose centre would fall off the 5 nm grid
+proc liftree::even_step {name value what} {
+    if {$value % 10 != 0} {
+        fail "$name = [um $value] um is not a multiple of 10 nm, so the $what has no centre on the 5 nm grid"
+    }
+}
+
 # Paint one rectangle given in nm
 proc liftree::rect {layer x0 y0 x1 y1} {
     if {$x1 <= $x0 || $y1 <= $y0} {
@@ -169,6 +176,10 @@ proc liftree::parameters {table words} {
                     fail "$key = '$value' is not a net name"
                 }
             }
+            text {}
+            default {
+                fail "parameter table gives $key the unknown kind '$kind'"
+            }
         }
     }
     return $values
@@ -230,9 +241,7 @@ proc liftree::finger_nm {name width fingers} {
         fail "$name / fingers = [format %.4g $finger] um is under 0.3 um, the narrowest finger the rows draw without dog-bone diffusion"
     }
     set finger_nm [nm "$name / fingers" $finger]
-    if {$finger_nm % 10 != 0} {
-        fail "$name / fingers = [format %.4g $finger] um is not a multiple of 10 nm, so the device has no centre on the grid"
-    }
+    even_step "$name / fingers" $finger_nm device
     return $finger_nm
 }
 
