@@ -36,7 +36,7 @@ ladder_folded16 = ladder_segment n=16 folded=1
 
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
-.PHONY: all cells signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance clean
+.PHONY: all cells signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance ring-check clean
 
 all: cells
 
@@ -63,6 +63,9 @@ mim-check: cells
 
 ladder-check: cells
 	$(PYTHON) rules/ladder_check.py $(CELLS)/ladder_folded16.gds
+
+ring-check: cells
+	$(PYTHON) rules/ring_check.py $(CELLS)/comparator.gds
 
 ladder-resistance: cells
 	signoff extract signoff/liftree.toml ladder_folded16

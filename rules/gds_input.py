@@ -52,3 +52,27 @@ def nanometres(text):
     if value < 0:
         raise argparse.ArgumentTypeError(f"'{text}' is negative")
     return value
+
+
+def placements(layout, cell, wanted, trans=None):
+    """Yield (cell, transformation) for every placement at or below cell that wanted accepts.
+
+    The transformation maps the placed cell into the coordinates in which cell sits at trans.
+    The search does not look inside a placement it has accepted.
+    """
+    accepted = {each.cell_index() for each in layout.each_cell() if wanted(each)}
+    reaching = {each.cell_index() for each in layout.each_cell()
+                if each.cell_index() in accepted or accepted.intersection(each.called_cells())}
+
+    def walk(here, here_trans):
+        if here.cell_index() in accepted:
+            yield here, here_trans
+            return
+        for instance in here.each_inst():
+            if instance.cell_index not in reaching:
+                continue
+            child = layout.cell(instance.cell_index)
+            for element in instance.cell_inst.each_cplx_trans():
+                yield from walk(child, here_trans * element)
+
+    yield from walk(cell, trans if trans is not None else db.ICplxTrans())

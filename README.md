@@ -251,6 +251,7 @@ array capacitance.
 | group capacitance | `benches/mim_capacitance.py` | the group capacitances of the extracted `cmim_binary` at the typical corner against the kit's model |
 | mirror ratio | `[[bench]] mirror_ratio` in `signoff/liftree.toml` (`benches/mirror_ratio.sp`) | own rows of the sign-off at every corner: the extracted `mirror` at 10 uA gives 0.98 to 1.02 times its reference current, and `mirror_pmos` 2.94 to 3.06 times |
 | ladder check | `rules/ladder_check.py GDS ...` | a folded ladder segment holds every tap T0 to Tn once, one unit between each two neighbouring taps, a dummy unit beyond both ends of the string, and taps T(n/2 + m) and T(n/2 - m) mirrored across the fold within 5 nm with no tap between them |
+| ring check | `rules/ring_check.py GDS` (`make ring-check` on `comparator`) | every placement of the comparator sits in a closed substrate ring around all its gates and its n-well, and every row of its pair cells ends in dummy gates tied to the substrate ring or an n-well ring |
 | ladder resistance | `make ladder-resistance` | extracts `ladder_folded16` and prints its resistance from T0 to T16 at res_typ (`benches/ladder_resistance.spice`) |
 | tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance and the group capacitances against their hand calculations, and the pair check, the ladder check, the MIM check and KLayout LVS on every built cell |
 | planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks a generator on purpose, and the pair check, the ladder check or the MIM check must fail on the cells it then draws, while both LVS tools still match |
@@ -295,6 +296,29 @@ unit belongs to group k when its top plate (MIM) is on a net labelled Tk and its
 (Metal5) on a net labelled Bk. Every position of the outer ring must hold a unit on no group's
 net. The check exits 0 on a pass and 1 with a line for each failure. It exits 2 when it cannot
 check, on a missing or unreadable GDS, a layout without MIM or bad options.
+
+The ring check finds every placement of the comparator cell in the hierarchy, the top cell
+included (`--cell` names another cell), and judges each one in top-cell coordinates, so any
+rotation or mirror is covered. A p+ tap is Activ with pSD outside NWell and off GatPoly. The
+n-well and poly of the whole top cell count here, so a neighbour's shape across the ring opens
+it. The ring is closed when one tap shape has a hole around every gate and every n-well shape of
+the placement, and it must carry at least one contact. An open ring is reported with each gap
+where its inside reaches its outer edge, by side and span.
+
+Every cell inside the placement whose name matches `--pair-cells` (default `*pair*`) is taken as
+a pair. Its rows follow the diffusion and not the y extents. The row direction is the axis along
+which diffusion meets the gates, and diffusion strips that overlap across that axis form one
+row, because the pair generator draws every finger on its own Activ island. The first and last
+gate of every row must be on the net of the substrate ring or of an n-well ring (an N+ tap shape
+in NWell with a hole). Nets are traced through poly, contacts, metals and vias, and a tap joins
+its substrate or its well as it does in LVS. A dummy tied to the pair's own body tap therefore
+counts as tied to the ring, while a VSS label alone does not.
+
+The ring check prints a line for each placement, numbered by origin x and then y, and exits 0
+when all pass and 1 when any fails. It exits 2 when it cannot check, on a missing or unreadable
+GDS, no placement of the cell, a placement without a tap around its gates or turned off the 90
+degree grid, or bad options. `make ring-check` is not part of `make test` until the comparator
+is built.
 
 Neither LVS tool compares a cell without devices, so the lone rings are listed misses in both.
 The rings are compared with devices inside them in `guarded_pair_pmos` and
