@@ -36,14 +36,22 @@ ladder_folded16 = ladder_segment n=16 folded=1
 
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
-.PHONY: all cells signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance clean
+# Sign-off netlists drawn in xschem
+SCHEMATICS = comparator
+
+.PHONY: all cells schematics signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance clean
 
 all: cells
 
-cells: $(PRIMITIVES:%=$(CELLS)/%.gds)
+cells: $(PRIMITIVES:%=$(CELLS)/%.gds) schematics
+
+schematics: $(SCHEMATICS:%=$(CELLS)/%.spice)
 
 $(CELLS)/%.gds $(CELLS)/%.mag $(CELLS)/%.spice &: $(GENERATOR_SOURCES) Makefile
 	generators/gencell $(firstword $($*)) $* $(wordlist 2,99,$($*))
+
+$(CELLS)/comparator.spice: cells/comparator/comparator.sch cells/comparator/comparator.sym cells/xschemrc cells/netlist
+	cells/netlist $< $@
 
 signoff: cells
 	signoff run signoff/liftree.toml

@@ -1,0 +1,7 @@
+# liftree xschem setup
+
+# Generic devices, the kit's symbols, then the project's cells
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

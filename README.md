@@ -36,6 +36,7 @@ fails when the sign-off fails.
 | KLayout 0.30 with its Python module (`$PYTHON_EXE`) | the kit's LVS deck, the project's layout checks |
 | netgen, ngspice | called by `signoff` |
 | GNU make, bash, rsync | the build; rsync only to copy the lock |
+| xschem 3.4 | the schematics in `cells/`, netlisted in batch; `.ci/run` installs it with apt-get when it is missing |
 | pytest | the tests, installed by `make test` from `tests/requirements.txt` |
 
 The Makefile sets `PDK=ihp-sg13g2` itself, because the machine may name another kit in its
@@ -240,6 +241,50 @@ leaves capacitor lines whose two plates share a net out of its copy of the schem
 group's capacitance is compared with a hand calculation in Hand calculations, section MIM
 array capacitance.
 
+## Schematics
+
+A cell that is drawn by hand rather than by one generator has an xschem schematic and symbol
+in `cells/CELL/`, built from the kit's device symbols (`sg13g2_pr/sg13_lv_nmos.sym` and
+`sg13_lv_pmos.sym`). The schematic's netlist is the cell's sign-off schematic, which signoff's
+lvs and `rules/klayout_lvs.py` compare with the layout. `make schematics` (also part of
+`make cells`) writes it to `build/cells/CELL.spice` with `cells/netlist`. To open a schematic
+in the editor, give it the project's start-up file:
+
+```
+xschem --rcfile cells/xschemrc cells/comparator/comparator.sch
+```
+
+`cells/xschemrc` sets only the symbol path, so nothing in your own `~/.xschem` is read. The
+netlister runs xschem with a home folder of its own under `build/xschem/`, because xschem
+writes into `$HOME/.xschem` and crashes when `HOME` is unset. It writes an LVS netlist, in
+which every device is an `M` element named `M` followed by its name in the schematic. xschem's
+ordinary SPICE netlist names the same devices `X` followed by that name, as the kit's models
+are subcircuits. The netlister exits 1 and leaves no netlist when xschem exits with an error
+or prints a warning, when a symbol is missing, when the `.subckt` line differs from the
+symbol's pins in name or order, when the netlist holds no device, and when a MOS terminal is
+alone on its net. The last case catches a wire that was lost in the drawing, which xschem
+names `net1` without a warning.
+
+### comparator
+
+The schematic holds the 47 devices of the comparator's reference device list with its
+names, nets, W, L and ng. The layout's dummies are not drawn, as both LVS tools drop shorted
+dummies. The input stage (both pairs and the clocked tail) is in the middle, the latch and its
+reset switches above it, the output inverters and the ready detector to the right, and the two
+signal replicas to the left. The internal nets are XP, XN, QP, QN, INPI, INNI, TAIL, NR, NS,
+R1P, R2P, R1N and R2N.
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | input | signal, through the replicas to the signal pair (INPI, INNI) |
+| REFP, REFN | input | reference pair; REFN drives the XP side |
+| CLK | input | low resets, high evaluates |
+| OUTP, OUTN | output | OUTP high when INP - INN > REFP - REFN; both low in reset |
+| READY | output | high once either output is high |
+| VDD, VSS | supply | 1.2 V and ground |
+
+The ports are in this order in the `.subckt` line, which the symbol sets.
+
 ## Checks
 
 | Check | Command | What it judges |
@@ -253,6 +298,7 @@ array capacitance.
 | ladder check | `rules/ladder_check.py GDS ...` | a folded ladder segment holds every tap T0 to Tn once, one unit between each two neighbouring taps, a dummy unit beyond both ends of the string, and taps T(n/2 + m) and T(n/2 - m) mirrored across the fold within 5 nm with no tap between them |
 | ladder resistance | `make ladder-resistance` | extracts `ladder_folded16` and prints its resistance from T0 to T16 at res_typ (`benches/ladder_resistance.spice`) |
 | tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance and the group capacitances against their hand calculations, and the pair check, the ladder check, the MIM check and KLayout LVS on every built cell |
+| comparator schematic | `tests/test_comparator_schematic.py` (in `make test`) | the netlist of `cells/comparator` has the ports in order and exactly the devices, nets, W, L and ng of `tests/fixtures/comparator_reference.spice`, with equal W totals for every connection; netgen with the kit's setup matches the two uniquely without property errors; the rule fails and leaves no netlist on a truncated, garbled or empty schematic, a missing device symbol, pin or wire, and a missing cell symbol |
 | planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks a generator on purpose, and the pair check, the ladder check or the MIM check must fail on the cells it then draws, while both LVS tools still match |
 
 The cells in `signoff/liftree.toml` are the generators at their defaults and at the sizes that
@@ -305,6 +351,7 @@ The rings are compared with devices inside them in `guarded_pair_pmos` and
 | Folder | Contents |
 |---|---|
 | `generators/` | one Magic Tcl generator a primitive, `lib.tcl` with the shared helpers, `run.tcl` and `gencell` to run one in batch Magic |
+| `cells/` | xschem schematics and symbols, one folder a cell, with `xschemrc` and the netlister `netlist` |
 | `rules/` | the project's layout checks |
 | `benches/` | ngspice benches on extracted netlists and their scripts |
 | `signoff/` | the sign-off configuration, the locked specification copy and `pending` |
