@@ -36,14 +36,20 @@ ladder_folded16 = ladder_segment n=16 folded=1
 
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
+# Cells drawn by their own layout scripts, cells/NAME/NAME.tcl
+LAYOUTS = comparator
+
 .PHONY: all cells signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance clean
 
 all: cells
 
-cells: $(PRIMITIVES:%=$(CELLS)/%.gds)
+cells: $(PRIMITIVES:%=$(CELLS)/%.gds) $(LAYOUTS:%=$(CELLS)/%.gds)
 
 $(CELLS)/%.gds $(CELLS)/%.mag $(CELLS)/%.spice &: $(GENERATOR_SOURCES) Makefile
 	generators/gencell $(firstword $($*)) $* $(wordlist 2,99,$($*))
+
+$(CELLS)/comparator.gds $(CELLS)/comparator.mag $(CELLS)/comparator_layout.spice &: cells/comparator/comparator.tcl cells/layout $(GENERATOR_SOURCES) Makefile
+	cells/layout comparator
 
 signoff: cells
 	signoff run signoff/liftree.toml
@@ -52,7 +58,7 @@ deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r tests/requirements.txt
 
 lvs-klayout: cells
-	$(PYTHON) rules/klayout_lvs.py --pending signoff/pending --work build/klayout_lvs $(PRIMITIVES:%=$(CELLS)/%.gds)
+	$(PYTHON) rules/klayout_lvs.py --pending signoff/pending --work build/klayout_lvs $(PRIMITIVES:%=$(CELLS)/%.gds) $(LAYOUTS:%=$(CELLS)/%.gds)
 
 pair-check: cells
 	$(PYTHON) rules/pair_check.py $(addprefix $(CELLS)/,$(addsuffix .gds,$(filter pair_% guarded_pair_%,$(PRIMITIVES))))

@@ -4,6 +4,7 @@ namespace eval liftree {
     variable netlist {}
     variable ports {}
     variable gds_shapes {}
+    variable drawn {}
 }
 
 # Report a refused parameter or a drawing fault and stop
@@ -250,15 +251,19 @@ proc liftree::finger_nm {name width fingers} {
 # unit is {name fingers drain gate source}. Nets of a row run on metal3 tracks, sources and
 # drains below the devices and gates above. Nets on more than one row are joined by metal2
 # risers at the left, and a track of the row's own body net is tied down to its tap strip.
-# Ports are labelled on the first track or tap strip that carries them.
-proc liftree::rows {rows ports} {
+# Ports are labelled on the first track or tap strip that carries them. A row may have no
+# dummies, and with join 0 the tracks of a net on several rows are left for the caller to
+# join. Every track and tap strip is recorded in liftree::drawn as {net layer x0 y0 x1 y1}, and
+# the span of each row's devices and dummies as {{} devices x0 y0 x1 y1}.
+proc liftree::rows {rows ports {join 1}} {
+    variable drawn
     set track 200
     set track_pitch 410
 
     # Nets on more than one row
     set risers {}
     set seen {}
-    foreach row $rows {
+    foreach row [expr {$join ? $rows : {}}] {
         set nets {}
         foreach net [concat [dict get $row below] [dict get $row above]] {
             if {$net ni $nets} {
@@ -297,6 +302,10 @@ proc liftree::rows {rows ports} {
             lappend slots [list [expr {$x + $dummy_width / 2}]]
             incr x [expr {$dummy_width + 420}]
         }
+        # Without dummies the tap strip runs on under the tie of the body track
+        if {[dict get $row dummies] == 0} {
+            incr x 450
+        }
         set right [expr {max($right, $x - 420)}]
         lappend plans [list $slots $track_right]
     }
@@ -322,6 +331,7 @@ proc liftree::rows {rows ports} {
 
         # Body tap strip
         liftree::tap_strip [expr {$type eq "nmos" ? "psd" : "nsd"}] 0 $base $right [expr {$base + 400}]
+        lappend drawn [list $body metal1 0 [expr {$base + 50}] $right [expr {$base + 350}]]
 
         # Source and drain tracks below the devices
         set track_y [dict create]
@@ -352,6 +362,7 @@ proc liftree::rows {rows ports} {
                 liftree::via via1 $x [expr {$base + 200}]
             }
             liftree::rect metal3 $track_left $y $end [expr {$y + $track}]
+            lappend drawn [list $net metal3 $track_left $y $end [expr {$y + $track}]]
         }
 
         # Devices
@@ -403,6 +414,7 @@ proc liftree::rows {rows ports} {
         if {$type eq "pmos"} {
             liftree::rect nwell -400 [expr {$base - 400}] [expr {$right + 400}] $next_base
         }
+        lappend drawn [list {} devices $start $base [expr {$track_right + 420 * [dict get $row dummies] + ($pitch + 300) * [dict get $row dummies]}] $next_base]
         set base $next_base
         lappend row_tracks $track_y
     }

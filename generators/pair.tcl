@@ -29,11 +29,14 @@ proc liftree::pair {values} {
     liftree::within l $l 0.13 10.0
     liftree::within w $w 0.15 200.0
     liftree::within fingers $fingers 1 64 ""
-    liftree::within dummies $dummies 1 4 ""
+    liftree::within dummies $dummies 0 4 ""
     set length [liftree::nm l $l]
     switch $form {
         pair {
             liftree::unused $values $form {pmos_w series}
+            if {$dummies < 1} {
+                liftree::fail "dummies = $dummies leaves the pair's row ends bare; a pair needs at least one dummy at each end"
+            }
             return [liftree::common_centroid $values $length]
         }
         single {
