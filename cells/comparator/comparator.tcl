@@ -144,9 +144,9 @@ proc drop {placed net x} {
     return $ys
 }
 
-# Run a metal4 line at x through the tracks of a net in the given blocks and to extra heights
-proc route {net x blocks {reach {}}} {
-    set ys $reach
+# Drop a net's vias in the given blocks; returns the heights that its line must span
+proc reach {net x blocks extra} {
+    set ys $extra
     foreach placed $blocks {
         set found [drop $placed $net $x]
         if {![llength $found]} {
@@ -154,8 +154,28 @@ proc route {net x blocks {reach {}}} {
         }
         lappend ys {*}$found
     }
+    return $ys
+}
+
+# Paint a metal4 line at x over the span of the heights
+proc line {x ys} {
     liftree::rect metal4 [expr {$x - 100}] [expr {[tcl::mathfunc::min {*}$ys] - 150}] \
         [expr {$x + 100}] [expr {[tcl::mathfunc::max {*}$ys] + 150}]
+}
+
+# Run a metal4 line at x through the tracks of a net in the given blocks and to extra heights
+proc route {net x blocks {extra {}}} {
+    line $x [reach $net $x $blocks $extra]
+}
+
+# Run the lines of two nets at -x and x over one span, so they load their nets alike
+proc mirrored {left right x blocks {extra {}} {right_blocks {}}} {
+    if {![llength $right_blocks]} {
+        set right_blocks $blocks
+    }
+    set ys [concat [reach $left -$x $blocks $extra] [reach $right $x $right_blocks $extra]]
+    line -$x $ys
+    line $x $ys
 }
 
 # Stack vias from a metal1 ring up to metal4 at (x, y)
@@ -378,24 +398,22 @@ foreach side {P N} sign {-1 1} {
     route R2$side [expr {$sign * 3570}] [list [lindex $blocks 1] [lindex $blocks 3]]
     route VDD [expr {$sign * 3990}] $nmos_side [list [stack [expr {$sign * 3990}] [expr {[lindex $lower_ring 3] - 310 - $ring_width / 2}]]]
     route VSS [expr {$sign * 4410}] $pmos_side [list [stack [expr {$sign * 4410}] $lower_centre]]
-    route IN${side}I [expr {$sign * 1470}] [concat $blocks [list $placed_signal]]
 }
+mirrored INPI INNI 1470 [concat [lmap key {pmos,a pmos,b nmos,a nmos,b} {dict get $replica $key,P}] \
+    [list $placed_signal]] {} [concat [lmap key {pmos,a pmos,b nmos,a nmos,b} {dict get $replica $key,N}] \
+    [list $placed_signal]]
 
 # Reference inputs from the bottom edge
-route REFN -1890 [list $placed_reference] [list [expr {$bottom - $ring_width + 150}]]
-route REFP 1890 [list $placed_reference] [list [expr {$bottom - $ring_width + 150}]]
+mirrored REFN REFP 1890 [list $placed_reference] [list [expr {$bottom - $ring_width + 150}]]
 
 # Integrating nodes, tail and latch nodes
 route TAIL 0 [list $placed_signal $placed_reference $placed_tail]
-route XP -630 [list $placed_signal $placed_reference $placed_latch_nmos $placed_reset]
-route XN 630 [list $placed_signal $placed_reference $placed_latch_nmos $placed_reset]
-route QN -1050 [list $placed_latch_nmos $placed_logic_nmos $placed_logic_pmos $placed_reset $placed_latch_pmos]
-route QP 1050 [list $placed_latch_nmos $placed_logic_nmos $placed_logic_pmos $placed_reset $placed_latch_pmos]
+mirrored XP XN 630 [list $placed_signal $placed_reference $placed_latch_nmos $placed_reset]
+mirrored QN QP 1050 [list $placed_latch_nmos $placed_logic_nmos $placed_logic_pmos $placed_reset $placed_latch_pmos]
 
 # Outputs, ready detector and clock to the top edge
 set top_edge [expr {$top + $ring_width - 150}]
-route OUTP -1470 [list $placed_logic_nmos $placed_logic_pmos] [list $top_edge]
-route OUTN 1470 [list $placed_logic_nmos $placed_logic_pmos] [list $top_edge]
+mirrored OUTP OUTN 1470 [list $placed_logic_nmos $placed_logic_pmos] [list $top_edge]
 route NR -2310 [list $placed_logic_nmos $placed_logic_pmos]
 route READY 2310 [list $placed_logic_nmos $placed_logic_pmos] [list $top_edge]
 route CLK -1890 [list $placed_tail $placed_reset] [list $top_edge]

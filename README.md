@@ -11,7 +11,8 @@ call the kit's Magic device generators and add their own geometry. No kit cell i
 placed. The primitive library is built: the common-centroid pair with its single-device,
 series-stack and transmission-gate forms, the cascoded mirror, the rppd ladder segment, the MIM
 capacitor array, the substrate and n-well guard rings, and a pair placed inside its rings. The
-comparator, the full ladder and the sub-ADC itself are not built yet. Every part of the plan
+comparator layout is drawn by its own script. The full ladder and the sub-ADC itself are not
+built yet. Every part of the plan
 that is still missing is a row of `signoff/pending`.
 
 ## Setting up
@@ -88,7 +89,7 @@ The same generator draws three other forms, each on the same rows with dummies a
 | fingers | 2 | fingers of each device; in a pair a multiple of 2 x rows |
 | rows | 1 | 1 or 2, pair only |
 | series | 2 | devices in a stack, 2 to 4 |
-| dummies | 1 | dummy devices at each end of every row, 1 to 4 |
+| dummies | 1 | dummy devices at each end of every row, 0 to 4; a pair needs at least 1 |
 | shared_source | 1 | 1 gives one source S, 0 gives SA and SB, pair only |
 | body | B | name of the body net; the transmission gate's bodies are VSS and VDD |
 
@@ -239,6 +240,44 @@ device. The kit's KLayout deck purges them from the extracted layout, so `rules/
 leaves capacitor lines whose two plates share a net out of its copy of the schematic. Each
 group's capacitance is compared with a hand calculation in Hand calculations, section MIM
 array capacitance.
+
+## Layout scripts
+
+A cell that is more than one generator call has a script of its own, `cells/NAME/NAME.tcl`,
+which `cells/layout NAME` runs in batch Magic. It writes `NAME.mag`, `NAME.gds`, the `.mag`
+views of its subcells and `NAME_layout.spice`, the netlist that the script meant to draw, into
+`build/cells/` (or `$LIFTREE_OUT`). Like a generator, it refuses any technology but the kit's.
+The sign-off schematic `NAME.spice` comes from the cell's xschem schematic.
+
+### comparator
+
+The sub-ADC's dual-input strong-arm comparator with its ready detector and signal replica. The
+signal, reference, latch NMOS and latch PMOS pairs are `pair` generator cells placed as the
+subcells `comparator_signal_pair`, `comparator_reference_pair`, `comparator_latch_nmos_pair`
+and `comparator_latch_pmos_pair`. The tail, the reset switches, the output inverters, the ready
+detector and the replica switches are rows without dummies in their own subcells. Each row's
+nets run on Metal3 tracks, and Metal4 lines join the tracks of a net across the rows. The two
+replica sides are one set of cells placed twice, the second mirrored, so every line of a
+differential pair (INPI and INNI, REFP and REFN, XP and XN, QP and QN, OUTP and OUTN) is the
+mirror image of its partner and has the same length.
+
+From the bottom up, the comparator holds the replica PMOS rows in their own n-well ring, the
+replica NMOS rows, the signal pair, the reference pair, the tail, the latch NMOS pair and the
+output NMOS row, and then, in a second n-well ring, the output PMOS row, the reset switches and
+the latch PMOS pair. Metal4 lines tie both n-well rings together at their sides. One substrate
+ring encloses everything, and its four sides are drawn by four separate calls of `ring_side`.
+The device sizes are set at the top of the script.
+
+| Port | Layer | Where |
+|---|---|---|
+| INP, INN, REFP, REFN | Metal4 | bottom edge |
+| CLK, OUTP, OUTN, READY | Metal4 | top edge |
+| VDD | Metal1 | upper n-well ring |
+| VSS | Metal1 | substrate ring |
+
+The cell is 14.14 um wide and 89.56 um tall (1266 um2), which is wider than the 10 um slice of
+the floorplan and larger than its 800 um2 budget. The rows give every row its own tap strip and
+every net its own track, which sets most of the height.
 
 ## Checks
 
