@@ -36,6 +36,9 @@ ladder_folded16 = ladder_segment n=16 folded=1
 
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
+# Cells drawn by their own layout scripts, cells/NAME/NAME.tcl
+LAYOUTS = comparator
+
 # Sign-off netlists drawn in xschem
 SCHEMATICS = comparator
 
@@ -43,7 +46,7 @@ SCHEMATICS = comparator
 
 all: cells
 
-cells: $(PRIMITIVES:%=$(CELLS)/%.gds) schematics
+cells: $(PRIMITIVES:%=$(CELLS)/%.gds) $(LAYOUTS:%=$(CELLS)/%.gds) schematics
 
 schematics: $(SCHEMATICS:%=$(CELLS)/%.spice)
 
@@ -53,6 +56,9 @@ $(CELLS)/%.gds $(CELLS)/%.mag $(CELLS)/%.spice &: $(GENERATOR_SOURCES) Makefile
 $(CELLS)/comparator.spice: cells/comparator/comparator.sch cells/comparator/comparator.sym cells/xschemrc cells/netlist
 	cells/netlist $< $@
 
+$(CELLS)/comparator.gds $(CELLS)/comparator.mag $(CELLS)/comparator_layout.spice &: cells/comparator/comparator.tcl cells/layout $(GENERATOR_SOURCES) Makefile
+	cells/layout comparator
+
 signoff: cells
 	signoff run signoff/liftree.toml
 
@@ -60,7 +66,7 @@ deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r tests/requirements.txt
 
 lvs-klayout: cells
-	$(PYTHON) rules/klayout_lvs.py --pending signoff/pending --work build/klayout_lvs $(PRIMITIVES:%=$(CELLS)/%.gds)
+	$(PYTHON) rules/klayout_lvs.py --pending signoff/pending --work build/klayout_lvs $(PRIMITIVES:%=$(CELLS)/%.gds) $(LAYOUTS:%=$(CELLS)/%.gds)
 
 pair-check: cells
 	$(PYTHON) rules/pair_check.py $(addprefix $(CELLS)/,$(addsuffix .gds,$(filter pair_% guarded_pair_%,$(PRIMITIVES))))
