@@ -90,6 +90,7 @@ test: deps cells
 	$(MAKE) --no-print-directory pair-check
 	$(MAKE) --no-print-directory mim-check
 	$(MAKE) --no-print-directory ladder-check
+	$(MAKE) --no-print-directory ring-check
 	$(MAKE) --no-print-directory lvs-klayout
 
 clean:

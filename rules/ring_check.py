@@ -190,11 +190,11 @@ class Checker:
         if not taps:
             raise CannotCheck("it holds no p+ tap (Activ with pSD outside NWell), so no substrate ring")
 
-        # Look for a hole around every gate and the n-well
+        # Look for a tap whose holes hold every gate and the n-well. Straps inside the ring split
+        # its inside into several holes, so the holes count together.
         for polygon in taps:
-            for opening in hole_region(polygon).each():
-                if (inner - db.Region(opening)).is_empty():
-                    return polygon, True, self.contact_findings(polygon, drawing)
+            if polygon.holes() and (inner - hole_region(polygon)).is_empty():
+                return polygon, True, self.contact_findings(polygon, drawing)
 
         # Take the tap whose extent covers most of them as the ring, the innermost on a tie
         def cover(polygon):
@@ -232,8 +232,8 @@ class Checker:
                             f"{self.um(max(edge.x1, edge.x2))} um")
                 findings.append(f"substrate ring {where} is open: a {self.um(edge.length())} um gap "
                                 f"on its {side} side at {span}")
-            if not findings:
-                findings.append(f"substrate ring {where} is open: no hole holds the gates")
+        if not findings:
+            findings.append(f"substrate ring {where} is open: its holes do not hold every gate and n-well")
         return ring, False, findings + self.contact_findings(ring, drawing)
 
     def contact_findings(self, ring, drawing):

@@ -227,6 +227,37 @@ def test_one_grid_gap_fails(tmp_path, side, orientation, reported):
     assert f"is open: a 0.005 um gap on its {reported} side" in result.stdout
 
 
+# Tap strap across the inside of the synthetic ring, a second pair above it
+def strapped_ring():
+    layout = synthetic()
+    comparator = cell(layout, "comparator")
+    pair = cell(layout, "comparator_reference_pair")
+    comparator.insert(db.CellInstArray(pair.cell_index(), db.Trans(0, 3000)))
+    strap = db.Box(-2500, 2000, 6 * 1000 + 2500, 2500)
+    comparator.shapes(layout.layer(*ACTIV)).insert(strap)
+    comparator.shapes(layout.layer(*PSD)).insert(strap.enlarged(0, 30))
+    return layout
+
+
+def test_ring_split_by_a_strap_passes(tmp_path):
+    result = run_check(write(strapped_ring(), tmp_path / "comparator.gds"))
+    assert result.returncode == 0
+    assert "closed substrate ring" in result.stdout
+
+
+@pytest.mark.parametrize("side", ["left", "top"])
+def test_ring_split_by_a_strap_with_a_gap_fails(tmp_path, side):
+    layout = strapped_ring()
+    outer = db.Box(-3000, -3000, 6 * 1000 + 3000, 7000)
+    cut = {"left": db.Box(-3100, 4000, -2400, 4005), "top": db.Box(3000, 6400, 3005, 7100)}[side]
+    comparator = cell(layout, "comparator")
+    replace(comparator, ACTIV, db.Region(comparator.shapes(layout.layer(*ACTIV))) - db.Region(cut))
+    result = run_check(write(layout, tmp_path / "comparator.gds"))
+    assert result.returncode == 1
+    assert "gates outside the substrate ring" in result.stdout
+    assert outer.contains(cut.center())
+
+
 def test_one_grid_gap_in_psd_fails(tmp_path):
     layout = cut_ring(synthetic(), "right", PSD)
     place(layout, shifted("R0"))
@@ -455,8 +486,7 @@ def test_empty_option_is_refused(tmp_path, option):
 
 def test_built_comparator_passes():
     path = CELLS / "comparator.gds"
-    has_target = re.search(r"^comparator\s*=", (ROOT / "Makefile").read_text(), re.MULTILINE)
-    if not path.exists() and not has_target:
-        pytest.skip("the comparator is not built yet")
+    assert path.is_file(), "no built comparator: run make cells first"
     result = run_check(path)
     assert result.returncode == 0
+    assert "closed substrate ring" in result.stdout
