@@ -298,16 +298,19 @@ proc liftree::rows {rows ports {join 1}} {
             incr x [expr {$width + 420}]
         }
         set track_right [expr {$x - 420}]
+        set units_left [expr {$start + [dict get $row dummies] * ($dummy_width + 420)}]
         for {set i 0} {$i < [dict get $row dummies]} {incr i} {
             lappend slots [list [expr {$x + $dummy_width / 2}]]
             incr x [expr {$dummy_width + 420}]
         }
         # Without dummies the tap strip runs on under the tie of the body track
-        if {[dict get $row dummies] == 0} {
+        set tied [expr {[dict get $row body] in [concat [dict get $row below] [dict get $row above]]}]
+        set tight [expr {[dict exists $row tight] && [dict get $row tight]}]
+        if {[dict get $row dummies] == 0 && ($tied || !$tight)} {
             incr x 450
         }
         set right [expr {max($right, $x - 420)}]
-        lappend plans [list $slots $track_right]
+        lappend plans [list $slots $track_right $units_left]
     }
     set bodies [lsort -unique [lmap row $rows {dict get $row body}]]
     set spine [expr {[llength $rows] > 1 && [llength $bodies] == 1}]
@@ -317,11 +320,15 @@ proc liftree::rows {rows ports {join 1}} {
 
     set base 0
     set row_tracks {}
+    set row_lefts {}
     set bases {}
     set dummy_count 0
     foreach row $rows plan $plans {
         dict with row {}
-        lassign $plan slots track_right
+        lassign $plan slots track_right units_left
+        set tight [expr {[dict exists $row tight] && [dict get $row tight]}]
+        set local [expr {[dict exists $row local] ? [dict get $row local] : {}}]
+        set row_left [expr {$tight && ![llength $risers] ? $units_left : $track_left}]
         set pitch [expr {$length + 380}]
         set half_finger [expr {$finger / 2}]
         set device sg13_lv_$type
@@ -329,8 +336,9 @@ proc liftree::rows {rows ports {join 1}} {
         set bottom_contact [expr {$finger >= 440}]
         lappend bases $base
 
-        # Body tap strip
-        liftree::tap_strip [expr {$type eq "nmos" ? "psd" : "nsd"}] 0 $base $right [expr {$base + 400}]
+        # Body tap strip; a row that shares the strip of a wider row can leave the contacts to it
+        set contacts [expr {![dict exists $row tap_contacts] || [dict get $row tap_contacts]}]
+        liftree::tap_strip [expr {$type eq "nmos" ? "psd" : "nsd"}] 0 $base $right [expr {$base + 400}] $contacts
         lappend drawn [list $body metal1 0 [expr {$base + 50}] $right [expr {$base + 350}]]
 
         # Source and drain tracks below the devices
@@ -341,6 +349,10 @@ proc liftree::rows {rows ports {join 1}} {
             incr y $track_pitch
         }
         set centre [expr {$y - $track_pitch + $track + 400 + $half_finger + 370}]
+        # A tight row runs its source and drain tracks under the devices, to below the top of the diffusion
+        if {$tight} {
+            set centre [expr {max($base + 1070 + $finger, $base + 610 + [llength $below] * $track_pitch) - $half_finger}]
+        }
         set top [expr {$centre + $half_finger}]
 
         # Gate tracks above the devices
@@ -361,8 +373,8 @@ proc liftree::rows {rows ports {join 1}} {
                 liftree::rect metal2 [expr {$x - 100}] [expr {$base + 50}] [expr {$x + 100}] [expr {$y + $track + 50}]
                 liftree::via via1 $x [expr {$base + 200}]
             }
-            liftree::rect metal3 $track_left $y $end [expr {$y + $track}]
-            lappend drawn [list $net metal3 $track_left $y $end [expr {$y + $track}]]
+            liftree::rect metal3 $row_left $y $end [expr {$y + $track}]
+            lappend drawn [list $net metal3 $row_left $y $end [expr {$y + $track}]]
         }
 
         # Devices
@@ -385,10 +397,28 @@ proc liftree::rows {rows ports {join 1}} {
             # Sources and drains down to their tracks
             for {set k 0} {$k <= $fingers} {incr k} {
                 set column [liftree::column $x $length $fingers $k]
-                set y [dict get $track_y [expr {$k % 2 ? $source : $drain}]]
-                liftree::rect metal2 [expr {$column - 100}] [expr {$y - 50}] [expr {$column + 100}] \
-                    [expr {$centre - $half_finger + 100}]
-                liftree::via via2 $column [expr {$y + $track / 2}]
+                set net [expr {$k % 2 ? $source : $drain}]
+                set bottom [expr {$centre - $half_finger}]
+                # A local net drops straight onto the tap strip and needs no track
+                if {$net in $local} {
+                    if {$net ne $body} {
+                        fail "local net $net of unit $name is not the row's body net $body"
+                    }
+                    liftree::rect metal2 [expr {$column - 100}] [expr {$base + 50}] [expr {$column + 100}] \
+                        [expr {$bottom + 100}]
+                    liftree::via via1 $column [expr {$base + 200}]
+                } else {
+                    set y [dict get $track_y $net]
+                    set low [expr {min($y - 50, $bottom)}]
+                    set high [expr {max($y + $track + 50, $bottom + 100)}]
+                    # A short column of a tight row grows up over its diffusion, then down, to the metal2 area rule
+                    if {$tight} {
+                        set high [expr {max($high, min($low + 740, $top + 50))}]
+                        set low [expr {min($low, $high - 740)}]
+                    }
+                    liftree::rect metal2 [expr {$column - 100}] $low [expr {$column + 100}] $high
+                    liftree::via via2 $column [expr {$y + $track / 2}]
+                }
                 # A narrow finger's source and drain metal1 grows down to meet the area rule
                 if {!$bottom_contact} {
                     liftree::rect metal1 [expr {$column - 150}] [expr {$centre - $half_finger - 100}] \
@@ -417,6 +447,7 @@ proc liftree::rows {rows ports {join 1}} {
         lappend drawn [list {} devices $start $base [expr {$track_right + 420 * [dict get $row dummies] + ($pitch + 300) * [dict get $row dummies]}] $next_base]
         set base $next_base
         lappend row_tracks $track_y
+        lappend row_lefts $row_left
     }
     set height [expr {$base - 400}]
 
@@ -448,10 +479,10 @@ proc liftree::rows {rows ports {join 1}} {
             continue
         }
         set found 0
-        foreach tracks $row_tracks {
+        foreach tracks $row_tracks left $row_lefts {
             if {[dict exists $tracks $net]} {
                 set y [dict get $tracks $net]
-                liftree::pin $net metal3 $track_left $y [expr {$track_left + $track}] [expr {$y + $track}]
+                liftree::pin $net metal3 $left $y [expr {$left + $track}] [expr {$y + $track}]
                 set found 1
                 break
             }
@@ -464,11 +495,13 @@ proc liftree::rows {rows ports {join 1}} {
 }
 
 # Draw a tap strip (psd for the substrate, nsd for an n-well) with one contact row and metal1
-proc liftree::tap_strip {diffusion x0 y0 x1 y1} {
+proc liftree::tap_strip {diffusion x0 y0 x1 y1 {contacts 1}} {
     set contact [dict get {psd psc nsd nsc} $diffusion]
     rect $diffusion $x0 $y0 $x1 $y1
     set middle [expr {($y0 + $y1) / 2}]
-    rect $contact [expr {$x0 + 120}] [expr {$middle - 80}] [expr {$x1 - 120}] [expr {$middle + 80}]
+    if {$contacts} {
+        rect $contact [expr {$x0 + 120}] [expr {$middle - 80}] [expr {$x1 - 120}] [expr {$middle + 80}]
+    }
     rect metal1 $x0 [expr {$middle - 150}] $x1 [expr {$middle + 150}]
 }
 

@@ -12,6 +12,8 @@ set liftree::pair_parameters {
     {dummies integer 1}
     {shared_source oneof:0|1 1}
     {body name B}
+    {tight oneof:0|1 0 quiet}
+    {order text {} quiet}
 }
 
 # Refuse a parameter that the form does not use, unless it keeps its default
@@ -25,6 +27,7 @@ proc liftree::unused {values form names} {
 }
 
 proc liftree::pair {values} {
+    set values [dict merge {tight 0 order {}} $values]
     dict with values {}
     liftree::within l $l 0.13 10.0
     liftree::within w $w 0.15 200.0
@@ -40,14 +43,14 @@ proc liftree::pair {values} {
             return [liftree::common_centroid $values $length]
         }
         single {
-            liftree::unused $values $form {pmos_w series rows shared_source}
+            liftree::unused $values $form {pmos_w series rows shared_source order}
             set finger [liftree::finger_nm w $w $fingers]
             set row [dict create type $type finger $finger length $length dummies $dummies body $body \
-                units [list [list 1 $fingers D G S]] below {D S} above {G}]
+                units [list [list 1 $fingers D G S]] below {D S} above {G} tight $tight]
             return [liftree::rows [list $row] [list D G S $body]]
         }
         stack {
-            liftree::unused $values $form {pmos_w rows shared_source}
+            liftree::unused $values $form {pmos_w rows shared_source order}
             liftree::within series $series 2 4 ""
             set finger [liftree::finger_nm w $w $fingers]
             set nets [list D]
@@ -62,19 +65,19 @@ proc liftree::pair {values} {
                 lappend gates G$i
             }
             set row [dict create type $type finger $finger length $length dummies $dummies body $body \
-                units $units below $nets above $gates]
+                units $units below $nets above $gates tight $tight]
             return [liftree::rows [list $row] [concat D $gates S $body]]
         }
         tgate {
-            liftree::unused $values $form {type series rows shared_source body}
+            liftree::unused $values $form {type series rows shared_source body order}
             if {$pmos_w eq ""} {
                 set pmos_w $w
             }
             liftree::within pmos_w $pmos_w 0.15 200.0
             set nmos [dict create type nmos finger [liftree::finger_nm w $w $fingers] length $length \
-                dummies $dummies body VSS units [list [list N $fingers A GN Y]] below {A Y} above {GN}]
+                dummies $dummies body VSS units [list [list N $fingers A GN Y]] below {A Y} above {GN} tight $tight]
             set pmos [dict create type pmos finger [liftree::finger_nm pmos_w $pmos_w $fingers] length $length \
-                dummies $dummies body VDD units [list [list P $fingers A GP Y]] below {A Y} above {GP}]
+                dummies $dummies body VDD units [list [list P $fingers A GP Y]] below {A Y} above {GP} tight $tight]
             return [liftree::rows [list $nmos $pmos] {A Y GN GP VDD VSS}]
         }
     }
@@ -98,6 +101,14 @@ proc liftree::common_centroid {values length} {
         set below {DA DB SA SB}
         set source_of {A SA B SB}
     }
+    # An order names the source and drain tracks from the tap strip up
+    if {$order ne ""} {
+        set wanted [split $order ,]
+        if {[lsort $wanted] ne [lsort $below]} {
+            fail "order = $order does not name each of [join $below ,] once"
+        }
+        set below $wanted
+    }
     set counts {A 0 B 0}
     set specs {}
     for {set row 0} {$row < $rows} {incr row} {
@@ -107,7 +118,7 @@ proc liftree::common_centroid {values length} {
             lappend units [list $side[dict get $counts $side] $unit_fingers D$side G$side [dict get $source_of $side]]
         }
         lappend specs [dict create type $type finger $finger length $length dummies $dummies body $body \
-            units $units below $below above {GA GB}]
+            units $units below $below above {GA GB} tight $tight]
     }
     set outline [liftree::rows $specs [concat {DA DB GA GB} [lrange $below 2 end] $body]]
     return $outline

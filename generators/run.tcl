@@ -37,9 +37,17 @@ source $source
 # Draw into a scratch cell, then write the flattened cell
 load liftree_scratch -silent
 set values [liftree::parameters [set liftree::${liftree::generator}_parameters] $words]
+# Leave quiet parameters out of the title while they keep their defaults
+set shown $values
+foreach row [set liftree::${liftree::generator}_parameters] {
+    lassign $row key kind default quiet
+    if {$quiet eq "quiet" && [dict get $values $key] eq $default} {
+        set shown [dict remove $shown $key]
+    }
+}
 if {[catch {
     liftree::$liftree::generator $values
-    liftree::finish $cell $out "drawn by generators/$liftree::generator.tcl with $values"
+    liftree::finish $cell $out "drawn by generators/$liftree::generator.tcl with $shown"
 } message]} {
     liftree::remove_outputs $out $cell
     liftree::fail "drawing failed: $message"

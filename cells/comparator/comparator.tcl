@@ -28,12 +28,13 @@ set off_ratio 3
 set l 0.13
 
 # Floorplan, nm
-set ring_width 500
+set ring_width 400
+set ring_clearance 210
 set well_clearance 300
 set well_space 300
 set nmos_space 400
-set block_gap 500
-set replica_gap 400
+set replica_gap 220
+set facing_gap 320
 
 if {![info exists env(LIFTREE_OUT)]} {
     liftree::fail "LIFTREE_OUT is not set; call cells/layout"
@@ -48,44 +49,41 @@ set length [liftree::nm l $l]
 set elements {}
 set subcells {}
 
-# Draw a block into a cell of its own; returns its cell, bounding box, tracks and devices
+# Draw a block into a cell of its own; returns its cell, bounding box, outline, tracks and devices
 proc block {name body} {
     global subcells
     set liftree::drawn {}
     set liftree::netlist {}
     set liftree::ports {}
     load ${name}_scratch -silent
-    uplevel 1 $body
+    set outline [uplevel 1 $body]
     flatten -nolabels $name
     load $name -silent
     select top cell
     set bbox [lmap value [box values] {expr {int(round($value * 1000.0))}}]
     select clear
     lappend subcells $name
-    return [dict create name $name bbox $bbox tracks $liftree::drawn netlist $liftree::netlist]
+    return [dict create name $name bbox $bbox outline $outline tracks $liftree::drawn netlist $liftree::netlist]
 }
 
-# One row of devices without dummies
-proc row {type width length body units below above} {
+# One tight row of devices without dummies
+proc row {type width length body units below above {local {}} {contacts 1}} {
     dict create type $type finger [liftree::nm width $width] length $length dummies 0 body $body \
-        units $units below $below above $above
+        units $units below $below above $above tight 1 local $local tap_contacts $contacts
 }
 
-# Place a block with its drawing origin at (x, y); a mirrored block runs leftwards from x
-proc place {block x y prefix nets {mirror 0}} {
+# Place a block with its drawing origin at (x, y). A mirrored block runs leftwards from x, and
+# a flipped block hangs downwards from y, so its tap strip ends up on top.
+proc place {block x y prefix nets {mirror 0} {flip 0}} {
     global elements
     dict with block {}
     lassign $bbox x0 y0 x1 y1
     load comparator -silent
-    if {$mirror} {
-        box values [liftree::um [expr {$x - $x1}]] [liftree::um [expr {$y + $y0}]] \
-            [liftree::um [expr {$x - $x1}]] [liftree::um [expr {$y + $y0}]]
-        getcell $name h
-    } else {
-        box values [liftree::um [expr {$x + $x0}]] [liftree::um [expr {$y + $y0}]] \
-            [liftree::um [expr {$x + $x0}]] [liftree::um [expr {$y + $y0}]]
-        getcell $name
-    }
+    set left [expr {$mirror ? $x - $x1 : $x + $x0}]
+    set low [expr {$flip ? $y - $y1 : $y + $y0}]
+    box values [liftree::um $left] [liftree::um $low] [liftree::um $left] [liftree::um $low]
+    set orientation [dict get {00 {} 10 h 01 v 11 180} $mirror$flip]
+    getcell $name {*}$orientation
     set placed {}
     foreach item $tracks {
         lassign $item net layer a b c d
@@ -95,8 +93,13 @@ proc place {block x y prefix nets {mirror 0}} {
             incr a $x
             incr c $x
         }
-        lappend placed [list [expr {[dict exists $nets $net] ? [dict get $nets $net] : $net}] \
-            $layer $a [expr {$b + $y}] $c [expr {$d + $y}]]
+        if {$flip} {
+            lassign [list [expr {$y - $d}] [expr {$y - $b}]] b d
+        } else {
+            incr b $y
+            incr d $y
+        }
+        lappend placed [list [expr {[dict exists $nets $net] ? [dict get $nets $net] : $net}] $layer $a $b $c $d]
     }
     foreach line $netlist {
         set words [split $line]
@@ -118,12 +121,40 @@ proc extent {placed} {
         [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]]
 }
 
-# Centre of the devices of a placed block
-proc centre {placed} {
-    set spans [lsearch -all -inline -index 1 $placed devices]
+# Centre of the devices of an unplaced block
+proc device_centre {block} {
+    set spans [lsearch -all -inline -index 1 [dict get $block tracks] devices]
     set x0 [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 2}]]
     set x1 [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 4}]]
     return [expr {($x0 + $x1) / 2}]
+}
+
+# Height of a block's rows, from its first tap strip to its last gate track
+proc height {block} {
+    return [lindex [dict get $block outline] 3]
+}
+
+# Stack a row a gap above the column that has reached height top. A flipped row turns its tap
+# strip up, and a row that shares the tap strip of the flipped row below it takes a gap of -0.4 um.
+proc next_row {block flip gap} {
+    upvar 2 top top
+    set y [expr {$flip ? $top + $gap + [height $block] : $top + $gap}]
+    set top [expr {$flip ? $y : $y + [height $block]}]
+    return $y
+}
+proc stack_row {block prefix nets flip gap} {
+    set y [next_row $block $flip $gap]
+    return [place $block [expr {-[device_centre $block]}] $y $prefix $nets 0 $flip]
+}
+
+# Stack the two sides of a replica row, the N side the mirror image of the P side
+proc stack_replica {block prefix flip gap} {
+    global replica_gap
+    set y [next_row $block $flip $gap]
+    set x [expr {$replica_gap / 2}]
+    return [dict create \
+        P [place $block -$x $y P$prefix {IN INP R1 R1P R2 R2P OUT INPI} 1 $flip] \
+        N [place $block $x $y N$prefix {IN INN R1 R1N R2 R2N OUT INNI} 0 $flip]]
 }
 
 # Drop a via3 from a metal4 line at x onto every track of the net; returns their heights
@@ -178,14 +209,22 @@ proc mirrored {left right x blocks {extra {}} {right_blocks {}}} {
     line $x $ys
 }
 
-# Stack vias from a metal1 ring up to metal4 at (x, y)
-proc stack {x y} {
-    liftree::via via1 $x $y
+# Stack vias from metal1 up to metal4 at (x, y); without a via1 the pad must land on a metal2 tie
+proc stack {x y {via1 1}} {
+    if {$via1} {
+        liftree::via via1 $x $y
+    }
     liftree::rect metal2 [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]
     liftree::via via2 $x $y
     liftree::rect metal3 [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]
     liftree::via via3 $x $y
     return $y
+}
+
+# Height of the middle of a placed block's tap strip
+proc tap_centre {placed} {
+    set strip [lindex [lsearch -all -inline -index 1 $placed metal1] 0]
+    return [expr {([lindex $strip 3] + [lindex $strip 5]) / 2}]
 }
 
 # Bridge the tap strips of a placed block to a ring edge at left and right; {} skips a side
@@ -204,151 +243,118 @@ proc bridge {placed diffusion left right} {
     }
 }
 
-# Signal and reference pairs
+# Input pairs; the reference pair takes XN on its A side, so each of XP and XN has one A track
 set input_pair [dict create form pair type nmos w $input_w pmos_w {} l $input_l fingers $input_fingers \
-    rows 2 series 2 dummies 1 shared_source 1 body VSS]
+    rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order {}]
 set signal_pair [block comparator_signal_pair {liftree::pair $input_pair}]
 set reference_pair [block comparator_reference_pair {liftree::pair $input_pair}]
+set shared -400
 
 # Latch pairs
 set latch_nmos_pair [block comparator_latch_nmos_pair {
     liftree::pair [dict create form pair type nmos w $latch_nmos_w pmos_w {} l $l fingers $latch_fingers \
-        rows 1 series 2 dummies 1 shared_source 0 body VSS]
+        rows 1 series 2 dummies 1 shared_source 0 body VSS tight 1 order DA,SA,SB,DB]
 }]
 set latch_pmos_pair [block comparator_latch_pmos_pair {
     liftree::pair [dict create form pair type pmos w $latch_pmos_w pmos_w {} l $l fingers $latch_fingers \
-        rows 1 series 2 dummies 1 shared_source 1 body VDD]
+        rows 1 series 2 dummies 1 shared_source 1 body VDD tight 1 order {}]
 }]
 
-# Tail, reset switches and output logic
+# Tail in two halves, reset switches and output logic
+set tail_half [expr {$tail_fingers / 2}]
 set tail [block comparator_tail {
     liftree::rows [list [row nmos [expr {$tail_w / $tail_fingers}] $length VSS \
-        [list [list T $tail_fingers TAIL CLK VSS]] {TAIL VSS} {CLK}]] {} 0
+        [list [list T1 $tail_half TAIL CLK VSS] [list T2 $tail_half TAIL CLK VSS]] {TAIL} {CLK} {VSS} 0]] {} 0
 }]
 set reset [block comparator_reset {
     liftree::rows [list [row pmos $reset_w $length VDD \
-        {{R3 1 XP CLK VDD} {R1 1 QN CLK VDD} {R2 1 QP CLK VDD} {R4 1 XN CLK VDD}} {XP QN QP XN VDD} {CLK}]] {} 0
+        {{R3 1 XP CLK VDD} {R1 1 QN CLK VDD} {R2 1 QP CLK VDD} {R4 1 XN CLK VDD}} {XP QN QP XN} {CLK} {VDD} 0]] {} 0
 }]
 set inverter_fingers [expr {int(round($inverter_nmos_w / $logic_nmos_w))}]
 set logic_nmos [block comparator_logic_nmos {
     liftree::rows [list [row nmos $logic_nmos_w $length VSS \
         [list [list I1N $inverter_fingers OUTP QN VSS] {N1 1 NR GOUTP VSS} {RN 1 READY GNR VSS} \
             {N2 1 NR GOUTN VSS} [list I2N $inverter_fingers OUTN QP VSS]] \
-        {OUTP NR VSS READY OUTN} {QN GOUTP GNR GOUTN QP}]] {} 0
+        {OUTP NR READY OUTN} {QN GOUTP GNR GOUTN QP} {VSS}]] {} 0
 }]
 set logic_pmos [block comparator_logic_pmos {
     liftree::rows [list [row pmos $logic_pmos_w $length VDD \
         [list [list I1P $inverter_fingers OUTP QN VDD] {N3 1 NR GOUTP NS} {RP 1 READY GNR VDD} \
             {N4 1 NS GOUTN VDD} [list I2P $inverter_fingers OUTN QP VDD]] \
-        {OUTP NR NS VDD READY OUTN} {QN GOUTP GNR GOUTN QP}]] {} 0
+        {OUTP NR NS READY OUTN} {QN GOUTP GNR GOUTN QP} {VDD}]] {} 0
 }]
 
-# Replica switches, one side; the other side is the same cells mirrored
+# Replica switches, one row for each stage and type; the N side is the P side mirrored
 set replica_blocks {}
-foreach type {nmos pmos} width [list $switch_nmos_w $switch_pmos_w] on {VDD VSS} off {VSS VDD} {
-    set body [expr {$type eq "nmos" ? "VSS" : "VDD"}]
-    dict set replica_blocks $type,a [block comparator_replica_${type}_a {
+foreach type {nmos pmos} width [list $switch_nmos_w $switch_pmos_w] on {VDD VSS} off {VSS VDD} \
+    contacts {{0 1 1} {0 1 0}} {
+    set body $off
+    dict set replica_blocks $type,1 [block comparator_replica_${type}_1 {
         liftree::rows [list [row $type $width $length $body \
-            [list [list 1 1 IN $on R1] [list 1D $off_ratio IN $off R1] [list 3D 1 IN $off OUT]] \
-            {IN R1 OUT} [list $on $off]]] {} 0
+            [list [list 1D $off_ratio IN $off R1] [list 1 1 IN $on R1]] {IN R1} [list $on $off] {} [lindex $contacts 0]]] {} 0
     }]
-    dict set replica_blocks $type,b [block comparator_replica_${type}_b {
+    dict set replica_blocks $type,2 [block comparator_replica_${type}_2 {
         liftree::rows [list [row $type $width $length $body \
-            [list [list 2 1 R1 $on R2] [list 2D $off_ratio IN $off R2] [list 3 1 R2 $on OUT]] \
-            {IN R1 R2 OUT} [list $on $off]]] {} 0
+            [list [list 2D $off_ratio IN $off R2] [list 2 1 R1 $on R2]] {IN R1 R2} [list $on $off] {} [lindex $contacts 1]]] {} 0
     }]
-}
-
-# Block heights and widths from their outlines
-proc height {block} {
-    return [lindex [dict get $block bbox] 3]
-}
-proc width {block} {
-    return [tcl::mathfunc::max {*}[lmap item [dict get $block tracks] {lindex $item 4}]]
+    dict set replica_blocks $type,3 [block comparator_replica_${type}_3 {
+        liftree::rows [list [row $type $width $length $body \
+            [list [list 3D 1 IN $off OUT] [list 3 1 R2 $on OUT]] {IN R2 OUT} [list $on $off] {} [lindex $contacts 2]]] {} 0
+    }]
 }
 
 load comparator -silent
 
-# Replica PMOS rows inside the lower n-well ring, both sides mirrored about x = 0
-set y [expr {$ring_width + $well_space + 310 + $ring_width + $well_clearance}]
-set lower_well_bottom [expr {$y - $well_clearance}]
+# Replica NMOS rows above the bottom of the substrate ring
+set top [expr {$ring_width + $nmos_space}]
 set replica {}
-foreach key {pmos,a pmos,b} prefix {A B} {
-    set block [dict get $replica_blocks $key]
-    set x [expr {$replica_gap / 2 + [width $block]}]
-    dict set replica $key,P [place $block -$x $y PP$prefix {IN INP R1 R1P R2 R2P OUT INPI}]
-    dict set replica $key,N [place $block $x $y PN$prefix {IN INN R1 R1N R2 R2N OUT INNI} 1]
-    set y [expr {$y + [height $block] + 400}]
+foreach stage {1 2 3} flip {1 0 1} gap [list 0 $shared $facing_gap] {
+    dict set replica nmos,$stage [stack_replica [dict get $replica_blocks nmos,$stage] NR$stage $flip $gap]
 }
-set lower_well_top [expr {$y - 400 + $well_clearance}]
-set y [expr {$lower_well_top + $ring_width + 310 + $nmos_space}]
 
-# Replica NMOS rows
-foreach key {nmos,a nmos,b} prefix {A B} {
-    set block [dict get $replica_blocks $key]
-    set x [expr {$replica_gap / 2 + [width $block]}]
-    dict set replica $key,P [place $block -$x $y NP$prefix {IN INP R1 R1P R2 R2P OUT INPI}]
-    dict set replica $key,N [place $block $x $y NN$prefix {IN INN R1 R1N R2 R2N OUT INNI} 1]
-    set y [expr {$y + [height $block] + 400}]
+# One n-well: replica PMOS rows, latch PMOS pair, reset switches and logic PMOS
+set well_open_bottom [expr {$top + $nmos_space + 310 + $ring_width}]
+set top [expr {$well_open_bottom + $well_clearance}]
+foreach stage {3 2 1} flip {1 0 1} gap [list 0 $shared $facing_gap] {
+    dict set replica pmos,$stage [stack_replica [dict get $replica_blocks pmos,$stage] PR$stage $flip $gap]
 }
-set y [expr {$y - 400 + $block_gap}]
-
-# Input stage, tail and latch, centred on x = 0
-proc stage {block prefix nets} {
-    upvar y y
-    set probe [place_probe $block]
-    set placed [place $block [expr {-$probe}] $y $prefix $nets]
-    set y [expr {$y + [height $block] + $::block_gap}]
-    return $placed
-}
-proc place_probe {block} {
-    set spans [lsearch -all -inline -index 1 [dict get $block tracks] devices]
-    set x0 [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 2}]]
-    set x1 [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 4}]]
-    return [expr {($x0 + $x1) / 2}]
-}
-set placed_signal [stage $signal_pair S {DA XP DB XN GA INPI GB INNI S TAIL}]
-set placed_reference [stage $reference_pair F {DA XP DB XN GA REFN GB REFP S TAIL}]
-set placed_tail [stage $tail {} {}]
-set placed_latch_nmos [stage $latch_nmos_pair L {DA QN GA QP SA XP DB QP GB QN SB XN}]
+set placed_latch_pmos [stack_row $latch_pmos_pair P {DA QN GA QP DB QP GB QN S VDD} 0 $shared]
+set placed_reset [stack_row $reset {} {} 1 $facing_gap]
 set gate_nets {GOUTP OUTP GNR NR GOUTN OUTN}
-set placed_logic_nmos [stage $logic_nmos {} $gate_nets]
+set placed_logic_pmos [stack_row $logic_pmos {} $gate_nets 0 $shared]
+set well_open_top [expr {$top + $well_clearance}]
 
-# Upper n-well ring: logic PMOS, reset switches and latch PMOS pair
-set y [expr {$y - $block_gap + $nmos_space + 310 + $ring_width + $well_clearance}]
-set upper_well_bottom [expr {$y - $well_clearance}]
-set placed_logic_pmos [stage $logic_pmos {} $gate_nets]
-set y [expr {$y - $block_gap + 400}]
-set placed_reset [stage $reset {} {}]
-set y [expr {$y - $block_gap + 400}]
-set placed_latch_pmos [stage $latch_pmos_pair P {DA QN GA QP DB QP GB QN S VDD}]
-set upper_well_top [expr {$y - $block_gap + $well_clearance}]
+# Logic, latch, tail and input pairs above the n-well
+set top [expr {$well_open_top + $ring_width + 310 + $nmos_space}]
+set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 0 0]
+set placed_latch_nmos [stack_row $latch_nmos_pair L {DA QN GA QP SA XP DB QP GB QN SB XN} 1 $facing_gap]
+set placed_tail [stack_row $tail {} {} 0 $shared]
+set placed_reference [stack_row $reference_pair F {DA XN GA REFP DB XP GB REFN S TAIL} 1 $facing_gap]
+set placed_signal [stack_row $signal_pair S {DA XP GA INPI DB XN GB INNI S TAIL} 0 $shared]
 
-# N-well rings share one width, set by the widest PMOS block
-set pmos_blocks [concat [lmap key {pmos,a,P pmos,a,N pmos,b,P pmos,b,N} {dict get $replica $key}] \
-    [list $placed_logic_pmos $placed_reset $placed_latch_pmos]]
+# N-well ring around every PMOS block
+set replica_pmos [concat {*}[lmap stage {1 2 3} {dict values [dict get $replica pmos,$stage]}]]
+set replica_nmos [concat {*}[lmap stage {1 2 3} {dict values [dict get $replica nmos,$stage]}]]
+set pmos_blocks [concat $replica_pmos [list $placed_latch_pmos $placed_reset $placed_logic_pmos]]
 set well_half 0
 foreach placed $pmos_blocks {
     lassign [extent $placed] x0 y0 x1 y1
     set well_half [expr {max($well_half, -$x0, $x1)}]
 }
 set well_half [expr {$well_half + $well_clearance}]
-set lower_ring [liftree::ring_nwell [dict create box [list [liftree::um -$well_half] [liftree::um $lower_well_bottom] \
-    [liftree::um $well_half] [liftree::um $lower_well_top]] width [liftree::um $ring_width] rows 1 net VDD]]
-set upper_ring [liftree::ring_nwell [dict create box [list [liftree::um -$well_half] [liftree::um $upper_well_bottom] \
-    [liftree::um $well_half] [liftree::um $upper_well_top]] width [liftree::um $ring_width] rows 1 net VDD]]
+set well_ring [liftree::ring_nwell [dict create box [list [liftree::um -$well_half] [liftree::um $well_open_bottom] \
+    [liftree::um $well_half] [liftree::um $well_open_top]] width [liftree::um $ring_width] rows 1 net VDD]]
 set liftree::ports {}
 
-# Substrate ring opening: everything drawn, and the n-wells kept clear of its taps
-set nmos_blocks [list $placed_signal $placed_reference $placed_tail $placed_latch_nmos $placed_logic_nmos \
-    [dict get $replica nmos,a,P] [dict get $replica nmos,a,N] [dict get $replica nmos,b,P] [dict get $replica nmos,b,N]]
-set half [expr {[lindex $upper_ring 2] + $well_space}]
+# Substrate ring opening: everything drawn, and the n-well kept clear of its taps
+set nmos_blocks [concat $replica_nmos [list $placed_logic_nmos $placed_latch_nmos $placed_tail $placed_reference $placed_signal]]
+set half [expr {[lindex $well_ring 2] + $well_space}]
 foreach placed $nmos_blocks {
     lassign [extent $placed] x0 y0 x1 y1
-    set half [expr {max($half, -$x0 + 300, $x1 + 300)}]
+    set half [expr {max($half, -$x0 + $ring_clearance, $x1 + $ring_clearance)}]
 }
 set bottom $ring_width
-set top [expr {[lindex $upper_ring 3] + $well_space}]
+set top [expr {$top + $nmos_space}]
 
 # Substrate ring, one side a call
 proc ring_side {side} {
@@ -372,75 +378,64 @@ ring_side left
 ring_side right
 
 # Tie the tap strips to the rings; each replica side only to its own edge
-foreach placed [lrange $nmos_blocks 0 4] {
+foreach placed [lrange $nmos_blocks 6 end] {
     bridge $placed psd -$half $half
 }
-foreach placed [lrange $nmos_blocks 5 end] side {P N P N} {
-    bridge $placed psd [expr {$side eq "P" ? -$half : ""}] [expr {$side eq "P" ? "" : $half}]
-}
-foreach placed [lrange $pmos_blocks 4 end] {
+foreach placed [lrange $pmos_blocks 6 end] {
     bridge $placed nsd -$well_half $well_half
 }
-foreach placed [lrange $pmos_blocks 0 3] {
-    set side [expr {[lindex [extent $placed] 0] < 0 ? "P" : "N"}]
-    bridge $placed nsd [expr {$side eq "P" ? -$well_half : ""}] [expr {$side eq "P" ? "" : $well_half}]
+foreach stage {1 2 3} {
+    foreach type {nmos pmos} diffusion {psd nsd} edge [list $half $well_half] {
+        set sides [dict get $replica $type,$stage]
+        bridge [dict get $sides P] $diffusion -$edge {}
+        bridge [dict get $sides N] $diffusion {} $edge
+    }
 }
 
 # Replica nets, each side a mirror of the other
-set lower_centre [expr {$bottom - $ring_width / 2}]
+set well_ring_bottom [expr {$well_open_bottom - $ring_width / 2}]
 foreach side {P N} sign {-1 1} {
-    set input IN$side
-    set blocks [lmap key {pmos,a pmos,b nmos,a nmos,b} {dict get $replica $key,$side}]
-    set nmos_side [lmap key {nmos,a nmos,b} {dict get $replica $key,$side}]
-    set pmos_side [lmap key {pmos,a pmos,b} {dict get $replica $key,$side}]
-    route $input [expr {$sign * 2730}] $blocks [list [expr {$bottom - $ring_width + 150}]]
-    route R1$side [expr {$sign * 3150}] $blocks
-    route R2$side [expr {$sign * 3570}] [list [lindex $blocks 1] [lindex $blocks 3]]
-    route VDD [expr {$sign * 3990}] $nmos_side [list [stack [expr {$sign * 3990}] [expr {[lindex $lower_ring 3] - 310 - $ring_width / 2}]]]
-    route VSS [expr {$sign * 4410}] $pmos_side [list [stack [expr {$sign * 4410}] $lower_centre]]
+    set rows [lmap key {nmos,1 nmos,2 nmos,3 pmos,3 pmos,2 pmos,1} {dict get $replica $key $side}]
+    lassign $rows nmos1 nmos2 nmos3 pmos3 pmos2 pmos1
+    route IN$side [expr {$sign * 420}] $rows [list [expr {$bottom - $ring_width + 150}]]
+    route R1$side [expr {$sign * 2100}] [list $nmos1 $nmos2 $pmos2 $pmos1]
+    route R2$side [expr {$sign * 840}] [list $nmos2 $nmos3 $pmos3 $pmos2]
+    route VDD [expr {$sign * 1680}] [list $nmos1 $nmos2 $nmos3] [list [stack [expr {$sign * 1680}] $well_ring_bottom]]
+    route VSS [expr {$sign * 1680}] [list $pmos3 $pmos2 $pmos1] \
+        [list [stack [expr {$sign * 1680}] [tap_centre $placed_logic_nmos] [expr {$sign < 0}]]]
 }
-mirrored INPI INNI 1470 [concat [lmap key {pmos,a pmos,b nmos,a nmos,b} {dict get $replica $key,P}] \
-    [list $placed_signal]] {} [concat [lmap key {pmos,a pmos,b nmos,a nmos,b} {dict get $replica $key,N}] \
-    [list $placed_signal]]
+mirrored INPI INNI 1260 [list [dict get $replica nmos,3 P] [dict get $replica pmos,3 P] $placed_signal] {} \
+    [list [dict get $replica nmos,3 N] [dict get $replica pmos,3 N] $placed_signal]
 
 # Reference inputs from the bottom edge
-mirrored REFN REFP 1890 [list $placed_reference] [list [expr {$bottom - $ring_width + 150}]]
+mirrored REFN REFP 3360 [list $placed_reference] [list [expr {$bottom - $ring_width + 150}]]
+
+# Latch PMOS sources down to their tap strip
+route VDD 0 [list $placed_latch_pmos] [list [stack 0 [tap_centre $placed_latch_pmos]]]
 
 # Integrating nodes, tail and latch nodes
-route TAIL 0 [list $placed_signal $placed_reference $placed_tail]
-mirrored XP XN 630 [list $placed_signal $placed_reference $placed_latch_nmos $placed_reset]
-mirrored QN QP 1050 [list $placed_latch_nmos $placed_logic_nmos $placed_logic_pmos $placed_reset $placed_latch_pmos]
+route TAIL 0 [list $placed_tail $placed_reference $placed_signal]
+mirrored XP XN 420 [list $placed_reset $placed_latch_nmos $placed_reference $placed_signal]
+mirrored QN QP 840 [list $placed_latch_pmos $placed_reset $placed_logic_pmos $placed_logic_nmos $placed_latch_nmos]
 
 # Outputs, ready detector and clock to the top edge
 set top_edge [expr {$top + $ring_width - 150}]
-mirrored OUTP OUTN 1470 [list $placed_logic_nmos $placed_logic_pmos] [list $top_edge]
-route NR -2310 [list $placed_logic_nmos $placed_logic_pmos]
-route READY 2310 [list $placed_logic_nmos $placed_logic_pmos] [list $top_edge]
-route CLK -1890 [list $placed_tail $placed_reset] [list $top_edge]
-
-# Latch PMOS sources up to the upper n-well ring
-route VDD -2730 [list $placed_latch_pmos] [list [stack -2730 [expr {[lindex $upper_ring 3] - 310 - $ring_width / 2}]]]
-
-# Join the two n-well rings on both sides
-foreach sign {-1 1} {
-    set x [expr {$sign * ($well_half + $ring_width / 2)}]
-    stack $x [expr {[lindex $lower_ring 3] - 310 - $ring_width / 2}]
-    stack $x [expr {[lindex $upper_ring 1] + 310 + $ring_width / 2}]
-    liftree::rect metal4 [expr {$x - 100}] [expr {[lindex $lower_ring 3] - 310 - $ring_width / 2 - 150}] \
-        [expr {$x + 100}] [expr {[lindex $upper_ring 1] + 310 + $ring_width / 2 + 150}]
-}
+mirrored OUTP OUTN 2520 [list $placed_logic_pmos $placed_logic_nmos] [list $top_edge]
+route NR -2940 [list $placed_logic_pmos $placed_logic_nmos]
+route READY 2100 [list $placed_logic_pmos $placed_logic_nmos] [list $top_edge]
+route CLK -2100 [list $placed_reset $placed_tail] [list $top_edge]
 
 # Ports
 set pin_bottom [expr {$bottom - $ring_width}]
 set pin_top [expr {$top + $ring_width}]
-foreach {name x} {INP -2730 INN 2730 REFP 1890 REFN -1890} {
+foreach {name x} {INP -420 INN 420 REFP 3360 REFN -3360} {
     liftree::pin $name metal4 [expr {$x - 100}] $pin_bottom [expr {$x + 100}] [expr {$pin_bottom + 400}]
 }
-foreach {name x} {CLK -1890 OUTP -1470 OUTN 1470 READY 2310} {
+foreach {name x} {CLK -2100 OUTP -2520 OUTN 2520 READY 2100} {
     liftree::pin $name metal4 [expr {$x - 100}] [expr {$pin_top - 400}] [expr {$x + 100}] $pin_top
 }
-set upper_left [expr {$well_half + $ring_width}]
-liftree::pin VDD metal1 -$upper_left [expr {[lindex $upper_ring 3] - 310 - $ring_width}] -$well_half [expr {[lindex $upper_ring 3] - 310}]
+set well_outer [expr {$well_half + $ring_width}]
+liftree::pin VDD metal1 -$well_outer [expr {$well_open_top - $ring_width}] -$well_half $well_open_top
 liftree::pin VSS metal1 [expr {-$half - $ring_width}] [expr {$bottom - $ring_width}] -$half $bottom
 
 # Label the ports and write the cell, its blocks and the netlist it was meant to hold
