@@ -260,7 +260,8 @@ set latch_pmos_pair [block comparator_latch_pmos_pair {
         rows 1 series 2 dummies 1 shared_source 1 body VDD tight 1 order {}]
 }]
 
-# Tail in two halves, reset switches and output logic
+# Tail in two halves, reset switches and output logic. The logic rows take their tracks in
+# opposite orders, so that each output and latch node sees the same neighbours as its partner.
 set tail_half [expr {$tail_fingers / 2}]
 set tail [block comparator_tail {
     liftree::rows [list [row nmos [expr {$tail_w / $tail_fingers}] $length VSS \
@@ -281,7 +282,7 @@ set logic_pmos [block comparator_logic_pmos {
     liftree::rows [list [row pmos $logic_pmos_w $length VDD \
         [list [list I1P $inverter_fingers OUTP QN VDD] {N3 1 NR GOUTP NS} {RP 1 READY GNR VDD} \
             {N4 1 NS GOUTN VDD} [list I2P $inverter_fingers OUTN QP VDD]] \
-        {OUTP NR NS READY OUTN} {QN GOUTP GNR GOUTN QP} {VDD}]] {} 0
+        {OUTN READY NS NR OUTP} {QP GOUTN GNR GOUTP QN} {VDD}]] {} 0
 }]
 
 # Replica switches, one row for each stage and type; the N side is the P side mirrored
@@ -329,7 +330,8 @@ set top [expr {$well_open_top + $ring_width + 310 + $nmos_space}]
 set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 0 0]
 set placed_latch_nmos [stack_row $latch_nmos_pair L {DA QN GA QP SA XP DB QP GB QN SB XN} 1 $facing_gap]
 set placed_tail [stack_row $tail {} {} 0 $shared]
-set placed_reference [stack_row $reference_pair F {DA XN GA REFP DB XP GB REFN S TAIL} 1 $facing_gap]
+# The clock track of the tail faces the REFN track of the reference pair, so it keeps further off
+set placed_reference [stack_row $reference_pair F {DA XN GA REFP DB XP GB REFN S TAIL} 1 [expr {$facing_gap + 400}]]
 set placed_signal [stack_row $signal_pair S {DA XP GA INPI DB XN GB INNI S TAIL} 0 $shared]
 
 # N-well ring around every PMOS block
@@ -421,7 +423,7 @@ mirrored QN QP 840 [list $placed_latch_pmos $placed_reset $placed_logic_pmos $pl
 # Outputs, ready detector and clock to the top edge
 set top_edge [expr {$top + $ring_width - 150}]
 mirrored OUTP OUTN 2520 [list $placed_logic_pmos $placed_logic_nmos] [list $top_edge]
-route NR -2940 [list $placed_logic_pmos $placed_logic_nmos]
+route NR 0 [list $placed_logic_pmos $placed_logic_nmos]
 route READY 2100 [list $placed_logic_pmos $placed_logic_nmos] [list $top_edge]
 route CLK -2100 [list $placed_reset $placed_tail] [list $top_edge]
 
