@@ -254,7 +254,10 @@ proc liftree::finger_nm {name width fingers} {
 # Ports are labelled on the first track or tap strip that carries them. A row may have no
 # dummies, and with join 0 the tracks of a net on several rows are left for the caller to
 # join. Every track and tap strip is recorded in liftree::drawn as {net layer x0 y0 x1 y1}, and
-# the span of each row's devices and dummies as {{} devices x0 y0 x1 y1}.
+# the span of each row's devices and dummies as {{} devices x0 y0 x1 y1}. Optional row keys:
+# tight 1 runs the source and drain tracks under the devices and only across the units, local
+# lists the body net when its sources drop straight onto the tap strip without a track, and
+# tap_contacts 0 leaves the contacts of the tap strip to a wider row that shares it.
 proc liftree::rows {rows ports {join 1}} {
     variable drawn
     set track 200

@@ -73,7 +73,7 @@ def test_comparator_netlist_holds_every_device(comparator):
     lines = [line.split() for line in (comparator / "comparator_layout.spice").read_text().splitlines()
              if line.startswith("M")]
     dummies = [words for words in lines if len(set(words[1:5])) == 1]
-    assert len(dummies) == 12
+    assert len(dummies) == 8
 
     # Merge the units of each device as LVS does, sources and drains either way round
     devices = {}

@@ -93,6 +93,8 @@ The same generator draws three other forms, each on the same rows with dummies a
 | dummies | 1 | dummy devices at each end of every row, 0 to 4; a pair needs at least 1 |
 | shared_source | 1 | 1 gives one source S, 0 gives SA and SB, pair only |
 | body | B | name of the body net; the transmission gate's bodies are VSS and VDD |
+| tight | 0 | 1 runs the source and drain tracks under the devices, which saves 1.2 to 1.6 um a row |
+| order | (none) | source and drain tracks from the tap strip up, for example `DA,SA,SB,DB`, pair only |
 
 A parameter that a form does not use must keep its default. Each finger (w / fingers) must be a
 multiple of 10 nm and at least 0.3 um wide, because the kit draws dog-bone diffusion under
@@ -255,30 +257,53 @@ The sign-off schematic `NAME.spice` comes from the cell's xschem schematic.
 The sub-ADC's dual-input strong-arm comparator with its ready detector and signal replica. The
 signal, reference, latch NMOS and latch PMOS pairs are `pair` generator cells placed as the
 subcells `comparator_signal_pair`, `comparator_reference_pair`, `comparator_latch_nmos_pair`
-and `comparator_latch_pmos_pair`. The tail, the reset switches, the output inverters, the ready
-detector and the replica switches are rows without dummies in their own subcells. Each row's
-nets run on Metal3 tracks, and Metal4 lines join the tracks of a net across the rows. The two
-replica sides are one set of cells placed twice, the second mirrored, so every line of a
-differential pair (INPI and INNI, REFP and REFN, XP and XN, QP and QN, OUTP and OUTN) is the
-mirror image of its partner and has the same length.
+and `comparator_latch_pmos_pair`, each one row of A B B A units between dummies. The tail (two
+units of four fingers), the reset switches, the output inverters, the ready detector and the
+replica switches are rows without dummies in their own subcells. Every row is tight: its source
+and drain tracks on Metal3 run under the devices, and a source on the body net drops straight
+onto the tap strip instead of taking a track. Metal4 lines join the tracks of a net across the
+rows.
 
-From the bottom up, the comparator holds the replica PMOS rows in their own n-well ring, the
-replica NMOS rows, the signal pair, the reference pair, the tail, the latch NMOS pair and the
-output NMOS row, and then, in a second n-well ring, the output PMOS row, the reset switches and
-the latch PMOS pair. Metal4 lines tie both n-well rings together at their sides. One substrate
-ring encloses everything, and its four sides are drawn by four separate calls of `ring_side`.
-The device sizes are set at the top of the script.
+Rows are stacked in pairs that share one tap strip, the lower row of a pair turned upside down,
+so two pairs meet gate track to gate track. From the bottom up the comparator holds the replica
+NMOS rows, then one n-well ring around the replica PMOS rows, the latch PMOS pair, the reset
+switches and the output PMOS row, and above it the output NMOS row, the latch NMOS pair, the
+tail, the reference pair and the signal pair. The replica has one row for each stage and type,
+with the N side placed as the mirror image of the P side. One substrate ring encloses
+everything, and its four sides are drawn by four separate calls of `ring_side`. The device sizes
+are set at the top of the script.
+
+The layout is drawn for matched loads on every differential net. The reference pair takes XN on
+its A side (GA is REFP), so XP and XN each have one A track and one B track in the input pairs.
+Each line of a differential pair is the mirror image of its partner, the two output rows take
+their tracks in opposite orders, and the reference pair is kept 0.4 um further from the tail's
+clock track than the other facing rows. The table gives the extracted wiring capacitance,
+summed over every capacitor on a net, from `make cells` and `signoff extract
+signoff/liftree.toml comparator` on commit 542aed7.
+
+| Net pair | C, fF | C, fF | Difference, fF |
+|---|---|---|---|
+| XP, XN | 26.14 | 25.96 | 0.17 |
+| QP, QN | 27.82 | 27.88 | 0.06 |
+| OUTP, OUTN | 22.09 | 22.25 | 0.17 |
+| INPI, INNI | 24.08 | 23.98 | 0.10 |
+| REFP, REFN | 9.02 | 9.12 | 0.10 |
+
+INPI carries 15 fF more than REFP, because its lines run next to the latch node lines through
+the middle of the cell while the reference lines run along the edges. The replica therefore does
+not yet load the signal pair as the trim path loads the reference pair (the aim is 2 fF).
 
 | Port | Layer | Where |
 |---|---|---|
 | INP, INN, REFP, REFN | Metal4 | bottom edge |
 | CLK, OUTP, OUTN, READY | Metal4 | top edge |
-| VDD | Metal1 | upper n-well ring |
+| VDD | Metal1 | n-well ring |
 | VSS | Metal1 | substrate ring |
 
-The cell is 14.14 um wide and 89.56 um tall (1266 um2), which is wider than the 10 um slice of
-the floorplan and larger than its 800 um2 budget. The rows give every row its own tap strip and
-every net its own track, which sets most of the height.
+The cell is 10.92 um wide and 57.8 um tall (631 um2 in Magic, 635 um2 as signoff measures the
+GDS, on commit 542aed7). It is within the 11 um width that the slice allows, but it is above the 600 um2 that
+leaves room for the two trim selectors in the 800 um2 slice. The extracted netlist holds 98
+devices, every finger counted, of which 8 are pair dummies.
 
 ## Schematics
 
