@@ -37,16 +37,20 @@ SETTLE = 2.0
 PAUSE = 6.0
 MAX_STEP = 0.5
 
-# The default reltol of 1e-3 moved the thresholds by up to 6 mV, and 1e-5 gave the same as 1e-4.
+# The default reltol of 1e-3 moved the thresholds by up to 6 mV. At 1e-4 they still moved by
+# 0.4 mV with the step sequence, and 1e-5 gave the same as 3e-6 and as a 0.1 ns largest step.
+# The offset sigma keeps 1e-4, because 0.4 mV is lost in a sigma of some 10 mV.
 # Some mismatch samples stop a trapezoidal run with too small a step, and gear gets through.
-OPTIONS = ("reltol=1e-4",)
+OPTIONS = ("reltol=1e-5",)
+OFFSET_OPTIONS = ("reltol=1e-4",)
 FALLBACK = "method=gear"
 TOO_SMALL = "timestep too small"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 ECHO = re.compile(r"^ngspice \d+ ->")
-SPICE_ERROR = re.compile(r"error|aborted|timestep too small|singular matrix|cannot|not found", re.I)
+SPICE_ERROR = re.compile(
+    r"error|aborted|timestep too small|singular matrix|cannot|not found|in the past", re.I)
 
 
 class SimulationError(Exception):
@@ -260,7 +264,7 @@ def decision(high_side, low_side, supply):
 
 
 class Spice:
-    def __init__(self, deck, workdir, log, options=OPTIONS, timeout=600.0):
+    def __init__(self, deck, workdir, log, options=None, timeout=600.0):
         self.timeout = timeout
         self.log = open(log, "w")
         self.process = subprocess.Popen(
@@ -275,7 +279,7 @@ class Spice:
         for line in setup:
             self.command(line)
         self.command(f"source {deck}")
-        for option in options:
+        for option in OPTIONS if options is None else options:
             self.command(f"option {option}")
 
     def read(self):
@@ -321,19 +325,25 @@ class Spice:
         self.log.close()
 
 
-# One ngspice session with a comparator for each search, all fired together
+# One ngspice session with a comparator for each search, all fired together.
+# A first-firing search runs from the operating point each time, and a repeated one runs on.
 class Bench:
-    def __init__(self, names, references, repeated, header, netlist, workdir, title,
-                 options=OPTIONS):
-        self.index = {name: number for number, name in enumerate(names)}
-        self.repeated = repeated
+    def __init__(self, index, references, header, netlist, workdir, title, options=None):
+        self.index = index
+        self.title = title
         workdir = Path(workdir)
         deck = workdir / f"{title}.sp"
         deck.write_text(self.deck(references, header, netlist, title))
         self.spice = Spice(deck, workdir, workdir / f"{title}.log", options)
+        self.repeated = False
         self.firings = 0
+        self.runs = 0
         self.retries = 0
         self.seconds = 0.0
+
+    def begin(self, repeated):
+        self.repeated = repeated
+        self.firings = 0
 
     @staticmethod
     def deck(references, header, netlist, title):
@@ -377,7 +387,10 @@ class Bench:
                 self.spice.command(run)
                 self.spice.command("option method=trap")
         else:
+            # Clear the time of a paused run first, or ngspice ignores the new pause
             self.spice.command("delete all")
+            if self.firings == 0:
+                self.spice.command("op")
             self.spice.command(f"stop when time > {(edge + PAUSE) * 1e-9:.6g}")
             if self.firings == 0:
                 self.spice.command(f"tran {MAX_STEP:g}n {EDGE + MOST_FIRINGS * PERIOD:g}n 0 "
@@ -390,6 +403,7 @@ class Bench:
             (f"{side}{self.index[name]}", f"v(out{side}{self.index[name]})")
             for name in trials for side in ("p", "n")], at)
         self.firings += 1
+        self.runs += 1
         self.seconds += time.monotonic() - start
         return {name: decision(values[f"p{self.index[name]}"], values[f"n{self.index[name]}"],
                                values["supply"]) for name in trials}
@@ -419,10 +433,10 @@ def environment():
     return header, netlist, Path(os.environ["SIGNOFF_DIR"])
 
 
-def open_bench(searches, repeated, title, options=OPTIONS):
+def open_bench(reference, title, options=None):
     header, netlist, workdir = environment()
-    return Bench([each.name for each in searches], [each.reference for each in searches],
-                 repeated, header, netlist, workdir, title, options)
+    names = {f"ref{label(reference)}_first": 0, f"ref{label(reference)}": 0}
+    return Bench(names, [reference], header, netlist, workdir, title, options)
 
 
 def report_failures(title, cases):
@@ -431,78 +445,80 @@ def report_failures(title, cases):
             print(f"{title}: {case.name} failed: {case.failure}")
 
 
-def first_firings(cases, title, check_again=False):
-    bench = open_bench(cases, False, title)
-    try:
-        search(cases, bench.fire)
-        if check_again:
-            recheck(cases, bench.fire)
-    finally:
-        bench.close()
-    print(f"{title}: {bench.firings} runs in {bench.seconds:.1f} s, {bench.retries} run again with gear")
-    report_failures(title, cases)
-    return cases
+def first_firing(bench, case, check_again=False):
+    bench.begin(False)
+    search([case], bench.fire)
+    if check_again:
+        recheck([case], bench.fire)
+    report_failures(bench.title, [case])
+    return case
 
 
-# Run the chains again from the start with gear when a trapezoidal run stops
-def repeated_firings(make_chains, title):
-    chains = make_chains()
-    bench = open_bench(chains, True, title)
+# Start the chain again with gear when a trapezoidal run stops
+def repeated_firings(bench, make_chain):
+    chain = make_chain()
+    bench.begin(True)
     try:
-        chain_search(chains, bench.fire)
+        chain_search([chain], bench.fire)
     except SimulationError as error:
         if TOO_SMALL not in str(error).lower():
             raise
-        bench.close()
-        print(f"{title}: {error}; running again with gear")
-        chains = make_chains()
-        bench = open_bench(chains, True, f"{title}_gear", OPTIONS + (FALLBACK,))
-        chain_search(chains, bench.fire)
+        print(f"{bench.title}: {error}; the repeated firings run again with gear")
+        bench.retries += 1
+        bench.spice.command(f"option {FALLBACK}")
+        chain = make_chain()
+        bench.begin(True)
+        chain_search([chain], bench.fire)
+        bench.spice.command("option method=trap")
+    report_failures(bench.title, chain.cases.values())
+    return chain
+
+
+# Search the repeated firings next to the first-firing interval. Search again over the full
+# interval where that shows no straddle, so that a large difference is still measured.
+def measure_reference(reference):
+    half = LSB / 2
+    bench = open_bench(reference, f"ref{label(reference)}")
+    try:
+        first = first_firing(bench, Case(reference, "first", reference - half, reference + half))
+        if first.failure:
+            return first, []
+        chain = repeated_firings(bench, lambda: Chain(
+            reference, first.threshold, first.low - REPEAT_LIMIT, first.high + REPEAT_LIMIT))
+        if any((case.failure or "").startswith("no straddle") for case in chain.cases.values()):
+            print(f"{bench.title}: no straddle next to the first firing, searching the full interval")
+            chain = repeated_firings(bench, lambda: Chain(
+                reference, first.threshold, reference - half, reference + half))
+        return first, list(chain.cases.values())
     finally:
         bench.close()
-    print(f"{title}: {bench.firings} firings in {bench.seconds:.1f} s")
-    report_failures(title, [case for chain in chains for case in chain.cases.values()])
-    return chains
+        print(f"{bench.title}: {bench.runs} runs and firings in {bench.seconds:.1f} s, "
+              f"{bench.retries} again with gear")
 
 
 def threshold_bench(references=REFERENCES):
-    half = LSB / 2
-    first = first_firings([Case(reference, "first", reference - half, reference + half)
-                           for reference in references], "first")
-    found = [case for case in first if case.failure is None]
-
-    # Search the repeated firings next to the first-firing interval. Search again over the full
-    # interval where that shows no straddle, so that a large difference is still measured.
-    chains = {}
-    if found:
-        chains = {chain.reference: chain for chain in repeated_firings(lambda: [
-            Chain(case.reference, case.threshold, case.low - REPEAT_LIMIT,
-                  case.high + REPEAT_LIMIT) for case in found], "repeated")}
-    wide = [chain for chain in chains.values()
-            if any((case.failure or "").startswith("no straddle") for case in chain.cases.values())]
-    if wide:
-        chains.update({chain.reference: chain for chain in repeated_firings(lambda: [
-            Chain(chain.reference, chain.estimate, chain.reference - half,
-                  chain.reference + half) for chain in wide], "repeated_wide")})
-
-    for case in first:
-        name = label(case.reference)
-        others = list(chains[case.reference].cases.values()) if case.reference in chains else []
-        for each in [case] + others:
+    for reference in references:
+        first, repeated = measure_reference(reference)
+        name = label(reference)
+        for each in [first] + repeated:
             if each.threshold is not None:
                 print(f"threshold_{each.name}_mv = {each.threshold:.4f}")
-        if case.failure:
+        if first.failure:
             print(f"error_ref{name}_mv = {FAILED_ERROR:.4f}")
             print(f"repeat_difference_ref{name}_mv = {FAILED_ERROR:.4f}")
         else:
-            print(f"error_ref{name}_mv = {worst_error([case] + others):.4f}")
-            print(f"repeat_difference_ref{name}_mv = {worst_difference(case, others):.4f}")
+            print(f"error_ref{name}_mv = {worst_error([first] + repeated):.4f}")
+            print(f"repeat_difference_ref{name}_mv = {worst_difference(first, repeated):.4f}")
 
 
 def offset_bench():
-    cases = first_firings([Case(0.0, "first", -LSB, LSB)], "offset", check_again=True)
-    threshold = cases[0].threshold
-    print(f"threshold_mv = {FAILED_OFFSET if threshold is None else threshold:.4f}")
+    bench = open_bench(0.0, "offset", OFFSET_OPTIONS)
+    try:
+        case = first_firing(bench, Case(0.0, "first", -LSB, LSB), check_again=True)
+    finally:
+        bench.close()
+        print(f"offset: {bench.runs} runs in {bench.seconds:.1f} s, {bench.retries} again with gear")
+    print(f"threshold_mv = {FAILED_OFFSET if case.threshold is None else case.threshold:.4f}")
 
 
 def main():

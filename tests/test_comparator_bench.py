@@ -273,7 +273,7 @@ def test_large_repeat_difference_is_still_measured(tmp_path):
     result = run_search(tmp_path, "threshold",
                         stub_netlist(tmp_path, offset=OFF_GRID, hysteresis=4.0))
     assert result.returncode == 0, result.stderr
-    assert "repeated_wide" in result.stdout
+    assert "searching the full interval" in result.stdout
     assert figures(result.stdout)["repeat_difference_ref0_mv"] == pytest.approx(4.0, abs=2 * HALF)
 
 
