@@ -39,7 +39,8 @@ x3 sinp3 sinn3 cm cm clk3 outp3 outn3 ready3 vdd3 0 comparator_case
 .control
 set num_threads=1
 
-* Keep the step under 20 ps, which moved the delays by 4 ps against 2 ps
+* Keep the largest step at 20 ps. Against a 2 ps step it moved the delays by under 3 ps,
+* where 100 ps moved them by up to 10 ps
 tran 5p 12.2n 0 20p
 let half = v(vdd0)[0] / 2
 

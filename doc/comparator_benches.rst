@@ -1,0 +1,273 @@
+Comparator benches
+==================
+
+The comparator of the sub-ADC is measured by three benches of ``signoff/liftree.toml``, which
+signoff runs on the extracted comparator at all 15 corners, and the offset bench over 40
+mismatch samples at the typical corner. Each bench instantiates the cell ``comparator`` by name,
+so signoff supplies the extracted netlist, or the schematic when you pass ``--schematic``.
+Figures are printed in ps, fJ and mV, and their names end in the unit.
+
+The bench circuit
+-----------------
+
+Every comparator in a bench is wrapped in the subcircuit ``comparator_case`` of
+``benches/comparator_paths.inc``, which places it in the source network of the sub-ADC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Pin
+     - Driven by or loaded with
+   * - INP, INN
+     - an ideal source through 1 kOhm, because the replica of the trim path is inside the
+       comparator
+   * - REFP, REFN
+     - an ideal source through 5 kOhm and one ``trim_path``
+   * - CLK
+     - an ideal pulse with 20 ps edges, rising at 0.2 ns and every 10 ns after, high for 5 ns
+   * - OUTP, OUTN, READY
+     - 5 fF each, for a gate input and its wire
+
+``trim_path`` is one side's selected path of the trim selector, built from single devices. Stage
+1 is one on transmission gate (NMOS 0.6/0.13 with its gate on VDD, PMOS 1.0/0.13 with its gate
+on VSS) and three separate off gates of the same sizes on its output node. Stage 2 is the same,
+and stage 3 is one on gate and one off gate. The far sides of the off gates go to the path
+input, because the other taps of the selector are stiff nodes. The sources sit on a common mode
+of ``{vdd}/2``, and 1 LSB is 50 mV.
+
+Running the benches
+-------------------
+
+Until the layout of the comparator is merged, you run the benches on its schematic, which must
+be at ``build/cells/comparator.spice``:
+
+.. code-block:: sh
+
+   signoff sim signoff/liftree.toml comparator_timing --schematic --corner tt_typ
+   signoff sim signoff/liftree.toml comparator_threshold --schematic --corner tt_typ
+   signoff sim signoff/liftree.toml comparator_offset --schematic --samples 40
+
+Leave out ``--corner`` to run all 15 corners, and add ``-j 2`` to keep to two cores. Each run
+leaves its decks and ngspice logs under ``build/signoff``.
+
+Decision time, READY delay and energy
+-------------------------------------
+
+``benches/comparator_timing.sp`` fires four comparators twice, with the references at
+mid-supply. Two see 25 mV of overdrive and two see 1 mV. In each pair one starts positive and
+one negative, and the input changes sign at 6.2 ns, with the clock low, so the second firing
+follows a decision the other way. The decision time runs from CLK rising through half of VDD to
+the rising output crossing half of VDD, and the figure is the worst of the four firings at each
+overdrive. The READY delay is measured in the same way.
+
+The energy of a decision is VDD times the charge of one full cycle, evaluation and reset, from
+0.2 ns to 10.2 ns. The charge is all that the comparator's VDD pin draws, plus the charge that
+the clock source pushes into CLK from its rising to its falling edge, which a CMOS clock driver
+would draw from VDD. The charge of the input and reference sources is not counted. The row
+``comparator_energy`` judges the 25 mV firings, and the stretch row ``comparator_energy_1mv``
+shows the 1 mV firings, where the latch takes longer to resolve.
+
+The largest time step is 20 ps. A 2 ps step moved the delays by under 3 ps at the typical
+corner, and a reltol of 1e-5 in place of 1e-4 moved every figure by under 0.3 %.
+
+Thresholds
+----------
+
+``benches/comparator_search.py threshold`` runs ngspice in pipe mode, one session for each
+reference (REFP - REFN of 0, +150 and +350 mV), and moves the differential input INP - INN with
+``alter`` between runs.
+
+The first-firing threshold is found with the clock low from the operating point and one firing
+a run. The interval starts at the reference plus and minus 1/2 LSB and is halved until it is no
+wider than 0.21 mV. Each end of the interval is then fired at unless a trial already decided
+there, so a threshold is printed only when its lower end decided below and its upper end above.
+Without that straddle, or when a trial decides nothing within 2 ns of the edge, the error is
+printed as 50 mV and no threshold is printed.
+
+The repeated-firing thresholds come from one long run that fires every 10 ns and pauses with
+the clock low, 6 ns after each edge, to set the next input. The decision of each firing picks
+the search that the next firing serves, so each firing is a trial of the threshold after an
+above decision or after a below decision. When one of the two searches is finished, a firing at
+the first-firing threshold plus or minus 1/4 LSB forces the decision that the other one needs,
+and that search fails when the forced firing decides the wrong way. Both searches start on the
+first-firing interval widened by 1/32 LSB on each side, because a threshold outside it misses
+its row anyway. A search without a straddle there is repeated over the reference plus and minus
+1/2 LSB, so that a large difference is still measured.
+
+For each reference the bench prints the three thresholds, the worst error from the reference,
+and the worst difference of a repeated threshold from the first one.
+
+Offset
+------
+
+``benches/comparator_search.py offset`` finds the first-firing threshold at reference 0 over
+plus and minus 1 LSB, to cover five times the 11 mV limit of the sigma. It then fires again at
+both ends of the final interval and fails when either decides the other way. A failed search
+prints 1000 mV, which lifts the sigma of 40 samples past its limit on its own.
+
+Signoff runs each sample with the kit's mismatch sections and its own seed. The kit draws the
+mismatch of each device when ngspice reads the netlist, so it stays fixed for every run of a
+session. Two full searches in one session gave the same interval in samples 1, 2 and 5, and
+each matched the figure of its signoff run.
+
+Accuracy of the simulation
+--------------------------
+
+The thresholds need a reltol of 1e-5. With the default 1e-3 a repeated threshold moved by 6 mV,
+and with 1e-4 the thresholds still moved by up to 0.4 mV when the same search ran with
+another step sequence. At 1e-5 every threshold of the sf corner was the same as with 3e-6 and as
+with a largest step of 0.1 ns in place of 0.5 ns. The offset bench keeps 1e-4, because 0.4 mV is
+lost in a sigma of some 10 mV.
+
+A run that stops with too small a time step is run again with the gear method. In the 40
+samples this happened once.
+
+Rows
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 12
+
+   * - Row
+     - Figure
+     - Limit
+   * - comparator_decision_25mv
+     - ``comparator_timing.decision_25mv_ps``
+     - 450 ps
+   * - comparator_decision_1mv
+     - ``comparator_timing.decision_1mv_ps``
+     - 700 ps
+   * - comparator_energy
+     - ``comparator_timing.energy_25mv_fj``
+     - 120 fJ
+   * - comparator_energy_1mv (stretch)
+     - ``comparator_timing.energy_1mv_fj``
+     - 120 fJ
+   * - comparator_threshold_error_0, _150, _350
+     - ``comparator_threshold.error_ref0_mv`` and so on
+     - 6.25 mV
+   * - comparator_repeat_difference_0, _150, _350
+     - ``comparator_threshold.repeat_difference_ref0_mv`` and so on
+     - 1.5625 mV
+   * - comparator_offset_sigma, 40 samples
+     - sigma of ``comparator_offset.threshold_mv``
+     - 11 mV
+
+Results on the schematic
+------------------------
+
+These figures come from ``signoff sim signoff/liftree.toml BENCH --schematic -j 2`` for each of
+the three benches (with ``--samples 40`` for the offset) on commit 6e584a6, with the
+comparator's reference netlist as its schematic. The resistor corners gave the same figures as
+``typ`` at every process corner, since neither the comparator nor the bench holds a kit
+resistor, so only the process corners are shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - decision at 25 mV, ps
+     - 368.8
+     - 689.1
+     - 228.2
+     - 441.4
+     - 312.3
+   * - decision at 1 mV, ps
+     - 480.4
+     - 888.9
+     - 298.7
+     - 566.4
+     - 418.1
+   * - READY at 25 mV, ps
+     - 471.3
+     - 824.3
+     - 307.4
+     - 546.5
+     - 412.9
+   * - READY at 1 mV, ps
+     - 586.7
+     - 1025.5
+     - 381.2
+     - 674.6
+     - 522.2
+   * - energy at 25 mV, fJ
+     - 118.8
+     - 111.9
+     - 126.0
+     - 116.4
+     - 121.6
+   * - energy at 1 mV, fJ
+     - 128.4
+     - 118.7
+     - 137.9
+     - 126.3
+     - 130.7
+   * - worst threshold error, mV
+     - 0.68
+     - 0.88
+     - 0.49
+     - 1.46
+     - 0.49
+   * - worst repeat difference, mV
+     - 0.52
+     - 0.52
+     - 0.31
+     - 0.93
+     - 0.31
+
+The worst threshold error and repeat difference are at +350 mV, except the 0.49 mV error at fs,
+which is at +150 mV. The offset sigma over 40 samples is 17.0 mV, and the thresholds ran from
+-37.0 mV to 30.4 mV. The schematic misses the decision time at ss, the energy at ff and fs, and
+the offset sigma, and these rows are listed in ``signoff/pending``.
+
+Run time
+--------
+
+The same runs took these times on two cores. The extracted netlist adds its wiring
+capacitance, so expect more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 20
+
+   * - Bench
+     - Wall time, 2 cores
+     - Core time
+     - One corner or sample
+   * - comparator_timing, 15 corners
+     - 75 s
+     - 143 s
+     - 10 s
+   * - comparator_threshold, 15 corners
+     - 283 s
+     - 532 s
+     - 34 s
+   * - comparator_offset, 40 samples
+     - 77 s
+     - 145 s
+     - 3.6 s
+
+One comparator with its two trim paths takes about 0.3 s for a first firing from the operating
+point and 0.5 s to 0.9 s for each 10 ns cycle of a repeated run at a reltol of 1e-5, and 0.25 s
+for each at 1e-4, on the schematic at the typical corner.
+
+Tests
+-----
+
+``tests/test_comparator_bench.py`` runs the search on stand-in comparators in Python and the
+script and the timing deck on the behavioural comparator of ``tests/cases/comparator_stub.spice``
+with resistors for the trim-path devices. It covers thresholds found within the resolution and
+two thresholds just over the resolution apart, errors and repeat differences just past and just
+inside their limits, the worst of unequal values in both orders, comparators stuck above, stuck
+below or never deciding, a chain that cannot be forced below, and missing, garbled, truncated or
+wrongly connected netlists, which must end the script with a non-zero exit. It also compares the
+first firing at 25 mV of the timing deck with a run at a 2 ps step on the schematic, within 5 %.
+That test needs ``build/cells/comparator.spice``.

@@ -250,6 +250,7 @@ array capacitance.
 | MIM check | `rules/mim_check.py GDS --groups 1,2,4,8` (`make mim-check` on `cmim_binary`) | the MIM units of an array sit on one grid, every outer position holds a dummy unit, and each group holds the given number of units |
 | group capacitance | `benches/mim_capacitance.py` | the group capacitances of the extracted `cmim_binary` at the typical corner against the kit's model |
 | mirror ratio | `[[bench]] mirror_ratio` in `signoff/liftree.toml` (`benches/mirror_ratio.sp`) | own rows of the sign-off at every corner: the extracted `mirror` at 10 uA gives 0.98 to 1.02 times its reference current, and `mirror_pmos` 2.94 to 3.06 times |
+| comparator benches | `[[bench]] comparator_timing`, `comparator_threshold` and `comparator_offset` in `signoff/liftree.toml` | own rows of the sign-off: decision time, READY delay and energy, thresholds at 0, +150 and +350 mV on the first and on repeated firings, and the offset sigma over 40 mismatch samples; see the comparator benches guide in `doc/` |
 | ladder check | `rules/ladder_check.py GDS ...` | a folded ladder segment holds every tap T0 to Tn once, one unit between each two neighbouring taps, a dummy unit beyond both ends of the string, and taps T(n/2 + m) and T(n/2 - m) mirrored across the fold within 5 nm with no tap between them |
 | ladder resistance | `make ladder-resistance` | extracts `ladder_folded16` and prints its resistance from T0 to T16 at res_typ (`benches/ladder_resistance.spice`) |
 | tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance and the group capacitances against their hand calculations, and the pair check, the ladder check, the MIM check and KLayout LVS on every built cell |
