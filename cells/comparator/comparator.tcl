@@ -35,6 +35,8 @@ set well_space 300
 set nmos_space 400
 set replica_gap 220
 set facing_gap 320
+set replica_line_extension 4540
+set channel_gap 640
 
 if {![info exists env(LIFTREE_OUT)]} {
     liftree::fail "LIFTREE_OUT is not set; call cells/layout"
@@ -243,7 +245,7 @@ proc bridge {placed diffusion left right} {
     }
 }
 
-# Input pairs; the reference pair takes XN on its A side, so each of XP and XN has one A track
+# Input pairs, two copies of one cell
 set input_pair [dict create form pair type nmos w $input_w pmos_w {} l $input_l fingers $input_fingers \
     rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order {}]
 set signal_pair [block comparator_signal_pair {liftree::pair $input_pair}]
@@ -313,44 +315,65 @@ foreach stage {1 2 3} flip {1 0 1} gap [list 0 $shared $facing_gap] {
     dict set replica nmos,$stage [stack_replica [dict get $replica_blocks nmos,$stage] NR$stage $flip $gap]
 }
 
-# One n-well: replica PMOS rows, latch PMOS pair, reset switches and logic PMOS
-set well_open_bottom [expr {$top + $nmos_space + 310 + $ring_width}]
-set top [expr {$well_open_bottom + $well_clearance}]
+# Replica n-well with the PMOS rows
+set replica_well_bottom [expr {$top + $nmos_space + 310 + $ring_width}]
+set top [expr {$replica_well_bottom + $well_clearance}]
 foreach stage {3 2 1} flip {1 0 1} gap [list 0 $shared $facing_gap] {
     dict set replica pmos,$stage [stack_replica [dict get $replica_blocks pmos,$stage] PR$stage $flip $gap]
 }
-set placed_latch_pmos [stack_row $latch_pmos_pair P {DA QN GA QP DB QP GB QN S VDD} 0 $shared]
+set replica_well_top [expr {$top + $well_clearance}]
+
+# Input pairs meet gate track to gate track, so the lines of XP, XN and TAIL cross all four
+# gate tracks once, and the four gate lines cross the reference pair's source and drain tracks once
+set top [expr {$replica_well_top + $ring_width + 310 + $nmos_space}]
+set placed_reference [stack_row $reference_pair F {DA XN GA REFP DB XP GB REFN S TAIL} 0 0]
+set placed_signal [stack_row $signal_pair S {DA XP GA INPI DB XN GB INNI S TAIL} 1 $channel_gap]
+set placed_tail [stack_row $tail {} {} 0 $shared]
+set placed_latch_nmos [stack_row $latch_nmos_pair L {DA QN GA QP SA XP DB QP GB QN SB XN} 0 0]
+
+# Latch n-well: latch PMOS pair, reset switches and output PMOS
+set latch_well_bottom [expr {$top + $nmos_space + 310 + $ring_width}]
+set top [expr {$latch_well_bottom + $well_clearance}]
+set placed_latch_pmos [stack_row $latch_pmos_pair P {DA QN GA QP DB QP GB QN S VDD} 0 0]
 set placed_reset [stack_row $reset {} {} 1 $facing_gap]
 set gate_nets {GOUTP OUTP GNR NR GOUTN OUTN}
 set placed_logic_pmos [stack_row $logic_pmos {} $gate_nets 0 $shared]
-set well_open_top [expr {$top + $well_clearance}]
+set latch_well_top [expr {$top + $well_clearance}]
 
-# Logic, latch, tail and input pairs above the n-well
-set top [expr {$well_open_top + $ring_width + 310 + $nmos_space}]
+# Output NMOS row under the top edge
+set top [expr {$latch_well_top + $ring_width + 310 + $nmos_space}]
 set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 0 0]
-set placed_latch_nmos [stack_row $latch_nmos_pair L {DA QN GA QP SA XP DB QP GB QN SB XN} 1 $facing_gap]
-set placed_tail [stack_row $tail {} {} 0 $shared]
-# The clock track of the tail faces the REFN track of the reference pair, so it keeps further off
-set placed_reference [stack_row $reference_pair F {DA XN GA REFP DB XP GB REFN S TAIL} 1 [expr {$facing_gap + 400}]]
-set placed_signal [stack_row $signal_pair S {DA XP GA INPI DB XN GB INNI S TAIL} 0 $shared]
 
-# N-well ring around every PMOS block
+# N-well rings, each around its PMOS blocks
 set replica_pmos [concat {*}[lmap stage {1 2 3} {dict values [dict get $replica pmos,$stage]}]]
 set replica_nmos [concat {*}[lmap stage {1 2 3} {dict values [dict get $replica nmos,$stage]}]]
-set pmos_blocks [concat $replica_pmos [list $placed_latch_pmos $placed_reset $placed_logic_pmos]]
-set well_half 0
-foreach placed $pmos_blocks {
-    lassign [extent $placed] x0 y0 x1 y1
-    set well_half [expr {max($well_half, -$x0, $x1)}]
+set latch_pmos_blocks [list $placed_latch_pmos $placed_reset $placed_logic_pmos]
+proc well_half {blocks} {
+    global well_clearance
+    set half 0
+    foreach placed $blocks {
+        lassign [extent $placed] x0 y0 x1 y1
+        set half [expr {max($half, -$x0, $x1)}]
+    }
+    return [expr {$half + $well_clearance}]
 }
-set well_half [expr {$well_half + $well_clearance}]
-set well_ring [liftree::ring_nwell [dict create box [list [liftree::um -$well_half] [liftree::um $well_open_bottom] \
-    [liftree::um $well_half] [liftree::um $well_open_top]] width [liftree::um $ring_width] rows 1 net VDD]]
+set replica_well_half [well_half $replica_pmos]
+set latch_well_half [well_half $latch_pmos_blocks]
+set well_rings {}
+foreach well_half_width [list $replica_well_half $latch_well_half] low [list $replica_well_bottom $latch_well_bottom] \
+    high [list $replica_well_top $latch_well_top] {
+    lappend well_rings [liftree::ring_nwell [dict create box [list [liftree::um -$well_half_width] [liftree::um $low] \
+        [liftree::um $well_half_width] [liftree::um $high]] width [liftree::um $ring_width] rows 1 net VDD]]
+}
 set liftree::ports {}
 
-# Substrate ring opening: everything drawn, and the n-well kept clear of its taps
-set nmos_blocks [concat $replica_nmos [list $placed_logic_nmos $placed_latch_nmos $placed_tail $placed_reference $placed_signal]]
-set half [expr {[lindex $well_ring 2] + $well_space}]
+# Substrate ring opening: everything drawn, and the n-wells kept clear of its taps
+set core_nmos [list $placed_reference $placed_signal $placed_tail $placed_latch_nmos $placed_logic_nmos]
+set nmos_blocks [concat $replica_nmos $core_nmos]
+set half 0
+foreach ring $well_rings {
+    set half [expr {max($half, [lindex $ring 2] + $well_space)}]
+}
 foreach placed $nmos_blocks {
     lassign [extent $placed] x0 y0 x1 y1
     set half [expr {max($half, -$x0 + $ring_clearance, $x1 + $ring_clearance)}]
@@ -380,37 +403,76 @@ ring_side left
 ring_side right
 
 # Tie the tap strips to the rings; each replica side only to its own edge
-foreach placed [lrange $nmos_blocks 6 end] {
+foreach placed $core_nmos {
     bridge $placed psd -$half $half
 }
-foreach placed [lrange $pmos_blocks 6 end] {
-    bridge $placed nsd -$well_half $well_half
+foreach placed $latch_pmos_blocks {
+    bridge $placed nsd -$latch_well_half $latch_well_half
 }
 foreach stage {1 2 3} {
-    foreach type {nmos pmos} diffusion {psd nsd} edge [list $half $well_half] {
+    foreach type {nmos pmos} diffusion {psd nsd} edge [list $half $replica_well_half] {
         set sides [dict get $replica $type,$stage]
         bridge [dict get $sides P] $diffusion -$edge {}
         bridge [dict get $sides N] $diffusion {} $edge
     }
 }
 
-# Replica nets, each side a mirror of the other
-set well_ring_bottom [expr {$well_open_bottom - $ring_width / 2}]
+# Heights of the gate lines: from the bottom edge, or the replica, up to the highest gate track
+set bottom_edge [expr {$bottom - $ring_width + 150}]
+set gate_tracks [lsearch -all -inline -regexp -index 0 [concat $placed_reference $placed_signal] {^(INPI|INNI|REFP|REFN)$}]
+set channel_top [tcl::mathfunc::max {*}[lmap item $gate_tracks {expr {([lindex $item 3] + [lindex $item 5]) / 2}}]]
+set reference_tap [tap_centre $placed_reference]
+
+# Shield every gate track on its far side with a VSS track 0.22 um away: one between the
+# facing tracks of the two pairs, and one on the device side of each A track
+set channel_tracks [lsort -integer [lmap item $gate_tracks {lindex $item 3}]]
+lassign $channel_tracks a_reference b_reference b_signal a_signal
+lassign [extent $gate_tracks] shield_left - shield_right
+foreach shield_bottom [list [expr {$a_reference - 420}] [expr {($b_reference + 200 + $b_signal) / 2 - 100}] \
+    [expr {$a_signal + 420}]] {
+    liftree::rect metal3 $shield_left $shield_bottom $shield_right [expr {$shield_bottom + 200}]
+    foreach x {-2720 -1680 -840 840 1680 2720} {
+        liftree::via via3 $x [expr {$shield_bottom + 100}]
+    }
+}
+set channel_top [expr {$a_signal + 520}]
+
+# Replica nets, each side a mirror of the other. Every gate line has a VSS line or a quiet
+# replica line 0.42 um away on both sides, and no switching line runs beside it.
+set replica_well_ring_bottom [expr {$replica_well_bottom - $ring_width / 2}]
 foreach side {P N} sign {-1 1} {
     set rows [lmap key {nmos,1 nmos,2 nmos,3 pmos,3 pmos,2 pmos,1} {dict get $replica $key $side}]
     lassign $rows nmos1 nmos2 nmos3 pmos3 pmos2 pmos1
-    route IN$side [expr {$sign * 420}] $rows [list [expr {$bottom - $ring_width + 150}]]
+    route IN$side [expr {$sign * 420}] $rows [list $bottom_edge]
     route R1$side [expr {$sign * 2100}] [list $nmos1 $nmos2 $pmos2 $pmos1]
     route R2$side [expr {$sign * 840}] [list $nmos2 $nmos3 $pmos3 $pmos2]
-    route VDD [expr {$sign * 1680}] [list $nmos1 $nmos2 $nmos3] [list [stack [expr {$sign * 1680}] $well_ring_bottom]]
+    route VDD [expr {$sign * 1680}] [list $nmos1 $nmos2 $nmos3] [list [stack [expr {$sign * 1680}] $replica_well_ring_bottom]]
     route VSS [expr {$sign * 1680}] [list $pmos3 $pmos2 $pmos1] \
-        [list [stack [expr {$sign * 1680}] [tap_centre $placed_logic_nmos] [expr {$sign < 0}]]]
+        [list [stack [expr {$sign * 1680}] $reference_tap] $channel_top]
+    line [expr {$sign * 840}] [list [stack [expr {$sign * 840}] $reference_tap] $channel_top]
+    foreach x {2720 3560} {
+        line [expr {$sign * $x}] [list [stack [expr {$sign * $x}] [expr {$bottom - $ring_width / 2}]] $channel_top]
+    }
 }
-mirrored INPI INNI 1260 [list [dict get $replica nmos,3 P] [dict get $replica pmos,3 P] $placed_signal] {} \
-    [list [dict get $replica nmos,3 N] [dict get $replica pmos,3 N] $placed_signal]
 
-# Reference inputs from the bottom edge
-mirrored REFN REFP 3360 [list $placed_reference] [list [expr {$bottom - $ring_width + 150}]]
+# Gate lines of equal reach over the pairs; the replica's lines stop short of the bottom edge
+# by as much as its own tracks add to INPI and INNI
+set replica_line_bottom [expr {[tcl::mathfunc::min {*}[concat \
+    [drop [dict get $replica nmos,3 P] INPI -1260] [drop [dict get $replica pmos,3 P] INPI -1260] \
+    [drop [dict get $replica nmos,3 N] INNI 1260] [drop [dict get $replica pmos,3 N] INNI 1260]]] - $replica_line_extension}]
+set replica_line_bottom [expr {max($replica_line_bottom, $bottom_edge)}]
+foreach net {INPI INNI} x {-1260 1260} {
+    line $x [concat [reach $net $x [list $placed_signal] {}] $replica_line_bottom $channel_top]
+}
+foreach net {REFN REFP} x {-3140 3140} {
+    line $x [concat [reach $net $x [list $placed_reference] {}] $bottom_edge $channel_top]
+}
+
+# Link the n-wells over the middle of the narrower ring
+set link [expr {min($replica_well_half, $latch_well_half) + $ring_width / 2}]
+foreach x [list -$link $link] {
+    line $x [list [stack $x [expr {$replica_well_top + $ring_width / 2}]] [stack $x [expr {$latch_well_bottom - $ring_width / 2}]]]
+}
 
 # Latch PMOS sources down to their tap strip
 route VDD 0 [list $placed_latch_pmos] [list [stack 0 [tap_centre $placed_latch_pmos]]]
@@ -430,14 +492,14 @@ route CLK -2100 [list $placed_reset $placed_tail] [list $top_edge]
 # Ports
 set pin_bottom [expr {$bottom - $ring_width}]
 set pin_top [expr {$top + $ring_width}]
-foreach {name x} {INP -420 INN 420 REFP 3360 REFN -3360} {
+foreach {name x} {INP -420 INN 420 REFP 3140 REFN -3140} {
     liftree::pin $name metal4 [expr {$x - 100}] $pin_bottom [expr {$x + 100}] [expr {$pin_bottom + 400}]
 }
 foreach {name x} {CLK -2100 OUTP -2520 OUTN 2520 READY 2100} {
     liftree::pin $name metal4 [expr {$x - 100}] [expr {$pin_top - 400}] [expr {$x + 100}] $pin_top
 }
-set well_outer [expr {$well_half + $ring_width}]
-liftree::pin VDD metal1 -$well_outer [expr {$well_open_top - $ring_width}] -$well_half $well_open_top
+set well_outer [expr {$latch_well_half + $ring_width}]
+liftree::pin VDD metal1 -$well_outer [expr {$latch_well_top - $ring_width}] -$latch_well_half $latch_well_top
 liftree::pin VSS metal1 [expr {-$half - $ring_width}] [expr {$bottom - $ring_width}] -$half $bottom
 
 # Label the ports and write the cell, its blocks and the netlist it was meant to hold
