@@ -35,6 +35,8 @@ set well_space 300
 set nmos_space 400
 set replica_gap 220
 set facing_gap 320
+# INPI and INNI lines reach this far below the replica's output rows, trimmed so that the
+# extracted INPI and INNI match REFP and REFN
 set replica_line_extension 4540
 set channel_gap 640
 
@@ -331,13 +333,15 @@ set placed_signal [stack_row $signal_pair S {DA XP GA INPI DB XN GB INNI S TAIL}
 set placed_tail [stack_row $tail {} {} 0 $shared]
 set placed_latch_nmos [stack_row $latch_nmos_pair L {DA QN GA QP SA XP DB QP GB QN SB XN} 0 0]
 
-# Latch n-well: latch PMOS pair, reset switches and output PMOS
+# Latch n-well: reset switches, latch PMOS pair and output PMOS. The clock track of the reset
+# row faces the ring, and the latch PMOS pair's QN track faces the QN track of the output row,
+# so the clock reaches QP and QN alike.
 set latch_well_bottom [expr {$top + $nmos_space + 310 + $ring_width}]
 set top [expr {$latch_well_bottom + $well_clearance}]
-set placed_latch_pmos [stack_row $latch_pmos_pair P {DA QN GA QP DB QP GB QN S VDD} 0 0]
-set placed_reset [stack_row $reset {} {} 1 $facing_gap]
+set placed_reset [stack_row $reset {} {} 1 0]
+set placed_latch_pmos [stack_row $latch_pmos_pair P {DA QN GA QP DB QP GB QN S VDD} 0 $shared]
 set gate_nets {GOUTP OUTP GNR NR GOUTN OUTN}
-set placed_logic_pmos [stack_row $logic_pmos {} $gate_nets 0 $shared]
+set placed_logic_pmos [stack_row $logic_pmos {} $gate_nets 1 $facing_gap]
 set latch_well_top [expr {$top + $well_clearance}]
 
 # Output NMOS row under the top edge
@@ -417,10 +421,9 @@ foreach stage {1 2 3} {
     }
 }
 
-# Heights of the gate lines: from the bottom edge, or the replica, up to the highest gate track
+# Gate tracks of the input pairs
 set bottom_edge [expr {$bottom - $ring_width + 150}]
 set gate_tracks [lsearch -all -inline -regexp -index 0 [concat $placed_reference $placed_signal] {^(INPI|INNI|REFP|REFN)$}]
-set channel_top [tcl::mathfunc::max {*}[lmap item $gate_tracks {expr {([lindex $item 3] + [lindex $item 5]) / 2}}]]
 set reference_tap [tap_centre $placed_reference]
 
 # Shield every gate track on its far side with a VSS track 0.22 um away: one between the
@@ -474,20 +477,30 @@ foreach x [list -$link $link] {
     line $x [list [stack $x [expr {$replica_well_top + $ring_width / 2}]] [stack $x [expr {$latch_well_bottom - $ring_width / 2}]]]
 }
 
-# Latch PMOS sources down to their tap strip
-route VDD 0 [list $placed_latch_pmos] [list [stack 0 [tap_centre $placed_latch_pmos]]]
+# Latch PMOS sources down to their tap strip. The metal2 pad is narrowed and set off to the right,
+# clear of the reset row's source column 0.26 um to the left.
+set latch_tap [tap_centre $placed_latch_pmos]
+liftree::via via1 100 $latch_tap
+liftree::rect metal2 -50 [expr {$latch_tap - 250}] 250 [expr {$latch_tap + 250}]
+liftree::via via2 100 $latch_tap
+liftree::rect metal3 -200 [expr {$latch_tap - 200}] 200 [expr {$latch_tap + 200}]
+liftree::via via3 0 $latch_tap
+route VDD 0 [list $placed_latch_pmos] [list $latch_tap]
 
 # Integrating nodes, tail and latch nodes
 route TAIL 0 [list $placed_tail $placed_reference $placed_signal]
 mirrored XP XN 420 [list $placed_reset $placed_latch_nmos $placed_reference $placed_signal]
 mirrored QN QP 840 [list $placed_latch_pmos $placed_reset $placed_logic_pmos $placed_logic_nmos $placed_latch_nmos]
 
-# Outputs, ready detector and clock to the top edge
+# Outputs, ready detector and clock to the top edge; the clock takes two lines, so it reaches QP
+# and QN alike
 set top_edge [expr {$top + $ring_width - 150}]
 mirrored OUTP OUTN 2520 [list $placed_logic_pmos $placed_logic_nmos] [list $top_edge]
 route NR 0 [list $placed_logic_pmos $placed_logic_nmos]
 route READY 2100 [list $placed_logic_pmos $placed_logic_nmos] [list $top_edge]
-route CLK -2100 [list $placed_reset $placed_tail] [list $top_edge]
+foreach x {-1680 1680} {
+    route CLK $x [list $placed_reset $placed_tail] [list $top_edge]
+}
 
 # Ports
 set pin_bottom [expr {$bottom - $ring_width}]
@@ -495,7 +508,7 @@ set pin_top [expr {$top + $ring_width}]
 foreach {name x} {INP -420 INN 420 REFP 3140 REFN -3140} {
     liftree::pin $name metal4 [expr {$x - 100}] $pin_bottom [expr {$x + 100}] [expr {$pin_bottom + 400}]
 }
-foreach {name x} {CLK -2100 OUTP -2520 OUTN 2520 READY 2100} {
+foreach {name x} {CLK -1680 OUTP -2520 OUTN 2520 READY 2100} {
     liftree::pin $name metal4 [expr {$x - 100}] [expr {$pin_top - 400}] [expr {$x + 100}] $pin_top
 }
 set well_outer [expr {$latch_well_half + $ring_width}]
