@@ -266,32 +266,51 @@ rows.
 
 Rows are stacked in pairs that share one tap strip, the lower row of a pair turned upside down,
 so two pairs meet gate track to gate track. From the bottom up the comparator holds the replica
-NMOS rows, then one n-well ring around the replica PMOS rows, the latch PMOS pair, the reset
-switches and the output PMOS row, and above it the output NMOS row, the latch NMOS pair, the
-tail, the reference pair and the signal pair. The replica has one row for each stage and type,
-with the N side placed as the mirror image of the P side. One substrate ring encloses
-everything, and its four sides are drawn by four separate calls of `ring_side`. The device sizes
-are set at the top of the script.
+NMOS rows and an n-well ring around the replica PMOS rows, then the reference pair, the signal
+pair, the tail and the latch NMOS pair, then a second n-well ring around the reset switches, the
+latch PMOS pair and the output PMOS row, and the output NMOS row under the top edge. The replica
+has one row for each stage and type, with the N side placed as the mirror image of the P side.
+One substrate ring encloses everything, and its four sides are drawn by four separate calls of
+`ring_side`. Metal4 lines at the edge of the narrower n-well ring join the two rings. The device
+sizes are set at the top of the script.
 
-The layout is drawn for matched loads on every differential net. The reference pair takes XN on
-its A side (GA is REFP), so XP and XN each have one A track and one B track in the input pairs.
-Each line of a differential pair is the mirror image of its partner, the two output rows take
-their tracks in opposite orders, and the reference pair is kept 0.4 um further from the tail's
-clock track than the other facing rows. The table gives the extracted wiring capacitance,
-summed over every capacitor on a net, from `make cells` and `signoff extract
-signoff/liftree.toml comparator` on commit 542aed7.
+The four gate nets of the input pairs are laid out as one matched set. The two pairs meet with
+their gate tracks in a channel, so each line of XP, XN and TAIL crosses all four gate tracks once
+and each gate line crosses the reference pair's source and drain tracks once. A VSS track on
+Metal3 runs 0.22 um from every gate track on the side away from its partner. The gate lines run
+on Metal4 with a VSS line or a quiet replica line 0.42 um away on both sides, and no switching
+line runs beside them or crosses them outside the channel. REFP and REFN start at the bottom
+edge. INPI and INNI start 4.54 um below the replica's output rows (`replica_line_extension`),
+which gives them the wiring of the reference lines. Note that this length must be trimmed again
+whenever the replica rows change. The reference pair takes XN on its A side (GA is REFP), as in
+the schematic's roles INPI and REFP both belong to the A side. A track of the pair cell loads its
+A gate more than its B gate, and this way the excess reaches the two pairs in opposite senses.
+The clock runs on two mirrored lines, and the reset row's clock track faces the n-well ring.
 
-| Net pair | C, fF | C, fF | Difference, fF |
+The table gives the extracted wiring capacitance, summed over every capacitor on a net, from
+`make cells` and `signoff extract signoff/liftree.toml comparator` on commit 3b94a10.
+
+| Net | C, fF | Net | C, fF |
 |---|---|---|---|
-| XP, XN | 26.14 | 25.96 | 0.17 |
-| QP, QN | 27.82 | 27.88 | 0.06 |
-| OUTP, OUTN | 22.09 | 22.25 | 0.17 |
-| INPI, INNI | 24.08 | 23.98 | 0.10 |
-| REFP, REFN | 9.02 | 9.12 | 0.10 |
+| INPI | 19.45 | INNI | 19.38 |
+| REFP | 19.37 | REFN | 19.33 |
+| XP | 22.31 | XN | 22.23 |
+| QP | 22.91 | QN | 22.19 |
+| OUTP | 14.80 | OUTN | 16.34 |
+| TAIL | 19.56 | R1P, R2P | 16.20, 14.05 |
 
-INPI carries 15 fF more than REFP, because its lines run next to the latch node lines through
-the middle of the cell while the reference lines run along the edges. The replica therefore does
-not yet load the signal pair as the trim path loads the reference pair (the aim is 2 fF).
+No net among CLK, READY, OUTP, OUTN, QP, QN, NR and NS couples more than 0.02 fF into any of the
+four gate nets, and TAIL couples 0.35 fF into each of them. XP and XN couple to the gates of
+their own side through the pair cells: XP to INPI 0.39 fF and to REFN 0.33 fF, XN to REFP
+0.39 fF and to INNI 0.34 fF. The cross terms are 0.03 fF to 0.07 fF.
+
+The comparator benches of the sign-off configuration were run at tt on that commit. The
+threshold is 1.86 mV off at REFP - REFN = 0 and 14.9 mV off at 150 mV, and no straddle was
+found within 25 mV at 350 mV. The repeated firings differ by 0.10 mV. The reference paths of the
+bench hold no wiring, while the replica's internal nets R1P and R2P carry 16.2 fF and 14.1 fF,
+and R2P couples 4.5 fF into INPI. The decision time with 25 mV overdrive is 0.60 ns to 0.62 ns
+at tt and 1.01 ns to 1.11 ns at ss. The 1 mV runs do not decide the right way, because of the
+1.86 mV offset. CLK couples 2.6 fF into QN and 2.2 fF into QP.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -300,10 +319,10 @@ not yet load the signal pair as the trim path loads the reference pair (the aim 
 | VDD | Metal1 | n-well ring |
 | VSS | Metal1 | substrate ring |
 
-The cell is 10.92 um wide and 57.8 um tall (631 um2 in Magic, 635 um2 as signoff measures the
-GDS, on commit 542aed7). It is within the 11 um width that the slice allows, but it is above the 600 um2 that
-leaves room for the two trim selectors in the 800 um2 slice. The extracted netlist holds 98
-devices, every finger counted, of which 8 are pair dummies.
+The cell is 10.92 um wide and 61.02 um tall (666 um2 in Magic, 671 um2 as signoff measures the GDS, on commit 3b94a10). It is within
+the 11 um width that the slice allows, but it is above the 600 um2 that leaves room for the two
+trim selectors in the 800 um2 slice. The extracted netlist holds 98 devices, every finger
+counted, of which 8 are pair dummies.
 
 ## Schematics
 
