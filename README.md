@@ -11,9 +11,10 @@ call the kit's Magic device generators and add their own geometry. No kit cell i
 placed. The primitive library is built: the common-centroid pair with its single-device,
 series-stack and transmission-gate forms, the cascoded mirror, the rppd ladder segment, the MIM
 capacitor array, the substrate and n-well guard rings, and a pair placed inside its rings. The
-comparator layout is drawn by its own script. The full ladder and the sub-ADC itself are not
-built yet. Every part of the plan
-that is still missing is a row of `signoff/pending`.
+comparator is drawn by its own layout script from these primitives, with an xschem schematic
+and symbol, and its benches run in the sign-off on the extracted cell. The trim selector, the
+full ladder and the sub-ADC itself are not built yet. Every part of the plan that is still
+missing, and every figure that is not met yet, is a row of `signoff/pending`.
 
 ## Setting up
 
@@ -382,9 +383,11 @@ The ports are in this order in the `.subckt` line, which the symbol sets.
 | ladder check | `rules/ladder_check.py GDS ...` | a folded ladder segment holds every tap T0 to Tn once, one unit between each two neighbouring taps, a dummy unit beyond both ends of the string, and taps T(n/2 + m) and T(n/2 - m) mirrored across the fold within 5 nm with no tap between them |
 | ring check | `rules/ring_check.py GDS` (`make ring-check` on `comparator`) | every placement of the comparator sits in a closed substrate ring around all its gates and its n-well, and every row of its pair cells ends in dummy gates tied to the substrate ring or an n-well ring |
 | ladder resistance | `make ladder-resistance` | extracts `ladder_folded16` and prints its resistance from T0 to T16 at res_typ (`benches/ladder_resistance.spice`) |
-| tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance and the group capacitances against their hand calculations, and the pair check, the ladder check, the MIM check and KLayout LVS on every built cell |
+| tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance and the group capacitances against their hand calculations, the ring check on the comparator, and the pair check, the ladder check, the MIM check and KLayout LVS on every built cell |
 | comparator schematic | `tests/test_comparator_schematic.py` (in `make test`) | the netlist of `cells/comparator` has the ports in order and exactly the devices, nets, W, L and ng of `tests/fixtures/comparator_reference.spice`, with equal W totals for every connection; netgen with the kit's setup matches the two uniquely without property errors; the rule fails and leaves no netlist on a truncated, garbled or empty schematic, a missing device symbol, pin or wire, and a missing cell symbol |
-| planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks a generator on purpose, and the pair check, the ladder check or the MIM check must fail on the cells it then draws, while both LVS tools still match |
+| planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks a generator or the comparator's layout script on purpose, and the pair check, the ladder check, the MIM check or the ring check must fail on the cells it then draws, while both LVS tools still match |
+| offset hand calculation | `benches/offset_hand.py` | the offset sigma of the comparator's input stage from the kit's mismatch coefficients and the sign-off schematic, against a Monte Carlo figure given with `--measured` or read from a report; see the hand calculations in `doc/` |
+| comparator studies | `benches/comparator_study.py kick`, `width` or `offset` | schematic studies with the bench's reference paths: threshold against extra load on the signal gates, threshold with the reference pair 20 % wider, and offset sigma with mismatch on one device group at a time; not part of CI |
 
 The cells in `signoff/liftree.toml` are the generators at their defaults and at the sizes that
 the comparator will use, with the extremes of the pair's parameters.
@@ -431,8 +434,9 @@ The ring check finds every placement of the comparator cell in the hierarchy, th
 included (`--cell` names another cell), and judges each one in top-cell coordinates, so any
 rotation or mirror is covered. A p+ tap is Activ with pSD outside NWell and off GatPoly. The
 n-well and poly of the whole top cell count here, so a neighbour's shape across the ring opens
-it. The ring is closed when one tap shape has a hole around every gate and every n-well shape of
-the placement, and it must carry at least one contact. An open ring is reported with each gap
+it. The ring is closed when the holes of one tap shape together hold every gate and every n-well
+shape of the placement (tap straps inside the ring split its inside into several holes), and it
+must carry at least one contact. An open ring is reported with each gap
 where its inside reaches its outer edge, by side and span.
 
 Every cell inside the placement whose name matches `--pair-cells` (default `*pair*`) is taken as
@@ -447,8 +451,7 @@ counts as tied to the ring, while a VSS label alone does not.
 The ring check prints a line for each placement, numbered by origin x and then y, and exits 0
 when all pass and 1 when any fails. It exits 2 when it cannot check, on a missing or unreadable
 GDS, no placement of the cell, a placement without a tap around its gates or turned off the 90
-degree grid, or bad options. `make ring-check` is not part of `make test` until the comparator
-is built.
+degree grid, or bad options. `make test` runs it on the built comparator.
 
 Neither LVS tool compares a cell without devices, so the lone rings are listed misses in both.
 The rings are compared with devices inside them in `guarded_pair_pmos` and
@@ -461,8 +464,7 @@ The rings are compared with devices inside them in `guarded_pair_pmos` and
 | `generators/` | one Magic Tcl generator a primitive, `lib.tcl` with the shared helpers, `run.tcl` and `gencell` to run one in batch Magic |
 | `cells/` | xschem schematics and symbols, one folder a cell, with `xschemrc` and the netlister `netlist` |
 | `rules/` | the project's layout checks |
-| `benches/` | ngspice benches on extracted netlists and their scripts |
+| `benches/` | ngspice benches on extracted netlists, their scripts, the hand calculations and the comparator studies |
 | `signoff/` | the sign-off configuration, the locked specification copy and `pending` |
-| `benches/` | the ladder resistance bench and its hand calculation |
 | `tests/` | the tests, their requirements, and the planted faults in `faults/` |
-| `doc/` | the design review record and the hand calculations |
+| `doc/` | the design review record, the hand calculations and the comparator benches guide |
