@@ -38,10 +38,11 @@ the plan, section Order of work.
        pairs see the same kick at the threshold. With three transmission gates in each path,
        comparator 15 decided at 346.8 mV to 348.5 mV at tt, ss and ff (the plan, section
        Comparator).
-     - The comparator threshold rows for first and repeated firing at comparators 1, 8
-       and 15, built with the comparator (step 3). The consistency run of the tree against
-       the slice bench within 1/32 LSB, which needs the calibration bench (step 4) and the
-       full ``bsadc`` layout (step 5). Listed in ``signoff/pending`` until then.
+     - The comparator threshold rows for first and repeated firing at REFP - REFN of 0,
+       +150 and +350 mV (comparators 8, 11 and 15), built with the comparator (step 3); see
+       Runs of the comparator step below. The consistency run of the tree against the slice
+       bench within 1/32 LSB, which needs the calibration bench (step 4) and the full
+       ``bsadc`` layout (step 5), is listed in ``signoff/pending`` until then.
    * - 2
      - Wake budget left out the load behind the trim switches
      - At ss_wcs the reference capacitors alone took comparator 15 to 1/8 LSB in 41 ns to
@@ -124,8 +125,9 @@ the plan, section Order of work.
      - Weakens the fault check against the specification, row ``trim_range``.
      - Recheck with the replica comparator. If the margin stays under 1/16 LSB, an entry
        against ``trim_range_mc`` is added.
-     - The pair-width fault entry against ``trim_range``, which needs the comparator
-       (step 3) and the calibration bench (step 4). Listed in ``signoff/pending`` until then.
+     - Rechecked on the comparator with its replica (step 3); see Runs of the comparator
+       step below. The fault entry itself needs the calibration bench (step 4) and is listed
+       in ``signoff/pending`` until then.
 
 A fault entry can be added as soon as the bench that must catch it exists. Step 7 adds the
 faults that are still missing by then.
@@ -173,3 +175,96 @@ and have not been simulated. None of these parts is built yet.
 Each rule is written in this table and in the case's row of ``signoff/pending``, and the logic
 that step 5 of the order of work builds must follow it. Each case stands as a row of
 ``signoff/pending`` until that logic is built and the case is simulated.
+
+Runs of the comparator step
+---------------------------
+
+The comparator, its benches and two schematic studies now cover findings 1 and 9 as far as
+the comparator alone can. The sign-off benches run on the extracted cell at all 15 corners,
+and ``--schematic`` runs them on the xschem netlist. The studies in
+``benches/comparator_study.py`` run on the schematic device list with the reference paths of
+the benches, at 1.2 V and 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 58
+
+   * - Finding
+     - Run
+     - Result
+   * - 1
+     - ``signoff sim signoff/liftree.toml comparator_threshold --schematic``, commit 6e584a6
+     - The replica works on the schematic. At every corner the first-firing and repeated
+       thresholds at 0, +150 and +350 mV lie within 1.46 mV of the reference, and first and
+       repeated firing agree within 0.93 mV.
+   * - 1
+     - ``signoff run signoff/liftree.toml``, rows ``comparator_threshold_error_*`` and
+       ``comparator_repeat_difference_*``, commit 2facd80
+     - The extracted comparator meets the rows at 0 mV except at the three ss corners, and
+       misses them at 150 mV (13.4 mV at best) and 350 mV (23.3 mV at best, no straddle
+       within 1/2 LSB at several corners). The rows stand in ``signoff/pending`` with these
+       figures.
+   * - 1
+     - ``python3 benches/comparator_study.py kick``, commit c70b7f4
+     - The threshold depends on how the signal gates are loaded against the reference gates.
+       With 0.3 fF and 1 fF added to INPI and INNI, the error at 350 mV is -9.7 mV and
+       -29.8 mV, at 150 mV -4.4 mV and -14.3 mV, and at 0 mV it stays at +0.02 mV.
+   * - 9
+     - ``python3 benches/comparator_study.py width``, commit c70b7f4
+     - With the reference pair 20 % wider, the threshold at 350 mV is 341.3 mV at tt,
+       337.2 mV at ss and 345.5 mV at ff, against 349.3, 349.1 and 349.5 mV with equal
+       pairs.
+
+Both results change what the later steps must do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - No.
+     - Finding
+     - Evidence
+     - Consequence for the plan, for the lead to decide
+   * - C1
+     - The replica cancels the kick only when its wiring matches the reference path to about
+       0.2 fF.
+     - The kick study above: 1 fF moves the threshold at 350 mV by 30 mV, 0.6 LSB. The
+       extracted comparator's gate lines are matched within 0.13 fF, but the replica's inner
+       nodes carry 14 fF to 16 fF of wiring that the bench's reference paths do not have.
+     - In the slice (step 4) the wiring of each trim tree's selected path, up to the
+       comparator pins, and the replica's wiring must be drawn as copies of each other. The
+       slice bench is the first place where both are extracted.
+   * - C2
+     - The pair-width fault is no longer caught by ``trim_range``, nor by ``trim_range_mc``.
+     - The width study above: the 20 % wider reference pair also loads its gates more, and its
+       larger share of the kick cancels most of the 20 % gain. The threshold of comparator 15
+       moves by 4.5 mV to 12.8 mV, under 0.26 LSB, which one or two trim steps remove, so the
+       headroom stays near 1.75 LSB.
+     - The fault should be judged by the comparator's own threshold row at 350 mV, which the
+       shift exceeds at tt and ss (limit 6.25 mV), once the extracted comparator meets that
+       row. ``signoff/pending`` keeps the fault's row with this reason.
+   * - C3
+     - The offset sigma in the source network is larger than the plan's figure.
+     - ``python3 benches/comparator_study.py offset``, commit c70b7f4, 30 samples at tt: 19.75 mV
+       with mismatch on every device, 10.94 mV on the input devices alone, 6.21 mV on the latch,
+       reset switches and tail, 6.26 mV on the replica and 6.91 mV on the reference paths. The
+       bench on the schematic gave 17.0 mV over 40 samples and the sign-off row on the extracted
+       cell 11.85 mV (commit 2facd80). The plan's 11 mV came from a probe with stiff inputs.
+     - The transmission gates of the replica and the trim path add about as much offset as the
+       input pair, because their on-resistance sets how far each gate recovers from the kick
+       before the latch decides. The trim headroom rows (``trim_range``, ``trim_range_mc``) should be
+       rechecked against this before the trim tree is sized.
+   * - C4
+     - The extracted comparator is about twice as slow and takes about 2.4 times the energy of
+       its schematic.
+     - At tt the decision at 25 mV takes 618 ps, READY 1059 ps, and a decision 290 fJ, against
+       369 ps and 119 fJ on the schematic (``signoff sim signoff/liftree.toml comparator_timing
+       --corner tt_typ`` on commit ab84e8a and with ``--schematic`` on 6e584a6). The wiring puts about 22 fF on each
+       latch and integrating node.
+     - With the budget's own sum, four layers at this speed exceed the 3 ns of
+       ``trigger_to_ready`` at ss, and four comparators at 290 fJ with the ladder's 0.53 pJ
+       exceed the 1.5 pJ of ``energy_per_conversion``. The comparator's latch needs a denser layout than the
+       row generator draws, and the budget should be rechecked with extracted figures.
+
+The plan itself is unchanged by this step. A change that answers C1 to C4 changes the
+architecture and needs its own design review.

@@ -300,19 +300,22 @@ the rest is ideal.
    * - the four input devices
      - 10.94 mV
    * - the latch, reset switches and tail
-     - see the offset study log
+     - 6.21 mV
    * - the replica transmission gates
-     - see the offset study log
+     - 6.26 mV
    * - the reference paths of the bench
-     - see the offset study log
+     - 6.91 mV
 
-The sign-off row ``comparator_offset_sigma`` takes 40 samples of the full comparator on the
-extracted netlist.
+The groups do not add up to the full figure in quadrature (15.9 mV against 19.75 mV), because
+each group's mismatch also changes the kick that the others see. The sign-off row
+``comparator_offset_sigma`` takes 40 samples of the full comparator on the extracted netlist
+and gave 11.85 mV on commit 2facd80, less than the schematic, because the extracted wiring on
+the gate nodes makes the kick smaller.
 
 Runs
 ~~~~
 
-The figures come from commit 50073e2, run from the top of the repository:
+The figures come from commit c70b7f4, run from the top of the repository:
 
 .. code-block:: sh
 
