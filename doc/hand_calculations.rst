@@ -306,7 +306,7 @@ the rest is ideal.
    * - the reference paths of the bench
      - 6.91 mV
 
-The groups do not add up to the full figure in quadrature (15.9 mV against 19.75 mV), because
+The groups do not add up to the full figure in quadrature (15.7 mV against 19.75 mV), because
 each group's mismatch also changes the kick that the others see. The sign-off row
 ``comparator_offset_sigma`` takes 40 samples of the full comparator on the extracted netlist
 and gave 11.85 mV on commit 2facd80, less than the schematic, because the extracted wiring on
