@@ -18,7 +18,10 @@ TIMING = ROOT / "benches/comparator_timing.sp"
 PATHS = ROOT / "benches/comparator_paths.inc"
 STUB = ROOT / "tests/cases/comparator_stub.spice"
 DEVICES = ROOT / "tests/cases/stub_devices.spice"
-SCHEMATIC = ROOT / "build/cells/comparator.spice"
+# The sign-off schematic is an LVS netlist of M elements, and the kit's devices are subcircuits, so
+# the simulations here take the same device list in X form (tests/test_comparator_schematic.py
+# holds the two equal).
+SCHEMATIC = ROOT / "tests/fixtures/comparator_reference.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 FIGURE = re.compile(rf"^(\w+) = ({search.NUMBER})$")
 HALF = search.RESOLUTION / 2
@@ -410,7 +413,7 @@ def kit_header(folder):
 
 # Compare the bench's first firing at 25 mV with a run at a tenth of its largest step
 def test_decision_time_against_a_finer_step(tmp_path):
-    assert SCHEMATIC.is_file(), f"no {SCHEMATIC}: build the comparator first"
+    assert SCHEMATIC.is_file(), f"no {SCHEMATIC}"
     header = kit_header(tmp_path)
     result, values = run_ngspice(tmp_path, timing_deck(tmp_path, header, SCHEMATIC))
     assert result.returncode == 0, result.stderr
