@@ -34,10 +34,13 @@ set well_clearance 300
 set well_space 300
 set nmos_space 400
 set replica_gap 220
+set replica_unit_gap 300
+set replica_well_clearance 180
 set facing_gap 320
-# INPI and INNI lines reach this far below the replica's output rows, trimmed so that the
+# INPI and INNI lines reach this far below the replica's output track, trimmed so that the
 # extracted INPI and INNI match REFP and REFN
-set replica_line_extension 4540
+set replica_line_extension 6000
+set gate_line 1260
 set channel_gap 640
 
 if {![info exists env(LIFTREE_OUT)]} {
@@ -151,16 +154,6 @@ proc stack_row {block prefix nets flip gap} {
     return [place $block [expr {-[device_centre $block]}] $y $prefix $nets 0 $flip]
 }
 
-# Stack the two sides of a replica row, the N side the mirror image of the P side
-proc stack_replica {block prefix flip gap} {
-    global replica_gap
-    set y [next_row $block $flip $gap]
-    set x [expr {$replica_gap / 2}]
-    return [dict create \
-        P [place $block -$x $y P$prefix {IN INP R1 R1P R2 R2P OUT INPI} 1 $flip] \
-        N [place $block $x $y N$prefix {IN INN R1 R1N R2 R2N OUT INNI} 0 $flip]]
-}
-
 # Drop a via3 from a metal4 line at x onto every track of the net; returns their heights
 proc drop {placed net x} {
     set ys {}
@@ -247,6 +240,57 @@ proc bridge {placed diffusion left right} {
     }
 }
 
+# Alternate two nets over the columns of a device with the given fingers
+proc alternate {first second fingers} {
+    set nets {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend nets [expr {$k % 2 ? $second : $first}]
+    }
+    return $nets
+}
+
+# Lay out the units of a replica strip from the inside edge of a side. A unit is {name fingers
+# gate columns}; each gets its centre and column positions, measured outwards.
+proc strip_plan {units} {
+    global length replica_unit_gap
+    set pitch [expr {$length + 380}]
+    set u 0
+    set plan {}
+    foreach unit $units {
+        lassign $unit name fingers gate columns
+        set width [expr {$fingers * $pitch + 300}]
+        set centre [expr {$u + $width / 2}]
+        set positions {}
+        for {set k 0} {$k <= $fingers} {incr k} {
+            lappend positions [expr {$centre + (2 * $k - $fingers) * $pitch / 2}]
+        }
+        lappend plan [list $name $fingers $gate $columns $centre $positions]
+        incr u [expr {$width + $replica_unit_gap}]
+    }
+    return $plan
+}
+
+# Place one kit device centred on (x, y) with its gate contacts on one side only
+proc switch_device {instance type finger fingers x y gate_side} {
+    global length
+    set pitch [expr {$length + 380}]
+    set half_x [expr {$fingers * $pitch / 2 + ($type eq "pmos" ? 460 : 150)}]
+    set bare [expr {$type eq "pmos" ? 310 : 180}]
+    set below [expr {$finger / 2 + ($gate_side eq "bottom" ? 370 : $bare)}]
+    box values [liftree::um [expr {$x - $half_x}]] [liftree::um [expr {$y - $below}]] \
+        [liftree::um [expr {$x - $half_x}]] [liftree::um [expr {$y - $below}]]
+    magic::gencell sg13g2::sg13_lv_$type $instance \
+        w [expr {$finger / 1000.0}] l [expr {$length / 1000.0}] nf $fingers \
+        guard 0 conn_gates 1 viagate 0 topc [expr {$gate_side eq "top"}] botc [expr {$gate_side eq "bottom"}] \
+        viasrc 100 viadrn 100
+    select cell $instance
+    lassign [lmap v [box values] {expr {int(round($v * 1000.0))}}] x0 y0
+    select clear
+    if {$x0 != $x - $half_x || $y0 != $y - $below} {
+        liftree::fail "kit device sg13_lv_$type landed at $x0 $y0 instead of [expr {$x - $half_x}] [expr {$y - $below}]"
+    }
+}
+
 # Input pairs, two copies of one cell
 set input_pair [dict create form pair type nmos w $input_w pmos_w {} l $input_l fingers $input_fingers \
     rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order {}]
@@ -289,45 +333,42 @@ set logic_pmos [block comparator_logic_pmos {
         {OUTN READY NS NR OUTP} {QP GOUTN GNR GOUTP QN} {VDD}]] {} 0
 }]
 
-# Replica switches, one row for each stage and type; the N side is the P side mirrored
-set replica_blocks {}
-foreach type {nmos pmos} width [list $switch_nmos_w $switch_pmos_w] on {VDD VSS} off {VSS VDD} \
-    contacts {{0 1 1} {0 1 0}} {
-    set body $off
-    dict set replica_blocks $type,1 [block comparator_replica_${type}_1 {
-        liftree::rows [list [row $type $width $length $body \
-            [list [list 1D $off_ratio IN $off R1] [list 1 1 IN $on R1]] {IN R1} [list $on $off] {} [lindex $contacts 0]]] {} 0
-    }]
-    dict set replica_blocks $type,2 [block comparator_replica_${type}_2 {
-        liftree::rows [list [row $type $width $length $body \
-            [list [list 2D $off_ratio IN $off R2] [list 2 1 R1 $on R2]] {IN R1 R2} [list $on $off] {} [lindex $contacts 1]]] {} 0
-    }]
-    dict set replica_blocks $type,3 [block comparator_replica_${type}_3 {
-        liftree::rows [list [row $type $width $length $body \
-            [list [list 3D 1 IN $off OUT] [list 3 1 R2 $on OUT]] {IN R2 OUT} [list $on $off] {} [lindex $contacts 2]]] {} 0
-    }]
-}
-
 load comparator -silent
 
-# Replica NMOS rows above the bottom of the substrate ring
-set top [expr {$ring_width + $nmos_space}]
-set replica {}
-foreach stage {1 2 3} flip {1 0 1} gap [list 0 $shared $facing_gap] {
-    dict set replica nmos,$stage [stack_replica [dict get $replica_blocks nmos,$stage] NR$stage $flip $gap]
-}
+# Replica switches. Each side holds two strips of one NMOS and one PMOS row, with the units of
+# both rows in the same columns, so every source and drain column runs straight from one row
+# to the other on metal2. Stage 1's switch and stage 2's switch share a diffusion, and so do
+# stage 3's off gate and stage 2's off gates. The two PMOS rows face each other inside one
+# n-well ring. From the bottom up: NMOS A, ring, PMOS A, VSS line, PMOS B, ring, NMOS B.
+set strip_a [list [list ON12 2 on {R2 R1 IN}] [list OFF1 $off_ratio off [alternate IN R1 $off_ratio]]]
+set strip_b [list [list ON3 1 on {R2 OUT}] [list OFF23 [expr {$off_ratio + 1}] off [concat OUT [alternate IN R2 $off_ratio]]]]
+set replica_plan [dict create A [strip_plan $strip_a] B [strip_plan $strip_b]]
+set switch_nmos [liftree::nm switch_nmos_w $switch_nmos_w]
+set switch_pmos [liftree::nm switch_pmos_w $switch_pmos_w]
+set contact_reach 370
 
-# Replica n-well with the PMOS rows
-set replica_well_bottom [expr {$top + $nmos_space + 310 + $ring_width}]
-set top [expr {$replica_well_bottom + $well_clearance}]
-foreach stage {3 2 1} flip {1 0 1} gap [list 0 $shared $facing_gap] {
-    dict set replica pmos,$stage [stack_replica [dict get $replica_blocks pmos,$stage] PR$stage $flip $gap]
-}
-set replica_well_top [expr {$top + $well_clearance}]
+# Row heights
+set y_nmos_a [expr {$ring_width + $nmos_space + $switch_nmos / 2 + $contact_reach}]
+set replica_well_bottom [expr {$y_nmos_a + $switch_nmos / 2 + $contact_reach + $nmos_space + 310 + $ring_width}]
+set y_pmos_a [expr {$replica_well_bottom + $well_clearance + $switch_pmos / 2 + $contact_reach}]
+set replica_vss [expr {$y_pmos_a + $switch_pmos / 2 + $contact_reach + 350}]
+set y_pmos_b [expr {$replica_vss + 350 + $switch_pmos / 2 + $contact_reach}]
+set replica_well_top [expr {$y_pmos_b + $switch_pmos / 2 + $contact_reach + $well_clearance}]
+set y_nmos_b [expr {$replica_well_top + $ring_width + 310 + $nmos_space + $switch_nmos / 2 + $contact_reach}]
+set replica_top [expr {$y_nmos_b + $switch_nmos / 2 + $contact_reach}]
+
+# Track heights. R1 and R2 take one track over the n-well ring, joining columns that run from row
+# to row. The other nets take a track beside each row, so their columns stop short of the ring.
+set replica_tracks [dict create \
+    A [dict create R1 [expr {$replica_well_bottom - $ring_width / 2}] \
+        IN [list [expr {$y_nmos_a + $switch_nmos / 2 + 300}] [expr {$y_pmos_a - $switch_pmos / 2 - 300}]]] \
+    B [dict create R2 [expr {$replica_well_top + $ring_width / 2}] \
+        OUT [list [expr {$y_pmos_b + $switch_pmos / 2 + 300}] [expr {$y_nmos_b - $switch_nmos / 2 - 300}]] \
+        IN [list [expr {$y_pmos_b + $switch_pmos / 2 + 300}] [expr {$y_nmos_b - $switch_nmos / 2 - 300}]]]]
 
 # Input pairs meet gate track to gate track, so the lines of XP, XN and TAIL cross all four
 # gate tracks once, and the four gate lines cross the reference pair's source and drain tracks once
-set top [expr {$replica_well_top + $ring_width + 310 + $nmos_space}]
+set top [expr {$replica_top + 300}]
 set placed_reference [stack_row $reference_pair F {DA XN GA REFP DB XP GB REFN S TAIL} 0 0]
 set placed_signal [stack_row $signal_pair S {DA XP GA INPI DB XN GB INNI S TAIL} 1 $channel_gap]
 set placed_tail [stack_row $tail {} {} 0 $shared]
@@ -349,8 +390,6 @@ set top [expr {$latch_well_top + $ring_width + 310 + $nmos_space}]
 set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 0 0]
 
 # N-well rings, each around its PMOS blocks
-set replica_pmos [concat {*}[lmap stage {1 2 3} {dict values [dict get $replica pmos,$stage]}]]
-set replica_nmos [concat {*}[lmap stage {1 2 3} {dict values [dict get $replica nmos,$stage]}]]
 set latch_pmos_blocks [list $placed_latch_pmos $placed_reset $placed_logic_pmos]
 proc well_half {blocks} {
     global well_clearance
@@ -361,7 +400,12 @@ proc well_half {blocks} {
     }
     return [expr {$half + $well_clearance}]
 }
-set replica_well_half [well_half $replica_pmos]
+set replica_reach 0
+foreach unit [concat {*}[dict values $replica_plan]] {
+    lassign $unit name fingers gate columns centre
+    set replica_reach [expr {max($replica_reach, $replica_gap / 2 + $centre + $fingers * ($length + 380) / 2 + 460)}]
+}
+set replica_well_half [expr {$replica_reach + $replica_well_clearance}]
 set latch_well_half [well_half $latch_pmos_blocks]
 set well_rings {}
 foreach well_half_width [list $replica_well_half $latch_well_half] low [list $replica_well_bottom $latch_well_bottom] \
@@ -373,7 +417,7 @@ set liftree::ports {}
 
 # Substrate ring opening: everything drawn, and the n-wells kept clear of its taps
 set core_nmos [list $placed_reference $placed_signal $placed_tail $placed_latch_nmos $placed_logic_nmos]
-set nmos_blocks [concat $replica_nmos $core_nmos]
+set nmos_blocks $core_nmos
 set half 0
 foreach ring $well_rings {
     set half [expr {max($half, [lindex $ring 2] + $well_space)}]
@@ -406,19 +450,12 @@ ring_side top
 ring_side left
 ring_side right
 
-# Tie the tap strips to the rings; each replica side only to its own edge
+# Tie the tap strips to the rings
 foreach placed $core_nmos {
     bridge $placed psd -$half $half
 }
 foreach placed $latch_pmos_blocks {
     bridge $placed nsd -$latch_well_half $latch_well_half
-}
-foreach stage {1 2 3} {
-    foreach type {nmos pmos} diffusion {psd nsd} edge [list $half $replica_well_half] {
-        set sides [dict get $replica $type,$stage]
-        bridge [dict get $sides P] $diffusion -$edge {}
-        bridge [dict get $sides N] $diffusion {} $edge
-    }
 }
 
 # Gate tracks of the input pairs
@@ -440,41 +477,160 @@ foreach shield_bottom [list [expr {$a_reference - 420}] [expr {($b_reference + 2
 }
 set channel_top [expr {$a_signal + 520}]
 
-# Replica nets, each side a mirror of the other. Every gate line has a VSS line or a quiet
-# replica line 0.42 um away on both sides, and no switching line runs beside it.
-set replica_well_ring_bottom [expr {$replica_well_bottom - $ring_width / 2}]
+# Replica rows: type, strip, height, and where the ties of the VDD gates and of the VSS gates end.
+# The VDD gates face the n-well ring and the VSS gates the substrate ring, the VSS line inside
+# the n-well or the reference pair's tap strip.
+set replica_rows [list \
+    [list nmos A $y_nmos_a bottom [expr {$replica_well_bottom - $ring_width / 2}] [expr {$ring_width / 2}]] \
+    [list pmos A $y_pmos_a top [expr {$replica_well_bottom - $ring_width / 2}] $replica_vss] \
+    [list pmos B $y_pmos_b bottom [expr {$replica_well_top + $ring_width / 2}] $replica_vss] \
+    [list nmos B $y_nmos_b top [expr {$replica_well_top + $ring_width / 2}] $reference_tap]]
+set pitch [expr {$length + 380}]
 foreach side {P N} sign {-1 1} {
-    set rows [lmap key {nmos,1 nmos,2 nmos,3 pmos,3 pmos,2 pmos,1} {dict get $replica $key $side}]
-    lassign $rows nmos1 nmos2 nmos3 pmos3 pmos2 pmos1
-    route IN$side [expr {$sign * 420}] $rows [list $bottom_edge]
-    route R1$side [expr {$sign * 2100}] [list $nmos1 $nmos2 $pmos2 $pmos1]
-    route R2$side [expr {$sign * 840}] [list $nmos2 $nmos3 $pmos3 $pmos2]
-    route VDD [expr {$sign * 1680}] [list $nmos1 $nmos2 $nmos3] [list [stack [expr {$sign * 1680}] $replica_well_ring_bottom]]
-    route VSS [expr {$sign * 1680}] [list $pmos3 $pmos2 $pmos1] \
-        [list [stack [expr {$sign * 1680}] $reference_tap] $channel_top]
-    line [expr {$sign * 840}] [list [stack [expr {$sign * 840}] $reference_tap] $channel_top]
-    foreach x {2720 3560} {
-        line [expr {$sign * $x}] [list [stack [expr {$sign * $x}] [expr {$bottom - $ring_width / 2}]] $channel_top]
+    set nets [dict create IN IN$side R1 R1$side R2 R2$side OUT [dict get {P INPI N INNI} $side]]
+    foreach row $replica_rows {
+        lassign $row type strip y far vdd_end vss_end
+        set finger [expr {$type eq "nmos" ? $switch_nmos : $switch_pmos}]
+        set near [dict get {top bottom bottom top} $far]
+        foreach unit [dict get $replica_plan $strip] {
+            lassign $unit name fingers role columns centre positions
+            set x [expr {$sign * ($replica_gap / 2 + $centre)}]
+            set gate [dict get {nmos,on VDD nmos,off VSS pmos,on VSS pmos,off VDD} $type,$role]
+            set gate_side [expr {$gate eq "VDD" ? $near : $far}]
+            switch_device [string tolower $type$side$name] $type $finger $fingers $x $y $gate_side
+
+            # Tie the gate contacts to their supply
+            set first [expr {$x - $sign * ($fingers - 1) * $pitch / 2}]
+            set last [expr {$x + $sign * ($fingers - 1) * $pitch / 2}]
+            set end [expr {$gate eq "VDD" ? $vdd_end : $vss_end}]
+            if {$gate_side eq "top"} {
+                set edge [expr {$y + $finger / 2 + 140}]
+            } else {
+                set edge [expr {$y - $finger / 2 - 140}]
+            }
+            liftree::rect metal1 [expr {min($first, $last) - 150}] [expr {min($edge, $end)}] \
+                [expr {max($first, $last) + 150}] [expr {max($edge, $end)}]
+
+            # Record one device for each pair of source and drain nets
+            set widths [dict create]
+            for {set k 0} {$k < $fingers} {incr k} {
+                set pair [lsort [list [lindex $columns $k] [lindex $columns [expr {$k + 1}]]]]
+                dict incr widths $pair $finger
+            }
+            set body [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+            dict for {pair width} $widths {
+                lassign $pair drain source
+                lappend elements "M[string toupper $type]$side$name[join $pair {}] [dict get $nets $drain] $gate\
+                    [dict get $nets $source] $body sg13_lv_$type w=[format %g [expr {$width / 1000.0}]]u l=[format %g [expr {$length / 1000.0}]]u"
+            }
+        }
     }
+
+    # Source and drain columns on metal2. R1 and R2 run from the NMOS row to the PMOS row of
+    # their strip, the other nets only to the track beside their row, and the column that R2
+    # holds in both strips runs on through the PMOS rows.
+    set column_at [dict create]
+    foreach strip {A B} {
+        foreach unit [dict get $replica_plan $strip] {
+            lassign $unit name fingers role columns centre positions
+            foreach net $columns u $positions {
+                dict lappend column_at $strip,$net $u
+            }
+        }
+    }
+    set through [lmap u [dict get $column_at B,R2] {expr {$u in [dict get $column_at A,R2] ? $u : [continue]}}]
+    if {[llength [dict get $column_at A,R2]] != 1 || [llength $through] != 1} {
+        liftree::fail "strip A's R2 column is not a column of R2 in strip B"
+    }
+    foreach strip {A B} low [list $y_nmos_a $y_pmos_b] high [list $y_pmos_a $y_nmos_b] \
+        low_edge [list [expr {$y_nmos_a - $switch_nmos / 2}] [expr {$y_pmos_b - $switch_pmos / 2}]] \
+        high_edge [list [expr {$y_pmos_a + $switch_pmos / 2}] [expr {$y_nmos_b + $switch_nmos / 2}]] {
+        set tracks [dict get $replica_tracks $strip]
+        foreach unit [dict get $replica_plan $strip] {
+            lassign $unit name fingers role columns centre positions
+            foreach net $columns u $positions {
+                set x [expr {$sign * ($replica_gap / 2 + $u)}]
+                if {$net eq "R2" && $u == $through} {
+                    liftree::rect metal2 [expr {$x - 100}] [expr {$y_nmos_a - $switch_nmos / 2}] \
+                        [expr {$x + 100}] [expr {$y_nmos_b + $switch_nmos / 2}]
+                } elseif {[llength [dict get $tracks $net]] == 1} {
+                    liftree::rect metal2 [expr {$x - 100}] $low_edge [expr {$x + 100}] $high_edge
+                } else {
+                    lassign [dict get $tracks $net] low_track high_track
+                    liftree::rect metal2 [expr {$x - 100}] $low [expr {$x + 100}] [expr {$low_track + 150}]
+                    liftree::rect metal2 [expr {$x - 100}] [expr {$high_track - 150}] [expr {$x + 100}] $high
+                }
+            }
+        }
+
+        # Join the columns of each net on metal3
+        dict for {net ys} $tracks {
+            set us [dict get $column_at $strip,$net]
+            set x0 [expr {$sign * ($replica_gap / 2 + [tcl::mathfunc::min {*}$us] - 150)}]
+            set x1 [expr {$sign * ($replica_gap / 2 + [tcl::mathfunc::max {*}$us] + 150)}]
+            if {$net eq "OUT"} {
+                set x0 [expr {$sign * min(abs($x0), $gate_line - 150)}]
+                set x1 [expr {$sign * max(abs($x1), $gate_line + 150)}]
+            }
+            foreach y $ys {
+                liftree::rect metal3 [expr {min($x0, $x1)}] [expr {$y - 100}] [expr {max($x0, $x1)}] [expr {$y + 100}]
+                foreach u $us {
+                    liftree::via via2 [expr {$sign * ($replica_gap / 2 + $u)}] $y
+                }
+            }
+        }
+    }
+
+    # Input line from the bottom edge to both strips' input tracks, over an input column of each
+    set replica_input_column [lindex [lmap u [dict get $column_at B,IN] {expr {$u in [dict get $column_at A,IN] ? $u : [continue]}}] 0]
+    set x [expr {$sign * ($replica_gap / 2 + $replica_input_column)}]
+    set ys [concat [dict get $replica_tracks A IN] [dict get $replica_tracks B IN]]
+    foreach y $ys {
+        liftree::via via3 $x $y
+    }
+    line $x [concat $ys $bottom_edge]
+
+    # VSS line between the PMOS rows, out over the n-well ring to the substrate ring on metal2
+    set inner [expr {$replica_well_half - 300}]
+    liftree::rect metal1 [expr {min($sign * $inner, 0)}] [expr {$replica_vss - 150}] [expr {max($sign * $inner, 0)}] [expr {$replica_vss + 150}]
+    set hop_from [expr {$sign * ($inner - 200)}]
+    set hop_to [expr {$sign * ($half + 200)}]
+    liftree::via via1 $hop_from $replica_vss
+    liftree::via via1 $hop_to $replica_vss
+    liftree::rect metal2 [expr {min($hop_from, $hop_to) - 100}] [expr {$replica_vss - 150}] \
+        [expr {max($hop_from, $hop_to) + 100}] [expr {$replica_vss + 150}]
+
+    # VSS shield lines over the pairs; the one inside each reference line runs from the bottom edge
+    foreach x {840 1680 3560} {
+        line [expr {$sign * $x}] [list [stack [expr {$sign * $x}] $reference_tap] $channel_top]
+    }
+    line [expr {$sign * 2720}] [list [stack [expr {$sign * 2720}] [expr {$bottom - $ring_width / 2}]] $channel_top]
 }
 
-# Gate lines of equal reach over the pairs; the replica's lines stop short of the bottom edge
-# by as much as its own tracks add to INPI and INNI
-set replica_line_bottom [expr {[tcl::mathfunc::min {*}[concat \
-    [drop [dict get $replica nmos,3 P] INPI -1260] [drop [dict get $replica pmos,3 P] INPI -1260] \
-    [drop [dict get $replica nmos,3 N] INNI 1260] [drop [dict get $replica pmos,3 N] INNI 1260]]] - $replica_line_extension}]
-set replica_line_bottom [expr {max($replica_line_bottom, $bottom_edge)}]
-foreach net {INPI INNI} x {-1260 1260} {
-    line $x [concat [reach $net $x [list $placed_signal] {}] $replica_line_bottom $channel_top]
+# Gate lines of equal reach over the pairs; the replica's output lines run on below its output
+# track by as much as makes INPI and INNI match REFP and REFN
+lassign [dict get $replica_tracks B OUT] replica_output_low replica_output
+foreach net {INPI INNI} x [list -$gate_line $gate_line] {
+    foreach y [list $replica_output_low $replica_output] {
+        liftree::via via3 $x $y
+    }
+    line $x [concat [reach $net $x [list $placed_signal] {}] [expr {max($replica_output - $replica_line_extension, $bottom_edge)}] \
+        $replica_output_low $channel_top]
 }
 foreach net {REFN REFP} x {-3140 3140} {
     line $x [concat [reach $net $x [list $placed_reference] {}] $bottom_edge $channel_top]
 }
 
-# Link the n-wells over the middle of the narrower ring
-set link [expr {min($replica_well_half, $latch_well_half) + $ring_width / 2}]
-foreach x [list -$link $link] {
-    line $x [list [stack $x [expr {$replica_well_top + $ring_width / 2}]] [stack $x [expr {$latch_well_bottom - $ring_width / 2}]]]
+# Link the n-wells. The replica's source and drain columns cross its ring, so the line leaves
+# from the ring's corner and steps over to the latch ring on metal4.
+set replica_corner [expr {$replica_well_half + $ring_width / 2}]
+set latch_link [expr {$latch_well_half + $ring_width / 2}]
+set latch_ring_bottom [expr {$latch_well_bottom - $ring_width / 2}]
+foreach sign {-1 1} {
+    line [expr {$sign * $replica_corner}] [list [stack [expr {$sign * $replica_corner}] [expr {$replica_well_top + $ring_width / 2}]] $latch_ring_bottom]
+    stack [expr {$sign * $latch_link}] $latch_ring_bottom
+    liftree::rect metal4 [expr {min($sign * $latch_link, $sign * $replica_corner) - 100}] [expr {$latch_ring_bottom - 150}] \
+        [expr {max($sign * $latch_link, $sign * $replica_corner) + 100}] [expr {$latch_ring_bottom + 150}]
 }
 
 # Latch PMOS sources down to their tap strip. The metal2 pad is narrowed and set off to the right,
@@ -505,7 +661,8 @@ foreach x {-1680 1680} {
 # Ports
 set pin_bottom [expr {$bottom - $ring_width}]
 set pin_top [expr {$top + $ring_width}]
-foreach {name x} {INP -420 INN 420 REFP 3140 REFN -3140} {
+set input_x [expr {$replica_gap / 2 + $replica_input_column}]
+foreach {name x} [list INP -$input_x INN $input_x REFP 3140 REFN -3140] {
     liftree::pin $name metal4 [expr {$x - 100}] $pin_bottom [expr {$x + 100}] [expr {$pin_bottom + 400}]
 }
 foreach {name x} {CLK -1680 OUTP -2520 OUTN 2520 READY 2100} {
