@@ -258,59 +258,102 @@ The sub-ADC's dual-input strong-arm comparator with its ready detector and signa
 signal, reference, latch NMOS and latch PMOS pairs are `pair` generator cells placed as the
 subcells `comparator_signal_pair`, `comparator_reference_pair`, `comparator_latch_nmos_pair`
 and `comparator_latch_pmos_pair`, each one row of A B B A units between dummies. The tail (two
-units of four fingers), the reset switches, the output inverters, the ready detector and the
-replica switches are rows without dummies in their own subcells. Every row is tight: its source
-and drain tracks on Metal3 run under the devices, and a source on the body net drops straight
-onto the tap strip instead of taking a track. Metal4 lines join the tracks of a net across the
+units of four fingers), the reset switches, the output inverters and the ready detector are
+rows without dummies in their own subcells. Every row is tight: its source and drain tracks on
+Metal3 run under the devices, and a source on the body net drops straight onto the tap strip
+instead of taking a track. Metal4 lines join the tracks of a net across the
 rows.
 
 Rows are stacked in pairs that share one tap strip, the lower row of a pair turned upside down,
-so two pairs meet gate track to gate track. From the bottom up the comparator holds the replica
-NMOS rows and an n-well ring around the replica PMOS rows, then the reference pair, the signal
-pair, the tail and the latch NMOS pair, then a second n-well ring around the reset switches, the
-latch PMOS pair and the output PMOS row, and the output NMOS row under the top edge. The replica
-has one row for each stage and type, with the N side placed as the mirror image of the P side.
-One substrate ring encloses everything, and its four sides are drawn by four separate calls of
-`ring_side`. Metal4 lines at the edge of the narrower n-well ring join the two rings. The device
-sizes are set at the top of the script.
+so two pairs meet gate track to gate track. From the bottom up the comparator holds the signal
+replica, then the reference pair, the signal pair, the tail and the latch NMOS pair, then an
+n-well ring around the reset switches, the latch PMOS pair and the output PMOS row, and the
+output NMOS row under the top edge. One substrate ring encloses everything, and its four sides
+are drawn by four separate calls of `ring_side`. Metal4 lines join the replica's n-well ring to
+the latch's. The device sizes are set at the top of the script.
+
+The replica switches are kit devices placed straight into the top cell, with the N side the
+mirror image of the P side. Each side is split into two strips, and a strip is one NMOS row and
+one PMOS row with their units in the same columns, so each source and drain column runs straight
+from one row to the other on Metal2.
+
+| Strip | Units, from the middle outwards | Columns |
+|---|---|---|
+| A | stage 1 and stage 2 switches (two fingers), stage 1 off gates (three fingers) | R2 R1 IN, IN R1 IN R1 |
+| B | stage 3 switch, stage 3 and stage 2 off gates (four fingers) | R2 OUT, OUT IN R2 IN R2 |
+
+From the bottom up the replica holds NMOS A, an n-well ring, PMOS A, a VSS line, PMOS B, the
+ring again and NMOS B, so the two PMOS rows share the ring. The R1 and R2 columns join on a
+Metal3 track over the ring, and the one R2 column that both strips hold runs on through the PMOS
+rows. IN and OUT columns stop at a track beside their own row, and the input and output lines
+on Metal4 (INP and INPI on the P side) join those tracks. Every gate that goes to VDD faces the n-well ring and is tied to it on
+Metal1. Every gate that goes to VSS faces the substrate ring, the VSS line between the PMOS rows
+or the reference pair's tap strip. The VSS line leaves the n-well over the ring on Metal2.
 
 The four gate nets of the input pairs are laid out as one matched set. The two pairs meet with
 their gate tracks in a channel, so each line of XP, XN and TAIL crosses all four gate tracks once
 and each gate line crosses the reference pair's source and drain tracks once. A VSS track on
 Metal3 runs 0.22 um from every gate track on the side away from its partner. The gate lines run
 on Metal4 with a VSS line or a quiet replica line 0.42 um away on both sides, and no switching
-line runs beside them or crosses them outside the channel. REFP and REFN start at the bottom
-edge. INPI and INNI start 4.54 um below the replica's output rows (`replica_line_extension`),
-which gives them the wiring of the reference lines. Note that this length must be trimmed again
-whenever the replica rows change. The reference pair takes XN on its A side (GA is REFP), as in
+line runs beside them or crosses them outside the channel. Below the reference pair, REFP and
+REFN have a VSS line on their inner side only and INPI and INNI none, and REFP and REFN run from
+the bottom edge past the replica. INPI and INNI start 6.0 um below the replica's upper output track
+(`replica_line_extension`), which gives them the wiring of the reference lines. Note that this
+length must be trimmed again whenever the replica rows change. The reference pair takes XN on its A side (GA is REFP), as in
 the schematic's roles INPI and REFP both belong to the A side. A track of the pair cell loads its
 A gate more than its B gate, and this way the excess reaches the two pairs in opposite senses.
 The clock runs on two mirrored lines, and the reset row's clock track faces the n-well ring.
 
 The table gives the extracted wiring capacitance, summed over every capacitor on a net, from
-`make cells` and `signoff extract signoff/liftree.toml comparator` on commit 3b94a10.
+`make cells` and `signoff extract signoff/liftree.toml comparator` on commit aef7ff4. The N side
+of the replica carries the same figures as the P side.
 
 | Net | C, fF | Net | C, fF |
 |---|---|---|---|
-| INPI | 19.45 | INNI | 19.38 |
-| REFP | 19.37 | REFN | 19.33 |
-| XP | 22.31 | XN | 22.23 |
+| INPI | 11.05 | INNI | 10.97 |
+| REFP | 10.98 | REFN | 10.93 |
+| XP | 22.31 | XN | 22.32 |
 | QP | 22.91 | QN | 22.19 |
 | OUTP | 14.80 | OUTN | 16.34 |
-| TAIL | 19.56 | R1P, R2P | 16.20, 14.05 |
+| TAIL | 19.56 | R1P, R2P | 4.80, 6.94 |
 
 No net among CLK, READY, OUTP, OUTN, QP, QN, NR and NS couples more than 0.02 fF into any of the
 four gate nets, and TAIL couples 0.35 fF into each of them. XP and XN couple to the gates of
 their own side through the pair cells: XP to INPI 0.39 fF and to REFN 0.33 fF, XN to REFP
-0.39 fF and to INNI 0.34 fF. The cross terms are 0.03 fF to 0.07 fF.
+0.39 fF and to INNI 0.35 fF. The cross terms are 0.03 fF to 0.07 fF. Most of the replica's own
+wiring sits between neighbouring columns: R1P couples 2.82 fF and R2P 2.11 fF into INP, R1P and
+R2P 0.82 fF into each other, and R2P 1.76 fF into R2N, whose column runs beside it through the
+PMOS rows. R2P couples 0.80 fF into INPI, mostly across the stage 3 switch's own columns, and R1P
+0.03 fF.
 
-The comparator benches of the sign-off configuration were run at tt on that commit. The
-threshold is 1.86 mV off at REFP - REFN = 0 and 14.9 mV off at 150 mV, and no straddle was
-found within 25 mV at 350 mV. The repeated firings differ by 0.10 mV. The reference paths of the
-bench hold no wiring, while the replica's internal nets R1P and R2P carry 16.2 fF and 14.1 fF,
-and R2P couples 4.5 fF into INPI. The decision time with 25 mV overdrive is 0.60 ns to 0.62 ns
-at tt and 1.01 ns to 1.11 ns at ss. The 1 mV runs do not decide the right way, because of the
-1.86 mV offset. CLK couples 2.6 fF into QN and 2.2 fF into QP.
+The threshold bench (`signoff sim signoff/liftree.toml comparator_threshold --corner CORNER`)
+was run on that commit. The errors are in mV, and 50 marks a search that found no answer.
+
+| Corner | REFP - REFN = 0 | 150 mV | 350 mV | Repeated firings differ by |
+|---|---|---|---|---|
+| tt_typ | 1.57 | 8.42 | 14.94 | 0.10 to 0.31 |
+| ff_typ | 1.37 | 7.82 | 16.11 | 0.10 |
+| ss_typ | 50 | 50 | 13.89 | 0.31 at 350 mV |
+
+At ss the searches at 0 and 150 mV stop with no decision within the read time close to the
+threshold (at 1.56 mV and 158.4 mV), and they stop the same way on commit 2facd80, where the
+350 mV row is 24.71 mV off. The thresholds lie above the reference at every step. In a study,
+`python3 benches/comparator_search.py threshold` was run at tt on copies of the netlist that the
+bench simulated, with capacitors to VSS added. 3 fF more on each of R1P, R2P, R1N and R2N
+brought the errors to 1.57, 3.36 and 6.28 mV, and 5 fF more to 1.46, 0.84 and 1.81 mV. Taking all of the replica's
+own wiring off instead (its couplings into INPI and INNI kept as capacitance to VSS) gave 1.76,
+11.23 and 17.29 mV. The reference path of the bench holds five separate devices with their full
+junctions on each internal node, where the replica shares diffusions and has 35% less junction
+area on R1 and 18% less on R2.
+
+The timing bench (`signoff sim signoff/liftree.toml comparator_timing --corner tt_typ`) on
+commit aef7ff4 gives a decision with 25 mV overdrive in 0.68 ns to 0.70 ns, against 0.60 ns to
+0.62 ns on commit 2facd80. The gate nets carry 8.4 fF less wiring than before, so the kickback
+moves them further. Run in ngspice on a copy of the bench's deck, the same netlist with 8 fF
+more on each gate net decides in 0.60 ns to 0.62 ns again. The threshold bench on that netlist
+gives 1.18, 6.67 and 10.64 mV, and with 5 fF more on each replica node as well 1.18, 2.78 and
+3.55 mV. The 1 mV runs do not decide the right
+way, because of the 1.57 mV offset. CLK couples 2.6 fF into QN and 2.2 fF into QP.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -319,10 +362,10 @@ at tt and 1.01 ns to 1.11 ns at ss. The 1 mV runs do not decide the right way, b
 | VDD | Metal1 | n-well ring |
 | VSS | Metal1 | substrate ring |
 
-The cell is 10.92 um wide and 61.02 um tall (666 um2 in Magic, 671 um2 as signoff measures the GDS, on commit 3b94a10). It is within
-the 11 um width that the slice allows, but it is above the 600 um2 that leaves room for the two
-trim selectors in the 800 um2 slice. The extracted netlist holds 98 devices, every finger
-counted, of which 8 are pair dummies.
+The cell is 10.92 um wide and 47.30 um tall (520 um2 as signoff measures the GDS, on commit
+aef7ff4). It is within the 11 um width that the slice allows and within the 600 um2 that leaves
+room for the two trim selectors in the 800 um2 slice. The extracted netlist holds 98 devices,
+every finger counted, of which 8 are pair dummies.
 
 ## Schematics
 
