@@ -29,11 +29,11 @@ MOST_FIRINGS = 40
 FAILED_ERROR = 50.0
 FAILED_OFFSET = 1000.0
 
-# Clock in ns: the first edge at 0.2, then every 10 ns. Decisions are read 2 ns after an edge,
+# Clock in ns: the first edge at 0.2, then every 10 ns. Decisions are read 4.5 ns after an edge,
 # and a repeated run pauses 6 ns after an edge, with the clock low, to set the next input.
 EDGE = 0.2
 PERIOD = 10.0
-SETTLE = 2.0
+SETTLE = 4.5
 PAUSE = 6.0
 MAX_STEP = 0.5
 
@@ -376,7 +376,7 @@ class Bench:
         # A repeated run changes its inputs in that pause, with the clock low.
         edge = EDGE + (self.firings * PERIOD if self.repeated else 0.0)
         if not self.repeated:
-            run = f"tran {MAX_STEP:g}n {edge + SETTLE:g}n 0 {MAX_STEP:g}n"
+            run = f"tran {MAX_STEP:g}n {edge + SETTLE + MAX_STEP:g}n 0 {MAX_STEP:g}n"
             try:
                 self.spice.command(run)
             except SimulationError as error:

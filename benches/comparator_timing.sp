@@ -41,7 +41,7 @@ set num_threads=1
 
 * Keep the largest step at 20 ps. Against a 2 ps step it moved the delays by under 3 ps,
 * where 100 ps moved them by up to 10 ps
-tran 5p 12.2n 0 20p
+tran 5p 15n 0 20p
 let half = v(vdd0)[0] / 2
 
 * Clock edge to the rising output, first and second firing of each comparator
