@@ -59,7 +59,9 @@ mid-supply. Two see 25 mV of overdrive and two see 1 mV. In each pair one starts
 one negative, and the input changes sign at 6.2 ns, with the clock low, so the second firing
 follows a decision the other way. The decision time runs from CLK rising through half of VDD to
 the rising output crossing half of VDD, and the figure is the worst of the four firings at each
-overdrive. The READY delay is measured in the same way.
+overdrive. At 1 mV the comparator's own offset may turn the decision, so there either output
+counts. The READY delay is measured in the same way, and the run lasts to 15 ns so that the
+second firing's READY arrives within it at ss.
 
 The energy of a decision is VDD times the charge of one full cycle, evaluation and reset, from
 0.2 ns to 10.2 ns. The charge is all that the comparator's VDD pin draws, plus the charge that
@@ -82,7 +84,7 @@ The first-firing threshold is found with the clock low from the operating point 
 a run. The interval starts at the reference plus and minus 1/2 LSB and is halved until it is no
 wider than 0.21 mV. Each end of the interval is then fired at unless a trial already decided
 there, so a threshold is printed only when its lower end decided below and its upper end above.
-Without that straddle, or when a trial decides nothing within 2 ns of the edge, the error is
+Without that straddle, or when a trial decides nothing within 4.5 ns of the edge, the error is
 printed as 50 mV and no threshold is printed.
 
 The repeated-firing thresholds come from one long run that fires every 10 ns and pauses with
