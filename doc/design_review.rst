@@ -199,11 +199,11 @@ the benches, at 1.2 V and 27 C.
        repeated firing agree within 0.93 mV.
    * - 1
      - ``signoff run signoff/liftree.toml``, rows ``comparator_threshold_error_*`` and
-       ``comparator_repeat_difference_*``, commit 2facd80
-     - The extracted comparator meets the rows at 0 mV except at the three ss corners, and
-       misses them at 150 mV (13.4 mV at best) and 350 mV (23.3 mV at best, no straddle
-       within 1/2 LSB at several corners). The rows stand in ``signoff/pending`` with these
-       figures.
+       ``comparator_repeat_difference_*``, commit cebda1d
+     - On the extracted comparator, first and repeated firing agree within 1.35 mV at every
+       corner, and the threshold at 0 mV lies within 2.6 mV. At 150 mV the threshold is
+       7.0 mV to 9.6 mV off and at 350 mV 12.5 mV to 16.7 mV, against 6.25 mV. These two rows
+       stand in ``signoff/pending`` with their figures.
    * - 1
      - ``python3 benches/comparator_study.py kick``, commit c70b7f4
      - The threshold depends on how the signal gates are loaded against the reference gates.
@@ -228,9 +228,12 @@ Both results change what the later steps must do.
    * - C1
      - The replica cancels the kick only when its wiring matches the reference path to about
        0.2 fF.
-     - The kick study above: 1 fF moves the threshold at 350 mV by 30 mV, 0.6 LSB. The
-       extracted comparator's gate lines are matched within 0.13 fF, but the replica's inner
-       nodes carry 14 fF to 16 fF of wiring that the bench's reference paths do not have.
+     - The kick study above: 1 fF moves the threshold at 350 mV by 30 mV, 0.6 LSB. On the
+       extracted comparator the four gate lines are matched within 0.12 fF, but the replica's
+       inner nodes carry less junction area than the bench's reference path, whose off
+       branches are separate devices. In a study on the extracted netlist (the comparator
+       layout section of the user guide), 5 fF more on each inner node of the replica brought
+       the errors at 150 mV and 350 mV from 8.4 mV and 14.9 mV to 0.84 mV and 1.81 mV at tt.
      - In the slice (step 4) the wiring of each trim tree's selected path, up to the
        comparator pins, and the replica's wiring must be drawn as copies of each other. The
        slice bench is the first place where both are extracted.
@@ -249,7 +252,7 @@ Both results change what the later steps must do.
        with mismatch on every device, 10.94 mV on the input devices alone, 6.21 mV on the latch,
        reset switches and tail, 6.26 mV on the replica and 6.91 mV on the reference paths. The
        bench on the schematic gave 17.0 mV over 40 samples and the sign-off row on the extracted
-       cell 11.85 mV (commit 2facd80). The plan's 11 mV came from a probe with stiff inputs.
+       cell 13.80 mV (commit cebda1d). The plan's 11 mV came from a probe with stiff inputs.
      - The transmission gates of the replica and the trim path add about as much offset as the
        input pair, because their on-resistance sets how far each gate recovers from the kick
        before the latch decides. The trim headroom rows (``trim_range``, ``trim_range_mc``) should be
@@ -257,10 +260,12 @@ Both results change what the later steps must do.
    * - C4
      - The extracted comparator is about twice as slow and takes about 2.4 times the energy of
        its schematic.
-     - At tt the decision at 25 mV takes 618 ps, READY 1059 ps, and a decision 290 fJ, against
-       369 ps and 119 fJ on the schematic (``signoff sim signoff/liftree.toml comparator_timing
-       --corner tt_typ`` on commit ab84e8a and with ``--schematic`` on 6e584a6). The wiring puts about 22 fF on each
-       latch and integrating node.
+     - On the extracted cell the decision at 25 mV takes 697 ps at tt and 1273 ps at ss,
+       READY 1137 ps at tt, and a decision 282 fJ to 298 fJ, against 369 ps, 689 ps and
+       119 fJ on the schematic (``signoff run signoff/liftree.toml`` on commit cebda1d, and
+       ``signoff sim ... comparator_timing --schematic`` on commit 6e584a6). The wiring puts
+       about 22 fF on each latch and integrating node. Less wiring on the gate nodes made the
+       decision slower, because the same kick then moves them further.
      - With the budget's own sum, four layers at this speed exceed the 3 ns of
        ``trigger_to_ready`` at ss, and four comparators at 290 fJ with the ladder's 0.53 pJ
        exceed the 1.5 pJ of ``energy_per_conversion``. The comparator's latch needs a denser layout than the

@@ -309,7 +309,7 @@ the rest is ideal.
 The groups do not add up to the full figure in quadrature (15.7 mV against 19.75 mV), because
 each group's mismatch also changes the kick that the others see. The sign-off row
 ``comparator_offset_sigma`` takes 40 samples of the full comparator on the extracted netlist
-and gave 11.85 mV on commit 2facd80, less than the schematic. The likely cause is the
+and gave 13.80 mV on commit cebda1d, less than the schematic. The likely cause is the
 extracted wiring on the gate nodes, which makes the kick smaller; no run has checked this.
 
 Runs
