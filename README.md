@@ -327,18 +327,15 @@ R2P 0.82 fF into each other, and R2P 1.76 fF into R2N, whose column runs beside 
 PMOS rows. R2P couples 0.80 fF into INPI, mostly across the stage 3 switch's own columns, and R1P
 0.03 fF.
 
-The threshold bench (`signoff sim signoff/liftree.toml comparator_threshold --corner CORNER`)
-was run on that commit. The errors are in mV, and 50 marks a search that found no answer.
+The sign-off run on commit cebda1d gives these threshold errors, in mV, at three of its corners.
 
 | Corner | REFP - REFN = 0 | 150 mV | 350 mV | Repeated firings differ by |
 |---|---|---|---|---|
 | tt_typ | 1.57 | 8.42 | 14.94 | 0.10 to 0.31 |
+| ss_typ | 2.59 | 9.65 | 13.89 | 0.31 to 1.35 |
 | ff_typ | 1.37 | 7.82 | 16.11 | 0.10 |
-| ss_typ | 50 | 50 | 13.89 | 0.31 at 350 mV |
 
-At ss the searches at 0 and 150 mV stop with no decision within the read time close to the
-threshold (at 1.56 mV and 158.4 mV), and they stop the same way on commit 2facd80, where the
-350 mV row is 24.71 mV off. The thresholds lie above the reference at every step. In a study,
+The thresholds lie above the reference at every step. In a study on commit aef7ff4,
 `python3 benches/comparator_search.py threshold` was run at tt on copies of the netlist that the
 bench simulated, with capacitors to VSS added. 3 fF more on each of R1P, R2P, R1N and R2N
 brought the errors to 1.57, 3.36 and 6.28 mV, and 5 fF more to 1.46, 0.84 and 1.81 mV. Taking all of the replica's
@@ -353,8 +350,7 @@ commit aef7ff4 gives a decision with 25 mV overdrive in 0.68 ns to 0.70 ns, agai
 moves them further. Run in ngspice on a copy of the bench's deck, the same netlist with 8 fF
 more on each gate net decides in 0.60 ns to 0.62 ns again. The threshold bench on that netlist
 gives 1.18, 6.67 and 10.64 mV, and with 5 fF more on each replica node as well 1.18, 2.78 and
-3.55 mV. The 1 mV runs do not decide the right
-way, because of the 1.57 mV offset. CLK couples 2.6 fF into QN and 2.2 fF into QP.
+3.55 mV. CLK couples 2.6 fF into QN and 2.2 fF into QP.
 
 | Port | Layer | Where |
 |---|---|---|
