@@ -76,3 +76,39 @@ def placements(layout, cell, wanted, trans=None):
                 yield from walk(child, here_trans * element)
 
     yield from walk(cell, trans if trans is not None else db.ICplxTrans())
+
+
+# SG13G2 drawing layers (layer, datatype); labels sit on datatype 25 of their metal
+LAYERS = {
+    "activ": (1, 0),
+    "poly": (5, 0),
+    "gatpoly": (5, 0),
+    "cont": (6, 0),
+    "metal1": (8, 0),
+    "metal2": (10, 0),
+    "psd": (14, 0),
+    "via1": (19, 0),
+    "via2": (29, 0),
+    "metal3": (30, 0),
+    "nwell": (31, 0),
+    "mim": (36, 0),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "extblock": (111, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+    "polyres": (128, 0),
+    "vmim": (129, 0),
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
+}
+
+
+def drawn_layers(*names):
+    return {name: LAYERS[name] for name in names}
+
+
+def label_layers(*names):
+    return {name: (LAYERS[name][0], 25) for name in names}

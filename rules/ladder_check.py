@@ -8,20 +8,10 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from gds_input import CannotCheck, load_layers, nanometres, read_top
+from gds_input import CannotCheck, drawn_layers, label_layers, load_layers, nanometres, read_top
 
-DRAWN = {
-    "gatpoly": (5, 0),
-    "polyres": (128, 0),
-    "extblock": (111, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "via1": (19, 0),
-    "metal2": (10, 0),
-    "via2": (29, 0),
-    "metal3": (30, 0),
-}
-LABELS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
+DRAWN = drawn_layers("gatpoly", "polyres", "extblock", "cont", "metal1", "via1", "metal2", "via2", "metal3")
+LABELS = label_layers("metal1", "metal2", "metal3")
 STACK = ["heads", "cont", "metal1", "via1", "metal2", "via2", "metal3"]
 TAP = re.compile(r"^T(\d+)$")
 

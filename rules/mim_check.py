@@ -10,20 +10,10 @@ from statistics import median
 
 import klayout.db as db
 
-from gds_input import CannotCheck, load_layers, nanometres, read_top
+from gds_input import CannotCheck, drawn_layers, label_layers, load_layers, nanometres, read_top
 
-DRAWN = {
-    "metal4": (50, 0),
-    "via4": (66, 0),
-    "metal5": (67, 0),
-    "topvia1": (125, 0),
-    "topmetal1": (126, 0),
-    "topvia2": (133, 0),
-    "topmetal2": (134, 0),
-    "mim": (36, 0),
-    "vmim": (129, 0),
-}
-LABELS = {"metal4": (50, 25), "metal5": (67, 25), "topmetal1": (126, 25), "topmetal2": (134, 25)}
+DRAWN = drawn_layers("metal4", "via4", "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2", "mim", "vmim")
+LABELS = label_layers("metal4", "metal5", "topmetal1", "topmetal2")
 STACK = ["metal4", "via4", "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2"]
 
 

@@ -5,19 +5,10 @@ import argparse
 import sys
 from fractions import Fraction
 
-from gds_input import CannotCheck, load_layers, nanometres, read_top
+from gds_input import CannotCheck, drawn_layers, label_layers, load_layers, nanometres, read_top
 
-DRAWN = {
-    "activ": (1, 0),
-    "poly": (5, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "via1": (19, 0),
-    "metal2": (10, 0),
-    "via2": (29, 0),
-    "metal3": (30, 0),
-}
-LABELS = {"metal1": (8, 25), "metal3": (30, 25)}
+DRAWN = drawn_layers("activ", "poly", "cont", "metal1", "via1", "metal2", "via2", "metal3")
+LABELS = label_layers("metal1", "metal3")
 STACK = ["poly", "cont", "metal1", "via1", "metal2", "via2", "metal3"]
 
 

@@ -7,30 +7,11 @@ import sys
 
 import klayout.db as db
 
-from gds_input import CannotCheck, load_layers, placements, read_top
+from gds_input import CannotCheck, drawn_layers, label_layers, load_layers, placements, read_top
 
-DRAWN = {
-    "activ": (1, 0),
-    "poly": (5, 0),
-    "psd": (14, 0),
-    "nwell": (31, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "via1": (19, 0),
-    "metal2": (10, 0),
-    "via2": (29, 0),
-    "metal3": (30, 0),
-    "via3": (49, 0),
-    "metal4": (50, 0),
-    "via4": (66, 0),
-    "metal5": (67, 0),
-    "topvia1": (125, 0),
-    "topmetal1": (126, 0),
-    "topvia2": (133, 0),
-    "topmetal2": (134, 0),
-}
-LABELS = {name: (DRAWN[name][0], 25) for name in
-          ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")}
+DRAWN = drawn_layers("activ", "poly", "psd", "nwell", "cont", "metal1", "via1", "metal2", "via2", "metal3",
+                     "via3", "metal4", "via4", "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2")
+LABELS = label_layers("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2")
 STACK = ["poly", "cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4",
          "via4", "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2"]
 SIDES = {"x": ("left", "right"), "y": ("bottom", "top")}
