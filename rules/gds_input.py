@@ -43,6 +43,20 @@ def load_layers(layout, top, drawn_layers, label_layers):
               for name, number in label_layers.items()}
     return extractor, drawn, labels
 
+def connect_stack(extractor, layers, stack):
+    """Connect each layer of a via stack to itself and to the layer above it."""
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(layers[lower])
+        extractor.connect(layers[lower], layers[upper])
+    extractor.connect(layers[stack[-1]])
+
+
+def connect_labels(extractor, drawn, labels):
+    """Attach each label layer to the drawn layer it names."""
+    for name, label in labels.items():
+        extractor.connect(drawn[name], label)
+
+
 def nanometres(text):
     """Parse a non-negative length in nm for argparse."""
     try:

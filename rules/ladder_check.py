@@ -8,7 +8,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from gds_input import CannotCheck, drawn_layers, label_layers, load_layers, nanometres, read_top
+from gds_input import CannotCheck, connect_labels, connect_stack, drawn_layers, label_layers, load_layers, nanometres, read_top
 
 DRAWN = drawn_layers("gatpoly", "polyres", "extblock", "cont", "metal1", "via1", "metal2", "via2", "metal3")
 LABELS = label_layers("metal1", "metal2", "metal3")
@@ -34,12 +34,8 @@ def extract(layout, top):
     layers = dict(drawn, heads=heads)
 
     # Connect the stack from the heads to metal3
-    for lower, upper in zip(STACK, STACK[1:]):
-        extractor.connect(layers[lower])
-        extractor.connect(layers[lower], layers[upper])
-    extractor.connect(layers[STACK[-1]])
-    for name, label in labels.items():
-        extractor.connect(drawn[name], label)
+    connect_stack(extractor, layers, STACK)
+    connect_labels(extractor, drawn, labels)
     extractor.extract_netlist()
 
     # Name the node of every head that touches a body

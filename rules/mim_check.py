@@ -10,7 +10,7 @@ from statistics import median
 
 import klayout.db as db
 
-from gds_input import CannotCheck, drawn_layers, label_layers, load_layers, nanometres, read_top
+from gds_input import CannotCheck, connect_labels, connect_stack, drawn_layers, label_layers, load_layers, nanometres, read_top
 
 DRAWN = drawn_layers("metal4", "via4", "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2", "mim", "vmim")
 LABELS = label_layers("metal4", "metal5", "topmetal1", "topmetal2")
@@ -37,15 +37,11 @@ def extract_units(layout, top):
     extractor, drawn, labels = load_layers(layout, top, DRAWN, LABELS)
 
     # Connect layers, the MIM to TopMetal1 through Vmim and never to Metal5
-    for lower, upper in zip(STACK, STACK[1:]):
-        extractor.connect(drawn[lower])
-        extractor.connect(drawn[lower], drawn[upper])
-    extractor.connect(drawn[STACK[-1]])
+    connect_stack(extractor, drawn, STACK)
     extractor.connect(drawn["mim"])
     extractor.connect(drawn["mim"], drawn["vmim"])
     extractor.connect(drawn["vmim"], drawn["topmetal1"])
-    for name, label in labels.items():
-        extractor.connect(drawn[name], label)
+    connect_labels(extractor, drawn, labels)
     extractor.extract_netlist()
 
     def names_of(net):

@@ -5,7 +5,7 @@ import argparse
 import sys
 from fractions import Fraction
 
-from gds_input import CannotCheck, drawn_layers, label_layers, load_layers, nanometres, read_top
+from gds_input import CannotCheck, connect_labels, connect_stack, drawn_layers, label_layers, load_layers, nanometres, read_top
 
 DRAWN = drawn_layers("activ", "poly", "cont", "metal1", "via1", "metal2", "via2", "metal3")
 LABELS = label_layers("metal1", "metal3")
@@ -68,12 +68,8 @@ def extract_gates(layout, top, nets, dummy_nets=None):
     extractor.connect(diffusion)
     extractor.connect(gate, drawn["poly"])
     extractor.connect(diffusion, drawn["cont"])
-    for lower, upper in zip(STACK, STACK[1:]):
-        extractor.connect(drawn[lower])
-        extractor.connect(drawn[lower], drawn[upper])
-    extractor.connect(drawn[STACK[-1]])
-    for name, label in labels.items():
-        extractor.connect(drawn[name], label)
+    connect_stack(extractor, drawn, STACK)
+    connect_labels(extractor, drawn, labels)
     extractor.extract_netlist()
 
     # Sort gates by the labels of their net

@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from gds_input import CannotCheck, drawn_layers, label_layers, load_layers, placements, read_top
+from gds_input import CannotCheck, connect_labels, connect_stack, drawn_layers, label_layers, load_layers, placements, read_top
 
 DRAWN = drawn_layers("activ", "poly", "psd", "nwell", "cont", "metal1", "via1", "metal2", "via2", "metal3",
                      "via3", "metal4", "via4", "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2")
@@ -95,12 +95,8 @@ class Nets:
             extractor.connect(region, drawn["cont"])
         extractor.connect(self.ptap, substrate)
         extractor.connect(self.ntap, nwell)
-        for lower, upper in zip(STACK, STACK[1:]):
-            extractor.connect(drawn[lower])
-            extractor.connect(drawn[lower], drawn[upper])
-        extractor.connect(drawn[STACK[-1]])
-        for name, label in labels.items():
-            extractor.connect(drawn[name], label)
+        connect_stack(extractor, drawn, STACK)
+        connect_labels(extractor, drawn, labels)
         extractor.extract_netlist()
         self.extractor = extractor
         self.labels = labels
