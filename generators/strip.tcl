@@ -83,8 +83,9 @@ proc liftree::strip::device {instance type finger length fingers x y gate_side} 
 # Draw a strip. The spec holds nfinger, pfinger, length (nm), base (nm), flip (1 puts the NMOS
 # row on top), left and right (nm), name (a prefix of its instances) and islands. An island is {x columns ngates pgates}, with x the left
 # edge of its diffusion and each column a pair {nnet pnet}; a riser is {x riser net}. The
-# optional key extra maps a net to x positions that its segment or track must reach, and a
-# net that is never joined needs none. Returns a dict: height, and per net its metal3 pieces
+# optional key extra maps a net to x positions that its channel segment must reach, or its
+# gate tracks where it has no channel segment, and through maps a net to x positions that all
+# its pieces must reach, for a metal4 jumper from gate track to channel to gate track. Returns a dict: height, and per net its metal3 pieces
 # {where y x0 x1} in drawn coordinates.
 proc liftree::strip::draw {spec} {
     variable track_pitch
@@ -92,6 +93,9 @@ proc liftree::strip::draw {spec} {
     dict with spec {}
     if {![info exists extra]} {
         set extra {}
+    }
+    if {![info exists through]} {
+        set through {}
     }
     if {![info exists name]} {
         set name ""
@@ -145,7 +149,10 @@ proc liftree::strip::draw {spec} {
         if {[dict exists $extra $net]} {
             lappend reach {*}[dict get $extra $net]
         }
-        if {[llength $reach] < 2 && ![dict exists $extra $net] && ![dict exists $riser_x $net]} {
+        if {[dict exists $through $net]} {
+            lappend reach {*}[dict get $through $net]
+        }
+        if {[llength $reach] < 2 && ![dict exists $extra $net] && ![dict exists $through $net] && ![dict exists $riser_x $net]} {
             continue
         }
         if {$net in {VSS VDD}} {
@@ -196,8 +203,11 @@ proc liftree::strip::draw {spec} {
             if {[dict exists $riser_x $net]} {
                 lappend reach {*}[dict get $riser_x $net]
             }
-            if {[dict exists $extra $net]} {
+            if {[dict exists $extra $net] && ![dict exists $parts $net]} {
                 lappend reach {*}[dict get $extra $net]
+            }
+            if {[dict exists $through $net]} {
+                lappend reach {*}[dict get $through $net]
             }
             lappend spans [list $net {*}[reach $reach]]
         }
@@ -290,8 +300,11 @@ proc liftree::strip::draw {spec} {
             if {[dict exists $riser_x $net]} {
                 lappend reach {*}[dict get $riser_x $net]
             }
-            if {[dict exists $extra $net]} {
+            if {[dict exists $extra $net] && ![dict exists $parts $net]} {
                 lappend reach {*}[dict get $extra $net]
+            }
+            if {[dict exists $through $net]} {
+                lappend reach {*}[dict get $through $net]
             }
             lassign [reach $reach] x0 x1
             incr x0 -150
@@ -316,15 +329,20 @@ proc liftree::strip::draw {spec} {
             }
             continue
         }
+        # A part that joins nothing still grows into the channel to the metal2 area rule
         if {[dict exists $levels $nnet]} {
             set y [dict get $level_y $nnet]
             draw_rect metal2 [expr {$x - 100}] [expr {$n_bottom + 30}] [expr {$x + 100}] [expr {max($y + 150, $n_top - 30)}]
             draw_via via2 $x $y
+        } else {
+            draw_rect metal2 [expr {$x - 100}] [expr {$n_bottom + 30}] [expr {$x + 100}] [expr {max($n_bottom + 750, $n_top - 30)}]
         }
         if {[dict exists $levels $pnet]} {
             set y [dict get $level_y $pnet]
             draw_rect metal2 [expr {$x - 100}] [expr {min($y - 150, $p_bottom + 30)}] [expr {$x + 100}] [expr {$p_top - 30}]
             draw_via via2 $x $y
+        } else {
+            draw_rect metal2 [expr {$x - 100}] [expr {min($p_top - 750, $p_bottom + 30)}] [expr {$x + 100}] [expr {$p_top - 30}]
         }
     }
 
@@ -336,6 +354,9 @@ proc liftree::strip::draw {spec} {
         }
         if {[dict exists $extra $net]} {
             lappend reach {*}[dict get $extra $net]
+        }
+        if {[dict exists $through $net]} {
+            lappend reach {*}[dict get $through $net]
         }
         lassign [reach $reach] x0 x1
         incr x0 -150
@@ -377,5 +398,5 @@ proc liftree::strip::draw {spec} {
             draw_rect metal2 [expr {$x - 100}] $low [expr {$x + 100}] $high
         }
     }
-    return [dict create height $height pieces $pieces channel [list [Y $n_top] [Y $p_bottom]]]
+    return [dict create height $height pieces $pieces channel [list [Y $n_top] [Y $p_bottom]] counts [list $n_rows $level_count $p_rows]]
 }

@@ -22,7 +22,9 @@ set pfinger 1000
 set length 130
 set island_pitch 1530
 set centre_gap 210
-set half_width 5400
+set half_width 5700
+# Supply lines join the tap strips at the ends, VSS on the left and VDD on the right
+set supply_x 5550
 # The comparator takes REFP and REFN at these x on its bottom edge
 set reference_x 3140
 
@@ -80,6 +82,36 @@ proc selector {strip side} {
     }
 }
 
+# One predecoder strip: inputs A1 A0 with their complements, outputs Y and YB; islands from x
+# on the left, with the inverter pair after the island named in its place. A NAND and the
+# inverter of its output share one island, which ends in Y.
+proc predecoder {a0 a1 y yb x0 pair_after extra_islands} {
+    global island_pitch
+    set complement0 ${a0}B
+    set complement1 ${a1}B
+    set islands {}
+    set x $x0
+    for {set k 0} {$k < 4} {incr k} {
+        set in1 [expr {$k & 2 ? $a1 : $complement1}]
+        set in0 [expr {$k & 1 ? $a0 : $complement0}]
+        set out [lindex $y $k]
+        set bar [lindex $yb $k]
+        lappend islands [list $x [list [list $bar VDD] [list M$out $bar] {VSS VDD} [list $out $out]] \
+            [list $in1 $in0 $bar] [list $in1 $in0 $bar]]
+        incr x [expr {3 * 510 + 300 + 210}]
+        if {$k == $pair_after} {
+            lappend islands [list $x [list [list $complement0 $complement0] {VSS VDD} [list $complement1 $complement1]] \
+                [list $a0 $a1] [list $a0 $a1]]
+            incr x [expr {2 * 510 + 300 + 210}]
+        }
+    }
+    foreach island $extra_islands {
+        lappend islands [list $x {*}$island]
+        incr x [expr {[llength [lindex $island 1]] * 510 + 300 + 210}]
+    }
+    return $islands
+}
+
 # Every island column is a pair of one net on both rows
 proc pairs {islands} {
     lmap island $islands {
@@ -99,14 +131,16 @@ foreach side {P N} sign {1 -1} {
     dict set link_x [dict get {P REFP N REFN} $side] [expr {$sign * $reference_x}]
 }
 
-# Select lines on metal5, x of each. Nets that the output lines cross in strip D keep clear of them.
+# Select lines on metal5, x of each. The two predecoders' lines alternate, so each predecoder
+# has a free metal4 column between its drops, and the nets that strip D carries keep clear of
+# the output lines.
 set select_x [dict create \
-    S0 1685 S1 2095 S2 2505 SB0 2915 SB1 3325 S3 3735 SB2 4145 SB3 4555 HB 4965 \
-    TRIM4 -1685 U0 -2095 U1 -2505 UB0 -2915 UB1 -3325 U2 -3735 U3 -4145 UB2 -4555 UB3 -4965]
+    S0 -4965 U0 -4555 SB0 -4145 UB0 -3735 SB1 -3325 UB1 -2915 S1 -2505 U1 -2095 TRIM4 -1685 \
+    S2 1685 U2 2095 SB2 2505 UB2 2915 SB3 3325 UB3 3735 S3 4145 U3 4555 HB 4965]
 
 # Nets each strip must reach at given x: its links and its select drops
 proc extras {strip islands} {
-    global link_x select_x
+    global link_x select_x jumper_x
     set nets {}
     foreach island $islands {
         lassign $island x columns ngates pgates
@@ -126,15 +160,30 @@ proc extras {strip islands} {
 
 load ${cell}_scratch -silent
 
-# Selector strips, stacked with shared tap strips: A up, B flipped, C up, D flipped
+# Metal4 jumpers in the predecoder strips join an output to the gates it drives, at x between
+# the select drops
+set jumper_x [dict create \
+    E [dict create SB0 -4555 SB1 -2095 TRIM1 -2915 TRIM0B -1275 TRIM0 -455 TRIM1B 410 SB2 2095 SB3 3735] \
+    F [dict create UB0 -4145 UB1 -2505 TRIM2 -3325 TRIM2B -1275 TRIM3 -455 TRIM3B 410 UB2 1685 UB3 3325]]
+
+# Predecoder strips, then the selector strips, stacked with shared tap strips and flipped in turn
+set decoder [dict create \
+    E [predecoder TRIM0 TRIM1 {S0 S1 S2 S3} {SB0 SB1 SB2 SB3} -5250 1 {}] \
+    F [predecoder TRIM2 TRIM3 {U0 U1 U2 U3} {UB0 UB1 UB2 UB3} -5250 1 [list [list {{HB HB} {VSS VDD}} TRIM4 TRIM4]]]]
 set strips {}
 set base 0
-foreach strip {A B C D} flip {0 1 0 1} {
-    set islands [pairs [concat [selector $strip N] [selector $strip P]]]
+foreach strip {F E A B C D} flip {0 1 0 1 0 1} {
+    if {[dict exists $decoder $strip]} {
+        set islands [dict get $decoder $strip]
+        lappend islands [list -$supply_x riser VSS] [list $supply_x riser VDD]
+    } else {
+        set islands [pairs [concat [selector $strip N] [selector $strip P]]]
+    }
     set spec [dict create name [string tolower $strip] nfinger $nfinger pfinger $pfinger length $length base $base flip $flip \
-        left -$half_width right $half_width islands $islands extra [extras $strip $islands]]
+        left -$half_width right $half_width islands $islands extra [extras $strip $islands] \
+        through [expr {[dict exists $jumper_x $strip] ? [dict get $jumper_x $strip] : {}}]]
     set drawn [liftree::strip::draw $spec]
-    dict set strips $strip [dict merge $drawn [dict create base $base islands $islands]]
+    dict set strips $strip [dict merge $drawn [dict create base $base islands $islands flip $flip]]
     set height [dict get $drawn height]
     # The next strip shares this one's top tap strip
     set base [expr {$base + $height - ($flip ? 400 : 1020)}]
@@ -190,14 +239,24 @@ foreach side {P N} {
         [expr {[dict get $link_x $output] + 100}] [expr {$top + 150}]
 }
 
+# Jumpers of the predecoders
+dict for {strip jumpers} $jumper_x {
+    dict for {net x} $jumpers {
+        set ys [land $strip $net $x]
+        liftree::rect metal4 [expr {$x - 100}] [expr {[tcl::mathfunc::min {*}$ys] - 150}] \
+            [expr {$x + 100}] [expr {[tcl::mathfunc::max {*}$ys] + 150}]
+    }
+}
+
 # Select lines: a metal4 pad and vias at every drop, metal5 over the span
 dict for {net x} $select_x {
     set ys {}
-    foreach strip {A B C D} {
+    foreach strip {F E A B C D} {
         if {![dict exists $strips $strip pieces $net]} {
             continue
         }
-        foreach y [land $strip $net $x] {
+        set where [expr {"channel" in [lmap piece [dict get $strips $strip pieces $net] {lindex $piece 0}] ? "channel" : ""}]
+        foreach y [land $strip $net $x $where] {
             liftree::rect metal4 [expr {$x - 100}] [expr {$y - 360}] [expr {$x + 100}] [expr {$y + 360}]
             liftree::via via4 $x $y
             lappend ys $y
@@ -225,28 +284,30 @@ foreach strip {A B C D} {
     }
 }
 
-# Join the tap strips of each supply on metal2 at both ends
-foreach supply {VSS VDD} inset {200 620} {
+# Join the tap strips of each supply on metal2 at the ends
+foreach supply {VSS VDD} x [list -$supply_x $supply_x] {
     set ys {}
-    foreach strip {A B C D} flip {0 1 0 1} {
-        set base [dict get $strips $strip base]
-        set height [dict get $strips $strip height]
+    dict for {strip drawn} $strips {
+        set base [dict get $drawn base]
+        set height [dict get $drawn height]
         set local [expr {$supply eq "VSS" ? 200 : $height - 510}]
-        lappend ys [expr {$flip ? $base + $height - $local : $base + $local}]
+        lappend ys [expr {[dict get $drawn flip] ? $base + $height - $local : $base + $local}]
     }
     set ys [lsort -unique -integer $ys]
-    foreach x [list [expr {-$half_width + $inset}] [expr {$half_width - $inset}]] {
-        foreach y $ys {
-            liftree::via via1 $x $y
-        }
-        liftree::rect metal2 [expr {$x - 100}] [expr {[lindex $ys 0] - 150}] [expr {$x + 100}] [expr {[lindex $ys end] + 150}]
+    foreach y $ys {
+        liftree::via via1 $x $y
     }
+    liftree::rect metal2 [expr {$x - 100}] [expr {[lindex $ys 0] - 150}] [expr {$x + 100}] [expr {[lindex $ys end] + 150}]
 }
 
-# Supplies on the bottom tap strip and the first n-well tap strip
-liftree::pin VSS metal1 -$half_width 50 [expr {-$half_width + 300}] 350
-set a_height [dict get $strips A height]
-liftree::pin VDD metal1 -$half_width [expr {$a_height - 660}] [expr {-$half_width + 300}] [expr {$a_height - 360}]
+# Trim inputs on their gate tracks, supplies on the bottom tap strips
+foreach net {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4} strip {E E F F F} {
+    lassign [lindex [pieces $strip $net ngate] 0] kind y x0 x1
+    liftree::pin $net metal3 $x0 [expr {$y - 100}] [expr {$x0 + 300}] [expr {$y + 100}]
+}
+liftree::pin VSS metal2 [expr {-$supply_x - 100}] 50 [expr {-$supply_x + 100}] 350
+liftree::pin VDD metal1 -$half_width [expr {[dict get $strips F height] - 660}] [expr {-$half_width + 300}] \
+    [expr {[dict get $strips F height] - 360}]
 
 # Label the ports, flatten and write the cell and the netlist it was meant to hold
 set order {}
