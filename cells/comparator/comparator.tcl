@@ -47,7 +47,7 @@ if {![info exists env(LIFTREE_OUT)]} {
     liftree::fail "LIFTREE_OUT is not set; call cells/layout"
 }
 set out [file normalize $env(LIFTREE_OUT)]
-file delete -force {*}[lmap name [list $cell.mag $cell.gds ${cell}_layout.spice] {file join $out $name}]
+file delete -force {*}[lmap name [list $cell.mag $cell.gds $cell.pins ${cell}_layout.spice] {file join $out $name}]
 if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
     liftree::fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
 }
@@ -692,6 +692,10 @@ foreach subcell $subcells {
 load comparator -silent
 save comparator
 gds write comparator
+# Port boxes for the cells that place this one
+set file [open $cell.pins w]
+puts $file [join $liftree::ports \n]
+close $file
 set file [open ${cell}_layout.spice w]
 puts $file "* $cell, drawn by cells/comparator/comparator.tcl"
 puts $file ".subckt $cell [join $order]"

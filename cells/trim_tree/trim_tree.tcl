@@ -11,7 +11,7 @@ if {![info exists env(LIFTREE_OUT)]} {
     liftree::fail "LIFTREE_OUT is not set; call cells/layout"
 }
 set out [file normalize $env(LIFTREE_OUT)]
-file delete -force {*}[lmap name [list $cell.mag $cell.gds ${cell}_layout.spice] {file join $out $name}]
+file delete -force {*}[lmap name [list $cell.mag $cell.gds $cell.pins ${cell}_layout.spice] {file join $out $name}]
 if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
     liftree::fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
 }
@@ -264,8 +264,6 @@ dict for {net x} $select_x {
     }
     liftree::rect metal5 [expr {$x - 100}] [expr {[tcl::mathfunc::min {*}$ys] - 360}] \
         [expr {$x + 100}] [expr {[tcl::mathfunc::max {*}$ys] + 360}]
-    liftree::pin $net metal5 [expr {$x - 100}] [expr {[tcl::mathfunc::min {*}$ys] - 360}] \
-        [expr {$x + 100}] [expr {[tcl::mathfunc::min {*}$ys] - 160}]
 }
 
 # Tap pins on their columns, in the channel of their strip
@@ -300,14 +298,26 @@ foreach supply {VSS VDD} x [list -$supply_x $supply_x] {
     liftree::rect metal2 [expr {$x - 100}] [expr {[lindex $ys 0] - 150}] [expr {$x + 100}] [expr {[lindex $ys end] + 150}]
 }
 
+# VDD up to the top edge on metal5, from the highest n-well tap strip, for the comparator above
+set vdd_ys [lsort -integer [dict values [dict map {strip drawn} $strips {
+    set local [expr {[dict get $drawn height] - 510}]
+    expr {[dict get $drawn flip] ? [dict get $drawn base] + [dict get $drawn height] - $local : [dict get $drawn base] + $local}
+}]]]
+set vdd_top [lindex $vdd_ys end]
+liftree::via via2 $supply_x $vdd_top
+liftree::rect metal3 [expr {$supply_x - 200}] [expr {$vdd_top - 200}] [expr {$supply_x + 200}] [expr {$vdd_top + 200}]
+liftree::via via3 $supply_x $vdd_top
+liftree::rect metal4 [expr {$supply_x - 200}] [expr {$vdd_top - 200}] [expr {$supply_x + 200}] [expr {$vdd_top + 200}]
+liftree::via via4 $supply_x $vdd_top
+liftree::rect metal5 [expr {$supply_x - 150}] [expr {$vdd_top - 200}] [expr {$supply_x + 150}] [expr {$top + 150}]
+
 # Trim inputs on their gate tracks, supplies on the bottom tap strips
 foreach net {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4} strip {E E F F F} {
     lassign [lindex [pieces $strip $net ngate] 0] kind y x0 x1
     liftree::pin $net metal3 $x0 [expr {$y - 100}] [expr {$x0 + 300}] [expr {$y + 100}]
 }
 liftree::pin VSS metal2 [expr {-$supply_x - 100}] 50 [expr {-$supply_x + 100}] 350
-liftree::pin VDD metal1 -$half_width [expr {[dict get $strips F height] - 660}] [expr {-$half_width + 300}] \
-    [expr {[dict get $strips F height] - 360}]
+liftree::pin VDD metal5 [expr {$supply_x - 150}] [expr {$top - 250}] [expr {$supply_x + 150}] [expr {$top + 150}]
 
 # Label the ports, flatten and write the cell and the netlist it was meant to hold
 set order {}
@@ -338,6 +348,10 @@ cd $out
 save $cell
 gds write $cell
 set ports [lmap name $order {expr {[lsearch -exact -index 0 $liftree::ports $name] >= 0 ? $name : [continue]}}]
+# Port boxes for the cells that place this one
+set file [open $cell.pins w]
+puts $file [join $liftree::ports \n]
+close $file
 set file [open ${cell}_layout.spice w]
 puts $file "* $cell, drawn by cells/trim_tree/trim_tree.tcl"
 puts $file ".subckt $cell [join $ports]"

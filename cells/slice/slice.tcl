@@ -1,0 +1,162 @@
+# Comparator slice: comparator over its trim tree, in one substrate ring
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root generators lib.tcl]
+set liftree::generator slice
+set cell slice
+
+if {![info exists env(LIFTREE_OUT)]} {
+    liftree::fail "LIFTREE_OUT is not set; call cells/layout"
+}
+set out [file normalize $env(LIFTREE_OUT)]
+file delete -force {*}[lmap name [list $cell.mag $cell.gds ${cell}_layout.spice] {file join $out $name}]
+if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
+    liftree::fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
+}
+foreach part {comparator trim_tree} {
+    foreach suffix {gds pins} {
+        if {![file exists [file join $out $part.$suffix]]} {
+            liftree::fail "no [file join $out $part.$suffix]; build the $part first"
+        }
+    }
+}
+cd $out
+
+# Read the parts from their GDS, which holds the kit devices that the comparator places
+foreach part {comparator trim_tree} {
+    gds read $part.gds
+}
+
+# Floorplan, nm. The tree's top tap strip lies 0.2 um under the comparator's bottom ring side,
+# which keeps their contact rows apart and the tree's drop pads clear of the comparator's
+# input lines. Diffusion and metal1 fill the gap.
+set ring_width 400
+set ring_half 6720
+set tree_gap 200
+# The comparator's VDD line up the replica's n-well corner
+set comparator_vdd_x 4250
+set comparator_vdd_y 8500
+
+# Bounding box of a cell in nm
+proc bbox {name} {
+    load $name -silent
+    select top cell
+    set box [lmap value [box values] {expr {int(round($value * 1000.0))}}]
+    select clear
+    return $box
+}
+
+# The tree's top edge is where its reference lines end, 0.15 um under the top of their pins
+set file [open trim_tree.pins]
+set refp [lsearch -inline -index 0 [split [string trim [read $file]] \n] REFP]
+close $file
+if {$refp eq ""} {
+    liftree::fail "trim_tree.pins holds no REFP port"
+}
+set tree_top [expr {[lindex $refp 5] - 150}]
+lassign [bbox trim_tree] tree_x0 tree_y0 tree_x1 tree_y1
+lassign [bbox comparator] comparator_x0 comparator_y0 comparator_x1 comparator_y1
+
+load $cell -silent
+set dy [expr {-$tree_gap - $tree_top}]
+
+# Place the comparator at the origin and the tree under it; getcell puts a cell's lower left
+# corner on the box
+box values [liftree::um $comparator_x0] [liftree::um $comparator_y0] [liftree::um $comparator_x0] [liftree::um $comparator_y0]
+getcell comparator
+box values [liftree::um $tree_x0] [liftree::um [expr {$dy + $tree_y0}]] [liftree::um $tree_x0] [liftree::um [expr {$dy + $tree_y0}]]
+getcell trim_tree
+set bottom [expr {$dy + $tree_y0}]
+
+# Substrate ring around the tree; its top side runs along the comparator's bottom ring side
+foreach side {left right bottom top} {
+    switch $side {
+        left {set box [list -$ring_half $dy [expr {-$ring_half + $ring_width}] $ring_width]}
+        right {set box [list [expr {$ring_half - $ring_width}] $dy $ring_half $ring_width]}
+        bottom {set box [list -$ring_half $dy $ring_half [expr {$dy + $ring_width}]]}
+        top {set box [list -$ring_half 0 $comparator_x0 $ring_width]}
+    }
+    lassign $box x0 y0 x1 y1
+    set margin [expr {($ring_width - 160) / 2}]
+    if {$side eq "top"} {
+        # Overlap the comparator's ring by its width, with contacts only beside it
+        foreach sign {-1 1} {
+            set outer [expr {$sign * $ring_half}]
+            set inner [expr {$sign * ($comparator_x1 - $ring_width)}]
+            set last [expr {$sign * ($comparator_x1 + 240)}]
+            liftree::rect psd [expr {min($outer, $inner)}] $y0 [expr {max($outer, $inner)}] $y1
+            liftree::rect metal1 [expr {min($outer, $inner)}] $y0 [expr {max($outer, $inner)}] $y1
+            liftree::rect psc [expr {min($outer - $sign * $margin, $last)}] [expr {$y0 + $margin}] \
+                [expr {max($outer - $sign * $margin, $last)}] [expr {$y1 - $margin}]
+        }
+        continue
+    }
+    liftree::rect psd $x0 $y0 $x1 $y1
+    liftree::rect metal1 $x0 $y0 $x1 $y1
+    liftree::rect psc [expr {$x0 + $margin}] [expr {$y0 + $margin}] [expr {$x1 - $margin}] [expr {$y1 - $margin}]
+}
+liftree::rect psd [expr {-$ring_half + $ring_width}] [expr {-$tree_gap - 400}] [expr {$ring_half - $ring_width}] 0
+liftree::rect metal1 [expr {-$ring_half + $ring_width}] [expr {-$tree_gap - 350}] [expr {$ring_half - $ring_width}] 0
+
+# Reference lines on into the comparator's pins
+foreach x {-3140 3140} {
+    liftree::rect metal4 [expr {$x - 100}] [expr {-$tree_gap - 150}] [expr {$x + 100}] 150
+}
+
+# VDD from the tree's metal5 line to the comparator's n-well line
+set supply_x 5550
+set tree_vdd_top [expr {$dy + $tree_top + 150}]
+liftree::rect metal5 [expr {$supply_x - 150}] [expr {$tree_vdd_top - 300}] [expr {$supply_x + 150}] [expr {$comparator_vdd_y + 150}]
+liftree::rect metal5 [expr {$comparator_vdd_x - 150}] [expr {$comparator_vdd_y - 150}] [expr {$supply_x + 150}] [expr {$comparator_vdd_y + 150}]
+liftree::via via4 $comparator_vdd_x $comparator_vdd_y
+
+# Ports on pieces of the parts' pins, so that each label sits on paint of this cell
+set order {INP INN}
+foreach side {P N} {
+    for {set k 0} {$k <= 16} {incr k} {
+        lappend order $side$k
+    }
+}
+lappend order TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK OUTP OUTN READY VDD VSS
+set wanted [dict create comparator {INP INN CLK OUTP OUTN READY VDD} trim_tree [lrange $order 2 40]]
+foreach part {comparator trim_tree} offset [list 0 $dy] {
+    set file [open $part.pins]
+    set lines [split [string trim [read $file]] \n]
+    close $file
+    foreach line $lines {
+        lassign $line name layer x0 y0 x1 y1
+        if {$name ni [dict get $wanted $part]} {
+            continue
+        }
+        dict set wanted $part [lsearch -all -inline -not -exact [dict get $wanted $part] $name]
+        liftree::pin $name $layer $x0 [expr {$y0 + $offset}] $x1 [expr {$y1 + $offset}]
+        liftree::rect $layer $x0 [expr {$y0 + $offset}] $x1 [expr {$y1 + $offset}]
+    }
+    if {[llength [dict get $wanted $part]]} {
+        liftree::fail "$part.pins holds no port [join [dict get $wanted $part] {, }]"
+    }
+}
+liftree::pin VSS metal1 -$ring_half $dy [expr {-$ring_half + $ring_width}] [expr {$dy + $ring_width}]
+
+# Label the ports and write the cell; the parts stay subcells
+foreach port $liftree::ports {
+    lassign $port name layer x0 y0 x1 y1
+    box values [liftree::um $x0] [liftree::um $y0] [liftree::um $x1] [liftree::um $y1]
+    label $name c $layer
+    port make [expr {[lsearch -exact $order $name] + 1}]
+}
+select top cell
+lassign [lmap value [box values] {expr {int(round($value * 1000.0))}}] x0 y0 x1 y1
+select clear
+save $cell
+gds write $cell
+set file [open ${cell}_layout.spice w]
+puts $file "* $cell, drawn by cells/slice/slice.tcl"
+puts $file ".subckt $cell [join $order]"
+puts $file "Xcomparator INP INN REFP REFN CLK OUTP OUTN READY VDD VSS comparator"
+puts $file "Xtree [join [lrange $order 2 40]] REFP REFN VDD VSS trim_tree"
+puts $file ".ends $cell"
+close $file
+puts "$cell: wrote $cell into $out, [liftree::um [expr {$x1 - $x0}]] um by [liftree::um [expr {$y1 - $y0}]] um"
+exit 0
