@@ -57,6 +57,25 @@ def connect_labels(extractor, drawn, labels):
         extractor.connect(drawn[name], label)
 
 
+def gate_axis(gate, diffusion):
+    """Return the row direction of a gate, "x" or "y": the axis along which diffusion meets it.
+
+    A gate that diffusion meets along both axes or along neither has no direction (None).
+    """
+    box = gate.bbox()
+    beside = db.Region()
+    beside.insert(db.Box(box.left - 1, box.bottom, box.left, box.top))
+    beside.insert(db.Box(box.right, box.bottom, box.right + 1, box.top))
+    across = db.Region()
+    across.insert(db.Box(box.left, box.bottom - 1, box.right, box.bottom))
+    across.insert(db.Box(box.left, box.top, box.right, box.top + 1))
+    along_x = not (diffusion & beside).is_empty()
+    along_y = not (diffusion & across).is_empty()
+    if along_x != along_y:
+        return "x" if along_x else "y"
+    return None
+
+
 def nanometres(text):
     """Parse a non-negative length in nm for argparse."""
     try:

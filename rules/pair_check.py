@@ -5,21 +5,34 @@ import argparse
 import sys
 from fractions import Fraction
 
-from gds_input import CannotCheck, connect_labels, connect_stack, drawn_layers, label_layers, load_layers, nanometres, read_top
+import klayout.db as db
+
+from gds_input import CannotCheck, connect_labels, connect_stack, drawn_layers, gate_axis, label_layers, load_layers, nanometres, read_top
 
 DRAWN = drawn_layers("activ", "poly", "cont", "metal1", "via1", "metal2", "via2", "metal3")
 LABELS = label_layers("metal1", "metal3")
 STACK = ["poly", "cont", "metal1", "via1", "metal2", "via2", "metal3"]
+SIDES = {"x": ("left", "right"), "y": ("bottom", "top")}
 
 
 class Gate:
-    def __init__(self, polygon, kind):
+    def __init__(self, polygon, kind, axis):
         self.kind = kind
+        self.axis = axis
         self.box = polygon.bbox()
         self.area2, self.moment_x, self.moment_y = polygon_moments(polygon)
 
-    def doubled_x(self):
-        return self.box.left + self.box.right
+    # Twice the centre along the row
+    def doubled_along(self):
+        if self.axis == "x":
+            return self.box.left + self.box.right
+        return self.box.bottom + self.box.top
+
+    # Extent across the row
+    def across(self):
+        if self.axis == "x":
+            return self.box.bottom, self.box.top
+        return self.box.left, self.box.right
 
 
 # Shoelace sums: twice the area and six times the first moments
@@ -72,6 +85,20 @@ def extract_gates(layout, top, nets, dummy_nets=None):
     connect_labels(extractor, drawn, labels)
     extractor.extract_netlist()
 
+    # Find each gate's row direction on the flattened diffusion, so that turned pairs keep their rows
+    def flat(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*DRAWN[name])))
+
+    flat_diffusion = flat("activ") - flat("poly")
+
+    def make_gate(polygon, kind):
+        axis = gate_axis(polygon, flat_diffusion)
+        if axis is None:
+            centre = polygon.bbox().center()
+            raise CannotCheck(f"the gate at ({centre.x * layout.dbu:.4f}, {centre.y * layout.dbu:.4f}) um "
+                              f"has no row direction: diffusion meets it along both axes or along neither")
+        return Gate(polygon, kind, axis)
+
     # Sort gates by the labels of their net
     circuit = extractor.netlist().circuit_by_name(top.name)
     gates = []
@@ -84,39 +111,46 @@ def extract_gates(layout, top, nets, dummy_nets=None):
                  for text in extractor.shapes_of_net(net, label, True).each()}
         if dummy_nets is not None:
             kind = "dummy" if names & dummy_nets else "device"
-            gates.extend(Gate(polygon, kind) for polygon in shapes.each())
+            gates.extend(make_gate(polygon, kind) for polygon in shapes.each())
             continue
         if nets[0] in names and nets[1] in names:
             shorted.append(net)
             continue
         kind = "A" if nets[0] in names else "B" if nets[1] in names else "dummy"
-        gates.extend(Gate(polygon, kind) for polygon in shapes.each())
+        gates.extend(make_gate(polygon, kind) for polygon in shapes.each())
     return gates, shorted
 
 
-# Gates whose y-extents overlap, directly or through a chain, share a row
+# Gates of one row direction whose extents across it overlap, directly or through a chain, share
+# a row; rows along x come first, bottom up, then rows along y from the left
 def split_rows(gates):
     rows = []
-    ceiling = None
-    for gate in sorted(gates, key=lambda gate: gate.box.bottom):
-        if rows and gate.box.bottom < ceiling:
-            rows[-1].append(gate)
-            ceiling = max(ceiling, gate.box.top)
-        else:
-            rows.append([gate])
-            ceiling = gate.box.top
+    for axis in SIDES:
+        ceiling = None
+        start = len(rows)
+        for gate in sorted((gate for gate in gates if gate.axis == axis), key=lambda gate: gate.across()[0]):
+            low, high = gate.across()
+            if len(rows) > start and low < ceiling:
+                rows[-1].append(gate)
+                ceiling = max(ceiling, high)
+            else:
+                rows.append([gate])
+                ceiling = high
     return rows
 
 
 def row_ends(rows, um):
     open_ends = []
     for number, row in enumerate(rows, 1):
-        ends = [("left", min(row, key=Gate.doubled_x)), ("right", max(row, key=Gate.doubled_x))]
+        axis = row[0].axis
+        across = "y" if axis == "x" else "x"
+        low, high = SIDES[axis]
+        ends = [(low, min(row, key=Gate.doubled_along)), (high, max(row, key=Gate.doubled_along))]
         for side, gate in ends:
             if gate.kind != "dummy":
-                where = Fraction(gate.doubled_x(), 2)
-                open_ends.append(f"row {number} (y {um(gate.box.bottom)} um) {side} end is "
-                                 f"the {gate.kind} gate at x {um(where)} um, not a dummy")
+                where = Fraction(gate.doubled_along(), 2)
+                open_ends.append(f"row {number} ({across} {um(gate.across()[0])} um) {side} end is "
+                                 f"the {gate.kind} gate at {axis} {um(where)} um, not a dummy")
     return open_ends
 
 

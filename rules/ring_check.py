@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from gds_input import CannotCheck, connect_labels, connect_stack, drawn_layers, label_layers, load_layers, placements, read_top
+from gds_input import CannotCheck, connect_labels, connect_stack, drawn_layers, gate_axis, label_layers, load_layers, placements, read_top
 
 DRAWN = drawn_layers("activ", "poly", "psd", "nwell", "cont", "metal1", "via1", "metal2", "via2", "metal3",
                      "via3", "metal4", "via4", "metal5", "topvia1", "topmetal1", "topvia2", "topmetal2")
@@ -111,22 +111,6 @@ class Nets:
             return []
         return sorted({text.string for label in self.labels.values()
                        for text in self.extractor.shapes_of_net(net, label, True).each()})
-
-
-# Row direction of a gate: the axis along which diffusion meets it
-def gate_axis(gate, diffusion):
-    box = gate.bbox()
-    beside = db.Region()
-    beside.insert(db.Box(box.left - 1, box.bottom, box.left, box.top))
-    beside.insert(db.Box(box.right, box.bottom, box.right + 1, box.top))
-    across = db.Region()
-    across.insert(db.Box(box.left, box.bottom - 1, box.right, box.bottom))
-    across.insert(db.Box(box.left, box.top, box.right, box.top + 1))
-    along_x = not (diffusion & beside).is_empty()
-    along_y = not (diffusion & across).is_empty()
-    if along_x != along_y:
-        return "x" if along_x else "y"
-    return None
 
 
 # Strips in line along the row axis, directly or through a chain, form one row

@@ -14,6 +14,21 @@ NETS = {"A": "GA", "B": "GB", "D": "B"}
 PITCH = 1000
 ROW_PITCH = 3000
 
+# Turned placements, mirror about x before the turn, off the origin
+TURNS = {
+    "R90": db.Trans(1, False, 7000, -3000),
+    "R270": db.Trans(3, False, 7000, -3000),
+    "R90 mirrored": db.Trans(1, True, 7000, -3000),
+    "R270 mirrored": db.Trans(3, True, 7000, -3000),
+}
+# Where the left and right ends of a row go under each turn
+TURNED_ENDS = {
+    "R90": ("bottom", "top"),
+    "R270": ("top", "bottom"),
+    "R90 mirrored": ("bottom", "top"),
+    "R270 mirrored": ("top", "bottom"),
+}
+
 
 # Poly strip over its own active area, contacted to a labelled metal1 pad above it
 def draw_gate(cell, layers, x, y, net):
@@ -25,8 +40,9 @@ def draw_gate(cell, layers, x, y, net):
     cell.shapes(layers["label"]).insert(db.Text(net, db.Trans(x, y + 850)))
 
 
-# Rows like "D A B B A D", bottom row first; shifts move single gates by (dx, dy) nm
-def draw_pair(path, rows, shifts=None, nets=NETS):
+# Rows like "D A B B A D", bottom row first; shifts move single gates by (dx, dy) nm, and a
+# turn places the pair as a subcell of a top cell
+def draw_pair(path, rows, shifts=None, nets=NETS, turn=None):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("pair")
@@ -35,6 +51,18 @@ def draw_pair(path, rows, shifts=None, nets=NETS):
         for column, kind in enumerate(pattern.split()):
             dx, dy = (shifts or {}).get((row, column), (0, 0))
             draw_gate(cell, layers, column * PITCH + dx, row * ROW_PITCH + dy, nets[kind])
+    if turn:
+        layout.create_cell("top").insert(db.CellInstArray(cell.cell_index(), TURNS[turn]))
+    layout.write(str(path))
+    return path
+
+
+# Built cell placed as a subcell of a top cell
+def place_built(path, source, turn):
+    layout = db.Layout()
+    layout.read(str(source))
+    pair = layout.top_cell()
+    layout.create_cell("top").insert(db.CellInstArray(pair.cell_index(), TURNS[turn]))
     layout.write(str(path))
     return path
 
@@ -151,3 +179,98 @@ def test_row_ends_missing_file_fails(tmp_path):
     result = run_check("--ends-only", "VSS", tmp_path / "absent.gds")
     assert result.returncode == 1
     assert "no such file" in result.stderr
+
+
+@pytest.mark.parametrize("turn", TURNS)
+@pytest.mark.parametrize("rows, note", [
+    (["D A B B A D"], "1 row ends in dummies"),
+    (["D A B B A D", "D B A A B D"], "2 rows end in dummies"),
+])
+def test_turned_pair_passes(tmp_path, turn, rows, note):
+    result = run_check(draw_pair(tmp_path / "pair.gds", rows, turn=turn))
+    assert result.returncode == 0, result.stdout
+    assert note in result.stdout
+
+
+@pytest.mark.parametrize("turn", TURNS)
+def test_turned_built_cells_pass(tmp_path, turn):
+    cells = sorted((ROOT / "build" / "cells").glob("pair*.gds"))
+    cells += sorted((ROOT / "build" / "cells").glob("guarded_pair*.gds"))
+    assert cells, "no built cell: run make cells first"
+    placed = [place_built(tmp_path / cell.name, cell, turn) for cell in cells]
+    result = run_check(*placed)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"{len(cells)} of {len(cells)} files pass" in result.stdout
+
+
+# A shift along the row moves the A centroid across the turned frame's y axis
+@pytest.mark.parametrize("turn", ["R90", "R270 mirrored"])
+@pytest.mark.parametrize("shift, passes", [((10, 0), True), ((11, 0), False), ((-11, 0), False)])
+def test_turned_centroid_offset(tmp_path, turn, shift, passes):
+    path = draw_pair(tmp_path / "pair.gds", ["D A B B A D"], {(0, 1): shift}, turn=turn)
+    result = run_check(path)
+    assert result.returncode == (0 if passes else 1), result.stdout
+    assert ("centroid dy = " in result.stdout) != passes
+
+
+@pytest.mark.parametrize("turn", TURNS)
+def test_turned_pair_not_centroid_fails(tmp_path, turn):
+    result = run_check(draw_pair(tmp_path / "pair.gds", ["D A A B B D"], turn=turn))
+    assert result.returncode == 1
+    assert "centroid dy = " in result.stdout
+    assert "past the 5 nm tolerance" in result.stdout
+    assert "1 row ends in dummies" in result.stdout
+
+
+@pytest.mark.parametrize("turn", TURNS)
+@pytest.mark.parametrize("row, end, kind", [("D A B B A", 1, "A"), ("B A A B D", 0, "B")])
+def test_turned_missing_dummy_fails(tmp_path, turn, row, end, kind):
+    result = run_check(draw_pair(tmp_path / "pair.gds", [row], turn=turn))
+    assert result.returncode == 1
+    side = TURNED_ENDS[turn][end]
+    assert f"{side} end is the {kind} gate" in result.stdout
+    assert result.stdout.count("not a dummy") == 1
+
+
+@pytest.mark.parametrize("turn", TURNS)
+@pytest.mark.parametrize("rows, passes", [(["D G G D"], True), (["G G D"], False), (["D G D", "E G E"], True)])
+def test_turned_row_ends_only(tmp_path, turn, rows, passes):
+    path = draw_pair(tmp_path / "cell.gds", rows, nets=ENDS, turn=turn)
+    result = run_check("--ends-only", "VSS,VDD", path)
+    assert result.returncode == (0 if passes else 1), result.stdout
+    if not passes:
+        assert f"{TURNED_ENDS[turn][0]} end is the device gate" in result.stdout
+
+
+# Upright and turned rows in one top cell each keep their own direction
+def test_upright_and_turned_rows_together(tmp_path):
+    layout = db.Layout()
+    layout.read(str(draw_pair(tmp_path / "upright.gds", ["D A B B A D"])))
+    upright = layout.top_cell()
+    turned = layout.create_cell("turned")
+    turned.copy_shapes(upright)
+    layout.create_cell("top")
+    top = layout.cell("top")
+    top.insert(db.CellInstArray(upright.cell_index(), db.Trans(0, -20000)))
+    top.insert(db.CellInstArray(turned.cell_index(), TURNS["R90"]))
+    path = tmp_path / "both.gds"
+    layout.write(str(path))
+    result = run_check(path)
+    assert result.returncode == 0, result.stdout
+    assert "4 A, 4 B, 4 dummy gates" in result.stdout
+    assert "2 rows end in dummies" in result.stdout
+
+
+# A gate with diffusion on all four sides, or on none, has no row direction
+@pytest.mark.parametrize("poly", [db.Box(9935, -200, 10065, 200), db.Box(9600, -700, 10400, 800)])
+def test_gate_without_direction_fails(tmp_path, poly):
+    path = draw_pair(tmp_path / "pair.gds", ["D A B B A D"])
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    cell.shapes(layout.layer(*LAYERS["activ"])).insert(db.Box(9700, -500, 10300, 500))
+    cell.shapes(layout.layer(*LAYERS["poly"])).insert(poly)
+    layout.write(str(path))
+    result = run_check(path)
+    assert result.returncode == 1
+    assert "has no row direction" in result.stderr

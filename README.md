@@ -414,7 +414,7 @@ The ports are in this order in the `.subckt` line, which the symbol sets.
 |---|---|---|
 | sign-off | `signoff run signoff/liftree.toml` | the kit's DRC, LVS by Magic and netgen, and extraction of every cell in `signoff/liftree.toml`, and every row of the specification |
 | KLayout LVS | `make lvs-klayout` | every cell against its netlist in the kit's KLayout deck (`run_lvs.py --run_mode=deep`) |
-| pair check | `rules/pair_check.py GDS ...` | the A and B gate centroids of a drawn pair agree within 5 nm, and every row ends in dummies; with `--ends-only VSS,VDD` only the row ends of single devices, stacks, transmission gates and mirrors, whose dummies are the gates on those nets |
+| pair check | `rules/pair_check.py GDS ...` | the A and B gate centroids of a drawn pair agree within 5 nm, and every row ends in dummies; with `--ends-only VSS,VDD` only the row ends of single devices, stacks, transmission gates and mirrors, whose dummies are the gates on those nets. A row runs along the axis on which diffusion meets its gates, so a cell placed turned or mirrored in the top cell is judged as it is upright, and a gate that diffusion meets on both axes or on neither cannot be checked |
 | MIM check | `rules/mim_check.py GDS --groups 1,2,4,8` (`make mim-check` on `cmim_binary`) | the MIM units of an array sit on one grid, every outer position holds a dummy unit, and each group holds the given number of units |
 | group capacitance | `benches/mim_capacitance.py` | the group capacitances of the extracted `cmim_binary` at the typical corner against the kit's model |
 | mirror ratio | `[[bench]] mirror_ratio` in `signoff/liftree.toml` (`benches/mirror_ratio.sp`) | own rows of the sign-off at every corner: the extracted `mirror` at 10 uA gives 0.98 to 1.02 times its reference current, and `mirror_pmos` 2.94 to 3.06 times |
