@@ -176,6 +176,56 @@ Each rule is written in this table and in the case's row of ``signoff/pending``,
 that step 5 of the order of work builds must follow it. Each case stands as a row of
 ``signoff/pending`` until that logic is built and the case is simulated.
 
+Findings of the third review
+----------------------------
+
+The fixes for cases A and B (findings 10 and 11 of Design review of the liftree plan, section
+Second review) changed the architecture, so they were reviewed once more with short schematic
+decks at 1.2 V and 27 C, with the review's own logic sizes and no extraction. The review
+found two faults, and the plan, section Operation, carries the fix for each. As before, "step"
+refers to the plan, section Order of work. Neither case has been simulated in this project,
+because the logic and its benches are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 14 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 12
+     - READY rises again with a stale code after a 0.5 ns TRIG pulse
+     - With code 15 held, a second TRIG pulse of 0.5 ns at ss. The layer-1 clock rises again
+       at 6.217 ns, but the OR of the leaves' ready outputs falls only at 6.365 ns, so READY
+       peaks at 0.77 V between 6.467 ns and 6.532 ns while D reads 0000 (D3 rises again at
+       6.726 ns). At tt the margin is 21 ps.
+     - Code errors and a false ``trigger_to_ready`` at ss. Breaks the pin table, in which D
+       is valid while READY is high.
+     - READY is the OR of the eight leaves' ready outputs ANDed with the layer-1 clock and
+       with the OR of the two layer-2 clocks, so it cannot rise before comparator 8 decides.
+       In the review's recheck the runt was gone at ss and ff, and trigger-to-ready grew by
+       27 ps.
+     - The conversion bench with 0.5 ns TRIG pulses, which checks that READY rises exactly
+       once after each pulse and stays under 0.12 V from the rising edge of TRIG until then,
+       and that D holds the right code throughout every READY-high interval. Built with the
+       logic (step 5) and listed in ``signoff/pending`` until then.
+   * - 13
+     - HOLD is undefined at power-up with PD low
+     - At the operating point with PD and TRIG low, HOLD resolves low and comparator 8 sits
+       balanced with both outputs at 1.16 V. In the transient it decides at 1.83 ns at ss
+       without a TRIG edge.
+     - A conversion without TRIG, the failure of case A again.
+     - HOLD powers up set, because a capacitor skews its latch, and PD must be high while
+       VDD ramps. Every bench starts from the PD-high operating point and releases PD.
+     - The wake bench with one VDD ramp with PD low, after which any READY edge before the
+       first TRIG pulse fails it. Built with the logic (step 5) and listed in
+       ``signoff/pending`` until then.
+
+The row of each finding in ``signoff/pending`` repeats its rule and its bench check.
+
 Runs of the comparator step
 ---------------------------
 
