@@ -37,10 +37,10 @@ ladder_folded16 = ladder_segment n=16 folded=1
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
 # Cells drawn by their own layout scripts, cells/NAME/NAME.tcl
-LAYOUTS = comparator
+LAYOUTS = comparator trim_tree slice
 
 # Sign-off netlists drawn in xschem
-SCHEMATICS = comparator
+SCHEMATICS = comparator slice
 
 .PHONY: all cells schematics signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance ring-check clean
 
@@ -56,8 +56,17 @@ $(CELLS)/%.gds $(CELLS)/%.mag $(CELLS)/%.spice &: $(GENERATOR_SOURCES) Makefile
 $(CELLS)/comparator.spice: cells/comparator/comparator.sch cells/comparator/comparator.sym cells/xschemrc cells/netlist
 	cells/netlist $< $@
 
-$(CELLS)/comparator.gds $(CELLS)/comparator.mag $(CELLS)/comparator_layout.spice &: cells/comparator/comparator.tcl cells/layout $(GENERATOR_SOURCES) Makefile
+$(CELLS)/slice.spice: cells/slice/slice.sch cells/slice/slice.sym $(wildcard cells/comparator/*.sch cells/comparator/*.sym cells/trim_tree/*.sch cells/trim_tree/*.sym) cells/xschemrc cells/netlist
+	cells/netlist $< $@
+
+$(CELLS)/comparator.gds $(CELLS)/comparator.mag $(CELLS)/comparator.pins $(CELLS)/comparator_layout.spice &: cells/comparator/comparator.tcl cells/layout $(GENERATOR_SOURCES) Makefile
 	cells/layout comparator
+
+$(CELLS)/trim_tree.gds $(CELLS)/trim_tree.mag $(CELLS)/trim_tree.pins $(CELLS)/trim_tree_layout.spice &: cells/trim_tree/trim_tree.tcl cells/layout $(GENERATOR_SOURCES) Makefile
+	cells/layout trim_tree
+
+$(CELLS)/slice.gds $(CELLS)/slice.mag $(CELLS)/slice_layout.spice &: cells/slice/slice.tcl cells/layout $(CELLS)/comparator.gds $(CELLS)/comparator.pins $(CELLS)/trim_tree.gds $(CELLS)/trim_tree.pins Makefile
+	cells/layout slice
 
 signoff: cells
 	signoff run signoff/liftree.toml
@@ -79,7 +88,7 @@ ladder-check: cells
 	$(PYTHON) rules/ladder_check.py $(CELLS)/ladder_folded16.gds
 
 ring-check: cells
-	$(PYTHON) rules/ring_check.py $(CELLS)/comparator.gds
+	$(PYTHON) rules/ring_check.py $(CELLS)/comparator.gds $(CELLS)/slice.gds
 
 ladder-resistance: cells
 	signoff extract signoff/liftree.toml ladder_folded16
