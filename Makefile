@@ -40,7 +40,7 @@ GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 LAYOUTS = comparator
 
 # Sign-off netlists drawn in xschem
-SCHEMATICS = comparator
+SCHEMATICS = comparator trim_tree
 
 .PHONY: all cells schematics signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance ring-check clean
 
@@ -54,6 +54,9 @@ $(CELLS)/%.gds $(CELLS)/%.mag $(CELLS)/%.spice &: $(GENERATOR_SOURCES) Makefile
 	generators/gencell $(firstword $($*)) $* $(wordlist 2,99,$($*))
 
 $(CELLS)/comparator.spice: cells/comparator/comparator.sch cells/comparator/comparator.sym cells/xschemrc cells/netlist
+	cells/netlist $< $@
+
+$(CELLS)/trim_tree.spice: cells/trim_tree/trim_tree.sch $(wildcard cells/trim_tree/*.sch cells/trim_tree/*.sym) cells/xschemrc cells/netlist
 	cells/netlist $< $@
 
 $(CELLS)/comparator.gds $(CELLS)/comparator.mag $(CELLS)/comparator_layout.spice &: cells/comparator/comparator.tcl cells/layout $(GENERATOR_SOURCES) Makefile

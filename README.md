@@ -386,7 +386,10 @@ are subcircuits. The netlister exits 1 and leaves no netlist when xschem exits w
 or prints a warning, when a symbol is missing, when the `.subckt` line differs from the
 symbol's pins in name or order, when the netlist holds no device, and when a MOS terminal is
 alone on its net. The last case catches a wire that was lost in the drawing, which xschem
-names `net1` without a warning.
+names `net1` without a warning. A hierarchical schematic is netlisted as its top subcircuit
+followed by one subcircuit for each cell it places, and the lone-terminal check is made in
+each subcircuit against that subcircuit's own ports. A cell placed in another cell's
+schematic is found by the folder under `cells/`, for example `trim_tree/trim_selector.sym`.
 
 ### comparator
 
@@ -408,6 +411,44 @@ R1P, R2P, R1N and R2N.
 
 The ports are in this order in the `.subckt` line, which the symbol sets.
 
+### trim_tree
+
+The trim tree of one comparator picks REFP from the taps P0 to P16 and REFN from the taps N0
+to N16, both by the same 5-bit code. A code from 0 to 31 on TRIM4 to TRIM0 puts tap
+min(code, 16) of each side on its output. It is drawn in three schematics in
+`cells/trim_tree/`, each with its symbol, and holds 154 devices when flattened. Every NMOS is
+0.6 um / 0.13 um with its body on VSS, and every PMOS is 1.0 um / 0.13 um with its body on
+VDD, each with one finger, the logic included.
+
+`trim_selector` (48 devices) is a tree of 24 transmission gates, each an NMOS and a PMOS
+between the same two nets, with the PMOS gate on the complement. The first stage connects tap
+T(4g + i) to node R(g) while S(i) is high, the second connects R(g) to node Q while U(g) is
+high, and the third connects Q to OUT while H is low. While H is high, T16 reaches OUT through
+nodes Y and X across three gates in series, so its path is as long as every other tap's. A
+single gate there would move the threshold of comparator 15 by about 9 mV.
+
+`trim_predecoder` (28 devices) turns A1 and A0 into the one-hot outputs Y0 to Y3 (Yk high
+for A1 A0 = k) and their complements YB0 to YB3. It holds two input inverters (A0B, A1B),
+four NAND2 gates with the stack nodes NS0 to NS3, and four output inverters.
+
+`trim_tree` places the predecoder XTRIM01 (TRIM1 and TRIM0 to S0 to S3 and SB0 to SB3), the
+predecoder XTRIM23 (TRIM3 and TRIM2 to U0 to U3 and UB0 to UB3), one inverter from TRIM4 to HB
+and the selectors XREFP and XREFN, which both take TRIM4 as H.
+
+| Port | Direction | Function |
+|---|---|---|
+| P0 to P16 | input | ladder taps for REFP |
+| N0 to N16 | input | ladder taps for REFN |
+| TRIM0 to TRIM4 | input | trim code, TRIM0 least significant; codes 16 to 31 select tap 16 |
+| REFP, REFN | output | P(min(code, 16)) and N(min(code, 16)) |
+| VDD, VSS | supply | 1.2 V and ground |
+
+The ports are in this order in the `.subckt` line. The six files were written by
+`cells/trim_tree/draw_schematics.py`, which places the devices in columns by stage and names
+the nets with labels. It is not part of the build, and the committed schematics and symbols
+are the sources. When you run it again (`python3 cells/trim_tree/draw_schematics.py`), it
+overwrites all six files.
+
 ## Checks
 
 | Check | Command | What it judges |
@@ -424,6 +465,7 @@ The ports are in this order in the `.subckt` line, which the symbol sets.
 | ladder resistance | `make ladder-resistance` | extracts `ladder_folded16` and prints its resistance from T0 to T16 at res_typ (`benches/ladder_resistance.spice`) |
 | tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance and the group capacitances against their hand calculations, the ring check on the comparator, and the pair check, the ladder check, the MIM check and KLayout LVS on every built cell |
 | comparator schematic | `tests/test_comparator_schematic.py` (in `make test`) | the netlist of `cells/comparator` has the ports in order and exactly the devices, nets, W, L and ng of `tests/fixtures/comparator_reference.spice`, with equal W totals for every connection; netgen with the kit's setup matches the two uniquely without property errors; the rule fails and leaves no netlist on a truncated, garbled or empty schematic, a missing device symbol, pin or wire, and a missing cell symbol |
+| trim tree schematic | `tests/test_trim_tree_schematic.py` (in `make test`) | the netlist of `cells/trim_tree` has the ports in order, two selectors and two predecoders, 77 NMOS and 77 PMOS with their W, L, fingers and bodies, 24 paired transmission gates a selector with complementary gates, the number of gates on every control net, and one three-gate path from every tap to the output; a switch-level evaluation of the flattened netlist finds, for every code from 0 to 31, exactly one path of three conducting gates from tap min(code, 16) to each output; each of these checks fails on a planted wrong netlist, and the rule fails and leaves no netlist on a lost wire in `trim_selector`, a missing port and a missing `trim_predecoder` symbol |
 | planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks a generator or the comparator's layout script on purpose, and the pair check, the ladder check, the MIM check or the ring check must fail on the cells it then draws, while both LVS tools still match |
 | offset hand calculation | `benches/offset_hand.py` | the offset sigma of the comparator's input stage from the kit's mismatch coefficients and the sign-off schematic, against a Monte Carlo figure given with `--measured` or read from a report; see the hand calculations in `doc/` |
 | comparator studies | `benches/comparator_study.py kick`, `width` or `offset` | schematic studies with the bench's reference paths: threshold against extra load on the signal gates, threshold with the reference pair 20 % wider, and offset sigma with mismatch on one device group at a time; not part of CI |
