@@ -91,7 +91,8 @@ ladder-check: cells
 	$(PYTHON) rules/ladder_check.py $(CELLS)/ladder_folded16.gds
 
 ring-check: cells
-	$(PYTHON) rules/ring_check.py $(CELLS)/comparator.gds $(CELLS)/slice.gds
+	$(PYTHON) rules/ring_check.py $(CELLS)/comparator.gds
+	$(PYTHON) rules/ring_check.py $(CELLS)/slice.gds
 
 ladder-resistance: cells
 	signoff extract signoff/liftree.toml ladder_folded16

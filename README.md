@@ -364,6 +364,97 @@ aef7ff4). It is within the 11 um width that the slice allows and within the 600 
 room for the two trim selectors in the 800 um2 slice. The extracted netlist holds 98 devices,
 every finger counted, of which 8 are pair dummies.
 
+### Switch strips
+
+The trim tree is drawn from strips, which `generators/strip.tcl` lays out. A strip is one NMOS
+row and one PMOS row whose devices stand in the same columns. An island is one kit device of
+one or more fingers with `conn_gates 0`, so its fingers share diffusion and each finger has a
+gate of its own. A column joins the two rows on Metal2 where both carry one net. Where they
+carry different nets (in logic), each part stops at its own level in the channel between the
+rows. Each gate is contacted on the outer side of its row and runs on Metal2 to a Metal3 track
+row beside it. Nets that join several columns take Metal3 segments in the channel. Segments and
+tracks are packed into rows and levels by interval colouring, and two of them share a row
+when they keep 0.21 um apart. VSS takes the lowest channel level and VDD the highest, so the
+NMOS part of a split column always stops below the PMOS part. The NMOS row sits over a
+substrate tap strip and the PMOS row under an n-well tap strip. A strip can be drawn upside
+down, and the next strip then shares its tap strip.
+
+A spec names the islands with their column nets and gate nets, the finger widths, the length,
+the base and the side extents. `extra` gives x positions that a net's channel segment (or its
+gate tracks, for a gate-only net) must reach, for a via from above. `through` gives x positions
+that every piece of a net must reach, for a Metal4 jumper from the NMOS gate track through the
+channel to the PMOS gate track. A column that joins nothing still grows into the channel to the
+Metal2 area rule. `draw` returns the height and every Metal3 piece of every net, so the caller
+can land its lines.
+
+### trim_tree
+
+The trim selectors of both sides of one comparator and its two predecoders, in six strips. The
+REFP selector takes the right half of each selector strip and the REFN selector the left half,
+drawn as its mirror image, so the two reference paths carry the same wiring. Each half holds
+three islands of two fingers (one transmission gate each side of a shared node).
+
+| Strip, from the bottom | Islands of each half, from the middle outwards | Gates |
+|---|---|---|
+| F | predecoder of TRIM3 and TRIM2, and the TRIM4 inverter | |
+| E | predecoder of TRIM1 and TRIM0 | |
+| A | stage 2 (R0 Q R2), group 0 (T0 R0 T1, T2 R0 T3) | U0 U2, S0 to S3 |
+| B | tap 16 series (X Y T16), group 2 | TRIM4, S0 to S3 |
+| C | stage 2 (R1 Q R3), group 1 | U1 U3, S0 to S3 |
+| D | stage 3 (X OUT Q), group 3 | TRIM4 and HB, S0 to S3 |
+
+A predecoder island holds a NAND and the inverter of its output in three fingers. Metal4
+jumpers join each NAND output and each input inverter's output to the gates it drives. The 18
+select nets run on Metal5 over the full height, each at its own x, and drop through a Metal4
+pad onto their tracks. The lines of the two predecoders alternate, so that a predecoder has a
+free Metal4 column for a jumper between two of its drops. Metal4 lines join Q, X, R2 and R3
+between strips at 0.26 um, 0.77 um and 1.28 um from the middle, and the outputs leave strip D
+at x = +-3.14 um, under the comparator's REFP and REFN. The select drops keep 0.41 um from these
+lines, and the nets that strip D carries keep clear of the output lines. VSS joins the
+substrate tap strips on Metal2 at the left end and VDD the n-well tap strips at the right end,
+and VDD leaves the top edge on Metal5.
+
+The path of tap 16 is three transmission gates long (two series gates on TRIM4 and the stage 3
+gate), like the path of every other tap. With a single gate, the extracted comparator decided
+9 mV higher at 350 mV (23.9 mV against 14.9 mV of threshold error with three gates,
+`signoff sim signoff/liftree.toml comparator_threshold --corner tt_typ` on commit 1857ed5 with
+the bench's reference path cut to one gate), which is more than the 6.25 mV that the trim
+step allows.
+
+| Port | Layer | Where |
+|---|---|---|
+| P0 to P16, N0 to N16 | Metal2 | on the tap's column, in the channel of its strip |
+| TRIM0 to TRIM4 | Metal3 | left end of the input's gate track in strip E or F |
+| REFP, REFN | Metal4 | top edge |
+| VDD | Metal5 | top edge, right |
+| VSS | Metal2 | bottom tap strip, left |
+
+The tap ports are reached from above through the channel, which carries no Metal4 at the tap
+columns. The cell is 12.02 um wide and 57.01 um tall (686 um2, `make cells` on commit 736d55c).
+
+### slice
+
+The comparator slice places the comparator and the trim tree as subcells, the tree under the
+comparator, with its top tap strip 0.2 um under the comparator's bottom ring side and the gap
+filled with diffusion and Metal1. A substrate ring around the tree takes the comparator's bottom
+ring side as its top side, so one ring encloses both. The tree's REFP and REFN lines run on into
+the comparator's pins, and a Metal5 line takes VDD from the tree's top edge to the comparator's
+Metal4 line up the replica's n-well corner. The slice reads both parts from their GDS, because
+the comparator's `.mag` views do not hold the kit devices that it places, and the port boxes from
+`comparator.pins` and `trim_tree.pins`, which their scripts write.
+
+| Port | Layer | Where |
+|---|---|---|
+| INP, INN | Metal4 | comparator's bottom edge |
+| P0 to P16, N0 to N16, TRIM0 to TRIM4 | as in the trim tree | |
+| CLK, OUTP, OUTN, READY | Metal4 | comparator's top edge |
+| VDD | Metal1 | comparator's n-well ring |
+| VSS | Metal1 | ring, bottom left |
+
+The slice is 13.44 um wide and 104.32 um tall (1402 um2, `make cells` on commit 736d55c),
+against the 800 um2 of the plan's area budget. It holds 201 devices (154 in the tree), 252 when
+every finger of the comparator is counted. `signoff/pending` carries the difference.
+
 ## Schematics
 
 A cell that is drawn by hand rather than by one generator has an xschem schematic and symbol
