@@ -37,10 +37,10 @@ ladder_folded16 = ladder_segment n=16 folded=1
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
 # Cells drawn by their own layout scripts, cells/NAME/NAME.tcl
-LAYOUTS = comparator
+LAYOUTS = comparator ladder
 
 # Sign-off netlists drawn in xschem
-SCHEMATICS = comparator
+SCHEMATICS = comparator ladder
 
 .PHONY: all cells schematics signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance ring-check clean
 
@@ -58,6 +58,12 @@ $(CELLS)/comparator.spice: cells/comparator/comparator.sch cells/comparator/comp
 
 $(CELLS)/comparator.gds $(CELLS)/comparator.mag $(CELLS)/comparator_layout.spice &: cells/comparator/comparator.tcl cells/layout $(GENERATOR_SOURCES) Makefile
 	cells/layout comparator
+
+$(CELLS)/ladder.spice: cells/ladder/ladder.sch cells/ladder/ladder.sym cells/xschemrc cells/netlist
+	cells/netlist $< $@
+
+$(CELLS)/ladder.gds $(CELLS)/ladder.mag $(CELLS)/ladder_layout.spice &: cells/ladder/ladder.tcl cells/layout generators/gds_shapes.py $(GENERATOR_SOURCES) Makefile
+	cells/layout ladder
 
 signoff: cells
 	signoff run signoff/liftree.toml
