@@ -37,10 +37,10 @@ ladder_folded16 = ladder_segment n=16 folded=1
 GENERATOR_SOURCES = $(wildcard generators/*.tcl) generators/gencell
 
 # Cells drawn by their own layout scripts, cells/NAME/NAME.tcl
-LAYOUTS = comparator trim_tree slice
+LAYOUTS = comparator trim_tree slice ladder
 
 # Sign-off netlists drawn in xschem
-SCHEMATICS = comparator trim_tree slice
+SCHEMATICS = comparator trim_tree slice ladder
 
 .PHONY: all cells schematics signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance ring-check clean
 
@@ -70,6 +70,12 @@ $(CELLS)/trim_tree.gds $(CELLS)/trim_tree.mag $(CELLS)/trim_tree.pins $(CELLS)/t
 
 $(CELLS)/slice.gds $(CELLS)/slice.mag $(CELLS)/slice_layout.spice &: cells/slice/slice.tcl cells/layout $(CELLS)/comparator.gds $(CELLS)/comparator.pins $(CELLS)/trim_tree.gds $(CELLS)/trim_tree.pins Makefile
 	cells/layout slice
+
+$(CELLS)/ladder.spice: cells/ladder/ladder.sch cells/ladder/ladder.sym cells/xschemrc cells/netlist
+	cells/netlist $< $@
+
+$(CELLS)/ladder.gds $(CELLS)/ladder.mag $(CELLS)/ladder_layout.spice &: cells/ladder/ladder.tcl cells/layout generators/gds_shapes.py $(GENERATOR_SOURCES) Makefile
+	cells/layout ladder
 
 signoff: cells
 	signoff run signoff/liftree.toml
