@@ -70,8 +70,9 @@ def expected(end):
 
 
 class Case:
-    def __init__(self, reference, mode, low, high):
+    def __init__(self, reference, mode, low, high, title=None):
         self.reference = reference
+        self.title = title or f"ref{label(reference)}"
         self.mode = mode
         self.low = low
         self.high = high
@@ -81,7 +82,7 @@ class Case:
 
     @property
     def name(self):
-        return f"ref{label(self.reference)}_{self.mode}"
+        return f"{self.title}_{self.mode}"
 
     @property
     def threshold(self):
@@ -160,16 +161,17 @@ def recheck(cases, fire, report=print):
 # The decision of each firing picks the search that the next firing serves. When that search is
 # finished, a firing 1/4 LSB past the first-firing threshold forces the other decision.
 class Chain:
-    def __init__(self, reference, estimate, low, high):
+    def __init__(self, reference, estimate, low, high, title=None):
         self.reference = reference
         self.estimate = estimate
-        self.cases = {mode: Case(reference, mode, low, high) for mode in MODES}
+        self.title = title or f"ref{label(reference)}"
+        self.cases = {mode: Case(reference, mode, low, high, self.title) for mode in MODES}
         self.previous = None
         self.pending = None
 
     @property
     def name(self):
-        return f"ref{label(self.reference)}"
+        return self.title
 
     def next_trial(self, resolution=RESOLUTION):
         if self.previous in (1, -1):
@@ -454,24 +456,29 @@ def first_firing(bench, case, check_again=False):
     return case
 
 
-# Start the chain again with gear when a trapezoidal run stops
-def repeated_firings(bench, make_chain):
-    chain = make_chain()
+# Start the chains again with gear when a trapezoidal run stops
+def repeated_chains(bench, make_chains):
+    chains = make_chains()
     bench.begin(True)
     try:
-        chain_search([chain], bench.fire)
+        chain_search(chains, bench.fire)
     except SimulationError as error:
         if TOO_SMALL not in str(error).lower():
             raise
         print(f"{bench.title}: {error}; the repeated firings run again with gear")
         bench.retries += 1
         bench.spice.command(f"option {FALLBACK}")
-        chain = make_chain()
+        chains = make_chains()
         bench.begin(True)
-        chain_search([chain], bench.fire)
+        chain_search(chains, bench.fire)
         bench.spice.command("option method=trap")
-    report_failures(bench.title, chain.cases.values())
-    return chain
+    for chain in chains:
+        report_failures(bench.title, chain.cases.values())
+    return chains
+
+
+def repeated_firings(bench, make_chain):
+    return repeated_chains(bench, lambda: [make_chain()])[0]
 
 
 # Search the repeated firings next to the first-firing interval. Search again over the full

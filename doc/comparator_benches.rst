@@ -273,3 +273,128 @@ below or never deciding, a chain that cannot be forced below, and missing, garbl
 wrongly connected netlists, which must end the script with a non-zero exit. It also compares the
 first firing at 25 mV of the timing deck with a run at a 2 ps step on the schematic, within 5 %.
 That test needs ``build/cells/comparator.spice``.
+
+Slice thresholds
+----------------
+
+``benches/slice_search.py`` measures the thresholds of the comparator slice, which holds the
+comparator, its REFP and REFN trim selectors and the predecoders, on the extracted reference
+ladder. Signoff runs it with the cell ``slice``, so ``$SIGNOFF_NETLIST`` holds the extracted
+slice alone. The script extracts the ladder itself into the run folder:
+
+.. code-block:: sh
+
+   signoff extract signoff/liftree.toml ladder -j 1 \
+       --out $SIGNOFF_DIR/ladder_extract --to $SIGNOFF_DIR/ladder_extract
+
+When you run this extraction by hand, always give ``--out``, because its default folder is the
+report folder of a running sign-off, and the extraction empties it first. A failed extraction,
+or one that leaves no ``ladder.spice`` holding the subcircuit ``ladder``, ends the script with a
+non-zero exit, as does any ngspice error.
+
+One ngspice session holds the ladder with PD low and slices 1, 8 and 15 side by side, each with
+its own input and trim sources, all on one clock, so the searches of the three slices fire
+together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60
+
+   * - Slice pin
+     - Driven by or loaded with
+   * - INP, INN
+     - VDD/2 plus and minus half the differential input, from ideal sources through 1 kOhm each
+   * - P0 to P16
+     - Pi on ladder tap j = 4(k - 8) + (i - 8)
+   * - N0 to N16
+     - Ni on ladder tap j = -4(k - 8) - (i - 8)
+   * - TRIM0 to TRIM4
+     - DC sources at 0 or VDD, changed with ``alter`` before a search starts
+   * - CLK
+     - the clock of the comparator benches
+   * - OUTP, OUTN, READY
+     - 5 fF each
+
+Tap j is TPj for j above 0, TN|j| below 0 and VCM at 0. Slice k at trim code c then has the
+threshold (k - 8) x 50 mV + (min(c, 16) - 8) x 12.5 mV.
+
+The searches are those of the comparator threshold bench, over the ideal threshold plus and
+minus 1/2 LSB and down to 0.21 mV. The bench first finds the first-firing thresholds at code 8,
+then runs the repeated firings every 10 ns at codes 8, 0 and 16, each code in a run of its own
+from the operating point. The firings that force a decision go 1/4 LSB to either side of the
+code-8 first-firing threshold moved by (c - 8) x 12.5 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 50
+
+   * - Figure
+     - Meaning
+   * - ``threshold_k15_code8_first_mv`` and so on
+     - every threshold found, by slice, code and firing (``first``, ``above``, ``below``)
+   * - ``error_code8_first_mv``
+     - worst \|threshold - (k - 8) x 50 mV\| of the three slices at code 8, first firing
+   * - ``error_code8_repeated_mv``
+     - the same for the repeated firings after an above and after a below decision
+   * - ``trim_step_error_mv``
+     - worst \|step - 100 mV\| over the slices, both repeated firings, and the steps from code
+       0 to 8 and from 8 to 16, each step taken between thresholds of the same firing
+
+A search whose final interval does not straddle the threshold, or a firing that decides
+nothing, gives no threshold. The figures that need it are then printed as 50 mV, and a line
+names the failed search.
+
+``benches/slice_search.py ideal`` checks the trim step against ideal taps. It places slices 8
+and 15 twice in one session, once on the extracted ladder and once on sources at VDD/2 +
+j x 6.25 mV, and finds the first-firing thresholds at codes 8, 0 and 16. ``trim_step_ratio`` is
+the ladder's step over the ideal-tap step, the one of the four that lies farthest from 1. A
+ladder unit that is twice too large or taps that are mirrored about VCM move the ratio or leave
+a search without a straddle. Either fails the row, because a failed search prints a ratio of
+1000.
+
+The script prints the seconds of each kind of firing, the seconds per firing and the time of the
+whole bench with the extraction as progress lines, not as figures. You can run either bench on
+its own, once the slice and the ladder are built:
+
+.. code-block:: sh
+
+   signoff sim signoff/liftree.toml slice_threshold --corner tt_typ
+   signoff sim signoff/liftree.toml slice_trim_ideal --corner tt_typ
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 12 18
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - slice_threshold_error_first
+     - ``slice_threshold.error_code8_first_mv``
+     - 6.25 mV
+     - tt_typ, ss_wcs, ff_bcs
+   * - slice_threshold_error_repeated
+     - ``slice_threshold.error_code8_repeated_mv``
+     - 6.25 mV
+     - tt_typ, ss_wcs, ff_bcs
+   * - slice_trim_step_error
+     - ``slice_threshold.trim_step_error_mv``
+     - 6.25 mV
+     - tt_typ, ss_wcs, ff_bcs
+   * - slice_trim_step_ratio
+     - ``slice_trim_ideal.trim_step_ratio``
+     - 0.9 to 1.1
+     - tt_typ
+
+The calibration bench covers all 15 corners, so these rows run at three corners and the ratio
+at the typical corner only.
+
+``tests/test_slice_bench.py`` runs the searches on stand-in slices in Python, and the script on
+the behavioural comparator wrapped in the stand-in slice of ``tests/cases/slice_stub.spice``
+(an ideal selector) with the resistor ladder of ``tests/cases/ladder_stub.spice``. A small
+stand-in of ``signoff extract`` copies that ladder into the run folder. The tests check every
+threshold at codes 0, 8 and 16 against (k - 8) x 50 mV + (c - 8) x 12.5 mV, errors and steps
+just past and just inside their limits, the worst of unequal values in both orders, slices stuck
+above, stuck below or never deciding, swapped REFP and REFN, a reversed trim code, a mirrored
+ladder, a ladder with a wrong unit, and missing, failed, garbled and truncated extractions and
+netlists, which must end the script with a non-zero exit.
