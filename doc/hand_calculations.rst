@@ -113,8 +113,151 @@ They were not simulated.
      - 2687.3 Ohm
      - +7.9 %
 
-Mismatch between units, temperature and the ladder's own PD switch and bottom device are not
-part of this calculation.
+Mismatch between units and temperature are not part of this calculation. The ladder's PD
+switch and foot device are in section Ladder current.
+
+
+Ladder current
+--------------
+
+The cell ``ladder`` is a string of 190 rppd units of the default size (the centre section of 72
+and two end sections of 59) with the PD switch ``SW`` at its top and the foot device ``FT`` at its
+bottom. With PD low both devices are on, and the ladder draws
+
+.. math::
+
+   I = \frac{V_\mathrm{DD}}{190 \, R_\mathrm{unit} + R_\mathrm{SW} + R_\mathrm{FT}}
+
+A unit is 155.70 Ohm at ``res_typ`` (section Ladder segment resistance), so the string is
+29583.2 Ohm. A switch carries only about 6 mV, so it acts as its on-resistance, which falls in
+proportion to its width. ``benches/ladder_switches.py`` gives the on-resistance times the width
+and the PMOS off leakage per width from an operating point of one 10 um device (L = 0.13 um,
+\|VGS\| = 1.2 V, 10 mV across when on, 1.2 V across when off, 27 C) on the kit's MOS corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 24 24
+
+   * - Corner
+     - PMOS on, Ohm um
+     - NMOS on, Ohm um
+     - PMOS off, nA/um
+   * - mos_tt
+     - 1993
+     - 655
+     - 0.040
+   * - mos_ss
+     - 2323
+     - 685
+     - 0.0028
+   * - mos_ff
+     - 1593
+     - 649
+     - 0.362
+
+The switch (12.8 um) is then 155.7 Ohm and the foot device (4.2 um) 156.0 Ohm at tt, and
+I = 1.2 V / 29894.9 Ohm = 40.14 uA. At the other resistor corners only the unit bodies move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Corner
+     - Hand, uA
+     - Sign-off, uA
+     - Ratio
+   * - tt_typ
+     - 40.141
+     - 40.130
+     - 0.9997
+   * - tt_bcs
+     - 43.530
+     - 43.518
+     - 0.9997
+   * - tt_wcs
+     - 37.241
+     - 37.232
+     - 0.9998
+
+The extracted netlist holds no wiring resistance (``parasitics = "c"``), so the agreement
+confirms the number of units, their size and the switch sizes, and not the wiring. The hand
+value neglects the voltage coefficient of the units and the drop across the switches, which
+together account for the 0.03 % difference. ``benches/ladder_hand.py --ladder`` computes the hand
+current from the sign-off schematic ``build/cells/ladder.spice`` and the kit's model files, and
+compares it with a sign-off figure, given with ``--measured`` or read with ``--values`` from a
+run's ``spec/values.csv`` (row ``ladder_current`` at tt and the same resistor corner). It accepts
+0.97 to 1.03 times the hand value. A factor of 2, a lost end section (+44 %) or a current of the
+wrong sign fails. A unit more or less moves the current by only 0.5 % and is left to both LVS
+checks. ``tests/test_ladder.py`` compares the hand value of the schematic with the 40.13 uA of the
+run below, and checks the on-resistances of ``benches/ladder_hand.py`` against a fresh run of
+``benches/ladder_switches.py`` at tt within 0.5 %.
+
+End sections
+~~~~~~~~~~~~
+
+The plan draws each end section, the equivalent of 60 units, as a few long segments of the
+unit's width. Only the body of a segment follows the resistor corners, while its two heads
+(2 rzspec / w, 33.18 Ohm at 2.11 um) do not. Heads are 21.3 % of a unit but only 1.4 % of a
+segment 18.79 um long, four of which make an end section of 9341.7 Ohm at ``res_typ``, as 60
+units do. The centre section's share of the supply then changes with the sheet resistance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 24 24
+
+   * - Corner
+     - Unit
+     - Segment
+     - TP36 - TN36, four segments
+     - TP36 - TN36, 59 units and a switch
+   * - res_bcs
+     - 143.45 Ohm
+     - 2105.2 Ohm
+     - 456.16 mV
+     - 449.60 mV
+   * - res_typ
+     - 155.70 Ohm
+     - 2335.4 Ohm
+     - 450.01 mV
+     - 450.00 mV
+   * - res_wcs
+     - 167.95 Ohm
+     - 2565.7 Ohm
+     - 444.88 mV
+     - 450.34 mV
+
+The span follows from VDD x 72 R_unit / (72 R_unit + 2 R_end), with the switches left out of the
+segment column and taken as 155.7 Ohm and 156.0 Ohm in the last. With long segments the span
+moves by +6.2 mV and -5.1 mV, four times the 1.5625 mV of the row ``ladder_differential_error``,
+and no trim of the segment lengths can help, because the error comes from the corners and not
+from the sizes. A string of identical units follows the corners exactly, so each end section is
+59 units, and its switch, sized to one unit at tt, stands in for the 60th. Only the two switches
+(1 % of the string) then stay fixed, and the span moves by -0.40 mV and +0.34 mV.
+
+The MOS corners move the switches instead. The PD switch is 181.5 Ohm at ss and 124.5 Ohm at ff,
+and the foot device 163.1 Ohm and 154.4 Ohm, which moves the span by up to about 0.5 mV more. The
+sign-off run's worst differential error is 1.11 mV, at ss_bcs, where both effects add. A switch
+that stayed under 1 % of an end section (93 Ohm) at ss would need 25 um. Its off leakage sets the
+power-down current, 5.53 nA for 12.8 um at ff in the sign-off run, so 25 um would draw about
+10.8 nA, over the 0.01 uA of the row ``ladder_power_down_current``.
+
+Runs
+~~~~
+
+The sign-off figures come from commit 7df1cc8, and the switch table and the hand values from
+the same sources, run from the top of the repository:
+
+.. code-block:: sh
+
+   make cells
+   signoff run signoff/liftree.toml -j 2
+   /opt/eda/bin/python3 benches/ladder_switches.py
+   /opt/eda/bin/python3 benches/ladder_hand.py --ladder --values build/signoff/liftree/spec/values.csv
+   /opt/eda/bin/python3 benches/ladder_hand.py --ladder --corner bcs --values build/signoff/liftree/spec/values.csv
+   /opt/eda/bin/python3 benches/ladder_hand.py --ladder --corner wcs --values build/signoff/liftree/spec/values.csv
+
+The span table was computed by hand from the unit and segment resistances above. It was not
+simulated.
 
 
 MIM array capacitance

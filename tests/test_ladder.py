@@ -18,7 +18,7 @@ PORTS = ["PD"] + TAPS + ["VDD", "VSS"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 STEP = 1.2 / 192
 
-# tt_typ figure of the sign-off run on commit 0000000 (signoff run signoff/liftree.toml)
+# Row ladder_current at tt_typ of the sign-off run on commit 7df1cc8 (signoff run signoff/liftree.toml -j 2)
 SIGNED_OFF_CURRENT_UA = 40.13
 
 
@@ -267,7 +267,7 @@ def test_ratio_limits(tmp_path, ratio, code):
     assert hand("--netlist", netlist, "--measured", current * ratio).returncode == code
 
 
-# An end section left out raises the current by half
+# An end section left out raises the current by 44 %
 def test_missing_end_section_is_caught(tmp_path):
     netlist = small_ladder(tmp_path, units=190 - 59)
     assert hand("--netlist", netlist, "--measured", SIGNED_OFF_CURRENT_UA).returncode == 1
@@ -353,3 +353,57 @@ def test_garbled_netlist_fails(tmp_path, change, message):
     result = hand("--netlist", small_ladder(tmp_path, **change))
     assert result.returncode == 1
     assert message in result.stderr
+
+
+# Switch devices per width
+
+SWITCHES = ROOT / "benches/ladder_switches.py"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+
+def switches(*arguments):
+    print("ladder_switches", *arguments)
+    result = subprocess.run([sys.executable, str(SWITCHES), *map(str, arguments)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(result.stdout, result.stderr)
+    return result
+
+
+# The hand current takes its on-resistances from this run at tt
+def test_switch_constants_match_the_kit():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import ladder_hand
+
+    result = switches("tt")
+    assert result.returncode == 0, result.stderr
+    values = dict(FIGURE.findall(result.stdout))
+    assert float(values["ron_pmos_ohm_um"]) == pytest.approx(ladder_hand.ON_RESISTANCE["sg13_lv_pmos"], rel=0.005)
+    assert float(values["ron_nmos_ohm_um"]) == pytest.approx(ladder_hand.ON_RESISTANCE["sg13_lv_nmos"], rel=0.005)
+
+
+def test_switches_without_a_kit_fail(tmp_path):
+    result = switches("--kit", tmp_path, "tt")
+    assert result.returncode == 1
+    assert "no model file" in result.stderr
+
+
+def test_switches_without_the_compiled_model_fail(tmp_path):
+    (tmp_path / "models").symlink_to(KIT / "models")
+    result = switches("--kit", tmp_path, "tt")
+    assert result.returncode == 1
+    assert "no compiled model" in result.stderr
+
+
+def test_switches_on_garbled_models_fail(tmp_path):
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models/cornerMOSlv.lib").write_text(".LIB mos_tt\n.param garbled =\n")
+    (tmp_path / "osdi").symlink_to(KIT / "osdi")
+    result = switches("--kit", tmp_path, "tt")
+    assert result.returncode == 1
+    assert "ngspice failed" in result.stderr or "printed no" in result.stderr
+
+
+def test_switches_refuse_an_unknown_corner():
+    result = switches("nokit")
+    assert result.returncode == 2
+    assert "unknown corner(s) nokit" in result.stderr

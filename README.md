@@ -364,11 +364,70 @@ aef7ff4). It is within the 11 um width that the slice allows and within the 600 
 room for the two trim selectors in the 800 um2 slice. The extracted netlist holds 98 devices,
 every finger counted, of which 8 are pair dummies.
 
+### ladder
+
+The sub-ADC's reference ladder is one folded string of 190 rppd units between the PD switch at
+its top end and the always-on foot device at its bottom end. The string is a `ladder_segment`
+block (`n=190 folded=1 body=VSS` with the default unit) placed as the subcell `ladder_string`. It
+turns at its centre tap, VCM, at the left end. The upper row climbs through TP1 to TP36 and on
+through the 59 units of the upper end section, and the lower row falls through TN1 to TN36 and
+the 59 units of the lower end section, so TPm lies straight above TNm and both string ends are at
+the right. A dummy unit closes each row at both ends, and the substrate ring (VSS) encloses the
+rows.
+
+Right of the ring sit the foot device (`ladder_foot`) and then the PD switch (`ladder_switch`),
+each one tight `liftree::rows` row without dummies. The foot device's tap strip continues the
+lower side of the ring. The switch sits in its own n-well, and its tap strip on VDD reaches left
+past the switch, where a Metal3 line rises to the foot device's gate track. A Metal4 line takes
+each string end from the head of its last unit to the drain track of its device.
+
+| Part | Size |
+|---|---|
+| unit | rppd, w 2.11 um, l 1.0 um, 155.70 Ohm at res_typ |
+| centre section | 72 units, 36 on each side of VCM, a tap on every unit |
+| end sections | 59 units each |
+| PD switch `SW` | sg13_lv_pmos, w 12.8 um in 8 fingers, l 0.13 um, gate PD, body VDD |
+| foot device `FT` | sg13_lv_nmos, w 4.2 um in 4 fingers, l 0.13 um, gate VDD, body VSS |
+
+The plan draws each end section as a few long segments. Only the body of a segment follows the
+resistor corners, and its heads do not, so long segments would move against the centre section
+and shift TP36 - TN36 by 5 mV to 6 mV at res_bcs and res_wcs (Hand calculations, section Ladder
+current). Each end section is therefore 59 units of the centre's own size, and the switch at its
+end stands in for the 60th. Both switches are about 156 Ohm at tt, one unit, so the taps sit at
+their ideal voltages. The switch is not made wider, because its off leakage sets the power-down
+current.
+
+| Port | Layer | Where |
+|---|---|---|
+| PD | Metal3 | right end of the switch's gate track |
+| TN36 to TN1, VCM, TP1 to TP36 | Metal2 | over the heads of the two units that each tap joins; VCM on the turn at the left end |
+| VDD | Metal1 | the switch's n-well tap strip, left of the switch |
+| VSS | Metal1 | lower left corner of the substrate ring |
+
+The cell is 222.21 um wide and 6.92 um tall (1544.6 um2 as signoff measures the GDS, on commit
+7df1cc8). The sign-off run on that commit (`signoff run signoff/liftree.toml -j 2`) gives these
+figures of the extracted ladder, with the rows of `[[bench]] ladder_taps`.
+
+| Corner | Differential error, mV | Tap error, mV | Current, uA | Power-down current, nA | Highest tap in power-down, mV |
+|---|---|---|---|---|---|
+| tt_typ | 0.13 | 0.34 | 40.13 | 0.65 | 0.011 |
+| ss_typ | 0.65 | 0.38 | 40.08 | 0.06 | 0.001 |
+| ff_typ | 0.40 | 1.02 | 40.18 | 5.53 | 0.104 |
+| worst of 15 | 1.11 (ss_bcs) | 1.12 (ff_wcs) | 37.19 (ss_wcs) to 43.57 (ff_bcs) | 5.53 (ff) | 0.112 (ff_wcs) |
+| row | at most 1.5625 | at most 6.25 | 36 to 44 | at most 10 | at most 1 |
+
+The differential error is the worst |V(TPm) - V(TNm) - 2m VDD/192| and the tap error the worst
+|V(tap j) - (VDD/2 + j VDD/192)|, both with PD low. In every corner the worst pair is m = 36.
+`rules/ladder_check.py` does not serve this cell, because it finds the string by taps named T0 to
+Tn, and the ladder's taps are TN36 to TP36 with unlabelled end sections. The string is the
+generator's folded form, whose row-end dummies and tap pairs the check covers on
+`ladder_folded16`.
+
 ## Schematics
 
 A cell that is drawn by hand rather than by one generator has an xschem schematic and symbol
-in `cells/CELL/`, built from the kit's device symbols (`sg13g2_pr/sg13_lv_nmos.sym` and
-`sg13_lv_pmos.sym`). The schematic's netlist is the cell's sign-off schematic, which signoff's
+in `cells/CELL/`, built from the kit's device symbols (`sg13g2_pr/sg13_lv_nmos.sym`,
+`sg13_lv_pmos.sym` and `rppd.sym`). The schematic's netlist is the cell's sign-off schematic, which signoff's
 lvs and `rules/klayout_lvs.py` compare with the layout. `make schematics` (also part of
 `make cells`) writes it to `build/cells/CELL.spice` with `cells/netlist`. To open a schematic
 in the editor, give it the project's start-up file:
@@ -408,6 +467,33 @@ R1P, R2P, R1N and R2N.
 
 The ports are in this order in the `.subckt` line, which the symbol sets.
 
+### ladder
+
+The schematic draws the string as four vectored rppd instances and the two devices SW and FT.
+
+| Instance | From | Inner nets | To |
+|---|---|---|---|
+| RT[59:1] | TOP, the switch's drain | UP[58] to UP[1] | TP36 |
+| RP[36:1] | TP36 | TP35 to TP1 | VCM |
+| RN[36:1] | VCM | TN1 to TN35 | TN36 |
+| RB[59:1] | TN36 | DOWN[58] to DOWN[1] | BOT, the foot device's drain |
+
+Each rppd instance sets its own `lvs_format`, so that its line reads `R... n1 n2 VSS rppd w=...
+l=...`, the form that both LVS tools read. The kit symbol's own LVS line carries the value as an
+unevaluated expression and the fields `$SUB=` and `$[rppd]`. The dummy units are not drawn, as
+both LVS tools drop them. Both LVS tools merge the end sections' units in series.
+
+| Port | Direction | Function |
+|---|---|---|
+| PD | input | high opens the switch, and every tap falls to 0 V with no static current |
+| TN36 to TN1 | output | tap TNm at VDD/2 - m x 6.25 mV |
+| VCM | output | centre tap at VDD/2 |
+| TP1 to TP36 | output | tap TPm at VDD/2 + m x 6.25 mV |
+| VDD, VSS | supply | 1.2 V and ground |
+
+The ports are in this order in the `.subckt` line, which the symbol sets. xschem continues so long
+a `.subckt` line on `+` lines, which the netlister joins before it compares the ports.
+
 ## Checks
 
 | Check | Command | What it judges |
@@ -422,7 +508,9 @@ The ports are in this order in the `.subckt` line, which the symbol sets.
 | ladder check | `rules/ladder_check.py GDS ...` | a folded ladder segment holds every tap T0 to Tn once, one unit between each two neighbouring taps, a dummy unit beyond both ends of the string, and taps T(n/2 + m) and T(n/2 - m) mirrored across the fold within 5 nm with no tap between them |
 | ring check | `rules/ring_check.py GDS` (`make ring-check` on `comparator`) | every placement of the comparator sits in a closed substrate ring around all its gates and its n-well, and every row of its pair cells ends in dummy gates tied to the substrate ring or an n-well ring |
 | ladder resistance | `make ladder-resistance` | extracts `ladder_folded16` and prints its resistance from T0 to T16 at res_typ (`benches/ladder_resistance.spice`) |
-| tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance and the group capacitances against their hand calculations, the ring check on the comparator, and the pair check, the ladder check, the MIM check and KLayout LVS on every built cell |
+| ladder taps | `[[bench]] ladder_taps` in `signoff/liftree.toml` (`benches/ladder_taps.sp`) | own rows of the sign-off at every corner on the extracted `ladder`: differential error of every tap pair, error of every tap, current with PD low, and current and highest tap with PD high |
+| ladder current | `benches/ladder_hand.py --ladder` | the current of the sign-off schematic from the kit's sheet and head resistance and the switches' on-resistance (`benches/ladder_switches.py`), against a sign-off figure given with `--measured` or read with `--values` from `spec/values.csv`; see the hand calculations in `doc/` |
+| tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance, the ladder current and the group capacitances against their hand calculations, the ladder's layout, schematic and taps bench (on a stand-in of ideal sources), the ring check on the comparator, and the pair check, the ladder check, the MIM check and KLayout LVS on every built cell |
 | comparator schematic | `tests/test_comparator_schematic.py` (in `make test`) | the netlist of `cells/comparator` has the ports in order and exactly the devices, nets, W, L and ng of `tests/fixtures/comparator_reference.spice`, with equal W totals for every connection; netgen with the kit's setup matches the two uniquely without property errors; the rule fails and leaves no netlist on a truncated, garbled or empty schematic, a missing device symbol, pin or wire, and a missing cell symbol |
 | planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks a generator or the comparator's layout script on purpose, and the pair check, the ladder check, the MIM check or the ring check must fail on the cells it then draws, while both LVS tools still match |
 | offset hand calculation | `benches/offset_hand.py` | the offset sigma of the comparator's input stage from the kit's mismatch coefficients and the sign-off schematic, against a Monte Carlo figure given with `--measured` or read from a report; see the hand calculations in `doc/` |
