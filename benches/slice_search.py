@@ -25,6 +25,9 @@ SLICES = (1, 8, 15)
 IDEAL_SLICES = (8, 15)
 FAILED_ERROR = search.FAILED_ERROR
 FAILED_RATIO = 1000.0
+# The extracted ladder's coupling capacitors make the default sparse solver spend two thirds of
+# a firing factoring the matrix. KLU takes a third of the time over the same time points.
+OPTIONS = search.OPTIONS + ("klu",)
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+ladder\s", re.I | re.M)
 
 
@@ -88,7 +91,7 @@ class SliceBench(search.Bench):
             for code in CODES:
                 index[f"{place.title}_code{code}"] = number
                 index[f"{place.title}_code{code}_first"] = number
-        super().__init__(index, places, header, netlist, workdir, title)
+        super().__init__(index, places, header, netlist, workdir, title, OPTIONS)
         try:
             self.supply = self.read_supply()
         except search.SimulationError:

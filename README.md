@@ -12,9 +12,12 @@ placed. The primitive library is built: the common-centroid pair with its single
 series-stack and transmission-gate forms, the cascoded mirror, the rppd ladder segment, the MIM
 capacitor array, the substrate and n-well guard rings, and a pair placed inside its rings. The
 comparator is drawn by its own layout script from these primitives, with an xschem schematic
-and symbol, and its benches run in the sign-off on the extracted cell. The trim selector, the
-full ladder and the sub-ADC itself are not built yet. Every part of the plan that is still
-missing, and every figure that is not met yet, is a row of `signoff/pending`.
+and symbol, and its benches run in the sign-off on the extracted cell. So are the trim tree of
+one comparator (both trim selectors and the predecoders, drawn in compact switch strips), the
+comparator slice (the comparator over its trim tree) and the folded reference ladder, whose
+benches run on the extracted slice and ladder. The boost string, the logic and the sub-ADC
+itself are not built yet. Every part of the plan that is still missing, and every figure that
+is not met yet, is a row of `signoff/pending`.
 
 ## Setting up
 
