@@ -49,12 +49,27 @@ TOO_SMALL = "timestep too small"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 ECHO = re.compile(r"^ngspice \d+ ->")
+SINGULAR = re.compile(r"^Warning: singular matrix", re.I)
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
 SPICE_ERROR = re.compile(
     r"error|aborted|timestep too small|singular matrix|cannot|not found|in the past", re.I)
 
 
 class SimulationError(Exception):
     pass
+
+
+# First line of an answer that voids the run. A singular matrix at an operating point that
+# gmin or source stepping then solves is a recovered warning, not a failure.
+def problem(answer):
+    for number, line in enumerate(answer):
+        if not SPICE_ERROR.search(line) or ECHO.match(line):
+            continue
+        later = answer[number + 1:]
+        if SINGULAR.search(line) and any(RECOVERED.search(after) for after in later):
+            continue
+        return line.strip()
+    return None
 
 
 def label(reference):
@@ -311,9 +326,9 @@ class Spice:
             if line.strip() == "@@done":
                 break
             answer.append(line)
-        for line in answer:
-            if SPICE_ERROR.search(line) and not ECHO.match(line):
-                raise SimulationError(f"ngspice, at '{text}': {line.strip()}")
+        fault = problem(answer)
+        if fault:
+            raise SimulationError(f"ngspice, at '{text}': {fault}")
         return answer
 
     def close(self):

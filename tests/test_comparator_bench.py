@@ -341,6 +341,22 @@ def test_measure_without_a_value_fails():
         bench.values([("p0", "v(outp0)")], 2.2)
 
 
+@pytest.mark.parametrize("answer, fatal", [
+    (["Warning: singular matrix:  check node x2_ub0", "Note: Starting dynamic gmin stepping",
+      "Note: Dynamic gmin stepping completed"], None),
+    (["Warning: singular matrix:  check node x2_ub0", "Note: source stepping completed"], None),
+    (["Warning: singular matrix:  check node x2_ub0"], "Warning: singular matrix:  check node x2_ub0"),
+    (["Warning: singular matrix:  check node a", "Note: Dynamic gmin stepping completed",
+      "Error: circuit not parsed"], "Error: circuit not parsed"),
+    (["Note: Dynamic gmin stepping completed", "Warning: singular matrix:  check node a"],
+     "Warning: singular matrix:  check node a"),
+    (["ngspice 12 -> echo error", "doAnalyses: TRAN:  Timestep too small"],
+     "doAnalyses: TRAN:  Timestep too small"),
+])
+def test_only_an_unrecovered_problem_voids_a_run(answer, fatal):
+    assert search.problem(answer) == fatal
+
+
 def test_ngspice_that_ends_fails(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text(f"* ends early\n.include {DEVICES}\n.include {stub_netlist(tmp_path)}\n.end\n")

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-GENERATORS = sorted(p.stem for p in (ROOT / "generators").glob("*.tcl") if p.stem not in ("lib", "run"))
+GENERATORS = sorted(p.stem for p in (ROOT / "generators").glob("*.tcl") if p.stem not in ("lib", "run", "strip"))
 SUFFIXES = ("mag", "gds", "spice")
 
 
