@@ -323,3 +323,222 @@ Both results change what the later steps must do.
 
 The plan itself is unchanged by this step. A change that answers C1 to C4 changes the
 architecture and needs its own design review.
+
+Review of the trim tree and slice step
+--------------------------------------
+
+The trim tree and slice step (``cells/trim_tree``, ``generators/strip.tcl``, ``cells/slice``)
+departs from the plan in four ways. Tap 16 reaches the output through three gates, the slice is
+1402 um2 against 800 um2, both selectors share strips and select lines, and the inner nodes of
+the selected paths carry Metal4 link lines. These were reviewed on commit 12819a0 after
+``make cells -j2``, with ``signoff extract signoff/liftree.toml`` on ``trim_tree``, ``slice`` and
+``comparator`` into a scratch folder, and with
+``signoff sim signoff/liftree.toml comparator_threshold --corner tt_typ`` as the reference (1.57,
+8.42 and 14.94 mV at 0, 150 and 350 mV). The thresholds come from short ngspice decks, not kept
+in the project, that drive the extracted slice with one ideal source a tap through 5 kOhm, the
+inputs through 1 kOhm and 5 fF on each output, as ``benches/comparator_paths.inc`` does, and
+bisect the first-firing threshold to 0.21 mV with the search of ``benches/comparator_search.py``
+(reltol 1e-5, one thread). With the bench's reference path in place of the tree, the same deck
+gives 14.94 mV at 350 mV, the sign-off figure. Comparator k uses tap voltages VDD/2 +- ((k - 8)
+x 25 mV + (code - 8) x 6.25 mV). Comparator 15 was swept over codes 0 to 16 and 31 at tt and
+over codes 0, 3, 4, 7, 8, 11, 12, 15 and 16 at ss and ff, and comparators 1 and 8 over codes 0,
+8, 15 and 16 at tt. Further decks measured the tap-side capacitance of the slice (AC at 1 MHz,
+clock low), the settling of REFP - REFN after a 1 ns ramp of every tap from 0 V, the supply
+current of the trim tree at ff with every tap at 0 V, and the run time of one 10 ns cycle of 15
+extracted slices. Not checked: mismatch (no Monte Carlo ran on the slice), repeated firing on
+the slice, the sf and fs corners, comparators other than 1, 8 and 15, the ladder and its tap
+wires (not built), and the sign-off's DRC and LVS (no sign-off run). ``make test`` passed 513
+cases and failed one, ``test_defaults_write_every_view[strip]``, because the test takes every
+Tcl file in ``generators/`` for a generator and ``strip.tcl`` is a helper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 14 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or proposal for the plan
+     - Covered by
+   * - S1
+     - Every path of the trim tree carries more capacitance than the replica, so the slice's
+       threshold error is more than twice that of the comparator on its bench.
+     - Node by node (table below), Q carries 12.79 fF against 6.95 fF on R2P, R0 to R3 carry
+       5.21 fF to 8.07 fF against 4.80 fF on R1P, and REFP in the slice 13.54 fF against
+       11.05 fF on INPI. Comparator 15 at code 8 decides 35.4 mV above its reference at tt,
+       33.8 mV at ss and 36.3 mV at ff, against 14.9, 13.9 and 16.1 mV on the comparator
+       bench. Over codes 0 to 15 the error is +31.0 mV to +37.3 mV, and comparator 1 at
+       code 8 is at -34.2 mV. In a study, capacitors to VSS of 2.3 fF on R1P and R1N, 5.3 fF on
+       R2P and R2N and 2.0 fF on INPI and INNI brought comparator 15 to -3.5 mV at code 8 and
+       -4.5 mV at code 15.
+     - Uses 0.7 LSB of the 2 LSB trim range in the direction that comparators 1 and 15 trim.
+       At tt comparator 15 keeps code 5 (1.25 LSB left to code 0). An offset of +22 mV
+       (1.6 sigma of the extracted comparator's 13.80 mV) leaves 0.75 LSB, so
+       ``trim_range_mc`` is expected to fail. This is a hand estimate, no Monte Carlo ran.
+     - Finding C1 with figures: the replica's R1, R2 and INPI nodes must carry the wiring of
+       the tree's R(g), Q and REF nodes. Either the replica is drawn from the same strips as
+       a held-on copy of one selected path with its link lines, or the tree's Q (whose link
+       crosses four strips) and REF lines come down to the replica's figures.
+     - Not covered yet. The calibration bench (``trim_range``, ``trim_range_mc``) will see
+       it, and the comparator's own threshold rows cannot, because they hold the bench path.
+   * - S2
+     - Tap 16's path is three gates long but carries much less load than the other paths, so
+       the trim step from code 15 to 16 is out of line.
+     - Y carries 1.43 fF and 0.23 / 0.38 um2 of NMOS / PMOS diffusion, against 5.21 fF to
+       8.07 fF and 0.66 / 1.10 um2 on R(g). X carries 9.58 fF, 4.38 fF of it to XN. From code
+       15 to 16 the threshold of comparator 15 falls by 7.3 mV at tt (474.82 mV to
+       467.52 mV), 6.8 mV at ss and 8.0 mV at ff. Comparator 8 rises by 6.4 mV, and
+       comparator 1 by 28.4 mV (tt), against 12.5 mV. At code 16, comparator 15 is 17.5 mV
+       high where codes 0 to 15 give 31.0 mV to 37.3 mV. In a study, 6.5 fF on Y and 3.8 fF
+       on X (to VSS, both sides) made the step +8.9 mV.
+     - For comparators above 8 the trim is not monotonic at code 16, and a sweep that needs
+       t = +8 ends without a flip. For comparators below 8, keeping code 16 allows an error
+       after trim up to 28.4 - 6.25 = 22.2 mV (0.44 LSB), against 0.25 LSB of
+       ``threshold_error``. The stated basis (23.9 mV with a one-gate bench path against
+       14.9 mV with three) compares two bench paths. What sets the threshold is the load on
+       each inner node, not the number of gates.
+     - Tap 16's path is drawn as a copy of a group path, with Y loaded like R(g) and X like
+       Q, for example tap 16 as a fifth branch into Q through a node loaded like R(g). For
+       the plan: every tap's path, tap 16 included, matches the replica node by node, and the
+       calibration bench measures headroom from the thresholds at the end codes rather than
+       counting codes.
+     - Not covered yet. No planned row prints the trim step per code. The calibration bench
+       sees it only where a comparator keeps code 15 or 16.
+   * - S3
+     - The slice breaks the area row on its own.
+     - The slice is 1402 um2 (user guide, slice section, commit 736d55c). The current build gives 13.44 um x
+       104.62 um in Magic and 1410 um2 as the GDS bounding box. 15 slices take 21,030 um2 of
+       the 20,000 um2 of ``area``. With the plan's 3,500 um2 for the ladder, 1,000 um2 for the
+       boost string and 1,000 um2 for the logic, the block comes to about 26,500 um2, 33 %
+       over. The row of slices is 202 um long, where the ladder budget assumes a 160 um tap
+       bus. Gate tracks fill most of the tree's height: strips A, C and D carry six tracks on
+       each row and strips E and F five, beside 1.6 um of device rows in a strip 8.9 um to
+       10.5 um tall.
+     - Breaks ``area`` (binding) and ``slice_area``.
+     - With the other budgets kept and no margin, a slice must come to 967 um2, 435 um2 less.
+       The levers listed in ``signoff/pending`` (about 130 um2 and a narrower ring) do not
+       reach that. For the plan: the Layout section's budget is re-cut with the measured
+       comparator (520 um2) and tree (686 um2), and the selector layout shares select tracks
+       across groups and sides instead of giving every strip six. Note that longer R and Q
+       wiring then worsens S1.
+     - ``slice_area`` (own row, in ``signoff/pending``), and ``area`` once the ``bsadc``
+       layout exists.
+   * - S4
+     - A conversion of the extracted slices costs more than the plan's CI table assumes, at
+       the tolerance that threshold searches need.
+     - One 10 ns cycle of 15 extracted slices (3,780 devices, 16,950 capacitors, 4 clocked)
+       took 17.9 s of transient time at the default reltol, 31.6 s at 1e-4 and 57.4 s at
+       1e-5, plus about 20 s of netlist expansion and operating point a run. One slice alone
+       took 1.1 s and 3.0 s. The plan counts 25 s a conversion for the whole block. The
+       comparator search found that the default tolerance moves thresholds by up to 6 mV and
+       1e-4 by 0.4 mV, while the calibration bench resolves 1/64 LSB (0.78 mV). At 1e-4 to
+       1e-5 its 560 conversions take 295 to 536 core minutes instead of 233, and the CI
+       total comes to 568 to 809 core minutes (71 to 101 minutes on 8 cores) before the
+       ladder, logic, builds and extraction. Tap 16's extra gates add 8 devices a tree (120
+       a block).
+     - Breaks the CI limit of 60 minutes (finding 7), by more than the plan estimates.
+     - Each landing records the measured seconds a conversion at the tolerance that each
+       bench uses, as finding 7 asks, and the calibration bench's tolerance is chosen by a
+       threshold-against-reltol check on the slice. For the plan: the Simulation cost table
+       uses the measured figures.
+     - The CI time recorded with each landing (finding 7). Not recorded for this step.
+   * - S5
+     - The tap load and the trim path's settling use the plan's wake budget up, though the
+       wake row still holds.
+     - The tap-side capacitance of one slice at 1 MHz with the clock low is 144.9 fF (tt,
+       code 8), 146.1 fF (ss, codes 8 and 0) and 153.1 fF (ss, code 16). That is 2.2 pF to
+       2.3 pF for 15 slices, about 145 fF a threshold tap, against the 2.5 pF that must also
+       hold the tap wires and the 130 fF a tap that the boost is sized for. After a 1 ns ramp
+       of every tap through 5 kOhm, REFP - REFN of comparator 15 is within 6.25 mV of its
+       final value after 5.6 ns at ss (code 8), 6.7 ns (code 0) and 4.5 ns (code 16), and
+       within 1 mV after 7.3, 9.0 and 5.8 ns. The plan counts 5 ns.
+     - The plan's figures for tap load and trim path are exceeded. With up to 4 ns more at ss,
+       the 50 ns of ``wake_to_first_valid_code`` keeps its margin (estimate 15 ns).
+     - The boost string and its switches are sized for the measured tap load plus the tap
+       wires once these are drawn. For the plan: the ladder table takes the measured load
+       and settling time.
+     - The wake bench, not built yet (its row stands in ``signoff/pending``).
+
+The extracted wiring capacitance of each inner node, summed over every capacitor on the net,
+and the source and drain diffusion on it come from the ``slice`` extraction on commit 12819a0.
+Inside the trim tree the figures agree with the ``trim_tree`` extraction within 0.01 fF. The REF lines
+carry 2.55 fF (REFP) and 2.72 fF (REFN) in the tree, and 13.54 fF and 13.65 fF with the
+comparator's lines in the slice. Codes 0 to 3 pass through R0, codes 4 to 7 through R1, codes 8
+to 11 through R2 and codes 12 to 15 through R3, then Q. Code 16 passes through Y and X. Every
+path then reaches the output, which matches the replica's R1, R2 and INPI in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 28 28
+
+   * - Node
+     - P side, fF
+     - N side, fF
+     - NMOS / PMOS diffusion, um2
+     - Largest couplings, fF
+   * - R0, R1
+     - 5.21, 5.25
+     - 5.25, 5.28
+     - 0.66 / 1.10
+     - Q 0.84, partner side 0.76, each tap 0.74
+   * - R2, R3
+     - 7.06, 7.64
+     - 7.21, 8.07
+     - 0.66 / 1.10
+     - Q 2.32 to 2.43
+   * - Q
+     - 12.79
+     - 12.69
+     - 0.66 / 1.10
+     - X 2.97, R3 2.38, R2 2.32
+   * - X
+     - 9.58
+     - 9.54
+     - 0.41 / 0.68
+     - partner side 4.38, Q 2.97
+   * - Y
+     - 1.43
+     - 1.43
+     - 0.23 / 0.38
+     - X 0.64, tap 16 0.64
+   * - REFP, REFN (slice)
+     - 13.54
+     - 13.65
+     - 0.23 / 0.38
+     - partner side 1.78, Q 0.79, X 0.72
+   * - Replica R1P, R1N
+     - 4.80
+     - 4.81
+     - 0.66 / 1.10
+     - INP 2.82, R2P 0.82
+   * - Replica R2P, R2N
+     - 6.95
+     - 6.96
+     - 0.84 / 1.40
+     - INP 2.11, partner side 1.76
+   * - INPI, INNI
+     - 11.05
+     - 10.98
+     - 0.41 / 0.68
+     - partner side 1.94, INP 1.48
+
+The following cases held:
+
+- The mirrored halves match. The two sides differ by at most 0.43 fF (R3), and comparator 8 at
+  code 8 decides at +1.23 mV, against +1.57 mV for the comparator on its bench.
+- The longer wiring of groups 2 and 3 shifts the step only slightly. At tt the steps of
+  comparator 15 at the group boundaries (codes 3 to 4, 7 to 8 and 11 to 12) are 12.73, 11.80
+  and 10.86 mV, and the other steps of codes 0 to 15 are 12.85 mV to 13.67 mV. Every step is
+  within 1/8 LSB of 12.5 mV, so with codes 0 to 15 the error after trim stays under 7.4 mV
+  (0.15 LSB). The kick raises the mean step over codes 0 to 15 to 12.92 mV at comparator 15,
+  13.17 mV at comparator 1 and 14.16 mV at comparator 8.
+- Logic built from 0.6 um / 0.13 um NMOS and 1.0 um / 0.13 um PMOS devices leaks little. One
+  trim tree at ff with every tap at 0 V draws 7.8 nA to 8.8 nA over codes 0 to 31, 0.13 uA for
+  15 trees, which leaves ``power_down_leakage`` (0.5 uA) margin beside the plan's 0.2 uA for
+  the rest of the block.
+- The trees and replicas hold 2,670 devices for 15 slices (154 a tree, 24 a replica), about the
+  2,700 that the plan's Simulation cost section counts.
+
+The design, the limits and ``signoff/pending`` are unchanged by this review. The rows for S1
+to S5 are for the lead to enter.
