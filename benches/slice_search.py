@@ -17,7 +17,9 @@ EXTRACT_MINUTES = 30
 LSB = search.LSB
 UNIT = LSB / 8
 STEP = LSB / 4
-HALF = LSB / 2
+# Searches span 1 LSB either side of the ideal threshold, so an error of up to 1 LSB is
+# measured rather than reported as a failed search
+WINDOW = LSB
 NOMINAL = 8
 CODES = (8, 0, 16)
 TAPS = 36
@@ -194,7 +196,7 @@ def first_firings(bench, code):
     for place in bench.places:
         center = ideal(place.k, code)
         cases[(place.title, code, "first")] = search.Case(
-            center, "first", center - HALF, center + HALF, f"{place.title}_code{code}")
+            center, "first", center - WINDOW, center + WINDOW, f"{place.title}_code{code}")
     bench.set_code(code)
     bench.begin(False)
     search.search(list(cases.values()), bench.fire)
@@ -211,8 +213,8 @@ def repeated_firings(bench, code, first):
         return case.threshold + selected(code) * STEP
 
     def chains():
-        return [search.Chain(ideal(place.k, code), estimate(place), ideal(place.k, code) - HALF,
-                             ideal(place.k, code) + HALF, f"{place.title}_code{code}")
+        return [search.Chain(ideal(place.k, code), estimate(place), ideal(place.k, code) - WINDOW,
+                             ideal(place.k, code) + WINDOW, f"{place.title}_code{code}")
                 for place in bench.places]
 
     bench.set_code(code)

@@ -174,6 +174,23 @@ def test_worst_error_over_slices_in_any_order(errors):
     assert values["error_code8_repeated_mv"] == pytest.approx(3.0, abs=HALF)
 
 
+@pytest.mark.parametrize("offset, measured", [(35.0, True), (-49.0, True), (51.0, False),
+                                               (-51.0, False)])
+def test_an_error_inside_the_window_is_measured_and_past_it_fails(offset, measured):
+    def law(place, code):
+        return slices.ideal(place.k, code) + (offset if place.k == 15 else 0.0) + OFF_GRID
+    stand = Stand(places(), law=law)
+    results = slices.measure_thresholds(stand)
+    first = results[("k15", 8, "first")]
+    print(f"offset {offset} mV: {first.threshold} {first.failure}")
+    if measured:
+        assert first.threshold == pytest.approx(slices.ideal(15, 8) + offset + OFF_GRID, abs=HALF)
+        assert figures_of(results)["error_code8_first_mv"] == pytest.approx(abs(offset + OFF_GRID), abs=HALF)
+    else:
+        assert first.threshold is None and "no straddle" in first.failure
+        assert figures_of(results)["error_code8_first_mv"] == slices.FAILED_ERROR
+
+
 @pytest.mark.parametrize("hysteresis", [(0.5, 2.0, 1.0), (2.0, 0.5, 1.0), (1.0, 0.5, -2.0)])
 def test_worst_repeated_error_over_slices_in_any_order(hysteresis):
     size = dict(zip(slices.SLICES, hysteresis))
