@@ -319,7 +319,12 @@ Tap j is TPj for j above 0, TN|j| below 0 and VCM at 0. Slice k at trim code c t
 threshold (k - 8) x 50 mV + (min(c, 16) - 8) x 12.5 mV.
 
 The searches are those of the comparator threshold bench, over the ideal threshold plus and
-minus 1/2 LSB and down to 0.21 mV. The bench first finds the first-firing thresholds at code 8,
+minus 1 LSB and down to 0.21 mV, so that an error of up to 1 LSB is measured rather than left
+as a failed search. The session adds the option ``klu`` to the comparator bench's ``reltol``
+of 1e-5. The extracted ladder's coupling capacitors make ngspice's default sparse solver
+spend most of a firing factoring the matrix, and KLU took a third of the time over the same
+time points (one 10 ns cycle of the three slices and the ladder at tt: 34.7 s by default,
+11.3 s with KLU, on the slice and ladder of commit 8136819). The bench first finds the first-firing thresholds at code 8,
 then runs the repeated firings every 10 ns at codes 8, 0 and 16, each code in a run of its own
 from the operating point. The firings that force a decision go 1/4 LSB to either side of the
 code-8 first-firing threshold moved by (c - 8) x 12.5 mV.
