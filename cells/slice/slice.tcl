@@ -28,12 +28,11 @@ foreach part {comparator trim_tree} {
     gds read $part.gds
 }
 
-# Floorplan, nm. The tree's top tap strip lies 0.2 um under the comparator's bottom ring side,
-# which keeps their contact rows apart and the tree's drop pads clear of the comparator's
-# input lines. Diffusion and metal1 fill the gap.
+# Floorplan, nm. The tree's top edge is the n-well over its top tap strip, which keeps 0.6 um
+# from the comparator's bottom ring side.
 set ring_width 400
 set ring_half 6720
-set tree_gap 200
+set tree_gap 600
 # The comparator's VDD line up the replica's n-well corner
 set comparator_vdd_x 4250
 set comparator_vdd_y 8500
@@ -96,8 +95,6 @@ foreach side {left right bottom top} {
     liftree::rect metal1 $x0 $y0 $x1 $y1
     liftree::rect psc [expr {$x0 + $margin}] [expr {$y0 + $margin}] [expr {$x1 - $margin}] [expr {$y1 - $margin}]
 }
-liftree::rect psd [expr {-$ring_half + $ring_width}] [expr {-$tree_gap - 400}] [expr {$ring_half - $ring_width}] 0
-liftree::rect metal1 [expr {-$ring_half + $ring_width}] [expr {-$tree_gap - 350}] [expr {$ring_half - $ring_width}] 0
 
 # Reference lines on into the comparator's pins
 foreach x {-3140 3140} {

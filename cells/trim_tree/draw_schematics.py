@@ -159,19 +159,27 @@ def selector():
     # Stage 3, bit 4 picks the seventeenth tap
     sheet.text(1000, -920, "stage 3: 2:1 on bit 4 (H)")
     _, out_q = tgate(sheet, 1100, -700, "Q", "HB", "H")
-    tgate(sheet, 1100, 100, "Y1", "H", "HB", top="T16")
-    tgate(sheet, 1100, 300, "Y2", "H", "HB")
-    _, out_x = tgate(sheet, 1100, 500, "X", "H", "HB")
-    sheet.wire((1200, 160), (1200, 200), (1200, 240))
-    sheet.label(1200, 200, "Y", symbol="lab_wire.sym")
-    sheet.wire((1200, 360), (1200, 400), (1200, 440))
-    sheet.label(1200, 400, "X", symbol="lab_wire.sym")
+    _, out_x = tgate(sheet, 1100, 500, "X", "H", "HB", top="X")
     sheet.wire((out_q[0] + 80, out_q[1]), (1500, out_q[1]), (1500, out_x[1]), (out_x[0] + 80, out_x[1]))
     sheet.wire((1500, out_q[1]), (1600, out_q[1]))
     sheet.label(1600, out_q[1], "OUT", right=True)
-    sheet.text(1000, 660, "T16 passes two series gates on H before X, so its path is", 0.35)
-    sheet.text(1000, 690, "three gates long like every other tap. A one-gate path", 0.35)
-    sheet.text(1000, 720, "moves the threshold of comparator 15 by about 9 mV.", 0.35)
+
+    # Tap 16's path, node by node loaded like a group node and like Q
+    sheet.text(1800, -100, "tap 16: Y is loaded like R(g), X like Q", 0.5)
+    for node, row, first, parts in (("Y", 100, "T16", [("YA", "H", "HB")] + [(f"Y{bit}", f"U{bit}", f"UB{bit}") for bit in (1, 2, 3)]),
+                                    ("X", 400, "Y", [("XA", "H", "HB")] + [(f"X{bit}", f"S{bit}", f"SB{bit}") for bit in (1, 2, 3)])):
+        joints = []
+        for index, (name, ngate, pgate) in enumerate(parts):
+            top = first if index == 0 else ("T8" if name in ("X2", "X3") else "T16")
+            _, bottom = tgate(sheet, 1800 + 350 * index, row, name, ngate, pgate, top=top)
+            sheet.wire(bottom, (bottom[0], row + 100))
+            joints.append((bottom[0], row + 100))
+        sheet.wire(*joints, (3200, row + 100))
+        sheet.label(3200, row + 100, node, right=True)
+    sheet.text(1800, 620, "The gates on U and S are held off at code 16 and give Y and X the", 0.35)
+    sheet.text(1800, 650, "junctions of the off gates on R(g) and Q. Each tap's path is then", 0.35)
+    sheet.text(1800, 680, "three gates long with alike loads. X2 and X3 end on T8, a tap that the", 0.35)
+    sheet.text(1800, 710, "layout has beside them; any tap is as stiff.", 0.35)
     sheet.write(HERE / "trim_selector.sch")
 
 

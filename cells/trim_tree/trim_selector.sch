@@ -9,9 +9,11 @@ T {trim_selector} -1800 -920 0 0 0.8 0.8 {}
 T {stage 1: 4:1 on bits 1 and 0 (S)} -1400 -920 0 0 0.5 0.5 {}
 T {stage 2: 4:1 on bits 3 and 2 (U)} 300 -920 0 0 0.5 0.5 {}
 T {stage 3: 2:1 on bit 4 (H)} 1000 -920 0 0 0.5 0.5 {}
-T {T16 passes two series gates on H before X, so its path is} 1000 660 0 0 0.35 0.35 {}
-T {three gates long like every other tap. A one-gate path} 1000 690 0 0 0.35 0.35 {}
-T {moves the threshold of comparator 15 by about 9 mV.} 1000 720 0 0 0.35 0.35 {}
+T {tap 16: Y is loaded like R(g), X like Q} 1800 -100 0 0 0.5 0.5 {}
+T {The gates on U and S are held off at code 16 and give Y and X the} 1800 620 0 0 0.35 0.35 {}
+T {junctions of the off gates on R(g) and Q. Each tap's path is then} 1800 650 0 0 0.35 0.35 {}
+T {three gates long with alike loads. X2 and X3 end on T8, a tap that the} 1800 680 0 0 0.35 0.35 {}
+T {layout has beside them; any tap is as stiff.} 1800 710 0 0 0.35 0.35 {}
 N -1420 -700 -1450 -700 {}
 N -1180 -700 -1150 -700 {}
 N -1380 -700 -1350 -700 {}
@@ -326,31 +328,6 @@ N 1120 -670 1120 -640 {}
 N 1120 -640 1200 -640 {}
 N 1200 -640 1280 -640 {}
 N 1280 -640 1280 -670 {}
-N 1080 100 1050 100 {}
-N 1320 100 1350 100 {}
-N 1120 100 1150 100 {}
-N 1280 100 1250 100 {}
-N 1120 70 1120 40 {}
-N 1120 40 1200 40 {}
-N 1200 40 1280 40 {}
-N 1280 40 1280 70 {}
-N 1120 130 1120 160 {}
-N 1120 160 1200 160 {}
-N 1200 160 1280 160 {}
-N 1280 160 1280 130 {}
-N 1200 40 1200 10 {}
-N 1080 300 1050 300 {}
-N 1320 300 1350 300 {}
-N 1120 300 1150 300 {}
-N 1280 300 1250 300 {}
-N 1120 270 1120 240 {}
-N 1120 240 1200 240 {}
-N 1200 240 1280 240 {}
-N 1280 240 1280 270 {}
-N 1120 330 1120 360 {}
-N 1120 360 1200 360 {}
-N 1200 360 1280 360 {}
-N 1280 360 1280 330 {}
 N 1080 500 1050 500 {}
 N 1320 500 1350 500 {}
 N 1120 500 1150 500 {}
@@ -363,14 +340,131 @@ N 1120 530 1120 560 {}
 N 1120 560 1200 560 {}
 N 1200 560 1280 560 {}
 N 1280 560 1280 530 {}
-N 1200 160 1200 200 {}
-N 1200 200 1200 240 {}
-N 1200 360 1200 400 {}
-N 1200 400 1200 440 {}
+N 1200 440 1200 410 {}
 N 1280 -640 1500 -640 {}
 N 1500 -640 1500 560 {}
 N 1500 560 1280 560 {}
 N 1500 -640 1600 -640 {}
+N 1780 100 1750 100 {}
+N 2020 100 2050 100 {}
+N 1820 100 1850 100 {}
+N 1980 100 1950 100 {}
+N 1820 70 1820 40 {}
+N 1820 40 1900 40 {}
+N 1900 40 1980 40 {}
+N 1980 40 1980 70 {}
+N 1820 130 1820 160 {}
+N 1820 160 1900 160 {}
+N 1900 160 1980 160 {}
+N 1980 160 1980 130 {}
+N 1900 40 1900 10 {}
+N 1900 160 1900 200 {}
+N 2130 100 2100 100 {}
+N 2370 100 2400 100 {}
+N 2170 100 2200 100 {}
+N 2330 100 2300 100 {}
+N 2170 70 2170 40 {}
+N 2170 40 2250 40 {}
+N 2250 40 2330 40 {}
+N 2330 40 2330 70 {}
+N 2170 130 2170 160 {}
+N 2170 160 2250 160 {}
+N 2250 160 2330 160 {}
+N 2330 160 2330 130 {}
+N 2250 40 2250 10 {}
+N 2250 160 2250 200 {}
+N 2480 100 2450 100 {}
+N 2720 100 2750 100 {}
+N 2520 100 2550 100 {}
+N 2680 100 2650 100 {}
+N 2520 70 2520 40 {}
+N 2520 40 2600 40 {}
+N 2600 40 2680 40 {}
+N 2680 40 2680 70 {}
+N 2520 130 2520 160 {}
+N 2520 160 2600 160 {}
+N 2600 160 2680 160 {}
+N 2680 160 2680 130 {}
+N 2600 40 2600 10 {}
+N 2600 160 2600 200 {}
+N 2830 100 2800 100 {}
+N 3070 100 3100 100 {}
+N 2870 100 2900 100 {}
+N 3030 100 3000 100 {}
+N 2870 70 2870 40 {}
+N 2870 40 2950 40 {}
+N 2950 40 3030 40 {}
+N 3030 40 3030 70 {}
+N 2870 130 2870 160 {}
+N 2870 160 2950 160 {}
+N 2950 160 3030 160 {}
+N 3030 160 3030 130 {}
+N 2950 40 2950 10 {}
+N 2950 160 2950 200 {}
+N 1900 200 2250 200 {}
+N 2250 200 2600 200 {}
+N 2600 200 2950 200 {}
+N 2950 200 3200 200 {}
+N 1780 400 1750 400 {}
+N 2020 400 2050 400 {}
+N 1820 400 1850 400 {}
+N 1980 400 1950 400 {}
+N 1820 370 1820 340 {}
+N 1820 340 1900 340 {}
+N 1900 340 1980 340 {}
+N 1980 340 1980 370 {}
+N 1820 430 1820 460 {}
+N 1820 460 1900 460 {}
+N 1900 460 1980 460 {}
+N 1980 460 1980 430 {}
+N 1900 340 1900 310 {}
+N 1900 460 1900 500 {}
+N 2130 400 2100 400 {}
+N 2370 400 2400 400 {}
+N 2170 400 2200 400 {}
+N 2330 400 2300 400 {}
+N 2170 370 2170 340 {}
+N 2170 340 2250 340 {}
+N 2250 340 2330 340 {}
+N 2330 340 2330 370 {}
+N 2170 430 2170 460 {}
+N 2170 460 2250 460 {}
+N 2250 460 2330 460 {}
+N 2330 460 2330 430 {}
+N 2250 340 2250 310 {}
+N 2250 460 2250 500 {}
+N 2480 400 2450 400 {}
+N 2720 400 2750 400 {}
+N 2520 400 2550 400 {}
+N 2680 400 2650 400 {}
+N 2520 370 2520 340 {}
+N 2520 340 2600 340 {}
+N 2600 340 2680 340 {}
+N 2680 340 2680 370 {}
+N 2520 430 2520 460 {}
+N 2520 460 2600 460 {}
+N 2600 460 2680 460 {}
+N 2680 460 2680 430 {}
+N 2600 340 2600 310 {}
+N 2600 460 2600 500 {}
+N 2830 400 2800 400 {}
+N 3070 400 3100 400 {}
+N 2870 400 2900 400 {}
+N 3030 400 3000 400 {}
+N 2870 370 2870 340 {}
+N 2870 340 2950 340 {}
+N 2950 340 3030 340 {}
+N 3030 340 3030 370 {}
+N 2870 430 2870 460 {}
+N 2870 460 2950 460 {}
+N 2950 460 3030 460 {}
+N 3030 460 3030 430 {}
+N 2950 340 2950 310 {}
+N 2950 460 2950 500 {}
+N 1900 500 2250 500 {}
+N 2250 500 2600 500 {}
+N 2600 500 2950 500 {}
+N 2950 500 3200 500 {}
 C {ipin.sym} -1800 -820 0 0 {name=p1 lab=T0}
 C {ipin.sym} -1800 -790 0 0 {name=p2 lab=T1}
 C {ipin.sym} -1800 -760 0 0 {name=p3 lab=T2}
@@ -812,43 +906,6 @@ C {lab_pin.sym} 1050 -700 0 0 {name=l144 sig_type=std_logic lab=HB}
 C {lab_pin.sym} 1350 -700 0 1 {name=l145 sig_type=std_logic lab=H}
 C {lab_pin.sym} 1150 -700 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1250 -700 0 0 {name=l147 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 100 0 0 {name=Y1N
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 1 {name=Y1P
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1050 100 0 0 {name=l148 sig_type=std_logic lab=H}
-C {lab_pin.sym} 1350 100 0 1 {name=l149 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 1150 100 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1250 100 0 0 {name=l151 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1200 10 0 0 {name=l152 sig_type=std_logic lab=T16}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=Y2N
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 300 0 1 {name=Y2P
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1050 300 0 0 {name=l153 sig_type=std_logic lab=H}
-C {lab_pin.sym} 1350 300 0 1 {name=l154 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 1150 300 0 1 {name=l155 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1250 300 0 0 {name=l156 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=XN
 l=0.13u
 w=0.6u
@@ -863,10 +920,163 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1050 500 0 0 {name=l157 sig_type=std_logic lab=H}
-C {lab_pin.sym} 1350 500 0 1 {name=l158 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 1150 500 0 1 {name=l159 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1250 500 0 0 {name=l160 sig_type=std_logic lab=VDD}
-C {lab_wire.sym} 1200 200 0 0 {name=l161 sig_type=std_logic lab=Y}
-C {lab_wire.sym} 1200 400 0 0 {name=l162 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1600 -640 0 1 {name=l163 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1050 500 0 0 {name=l148 sig_type=std_logic lab=H}
+C {lab_pin.sym} 1350 500 0 1 {name=l149 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 1150 500 0 1 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1250 500 0 0 {name=l151 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 410 0 0 {name=l152 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1600 -640 0 1 {name=l153 sig_type=std_logic lab=OUT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=YAN
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 100 0 1 {name=YAP
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1750 100 0 0 {name=l154 sig_type=std_logic lab=H}
+C {lab_pin.sym} 2050 100 0 1 {name=l155 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 1850 100 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1950 100 0 0 {name=l157 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1900 10 0 0 {name=l158 sig_type=std_logic lab=T16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 100 0 0 {name=Y1N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 100 0 1 {name=Y1P
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2100 100 0 0 {name=l159 sig_type=std_logic lab=U1}
+C {lab_pin.sym} 2400 100 0 1 {name=l160 sig_type=std_logic lab=UB1}
+C {lab_pin.sym} 2200 100 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2300 100 0 0 {name=l162 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2250 10 0 0 {name=l163 sig_type=std_logic lab=T16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 100 0 0 {name=Y2N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 100 0 1 {name=Y2P
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2450 100 0 0 {name=l164 sig_type=std_logic lab=U2}
+C {lab_pin.sym} 2750 100 0 1 {name=l165 sig_type=std_logic lab=UB2}
+C {lab_pin.sym} 2550 100 0 1 {name=l166 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2650 100 0 0 {name=l167 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2600 10 0 0 {name=l168 sig_type=std_logic lab=T16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 100 0 0 {name=Y3N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3050 100 0 1 {name=Y3P
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2800 100 0 0 {name=l169 sig_type=std_logic lab=U3}
+C {lab_pin.sym} 3100 100 0 1 {name=l170 sig_type=std_logic lab=UB3}
+C {lab_pin.sym} 2900 100 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3000 100 0 0 {name=l172 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2950 10 0 0 {name=l173 sig_type=std_logic lab=T16}
+C {lab_pin.sym} 3200 200 0 1 {name=l174 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=XAN
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 1 {name=XAP
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1750 400 0 0 {name=l175 sig_type=std_logic lab=H}
+C {lab_pin.sym} 2050 400 0 1 {name=l176 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 1850 400 0 1 {name=l177 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1950 400 0 0 {name=l178 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1900 310 0 0 {name=l179 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 400 0 0 {name=X1N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 400 0 1 {name=X1P
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2100 400 0 0 {name=l180 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 2400 400 0 1 {name=l181 sig_type=std_logic lab=SB1}
+C {lab_pin.sym} 2200 400 0 1 {name=l182 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2300 400 0 0 {name=l183 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2250 310 0 0 {name=l184 sig_type=std_logic lab=T16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=X2N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 400 0 1 {name=X2P
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2450 400 0 0 {name=l185 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 2750 400 0 1 {name=l186 sig_type=std_logic lab=SB2}
+C {lab_pin.sym} 2550 400 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2650 400 0 0 {name=l188 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2600 310 0 0 {name=l189 sig_type=std_logic lab=T8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 400 0 0 {name=X3N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3050 400 0 1 {name=X3P
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2800 400 0 0 {name=l190 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 3100 400 0 1 {name=l191 sig_type=std_logic lab=SB3}
+C {lab_pin.sym} 2900 400 0 1 {name=l192 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3000 400 0 0 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2950 310 0 0 {name=l194 sig_type=std_logic lab=T8}
+C {lab_pin.sym} 3200 500 0 1 {name=l195 sig_type=std_logic lab=X}

@@ -63,7 +63,7 @@ proc selector {strip side} {
         }
         B {
             return [list \
-                [island $side 0 [list $x $y [lindex $t 16]] {TRIM4 TRIM4} {HB HB}] \
+                [island $side 0 [list $x [lindex $t 8] $x] {S2 S3} {SB2 SB3}] \
                 [island $side 1 [list [lindex $t 8] $r2 [lindex $t 9]] {S0 S1} {SB0 SB1}] \
                 [island $side 2 [list [lindex $t 10] $r2 [lindex $t 11]] {S2 S3} {SB2 SB3}]]
         }
@@ -78,6 +78,12 @@ proc selector {strip side} {
                 [island $side 0 [list $x $output $q] {TRIM4 HB} {HB TRIM4}] \
                 [island $side 1 [list [lindex $t 12] $r3 [lindex $t 13]] {S0 S1} {SB0 SB1}] \
                 [island $side 2 [list [lindex $t 14] $r3 [lindex $t 15]] {S2 S3} {SB2 SB3}]]
+        }
+        G {
+            return [list \
+                [island $side 0 [list $y $x [lindex $t 16]] {TRIM4 S1} {HB SB1}] \
+                [island $side 1 [list [lindex $t 16] $y [lindex $t 16]] {TRIM4 U1} {HB UB1}] \
+                [island $side 2 [list [lindex $t 16] $y [lindex $t 16]] {U2 U3} {UB2 UB3}]]
         }
     }
 }
@@ -131,12 +137,12 @@ foreach side {P N} sign {1 -1} {
     dict set link_x [dict get {P REFP N REFN} $side] [expr {$sign * $reference_x}]
 }
 
-# Select lines on metal5, x of each. The two predecoders' lines alternate, so each predecoder
-# has a free metal4 column between its drops, and the nets that strip D carries keep clear of
-# the output lines.
+# Select lines on metal5, x of each. Each predecoder keeps free metal4 columns between its
+# drops for its jumpers, and the nets that strip G and the NMOS side of strip D carry keep
+# clear of the output lines that cross them.
 set select_x [dict create \
-    S0 -4965 U0 -4555 SB0 -4145 UB0 -3735 SB1 -3325 UB1 -2915 S1 -2505 U1 -2095 TRIM4 -1685 \
-    S2 1685 U2 2095 SB2 2505 UB2 2915 SB3 3325 UB3 3735 S3 4145 U3 4555 HB 4965]
+    S0 -4965 U0 -4555 SB1 -4145 UB1 -3735 SB0 -3325 UB0 -2915 S1 -2505 U1 -2095 TRIM4 -1685 \
+    S2 1685 U2 2095 UB2 2505 SB2 2915 SB3 3325 UB3 3735 S3 4145 U3 4555 HB 4965]
 
 # Nets each strip must reach at given x: its links and its select drops
 proc extras {strip islands} {
@@ -172,7 +178,7 @@ set decoder [dict create \
     F [predecoder TRIM2 TRIM3 {U0 U1 U2 U3} {UB0 UB1 UB2 UB3} -5250 1 [list [list {{HB HB} {VSS VDD}} TRIM4 TRIM4]]]]
 set strips {}
 set base 0
-foreach strip {F E A B C D} flip {0 1 0 1 0 1} {
+foreach strip {F E A B C D G} flip {0 1 0 1 0 1 0} {
     if {[dict exists $decoder $strip]} {
         set islands [dict get $decoder $strip]
         lappend islands [list -$supply_x riser VSS] [list $supply_x riser VDD]
@@ -188,7 +194,7 @@ foreach strip {F E A B C D} flip {0 1 0 1 0 1} {
     # The next strip shares this one's top tap strip
     set base [expr {$base + $height - ($flip ? 400 : 1020)}]
 }
-set top [expr {$base + 400}]
+set top [expr {[dict get $strips G base] + [dict get $strips G height]}]
 
 # Metal3 pieces of a net in a strip
 proc pieces {strip net {where {}}} {
@@ -224,7 +230,8 @@ foreach side {P N} {
     set ys [concat [land A Q$side [dict get $link_x Q$side]] [land C Q$side [dict get $link_x Q$side]] \
         [land D Q$side [dict get $link_x Q$side]]]
     set lines [list [list Q$side $ys]]
-    lappend lines [list X$side [concat [land B X$side [dict get $link_x X$side]] [land D X$side [dict get $link_x X$side]]]]
+    lappend lines [list X$side [concat [land B X$side [dict get $link_x X$side]] [land D X$side [dict get $link_x X$side]] \
+        [land G X$side [dict get $link_x X$side]]]]
     lappend lines [list R2$side [concat [land A R2$side [dict get $link_x R2$side]] [land B R2$side [dict get $link_x R2$side]]]]
     lappend lines [list R3$side [concat [land C R3$side [dict get $link_x R3$side]] [land D R3$side [dict get $link_x R3$side]]]]
     set output [dict get {P REFP N REFN} $side]
@@ -251,7 +258,7 @@ dict for {strip jumpers} $jumper_x {
 # Select lines: a metal4 pad and vias at every drop, metal5 over the span
 dict for {net x} $select_x {
     set ys {}
-    foreach strip {F E A B C D} {
+    foreach strip {F E A B C D G} {
         if {![dict exists $strips $strip pieces $net]} {
             continue
         }
@@ -267,7 +274,7 @@ dict for {net x} $select_x {
 }
 
 # Tap pins on their columns, in the channel of their strip
-foreach strip {A B C D} {
+foreach strip {A B C D G} {
     lassign [dict get $strips $strip channel] y0 y1
     set middle [expr {($y0 + $y1) / 2}]
     foreach island [dict get $strips $strip islands] {
