@@ -33,7 +33,7 @@ def built(tmp_path_factory):
     return out
 
 
-def labels(gds):
+def labels(gds, every=False):
     library = db.Layout()
     library.read(str(gds))
     top = library.top_cell()
@@ -41,7 +41,9 @@ def labels(gds):
     for index in library.layer_indexes():
         for shape in top.shapes(index).each():
             if shape.is_text():
-                found[shape.text.string] = shape.bbox()
+                found.setdefault(shape.text.string, []).append(shape.bbox())
+    if not every:
+        found = {name: boxes[0] for name, boxes in found.items()}
     return library, top, found
 
 
@@ -54,8 +56,8 @@ def subckt(spice):
 def test_tree_ports_and_devices(built):
     ports, devices = subckt(built / "trim_tree_layout.spice")
     assert set(ports) == TREE_PORTS
-    assert len(devices) == 154
-    assert sum(" sg13_lv_nmos " in line for line in devices) == 77
+    assert len(devices) == 170
+    assert sum(" sg13_lv_nmos " in line for line in devices) == 85
     assert all("w=0.6u" in line for line in devices if "sg13_lv_nmos" in line)
     assert all("w=1u" in line for line in devices if "sg13_lv_pmos" in line)
     _, _, found = labels(built / "trim_tree.gds")
@@ -77,11 +79,12 @@ def test_selector_halves_mirror(built):
 
 
 def test_taps_pair_up_across_the_middle(built):
-    _, _, found = labels(built / "trim_tree.gds")
+    _, _, found = labels(built / "trim_tree.gds", every=True)
     for k in range(17):
-        right, left = found[f"P{k}"].center(), found[f"N{k}"].center()
-        assert right.x > 0 > left.x
-        assert (right.x, right.y) == (-left.x, left.y)
+        right = sorted((box.center().x, box.center().y) for box in found[f"P{k}"])
+        left = sorted((-box.center().x, box.center().y) for box in found[f"N{k}"])
+        assert all(x > 0 for x, _ in right)
+        assert right == left
 
 
 def test_slice_holds_both_parts(built):

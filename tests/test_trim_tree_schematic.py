@@ -1,5 +1,6 @@
 # Trim tree schematic
 
+import re
 import os
 import shutil
 import subprocess
@@ -85,19 +86,38 @@ def is_nmos(device):
 
 
 def transmission_gates(devices):
-    """Pair every NMOS with the PMOS between the same two nets; return pairs and leftovers."""
+    """Pair every NMOS with the PMOS between the same two nets on the complement gate; return
+    pairs and leftovers. Gates between one pair of nets are paired by their gate nets."""
     by_ends = {}
     for device in devices:
         by_ends.setdefault((frozenset((device[1], device[3])), is_nmos(device)), []).append(device)
     gates = []
     single = []
     for (ends, nmos), found in by_ends.items():
-        partners = by_ends.get((ends, not nmos), [])
-        if len(ends) != 2 or len(found) != 1 or len(partners) != 1:
+        if not nmos:
+            continue
+        partners = list(by_ends.get((ends, False), []))
+        # A gate with both ends on one net only loads that net
+        pair = tuple(sorted(ends)) if len(ends) == 2 else tuple(ends) * 2
+        for device in found:
+            match = [pmos for pmos in partners if pmos[2] == complement(device[2])]
+            if len(match) != 1 and len(found) == 1 and len(partners) == 1:
+                match = partners
+            if not match:
+                single.append(device)
+                continue
+            partner = match[0]
+            partners.remove(partner)
+            gates.append((pair, device, partner))
+        single += partners
+    for (ends, nmos), found in by_ends.items():
+        if not nmos and (ends, True) not in by_ends:
             single += found
-        elif nmos:
-            gates.append((tuple(sorted(ends)), found[0], partners[0]))
     return gates, single
+
+
+# Gates on HB that only load Y and X, off at every code from 16 up
+LOADING = re.compile(r"^M(Y[123]|X1)[NP]$")
 
 
 def complement(net):
@@ -113,7 +133,7 @@ def structure_problems(circuits):
     problems = []
     devices = flatten(circuits, "trim_tree")
     kinds = Counter(device[5] for device in devices)
-    if kinds != Counter({"sg13_lv_nmos": 77, "sg13_lv_pmos": 77}):
+    if kinds != Counter({"sg13_lv_nmos": 85, "sg13_lv_pmos": 85}):
         problems.append(f"device kinds {dict(kinds)}")
     for name, drain, gate, source, body, model, parameters in devices:
         if model not in SIZES:
@@ -129,7 +149,7 @@ def structure_problems(circuits):
     for instance, (side, output) in SIDES.items():
         mine = [device for device in devices if device[0].startswith(instance + "/")]
         gates, single = transmission_gates(mine)
-        if single or len(gates) != 24:
+        if single or len(gates) != 28:
             problems.append(f"{instance}: {len(gates)} transmission gates, unpaired {[d[0] for d in single]}")
         for ends, nmos, pmos in gates:
             if pmos[2] != complement(nmos[2]):
@@ -140,21 +160,36 @@ def structure_problems(circuits):
         expected = {}
         for bit in range(4):
             expected.update({(f"S{bit}", True): 4, (f"SB{bit}", False): 4, (f"U{bit}", True): 1, (f"UB{bit}", False): 1})
-        expected.update({("TRIM4", True): 3, ("HB", False): 3, ("HB", True): 1, ("TRIM4", False): 1})
+        expected.update({("TRIM4", True): 3, ("HB", False): 3, ("HB", True): 5, ("TRIM4", False): 5})
         if counts != Counter(expected):
             problems.append(f"{instance}: gates per control net {dict(counts)}")
 
-        # Every tap reaches the output along exactly one three-gate path
+        # R(g), Q and Y carry five transmission gates. X carries its series gate, stage 3 and a
+        # gate on HB with both ends on X, which stands for the diffusion of Q's off gates.
+        nodes = Counter(net for ends, _, _ in gates for net in ends)
+        for node, count in [(f"R{group}", 5) for group in range(4)] + [("Q", 5), ("Y", 5), ("X", 4)]:
+            if nodes[f"{instance}/{node}"] != count:
+                problems.append(f"{instance}: {node} carries {nodes[f'{instance}/{node}']} gate ends, not {count}")
+
+        # Every tap reaches the output along exactly one three-gate path of working gates
         taps = {f"{side}{tap}" for tap in range(17)}
-        edges = {}
-        for ends, _, _ in gates:
-            for here, there in (ends, ends[::-1]):
-                edges.setdefault(here, []).append(there)
+        edges = working_edges(gates)
         for tap in sorted(taps):
             paths = simple_paths(edges, tap, output, set(PORTS))
             if [len(path) for path in paths] != [4]:
                 problems.append(f"{instance}: {tap} reaches {output} along {paths}")
     return problems
+
+
+def working_edges(gates):
+    """Return the net graph of the transmission gates, leaving out the loading gates of Y and X."""
+    edges = {}
+    for ends, nmos, _ in gates:
+        if LOADING.match(nmos[0].split("/")[-1]):
+            continue
+        for here, there in (ends, ends[::-1]):
+            edges.setdefault(here, []).append(there)
+    return edges
 
 
 def simple_paths(edges, start, end, stops):
@@ -277,9 +312,9 @@ def test_hierarchy(text):
     kinds = {name: Counter(device[5] for device in circuit[1]) for name, circuit in circuits.items()}
     print(kinds)
     assert kinds == {"trim_tree": Counter({"sg13_lv_nmos": 1, "sg13_lv_pmos": 1}),
-                     "trim_selector": Counter({"sg13_lv_nmos": 24, "sg13_lv_pmos": 24}),
+                     "trim_selector": Counter({"sg13_lv_nmos": 28, "sg13_lv_pmos": 28}),
                      "trim_predecoder": Counter({"sg13_lv_nmos": 14, "sg13_lv_pmos": 14})}
-    assert len(flatten(circuits, "trim_tree")) == 154
+    assert len(flatten(circuits, "trim_tree")) == 170
 
 
 def test_structure(text):
@@ -293,10 +328,7 @@ def test_connections(text):
 
     # T16 passes Y and X on its way to REFP
     gates, _ = transmission_gates([device for device in devices if device[0].startswith("XREFP/")])
-    edges = {}
-    for ends, _, _ in gates:
-        for here, there in (ends, ends[::-1]):
-            edges.setdefault(here, []).append(there)
+    edges = working_edges(gates)
     assert simple_paths(edges, "P16", "REFP", set(PORTS)) == [["P16", "XREFP/Y", "XREFP/X", "REFP"]]
 
 
@@ -309,9 +341,13 @@ def swap_nand_input(line):
 
 
 def short_path_of_tap16(line):
-    if line.startswith(("MY2N ", "MY2P ")):
+    if line.startswith(("MXAN ", "MXAP ")):
         return ""
-    return line.replace(" Y ", " X ") if line.startswith(("MY1N ", "MY1P ")) else line
+    return line.replace(" Y ", " X ") if line.startswith(("MYAN ", "MYAP ")) else line
+
+
+def light_y(line):
+    return "" if line.startswith(("MY2N ", "MY2P ")) else line
 
 
 def swap_select_lines(line):
@@ -340,6 +376,7 @@ def swap_stage_three(line):
     (swap_nand_input, selection_problems),
     (short_path_of_tap16, structure_problems),
     (short_path_of_tap16, selection_problems),
+    (light_y, structure_problems),
     (swap_select_lines, structure_problems),
     (swap_select_lines, selection_problems),
     (wrong_body, structure_problems),

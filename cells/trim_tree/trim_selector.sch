@@ -10,10 +10,9 @@ T {stage 1: 4:1 on bits 1 and 0 (S)} -1400 -920 0 0 0.5 0.5 {}
 T {stage 2: 4:1 on bits 3 and 2 (U)} 300 -920 0 0 0.5 0.5 {}
 T {stage 3: 2:1 on bit 4 (H)} 1000 -920 0 0 0.5 0.5 {}
 T {tap 16: Y is loaded like R(g), X like Q} 1800 -100 0 0 0.5 0.5 {}
-T {The gates on U and S are held off at code 16 and give Y and X the} 1800 620 0 0 0.35 0.35 {}
-T {junctions of the off gates on R(g) and Q. Each tap's path is then} 1800 650 0 0 0.35 0.35 {}
-T {three gates long with alike loads. X2 and X3 end on T8, a tap that the} 1800 680 0 0 0.35 0.35 {}
-T {layout has beside them; any tap is as stiff.} 1800 710 0 0 0.35 0.35 {}
+T {The gates on HB are off at every code from 16 up. They give Y the} 1800 620 0 0 0.35 0.35 {}
+T {off gates of a group node, and X the three diffusion columns of Q,} 1800 650 0 0 0.35 0.35 {}
+T {so each tap's path is three gates long with alike loads.} 1800 680 0 0 0.35 0.35 {}
 N -1420 -700 -1450 -700 {}
 N -1180 -700 -1150 -700 {}
 N -1380 -700 -1350 -700 {}
@@ -433,38 +432,8 @@ N 2250 460 2330 460 {}
 N 2330 460 2330 430 {}
 N 2250 340 2250 310 {}
 N 2250 460 2250 500 {}
-N 2480 400 2450 400 {}
-N 2720 400 2750 400 {}
-N 2520 400 2550 400 {}
-N 2680 400 2650 400 {}
-N 2520 370 2520 340 {}
-N 2520 340 2600 340 {}
-N 2600 340 2680 340 {}
-N 2680 340 2680 370 {}
-N 2520 430 2520 460 {}
-N 2520 460 2600 460 {}
-N 2600 460 2680 460 {}
-N 2680 460 2680 430 {}
-N 2600 340 2600 310 {}
-N 2600 460 2600 500 {}
-N 2830 400 2800 400 {}
-N 3070 400 3100 400 {}
-N 2870 400 2900 400 {}
-N 3030 400 3000 400 {}
-N 2870 370 2870 340 {}
-N 2870 340 2950 340 {}
-N 2950 340 3030 340 {}
-N 3030 340 3030 370 {}
-N 2870 430 2870 460 {}
-N 2870 460 2950 460 {}
-N 2950 460 3030 460 {}
-N 3030 460 3030 430 {}
-N 2950 340 2950 310 {}
-N 2950 460 2950 500 {}
 N 1900 500 2250 500 {}
-N 2250 500 2600 500 {}
-N 2600 500 2950 500 {}
-N 2950 500 3200 500 {}
+N 2250 500 3200 500 {}
 C {ipin.sym} -1800 -820 0 0 {name=p1 lab=T0}
 C {ipin.sym} -1800 -790 0 0 {name=p2 lab=T1}
 C {ipin.sym} -1800 -760 0 0 {name=p3 lab=T2}
@@ -959,8 +928,8 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2100 100 0 0 {name=l159 sig_type=std_logic lab=U1}
-C {lab_pin.sym} 2400 100 0 1 {name=l160 sig_type=std_logic lab=UB1}
+C {lab_pin.sym} 2100 100 0 0 {name=l159 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 2400 100 0 1 {name=l160 sig_type=std_logic lab=H}
 C {lab_pin.sym} 2200 100 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2300 100 0 0 {name=l162 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2250 10 0 0 {name=l163 sig_type=std_logic lab=T16}
@@ -978,8 +947,8 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2450 100 0 0 {name=l164 sig_type=std_logic lab=U2}
-C {lab_pin.sym} 2750 100 0 1 {name=l165 sig_type=std_logic lab=UB2}
+C {lab_pin.sym} 2450 100 0 0 {name=l164 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 2750 100 0 1 {name=l165 sig_type=std_logic lab=H}
 C {lab_pin.sym} 2550 100 0 1 {name=l166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2650 100 0 0 {name=l167 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2600 10 0 0 {name=l168 sig_type=std_logic lab=T16}
@@ -997,8 +966,8 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2800 100 0 0 {name=l169 sig_type=std_logic lab=U3}
-C {lab_pin.sym} 3100 100 0 1 {name=l170 sig_type=std_logic lab=UB3}
+C {lab_pin.sym} 2800 100 0 0 {name=l169 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 3100 100 0 1 {name=l170 sig_type=std_logic lab=H}
 C {lab_pin.sym} 2900 100 0 1 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3000 100 0 0 {name=l172 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2950 10 0 0 {name=l173 sig_type=std_logic lab=T16}
@@ -1036,47 +1005,9 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2100 400 0 0 {name=l180 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 2400 400 0 1 {name=l181 sig_type=std_logic lab=SB1}
+C {lab_pin.sym} 2100 400 0 0 {name=l180 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 2400 400 0 1 {name=l181 sig_type=std_logic lab=H}
 C {lab_pin.sym} 2200 400 0 1 {name=l182 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2300 400 0 0 {name=l183 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2250 310 0 0 {name=l184 sig_type=std_logic lab=T16}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=X2N
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 400 0 1 {name=X2P
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2450 400 0 0 {name=l185 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 2750 400 0 1 {name=l186 sig_type=std_logic lab=SB2}
-C {lab_pin.sym} 2550 400 0 1 {name=l187 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2650 400 0 0 {name=l188 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2600 310 0 0 {name=l189 sig_type=std_logic lab=T8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2850 400 0 0 {name=X3N
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3050 400 0 1 {name=X3P
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2800 400 0 0 {name=l190 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 3100 400 0 1 {name=l191 sig_type=std_logic lab=SB3}
-C {lab_pin.sym} 2900 400 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3000 400 0 0 {name=l193 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2950 310 0 0 {name=l194 sig_type=std_logic lab=T8}
-C {lab_pin.sym} 3200 500 0 1 {name=l195 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2250 310 0 0 {name=l184 sig_type=std_logic lab=X}
+C {lab_pin.sym} 3200 500 0 1 {name=l185 sig_type=std_logic lab=X}

@@ -63,7 +63,6 @@ proc selector {strip side} {
         }
         B {
             return [list \
-                [island $side 0 [list $x [lindex $t 8] $x] {S2 S3} {SB2 SB3}] \
                 [island $side 1 [list [lindex $t 8] $r2 [lindex $t 9]] {S0 S1} {SB0 SB1}] \
                 [island $side 2 [list [lindex $t 10] $r2 [lindex $t 11]] {S2 S3} {SB2 SB3}]]
         }
@@ -81,9 +80,9 @@ proc selector {strip side} {
         }
         G {
             return [list \
-                [island $side 0 [list $y $x [lindex $t 16]] {TRIM4 S1} {HB SB1}] \
-                [island $side 1 [list [lindex $t 16] $y [lindex $t 16]] {TRIM4 U1} {HB UB1}] \
-                [island $side 2 [list [lindex $t 16] $y [lindex $t 16]] {U2 U3} {UB2 UB3}]]
+                [island $side 0 [list $y $x $x] {TRIM4 HB} {HB TRIM4}] \
+                [island $side 1 [list [lindex $t 16] $y [lindex $t 16]] {TRIM4 HB} {HB TRIM4}] \
+                [island $side 2 [list [lindex $t 16] $y [lindex $t 16]] {HB HB} {TRIM4 TRIM4}]]
         }
     }
 }
@@ -230,8 +229,7 @@ foreach side {P N} {
     set ys [concat [land A Q$side [dict get $link_x Q$side]] [land C Q$side [dict get $link_x Q$side]] \
         [land D Q$side [dict get $link_x Q$side]]]
     set lines [list [list Q$side $ys]]
-    lappend lines [list X$side [concat [land B X$side [dict get $link_x X$side]] [land D X$side [dict get $link_x X$side]] \
-        [land G X$side [dict get $link_x X$side]]]]
+    lappend lines [list X$side [concat [land D X$side [dict get $link_x X$side]] [land G X$side [dict get $link_x X$side]]]]
     lappend lines [list R2$side [concat [land A R2$side [dict get $link_x R2$side]] [land B R2$side [dict get $link_x R2$side]]]]
     lappend lines [list R3$side [concat [land C R3$side [dict get $link_x R3$side]] [land D R3$side [dict get $link_x R3$side]]]]
     set output [dict get {P REFP N REFN} $side]
