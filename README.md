@@ -402,27 +402,22 @@ three islands of two fingers (one transmission gate each side of a shared node).
 | F | predecoder of TRIM3 and TRIM2, and the TRIM4 inverter | |
 | E | predecoder of TRIM1 and TRIM0 | |
 | A | stage 2 (R0 Q R2), group 0 (T0 R0 T1, T2 R0 T3) | U0 U2, S0 to S3 |
-| B | tap 16 series (X Y T16), group 2 | TRIM4, S0 to S3 |
+| B | none, group 2 | S0 to S3 |
 | C | stage 2 (R1 Q R3), group 1 | U1 U3, S0 to S3 |
 | D | stage 3 (X OUT Q), group 3 | TRIM4 and HB, S0 to S3 |
+| G | tap 16's series gate to X and X's loading gate (Y X X), tap 16 to Y (T16 Y T16, twice) | TRIM4 and HB |
 
 A predecoder island holds a NAND and the inverter of its output in three fingers. Metal4
 jumpers join each NAND output and each input inverter's output to the gates it drives. The 18
 select nets run on Metal5 over the full height, each at its own x, and drop through a Metal4
 pad onto their tracks. The lines of the two predecoders alternate, so that a predecoder has a
-free Metal4 column for a jumper between two of its drops. Metal4 lines join Q, X, R2 and R3
-between strips at 0.26 um, 0.77 um and 1.28 um from the middle, and the outputs leave strip D
-at x = +-3.14 um, under the comparator's REFP and REFN. The select drops keep 0.41 um from these
-lines, and the nets that strip D carries keep clear of the output lines. VSS joins the
-substrate tap strips on Metal2 at the left end and VDD the n-well tap strips at the right end,
-and VDD leaves the top edge on Metal5.
-
-The path of tap 16 is three transmission gates long (two series gates on TRIM4 and the stage 3
-gate), like the path of every other tap. With a single gate, the extracted comparator decided
-9 mV higher at 350 mV (23.9 mV against 14.9 mV of threshold error with three gates,
-`signoff sim signoff/liftree.toml comparator_threshold --corner tt_typ` on commit 1857ed5 with
-the bench's reference path cut to one gate), which is more than the 6.25 mV that the trim
-step allows.
+free Metal4 column for a jumper between two of its drops. Metal4 lines join X (strips D and
+G), Q (A to D), R2 (A and B) and R3 (C and D) at 0.26 um, 0.77 um and 1.28 um from the
+middle, and the outputs leave strip D at x = +-3.14 um and cross strip G to the top edge,
+under the comparator's REFP and REFN. The select drops keep 0.41 um from these lines, and the
+nets that strip G and the NMOS side of strip D carry keep clear of the output lines. VSS joins
+the substrate tap strips on Metal2 at the left end and VDD the n-well tap strips at the right
+end, and VDD leaves the top edge on Metal5.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -433,14 +428,15 @@ step allows.
 | VSS | Metal2 | bottom tap strip, left |
 
 The tap ports are reached from above through the channel, which carries no Metal4 at the tap
-columns. The cell is 12.02 um wide and 57.01 um tall (686 um2, `make cells` on commit 736d55c).
+columns. The cell is 12.02 um wide and 61.74 um tall (742 um2 as signoff measures it, `make
+cells` on commit 334be3b).
 
 ### slice
 
 The comparator slice places the comparator and the trim tree as subcells, the tree under the
-comparator, with its top tap strip 0.2 um under the comparator's bottom ring side and the gap
-filled with diffusion and Metal1. A substrate ring around the tree takes the comparator's bottom
-ring side as its top side, so one ring encloses both. The tree's REFP and REFN lines run on into
+comparator, with the n-well over its top tap strip 0.6 um under the comparator's bottom ring
+side. A substrate ring around the tree takes the comparator's bottom ring side as its top
+side, so one ring encloses both. The tree's REFP and REFN lines run on into
 the comparator's pins, and a Metal5 line takes VDD from the tree's top edge to the comparator's
 Metal4 line up the replica's n-well corner. The slice reads both parts from their GDS, because
 the comparator's `.mag` views do not hold the kit devices that it places, and the port boxes from
@@ -454,9 +450,10 @@ the comparator's `.mag` views do not hold the kit devices that it places, and th
 | VDD | Metal1 | comparator's n-well ring |
 | VSS | Metal1 | ring, bottom left |
 
-The slice is 13.44 um wide and 104.32 um tall (1402 um2, `make cells` on commit 736d55c),
-against the 800 um2 of the plan's area budget. It holds 201 devices (154 in the tree), 252 when
-every finger of the comparator is counted. `signoff/pending` carries the difference.
+The slice is 13.44 um wide and 109.75 um tall (1479 um2 as signoff measures it, `make cells`
+on commit 334be3b), against the 800 um2 of the plan's area budget. It holds 217 devices (170
+in the tree), 268 when every finger of the comparator is counted. `signoff/pending` carries the
+difference.
 
 ### ladder
 
@@ -569,16 +566,20 @@ The ports are in this order in the `.subckt` line, which the symbol sets.
 The trim tree of one comparator picks REFP from the taps P0 to P16 and REFN from the taps N0
 to N16, both by the same 5-bit code. A code from 0 to 31 on TRIM4 to TRIM0 puts tap
 min(code, 16) of each side on its output. It is drawn in three schematics in
-`cells/trim_tree/`, each with its symbol, and holds 154 devices when flattened. Every NMOS is
+`cells/trim_tree/`, each with its symbol, and holds 170 devices when flattened. Every NMOS is
 0.6 um / 0.13 um with its body on VSS, and every PMOS is 1.0 um / 0.13 um with its body on
 VDD, each with one finger, the logic included.
 
-`trim_selector` (48 devices) is a tree of 24 transmission gates, each an NMOS and a PMOS
+`trim_selector` (56 devices) is a tree of 28 transmission gates, each an NMOS and a PMOS
 between the same two nets, with the PMOS gate on the complement. The first stage connects tap
 T(4g + i) to node R(g) while S(i) is high, the second connects R(g) to node Q while U(g) is
 high, and the third connects Q to OUT while H is low. While H is high, T16 reaches OUT through
-nodes Y and X across three gates in series, so its path is as long as every other tap's. A
-single gate there would move the threshold of comparator 15 by about 9 mV.
+nodes Y and X across three gates in series, so its path is as long as every other tap's. Y and
+X carry the loads of a group node and of Q as well, because the threshold follows the load on
+each inner node (design review record, finding S2). Three gates on HB from T16 load Y like the
+three off gates of a group, and one gate on HB with both ends on X gives X the three diffusion
+columns of Q. The gates on HB are off at every code from 16 up, so the path of tap 16 is the
+same for codes 16 to 31.
 
 `trim_predecoder` (28 devices) turns A1 and A0 into the one-hot outputs Y0 to Y3 (Yk high
 for A1 A0 = k) and their complements YB0 to YB3. It holds two input inverters (A0B, A1B),
