@@ -45,6 +45,16 @@ proc liftree::strip::colour {spans} {
     return $rows
 }
 
+# Positions of a net, with those that the tables give it
+proc liftree::strip::gather {net xs args} {
+    foreach table $args {
+        if {[dict exists $table $net]} {
+            lappend xs {*}[dict get $table $net]
+        }
+    }
+    return $xs
+}
+
 # Extent of the via centres of a segment; a short one grows to the metal3 area rule
 proc liftree::strip::reach {xs} {
     set x0 [tcl::mathfunc::min {*}$xs]
@@ -141,17 +151,10 @@ proc liftree::strip::draw {spec} {
     }
     set spans {}
     set channel_nets {}
+    # A gate-only net takes its extra positions on its gate tracks
+    set gate_extra [dict filter $extra script {net x} {expr {![dict exists $parts $net]}}]
     dict for {net xs} $parts {
-        set reach $xs
-        if {[dict exists $riser_x $net]} {
-            lappend reach {*}[dict get $riser_x $net]
-        }
-        if {[dict exists $extra $net]} {
-            lappend reach {*}[dict get $extra $net]
-        }
-        if {[dict exists $through $net]} {
-            lappend reach {*}[dict get $through $net]
-        }
+        set reach [gather $net $xs $riser_x $extra $through]
         if {[llength $reach] < 2 && ![dict exists $extra $net] && ![dict exists $through $net] && ![dict exists $riser_x $net]} {
             continue
         }
@@ -199,17 +202,7 @@ proc liftree::strip::draw {spec} {
     foreach side {n p} {
         set spans {}
         dict for {net xs} [set ${side}gate_x] {
-            set reach $xs
-            if {[dict exists $riser_x $net]} {
-                lappend reach {*}[dict get $riser_x $net]
-            }
-            if {[dict exists $extra $net] && ![dict exists $parts $net]} {
-                lappend reach {*}[dict get $extra $net]
-            }
-            if {[dict exists $through $net]} {
-                lappend reach {*}[dict get $through $net]
-            }
-            lappend spans [list $net {*}[reach $reach]]
+            lappend spans [list $net {*}[reach [gather $net $xs $riser_x $gate_extra $through]]]
         }
         dict set gate_rows $side [colour $spans]
     }
@@ -296,17 +289,7 @@ proc liftree::strip::draw {spec} {
     # Gate tracks
     foreach side {n p} {
         dict for {net row} [dict get $gate_rows $side] {
-            set reach [dict get [set ${side}gate_x] $net]
-            if {[dict exists $riser_x $net]} {
-                lappend reach {*}[dict get $riser_x $net]
-            }
-            if {[dict exists $extra $net] && ![dict exists $parts $net]} {
-                lappend reach {*}[dict get $extra $net]
-            }
-            if {[dict exists $through $net]} {
-                lappend reach {*}[dict get $through $net]
-            }
-            lassign [reach $reach] x0 x1
+            lassign [reach [gather $net [dict get [set ${side}gate_x] $net] $riser_x $gate_extra $through]] x0 x1
             incr x0 -150
             incr x1 150
             if {$side eq "n"} {
@@ -348,17 +331,7 @@ proc liftree::strip::draw {spec} {
 
     # Channel segments
     dict for {net level} $levels {
-        set reach [dict get $parts $net]
-        if {[dict exists $riser_x $net]} {
-            lappend reach {*}[dict get $riser_x $net]
-        }
-        if {[dict exists $extra $net]} {
-            lappend reach {*}[dict get $extra $net]
-        }
-        if {[dict exists $through $net]} {
-            lappend reach {*}[dict get $through $net]
-        }
-        lassign [reach $reach] x0 x1
+        lassign [reach [gather $net [dict get $parts $net] $riser_x $extra $through]] x0 x1
         incr x0 -150
         incr x1 150
         set y [dict get $level_y $net]

@@ -5,6 +5,7 @@ set root [file dirname [file dirname $here]]
 source [file join $root generators lib.tcl]
 source [file join $root generators pair.tcl]
 source [file join $root generators ring_nwell.tcl]
+source [file join $root cells script.tcl]
 set liftree::generator comparator
 set cell comparator
 
@@ -43,36 +44,10 @@ set replica_line_extension 6000
 set gate_line 1260
 set channel_gap 640
 
-if {![info exists env(LIFTREE_OUT)]} {
-    liftree::fail "LIFTREE_OUT is not set; call cells/layout"
-}
-set out [file normalize $env(LIFTREE_OUT)]
-file delete -force {*}[lmap name [list $cell.mag $cell.gds $cell.pins ${cell}_layout.spice] {file join $out $name}]
-if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
-    liftree::fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
-}
+set out [liftree::script_begin $cell {.mag .gds .pins _layout.spice}]
 
 set length [liftree::nm l $l]
 set elements {}
-set subcells {}
-
-# Draw a block into a cell of its own; returns its cell, bounding box, outline, tracks and devices
-proc block {name body} {
-    global subcells
-    set liftree::drawn {}
-    set liftree::netlist {}
-    set liftree::ports {}
-    load ${name}_scratch -silent
-    set outline [uplevel 1 $body]
-    flatten -nolabels $name
-    load $name -silent
-    select top cell
-    set bbox [lmap value [box values] {expr {int(round($value * 1000.0))}}]
-    select clear
-    lappend subcells $name
-    return [dict create name $name bbox $bbox outline $outline tracks $liftree::drawn netlist $liftree::netlist]
-}
-
 # One tight row of devices without dummies
 proc row {type width length body units below above {local {}} {contacts 1}} {
     dict create type $type finger [liftree::nm width $width] length $length dummies 0 body $body \
@@ -294,16 +269,16 @@ proc switch_device {instance type finger fingers x y gate_side} {
 # Input pairs, two copies of one cell
 set input_pair [dict create form pair type nmos w $input_w pmos_w {} l $input_l fingers $input_fingers \
     rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order {}]
-set signal_pair [block comparator_signal_pair {liftree::pair $input_pair}]
-set reference_pair [block comparator_reference_pair {liftree::pair $input_pair}]
+set signal_pair [liftree::block comparator_signal_pair {liftree::pair $input_pair}]
+set reference_pair [liftree::block comparator_reference_pair {liftree::pair $input_pair}]
 set shared -400
 
 # Latch pairs
-set latch_nmos_pair [block comparator_latch_nmos_pair {
+set latch_nmos_pair [liftree::block comparator_latch_nmos_pair {
     liftree::pair [dict create form pair type nmos w $latch_nmos_w pmos_w {} l $l fingers $latch_fingers \
         rows 1 series 2 dummies 1 shared_source 0 body VSS tight 1 order DA,SA,SB,DB]
 }]
-set latch_pmos_pair [block comparator_latch_pmos_pair {
+set latch_pmos_pair [liftree::block comparator_latch_pmos_pair {
     liftree::pair [dict create form pair type pmos w $latch_pmos_w pmos_w {} l $l fingers $latch_fingers \
         rows 1 series 2 dummies 1 shared_source 1 body VDD tight 1 order {}]
 }]
@@ -311,22 +286,22 @@ set latch_pmos_pair [block comparator_latch_pmos_pair {
 # Tail in two halves, reset switches and output logic. The logic rows take their tracks in
 # opposite orders, so that each output and latch node sees the same neighbours as its partner.
 set tail_half [expr {$tail_fingers / 2}]
-set tail [block comparator_tail {
+set tail [liftree::block comparator_tail {
     liftree::rows [list [row nmos [expr {$tail_w / $tail_fingers}] $length VSS \
         [list [list T1 $tail_half TAIL CLK VSS] [list T2 $tail_half TAIL CLK VSS]] {TAIL} {CLK} {VSS} 0]] {} 0
 }]
-set reset [block comparator_reset {
+set reset [liftree::block comparator_reset {
     liftree::rows [list [row pmos $reset_w $length VDD \
         {{R3 1 XP CLK VDD} {R1 1 QN CLK VDD} {R2 1 QP CLK VDD} {R4 1 XN CLK VDD}} {XP QN QP XN} {CLK} {VDD} 0]] {} 0
 }]
 set inverter_fingers [expr {int(round($inverter_nmos_w / $logic_nmos_w))}]
-set logic_nmos [block comparator_logic_nmos {
+set logic_nmos [liftree::block comparator_logic_nmos {
     liftree::rows [list [row nmos $logic_nmos_w $length VSS \
         [list [list I1N $inverter_fingers OUTP QN VSS] {N1 1 NR GOUTP VSS} {RN 1 READY GNR VSS} \
             {N2 1 NR GOUTN VSS} [list I2N $inverter_fingers OUTN QP VSS]] \
         {OUTP NR READY OUTN} {QN GOUTP GNR GOUTN QP} {VSS}]] {} 0
 }]
-set logic_pmos [block comparator_logic_pmos {
+set logic_pmos [liftree::block comparator_logic_pmos {
     liftree::rows [list [row pmos $logic_pmos_w $length VDD \
         [list [list I1P $inverter_fingers OUTP QN VDD] {N3 1 NR GOUTP NS} {RP 1 READY GNR VDD} \
             {N4 1 NS GOUTN VDD} [list I2P $inverter_fingers OUTN QP VDD]] \
@@ -674,35 +649,6 @@ liftree::pin VSS metal1 [expr {-$half - $ring_width}] [expr {$bottom - $ring_wid
 
 # Label the ports and write the cell, its blocks and the netlist it was meant to hold
 set order {INP INN REFP REFN CLK OUTP OUTN READY VDD VSS}
-foreach port $liftree::ports {
-    lassign $port name layer x0 y0 x1 y1
-    box values [liftree::um $x0] [liftree::um $y0] [liftree::um $x1] [liftree::um $y1]
-    label $name c $layer
-    port make [expr {[lsearch -exact $order $name] + 1}]
-}
-select top cell
-lassign [lmap value [box values] {expr {int(round($value * 1000.0))}}] x0 y0 x1 y1
-select clear
-file mkdir $out
-cd $out
-foreach subcell $subcells {
-    load $subcell -silent
-    save $subcell
-}
-load comparator -silent
-save comparator
-gds write comparator
-# Port boxes for the cells that place this one
-set file [open $cell.pins w]
-puts $file [join $liftree::ports \n]
-close $file
-set file [open ${cell}_layout.spice w]
-puts $file "* $cell, drawn by cells/comparator/comparator.tcl"
-puts $file ".subckt $cell [join $order]"
-foreach line $elements {
-    puts $file $line
-}
-puts $file ".ends $cell"
-close $file
-puts "$cell: wrote $cell into $out, [liftree::um [expr {$x1 - $x0}]] um by [liftree::um [expr {$y1 - $y0}]] um"
+liftree::label_ports $order
+liftree::write_views $cell $out cells/comparator/comparator.tcl $order $elements
 exit 0

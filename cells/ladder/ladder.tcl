@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root generators lib.tcl]
 source [file join $root generators ladder_segment.tcl]
+source [file join $root cells script.tcl]
 set liftree::generator ladder
 set cell ladder
 
@@ -26,36 +27,10 @@ set ring_right_gap 1500
 set well_gap 2400
 set vdd_reach 900
 
-if {![info exists env(LIFTREE_OUT)]} {
-    liftree::fail "LIFTREE_OUT is not set; call cells/layout"
-}
-set out [file normalize $env(LIFTREE_OUT)]
-file delete -force {*}[lmap name [list $cell.mag $cell.gds $cell.shapes ${cell}_layout.spice] {file join $out $name}]
-if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
-    liftree::fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
-}
+set out [liftree::script_begin $cell {.mag .gds .pins .shapes _layout.spice}]
 
 set length [liftree::nm l $l]
 set elements {}
-set subcells {}
-
-# Draw a block into a cell of its own; returns its cell, bounding box, tracks, pins and devices
-proc block {name body} {
-    global subcells
-    set liftree::drawn {}
-    set liftree::netlist {}
-    set liftree::ports {}
-    load ${name}_scratch -silent
-    uplevel 1 $body
-    flatten -nolabels $name
-    load $name -silent
-    select top cell
-    set bbox [lmap value [box values] {expr {int(round($value * 1000.0))}}]
-    select clear
-    lappend subcells $name
-    return [dict create name $name bbox $bbox tracks $liftree::drawn pins $liftree::ports netlist $liftree::netlist]
-}
-
 # Place a block with its drawing origin at (x, y), renaming its nets; returns its tracks
 proc place {block x y nets} {
     global elements cell
@@ -121,7 +96,7 @@ proc head_to_track {x y u track} {
 set units [expr {$centre_units + 2 * $end_units}]
 set centre [expr {$units / 2}]
 set half [expr {$centre_units / 2}]
-set string [block ladder_string {
+set string [liftree::block ladder_string {
     liftree::ladder_segment [dict create w $unit_w l $unit_l n $units folded 1 body VSS]
 }]
 set string_shapes $liftree::gds_shapes
@@ -139,11 +114,11 @@ for {set m 1} {$m < $centre} {incr m} {
 # Draw the PD switch, which PD high opens, and the always-on foot device
 set switch_finger [liftree::finger_nm switch_w $switch_w $switch_fingers]
 set foot_finger [liftree::finger_nm foot_w $foot_w $foot_fingers]
-set switch [block ladder_switch {
+set switch [liftree::block ladder_switch {
     liftree::rows [list [dict create type pmos finger $switch_finger length $length dummies 0 body VDD \
         units [list [list SW $switch_fingers TOP PD VDD]] below {TOP} above {PD} tight 1 local {VDD}]] {} 0
 }]
-set foot [block ladder_foot {
+set foot [liftree::block ladder_foot {
     liftree::rows [list [dict create type nmos finger $foot_finger length $length dummies 0 body VSS \
         units [list [list FT $foot_fingers BOT VDD VSS]] below {BOT} above {VDD} tight 1 local {VSS}]] {} 0
 }]
@@ -226,34 +201,9 @@ foreach name $order {
 }
 
 # Label the ports and write the cell, its blocks, the EXTBlock shapes and the netlist it was meant to hold
-foreach port $liftree::ports {
-    lassign $port name layer x0 y0 x1 y1
-    box values [liftree::um $x0] [liftree::um $y0] [liftree::um $x1] [liftree::um $y1]
-    label $name c $layer
-    port make [expr {[lsearch -exact $order $name] + 1}]
-}
-select top cell
-lassign [lmap value [box values] {expr {int(round($value * 1000.0))}}] x0 y0 x1 y1
-select clear
-file mkdir $out
-cd $out
-foreach subcell $subcells {
-    load $subcell -silent
-    save $subcell
-}
-load $cell -silent
-save $cell
-gds write $cell
+liftree::label_ports $order
+liftree::write_views $cell $out cells/ladder/ladder.tcl $order $elements
 set file [open $cell.shapes w]
 puts $file [join $string_shapes \n]
 close $file
-set file [open ${cell}_layout.spice w]
-puts $file "* $cell, drawn by cells/ladder/ladder.tcl"
-puts $file ".subckt $cell [join $order]"
-foreach line $elements {
-    puts $file $line
-}
-puts $file ".ends $cell"
-close $file
-puts "$cell: wrote $cell into $out, [liftree::um [expr {$x1 - $x0}]] um by [liftree::um [expr {$y1 - $y0}]] um"
 exit 0

@@ -3,17 +3,11 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root generators lib.tcl]
+source [file join $root cells script.tcl]
 set liftree::generator slice
 set cell slice
 
-if {![info exists env(LIFTREE_OUT)]} {
-    liftree::fail "LIFTREE_OUT is not set; call cells/layout"
-}
-set out [file normalize $env(LIFTREE_OUT)]
-file delete -force {*}[lmap name [list $cell.mag $cell.gds ${cell}_layout.spice] {file join $out $name}]
-if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
-    liftree::fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
-}
+set out [liftree::script_begin $cell {.mag .gds .pins _layout.spice}]
 foreach part {comparator trim_tree} {
     foreach suffix {gds pins} {
         if {![file exists [file join $out $part.$suffix]]} {
@@ -37,15 +31,6 @@ set tree_gap 600
 set comparator_vdd_x 4250
 set comparator_vdd_y 8500
 
-# Bounding box of a cell in nm
-proc bbox {name} {
-    load $name -silent
-    select top cell
-    set box [lmap value [box values] {expr {int(round($value * 1000.0))}}]
-    select clear
-    return $box
-}
-
 # The tree's top edge is where its reference lines end, 0.15 um under the top of their pins
 set file [open trim_tree.pins]
 set refp [lsearch -inline -index 0 [split [string trim [read $file]] \n] REFP]
@@ -54,8 +39,10 @@ if {$refp eq ""} {
     liftree::fail "trim_tree.pins holds no REFP port"
 }
 set tree_top [expr {[lindex $refp 5] - 150}]
-lassign [bbox trim_tree] tree_x0 tree_y0 tree_x1 tree_y1
-lassign [bbox comparator] comparator_x0 comparator_y0 comparator_x1 comparator_y1
+load trim_tree -silent
+lassign [liftree::cell_box] tree_x0 tree_y0 tree_x1 tree_y1
+load comparator -silent
+lassign [liftree::cell_box] comparator_x0 comparator_y0 comparator_x1 comparator_y1
 
 load $cell -silent
 set dy [expr {-$tree_gap - $tree_top}]
@@ -137,23 +124,9 @@ foreach part {comparator trim_tree} offset [list 0 $dy] {
 liftree::pin VSS metal1 -$ring_half $dy [expr {-$ring_half + $ring_width}] [expr {$dy + $ring_width}]
 
 # Label the ports and write the cell; the parts stay subcells
-foreach port $liftree::ports {
-    lassign $port name layer x0 y0 x1 y1
-    box values [liftree::um $x0] [liftree::um $y0] [liftree::um $x1] [liftree::um $y1]
-    label $name c $layer
-    port make [expr {[lsearch -exact $order $name] + 1}]
-}
-select top cell
-lassign [lmap value [box values] {expr {int(round($value * 1000.0))}}] x0 y0 x1 y1
-select clear
-save $cell
-gds write $cell
-set file [open ${cell}_layout.spice w]
-puts $file "* $cell, drawn by cells/slice/slice.tcl"
-puts $file ".subckt $cell [join $order]"
-puts $file "Xcomparator INP INN REFP REFN CLK OUTP OUTN READY VDD VSS comparator"
-puts $file "Xtree [join [lrange $order 2 40]] REFP REFN VDD VSS trim_tree"
-puts $file ".ends $cell"
-close $file
-puts "$cell: wrote $cell into $out, [liftree::um [expr {$x1 - $x0}]] um by [liftree::um [expr {$y1 - $y0}]] um"
+load $cell -silent
+liftree::label_ports $order
+liftree::write_views $cell $out cells/slice/slice.tcl $order [list \
+    "Xcomparator INP INN REFP REFN CLK OUTP OUTN READY VDD VSS comparator" \
+    "Xtree [join [lrange $order 2 40]] REFP REFN VDD VSS trim_tree"]
 exit 0

@@ -4,17 +4,11 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root generators lib.tcl]
 source [file join $root generators strip.tcl]
+source [file join $root cells script.tcl]
 set liftree::generator trim_tree
 set cell trim_tree
 
-if {![info exists env(LIFTREE_OUT)]} {
-    liftree::fail "LIFTREE_OUT is not set; call cells/layout"
-}
-set out [file normalize $env(LIFTREE_OUT)]
-file delete -force {*}[lmap name [list $cell.mag $cell.gds $cell.pins ${cell}_layout.spice] {file join $out $name}]
-if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
-    liftree::fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
-}
+set out [liftree::script_begin $cell {.mag .gds .pins _layout.spice}]
 
 # Sizes and floorplan, nm
 set nfinger 600
@@ -339,31 +333,7 @@ foreach port $liftree::ports {
 }
 flatten -nolabels $cell
 load $cell -silent
-foreach port $liftree::ports {
-    lassign $port name layer x0 y0 x1 y1
-    box values [liftree::um $x0] [liftree::um $y0] [liftree::um $x1] [liftree::um $y1]
-    label $name c $layer
-    port make [expr {[lsearch -exact $order $name] + 1}]
-}
-select top cell
-lassign [lmap value [box values] {expr {int(round($value * 1000.0))}}] x0 y0 x1 y1
-select clear
-file mkdir $out
-cd $out
-save $cell
-gds write $cell
+liftree::label_ports $order
 set ports [lmap name $order {expr {[lsearch -exact -index 0 $liftree::ports $name] >= 0 ? $name : [continue]}}]
-# Port boxes for the cells that place this one
-set file [open $cell.pins w]
-puts $file [join $liftree::ports \n]
-close $file
-set file [open ${cell}_layout.spice w]
-puts $file "* $cell, drawn by cells/trim_tree/trim_tree.tcl"
-puts $file ".subckt $cell [join $ports]"
-foreach line $liftree::netlist {
-    puts $file $line
-}
-puts $file ".ends $cell"
-close $file
-puts "$cell: wrote $cell into $out, [liftree::um [expr {$x1 - $x0}]] um by [liftree::um [expr {$y1 - $y0}]] um"
+liftree::write_views $cell $out cells/trim_tree/trim_tree.tcl $ports $liftree::netlist
 exit 0
