@@ -642,15 +642,17 @@ a `.subckt` line on `+` lines, which the netlister joins before it compares the 
 | mirror ratio | `[[bench]] mirror_ratio` in `signoff/liftree.toml` (`benches/mirror_ratio.sp`) | own rows of the sign-off at every corner: the extracted `mirror` at 10 uA gives 0.98 to 1.02 times its reference current, and `mirror_pmos` 2.94 to 3.06 times |
 | comparator benches | `[[bench]] comparator_timing`, `comparator_threshold` and `comparator_offset` in `signoff/liftree.toml` | own rows of the sign-off: decision time, READY delay and energy, thresholds at 0, +150 and +350 mV on the first and on repeated firings, and the offset sigma over 40 mismatch samples; see the comparator benches guide in `doc/` |
 | ladder check | `rules/ladder_check.py GDS ...` | a folded ladder segment holds every tap T0 to Tn once, one unit between each two neighbouring taps, a dummy unit beyond both ends of the string, and taps T(n/2 + m) and T(n/2 - m) mirrored across the fold within 5 nm with no tap between them |
-| ring check | `rules/ring_check.py GDS` (`make ring-check` on `comparator`) | every placement of the comparator sits in a closed substrate ring around all its gates and its n-well, and every row of its pair cells ends in dummy gates tied to the substrate ring or an n-well ring |
+| ring check | `rules/ring_check.py GDS` (`make ring-check` on `comparator` and `slice`) | every placement of the comparator sits in a closed substrate ring around all its gates and its n-well, and every row of its pair cells ends in dummy gates tied to the substrate ring or an n-well ring |
 | ladder resistance | `make ladder-resistance` | extracts `ladder_folded16` and prints its resistance from T0 to T16 at res_typ (`benches/ladder_resistance.spice`) |
 | ladder taps | `[[bench]] ladder_taps` in `signoff/liftree.toml` (`benches/ladder_taps.sp`) | own rows of the sign-off at every corner on the extracted `ladder`: differential error of every tap pair, error of every tap, current with PD low, and current and highest tap with PD high |
 | ladder current | `benches/ladder_hand.py --ladder` | the current of the sign-off schematic from the kit's sheet and head resistance and the switches' on-resistance (`benches/ladder_switches.py`), against a sign-off figure given with `--measured` or read with `--values` from `spec/values.csv`; see the hand calculations in `doc/` |
 | tests | `make test` | the generators' refusals and outputs, the checks above on good and planted bad inputs, the ladder resistance, the ladder current and the group capacitances against their hand calculations, the ladder's layout, schematic and taps bench (on a stand-in of ideal sources), the ring check on the comparator, and the pair check, the ladder check, the MIM check and KLayout LVS on every built cell |
 | comparator schematic | `tests/test_comparator_schematic.py` (in `make test`) | the netlist of `cells/comparator` has the ports in order and exactly the devices, nets, W, L and ng of `tests/fixtures/comparator_reference.spice`, with equal W totals for every connection; netgen with the kit's setup matches the two uniquely without property errors; the rule fails and leaves no netlist on a truncated, garbled or empty schematic, a missing device symbol, pin or wire, and a missing cell symbol |
-| trim tree schematic | `tests/test_trim_tree_schematic.py` (in `make test`) | the netlist of `cells/trim_tree` has the ports in order, two selectors and two predecoders, 77 NMOS and 77 PMOS with their W, L, fingers and bodies, 24 paired transmission gates a selector with complementary gates, the number of gates on every control net, and one three-gate path from every tap to the output; a switch-level evaluation of the flattened netlist finds, for every code from 0 to 31, exactly one path of three conducting gates from tap min(code, 16) to each output; each of these checks fails on a planted wrong netlist, and the rule fails and leaves no netlist on a lost wire in `trim_selector`, a missing port and a missing `trim_predecoder` symbol |
+| trim tree schematic | `tests/test_trim_tree_schematic.py` (in `make test`) | the netlist of `cells/trim_tree` has the ports in order, two selectors and two predecoders, 85 NMOS and 85 PMOS with their W, L, fingers and bodies, 28 paired transmission gates a selector with complementary gates, the number of gates on every control net, five gates on every group node, on Q and on Y and the loads of Q on X, and one three-gate path of working gates from every tap to the output; a switch-level evaluation of the flattened netlist finds, for every code from 0 to 31, exactly one path of three conducting gates from tap min(code, 16) to each output; each of these checks fails on a planted wrong netlist, and the rule fails and leaves no netlist on a lost wire in `trim_selector`, a missing port and a missing `trim_predecoder` symbol |
 | planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks a generator or the comparator's layout script on purpose, and the pair check, the ladder check, the MIM check or the ring check must fail on the cells it then draws, while both LVS tools still match |
 | offset hand calculation | `benches/offset_hand.py` | the offset sigma of the comparator's input stage from the kit's mismatch coefficients and the sign-off schematic, against a Monte Carlo figure given with `--measured` or read from a report; see the hand calculations in `doc/` |
+| slice thresholds | `[[bench]] slice_threshold` and `slice_trim_ideal` in `signoff/liftree.toml` (`benches/slice_search.py`) | own rows of the sign-off at tt_typ, ss_wcs and ff_bcs on the extracted slice and ladder: thresholds of slices 1, 8 and 15 at code 8 on the first and repeated firings, the trim steps from code 0 to 8 and 8 to 16, and at tt the trim step on the ladder over the step on ideal taps; see the comparator benches guide in `doc/` |
+| trim tree and slice layouts | `tests/test_trim_tree_layout.py` (in `make test`) | the ports and devices of the drawn trim tree and slice, the two selector halves mirrored in diffusion, poly, contacts, Metal1 and Metal2, the taps of both sides paired across the middle, the slice refused without its parts, and the strip generator's joins and its refusals of a bad island |
 | comparator studies | `benches/comparator_study.py kick`, `width` or `offset` | schematic studies with the bench's reference paths: threshold against extra load on the signal gates, threshold with the reference pair 20 % wider, and offset sigma with mismatch on one device group at a time; not part of CI |
 
 The cells in `signoff/liftree.toml` are the generators at their defaults and at the sizes that
