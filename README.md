@@ -678,6 +678,7 @@ the comparator will use, with the extremes of the pair's parameters.
 | cmim_binary | `cmim_array rows=4 columns=4 groups=1,2,4,8`, a binary-weighted array with one spare unit |
 | ladder_segment | `ladder_segment` at its defaults, a straight string of 8 units |
 | ladder_folded16 | `ladder_segment n=16 folded=1`, a folded string of 16 units |
+| comparator, trim_tree, slice, ladder | their layout scripts in `cells/`, against their xschem schematics |
 
 The kit's KLayout deck exits 0 on a mismatch, so `rules/klayout_lvs.py` reads its LVS database
 instead, and it fails on any mismatch, a missing report, a crash or a comparison that held no
