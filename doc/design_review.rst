@@ -404,7 +404,8 @@ Tcl file in ``generators/`` for a generator and ``strip.tcl`` is a helper.
        calibration bench measures headroom from the thresholds at the end codes rather than
        counting codes.
      - Not covered yet. No planned row prints the trim step per code. The calibration bench
-       sees it only where a comparator keeps code 15 or 16.
+       sees it only where a comparator keeps code 15 or 16. The recheck on commit 334be3b
+       (next section) finds S2 partly fixed.
    * - S3
      - The slice breaks the area row on its own.
      - The slice is 1402 um2 (user guide, slice section, commit 736d55c). The current build gives 13.44 um x
@@ -542,3 +543,105 @@ The following cases held:
 
 The design, the limits and ``signoff/pending`` are unchanged by this review. The rows for S1
 to S5 are for the lead to enter.
+
+Recheck of S2 on commit 334be3b
+-------------------------------
+
+Commit 334be3b moves Y and X into a seventh strip (G) above strip D and loads them like a group
+path. Y carries the series gate from tap 16, three gates from tap 16 that are off at every code
+from 16 up, and the gate to X. X carries the gate from Y, one gate with both ends on X and its
+stage-3 gate. The recheck ran ``make cells -j2`` and
+``signoff extract signoff/liftree.toml slice --out DIR --to DIR`` into a scratch folder on that
+commit, and the decks of the review above on the extracted slice (ideal taps through 5 kOhm,
+inputs through 1 kOhm, 5 fF loads, first-firing bisection to 0.21 mV, reltol 1e-5, one thread)
+with ``option klu`` added. On the netlist of commit 12819a0 the same deck with KLU gives
+474.82 mV and 467.52 mV for comparator 15 at codes 15 and 16, as in the review. The thresholds
+are in mV of INP - INN, and the nominal step is 12.5 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 14 16 18
+
+   * - Comparator, corner
+     - Code 8
+     - Code 15
+     - Code 16
+     - Step 15 to 16
+     - Step 15 to 16 on 12819a0
+     - Mean step, codes 8 to 15
+   * - 15, tt
+     - 391.78
+     - 481.86
+     - 484.04
+     - +2.19
+     - -7.30
+     - 12.87
+   * - 15, ss
+     - 390.02
+     - 479.40
+     - 482.40
+     - +3.01
+     - -6.84
+     - 12.77
+   * - 15, ff
+     - 392.60
+     - 483.73
+     - 484.98
+     - +1.25
+     - -8.01
+     - 13.02
+   * - 8, tt
+     - 1.23
+     - 101.97
+     - 111.54
+     - +9.57
+     - +6.41
+     - 14.39
+   * - 1, tt
+     - -390.49
+     - -296.43
+     - -275.37
+     - +21.06
+     - +28.44
+     - 13.44
+
+Comparator 15 at tt gives 468.89 mV at code 14, so the step from code 14 to 15 is 12.97 mV, and
+483.93 mV at code 31. The mean steps over codes 8 to 15 differ from the review's by 0.3 mV at
+most.
+
+In the extraction of commit 334be3b, Y carries 5.11 fF (P side) and 5.04 fF (N side) with
+0.66 / 1.10 um2 of NMOS / PMOS diffusion. That matches R0 and R1 (5.21 fF to 5.27 fF) and is
+below R2 (6.49 / 6.65 fF) and R3 (7.62 / 8.05 fF). Of Y's load, 2.95 fF is its coupling to tap
+16, much as each R(g) couples 0.74 fF to each of its four taps. X carries 5.03 / 4.99 fF against
+10.40 / 10.33 fF on Q, and its largest couplings are the partner side (1.77 fF), Y (0.90 fF) and
+REFP (0.86 fF). Q fell from 12.79 / 12.69 fF, mostly because it lost its coupling to X (2.97
+fF), and R2 fell from 7.06 / 7.21 fF. The REF lines in the slice carry 14.11 / 14.21 fF
+(13.54 / 13.65 fF on 12819a0), and the tap 16 pins 4.40 fF (1.41 fF).
+
+The extracted diffusion of X is not what the strip draws. For the gates with both ends on X,
+Magic writes ``as=1.188p ps=11.52u`` on the NMOS, where the island draws 0.204 um2 (P side) or
+0.114 um2 (N side), and ``as=0`` on the PMOS, where 0.34 um2 or 0.19 um2 is drawn. Magic's
+per-terminal areas are known to fail when source and drain are tied (RTimothyEdwards/magic issue
+237). The netlist therefore gives X 1.62 / 1.71 um2 of NMOS and 0.72 / 0.87 um2 of PMOS
+diffusion, where the drawn 0.64 / 1.06 um2 match Q's 0.66 / 1.10 um2. With the drawn areas
+written into a copy of the netlist, the step from code 15 to 16 at tt is -1.80 mV for comparator
+15 (481.62 mV to 479.82 mV) and +24.45 mV for comparator 1 (-296.19 mV to -271.74 mV).
+
+S2 is only partly fixed. The step from code 15 to 16 no longer falls at comparator 15 on the
+extracted netlist, but it is +2.2 mV against 12.5 mV (+3.0 mV at ss, +1.3 mV at ff), and it falls
+again by 1.8 mV with the drawn diffusion. At comparator 1 it is +21.1 mV, so by the review's
+reckoning an error after trim of up to 21.1 - 6.25 = 14.8 mV (0.30 LSB) remains possible
+against 0.25 LSB of ``threshold_error``. The spread of the step between comparators 1 and 15
+fell from 35.7 mV to 18.9 mV. Y now matches R0 and R1, but X carries half of Q's wiring, so the
+P side of the code 16 path carries 10.1 fF on Y and X against 18.0 fF on R3 and Q for code 15.
+
+The error at code 8 rose with this change. Comparator 15 decides at +41.8 mV at tt (+35.4 mV on
+12819a0), +40.0 mV at ss and +42.6 mV at ff, and comparator 1 at -40.5 mV (-34.2 mV), so S1 is
+6.3 mV worse. The lighter Q does not explain it, because 2.39 fF to VSS added on QP and 2.36 fF
+on QN raise comparator 15 by a further 4.7 mV at code 8 and 4.9 mV at code 15. The larger REF
+lines and the coupling of the floating X to REFP were not tried on their own.
+
+Not checked: comparators 1 and 8 at ss and ff, the sf and fs corners, codes other than 8, 14,
+15, 16 and 31, comparators other than 1, 8 and 15, mismatch, repeated firing, the ``trim_tree``
+extraction on its own, ``make test`` and every sign-off check (no ``signoff run``). The design,
+the limits and ``signoff/pending`` are unchanged by this recheck.
