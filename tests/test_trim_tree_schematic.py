@@ -117,7 +117,7 @@ def transmission_gates(devices):
 
 
 # Gates on HB that only load Y and X, off at every code from 16 up
-LOADING = re.compile(r"^M(Y[123]|X1)[NP]$")
+LOADING = re.compile(r"^M[YX][12][NP]$")
 
 
 def complement(net):
@@ -164,10 +164,10 @@ def structure_problems(circuits):
         if counts != Counter(expected):
             problems.append(f"{instance}: gates per control net {dict(counts)}")
 
-        # R(g), Q and Y carry five transmission gates. X carries its series gate, stage 3 and a
-        # gate on HB with both ends on X, which stands for the diffusion of Q's off gates.
+        # R(g) and Q carry five transmission gates, Y and X four: the series gates, two loading
+        # gates each and stage 3
         nodes = Counter(net for ends, _, _ in gates for net in ends)
-        for node, count in [(f"R{group}", 5) for group in range(4)] + [("Q", 5), ("Y", 5), ("X", 4)]:
+        for node, count in [(f"R{group}", 5) for group in range(4)] + [("Q", 5), ("Y", 4), ("X", 4)]:
             if nodes[f"{instance}/{node}"] != count:
                 problems.append(f"{instance}: {node} carries {nodes[f'{instance}/{node}']} gate ends, not {count}")
 

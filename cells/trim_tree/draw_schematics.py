@@ -166,19 +166,19 @@ def selector():
 
     # Tap 16's path, node by node loaded like a group node and like Q
     sheet.text(1800, -100, "tap 16: Y is loaded like R(g), X like Q", 0.5)
-    for node, row, first, parts in (("Y", 100, "T16", [("YA", "H", "HB")] + [(f"Y{bit}", "HB", "H") for bit in (1, 2, 3)]),
-                                    ("X", 400, "Y", [("XA", "H", "HB"), ("X1", "HB", "H")])):
+    for node, row, first, parts in (("Y", 100, "T16", [("YA", "H", "HB")] + [(f"Y{bit}", "HB", "H") for bit in (1, 2)]),
+                                    ("X", 400, "Y", [("XA", "H", "HB")] + [(f"X{bit}", "HB", "H") for bit in (1, 2)])):
         joints = []
         for index, (name, ngate, pgate) in enumerate(parts):
-            top = first if index == 0 else ("X" if node == "X" else "T16")
+            top = first if index == 0 else "T16"
             _, bottom = tgate(sheet, 1800 + 350 * index, row, name, ngate, pgate, top=top)
             sheet.wire(bottom, (bottom[0], row + 100))
             joints.append((bottom[0], row + 100))
         sheet.wire(*joints, (3200, row + 100))
         sheet.label(3200, row + 100, node, right=True)
-    sheet.text(1800, 620, "The gates on HB are off at every code from 16 up. They give Y the", 0.35)
-    sheet.text(1800, 650, "off gates of a group node, and X the three diffusion columns of Q,", 0.35)
-    sheet.text(1800, 680, "so each tap's path is three gates long with alike loads.", 0.35)
+    sheet.text(1800, 620, "The gates on HB are off at every code from 16 up and hold Y and X at", 0.35)
+    sheet.text(1800, 650, "T16 below it. They give Y and X the off gates of a group node and of", 0.35)
+    sheet.text(1800, 680, "Q, so each tap's path is three gates long with alike loads.", 0.35)
     sheet.write(HERE / "trim_selector.sch")
 
 

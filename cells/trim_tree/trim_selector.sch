@@ -10,9 +10,9 @@ T {stage 1: 4:1 on bits 1 and 0 (S)} -1400 -920 0 0 0.5 0.5 {}
 T {stage 2: 4:1 on bits 3 and 2 (U)} 300 -920 0 0 0.5 0.5 {}
 T {stage 3: 2:1 on bit 4 (H)} 1000 -920 0 0 0.5 0.5 {}
 T {tap 16: Y is loaded like R(g), X like Q} 1800 -100 0 0 0.5 0.5 {}
-T {The gates on HB are off at every code from 16 up. They give Y the} 1800 620 0 0 0.35 0.35 {}
-T {off gates of a group node, and X the three diffusion columns of Q,} 1800 650 0 0 0.35 0.35 {}
-T {so each tap's path is three gates long with alike loads.} 1800 680 0 0 0.35 0.35 {}
+T {The gates on HB are off at every code from 16 up and hold Y and X at} 1800 620 0 0 0.35 0.35 {}
+T {T16 below it. They give Y and X the off gates of a group node and of} 1800 650 0 0 0.35 0.35 {}
+T {Q, so each tap's path is three gates long with alike loads.} 1800 680 0 0 0.35 0.35 {}
 N -1420 -700 -1450 -700 {}
 N -1180 -700 -1150 -700 {}
 N -1380 -700 -1350 -700 {}
@@ -386,24 +386,9 @@ N 2600 160 2680 160 {}
 N 2680 160 2680 130 {}
 N 2600 40 2600 10 {}
 N 2600 160 2600 200 {}
-N 2830 100 2800 100 {}
-N 3070 100 3100 100 {}
-N 2870 100 2900 100 {}
-N 3030 100 3000 100 {}
-N 2870 70 2870 40 {}
-N 2870 40 2950 40 {}
-N 2950 40 3030 40 {}
-N 3030 40 3030 70 {}
-N 2870 130 2870 160 {}
-N 2870 160 2950 160 {}
-N 2950 160 3030 160 {}
-N 3030 160 3030 130 {}
-N 2950 40 2950 10 {}
-N 2950 160 2950 200 {}
 N 1900 200 2250 200 {}
 N 2250 200 2600 200 {}
-N 2600 200 2950 200 {}
-N 2950 200 3200 200 {}
+N 2600 200 3200 200 {}
 N 1780 400 1750 400 {}
 N 2020 400 2050 400 {}
 N 1820 400 1850 400 {}
@@ -432,8 +417,23 @@ N 2250 460 2330 460 {}
 N 2330 460 2330 430 {}
 N 2250 340 2250 310 {}
 N 2250 460 2250 500 {}
+N 2480 400 2450 400 {}
+N 2720 400 2750 400 {}
+N 2520 400 2550 400 {}
+N 2680 400 2650 400 {}
+N 2520 370 2520 340 {}
+N 2520 340 2600 340 {}
+N 2600 340 2680 340 {}
+N 2680 340 2680 370 {}
+N 2520 430 2520 460 {}
+N 2520 460 2600 460 {}
+N 2600 460 2680 460 {}
+N 2680 460 2680 430 {}
+N 2600 340 2600 310 {}
+N 2600 460 2600 500 {}
 N 1900 500 2250 500 {}
-N 2250 500 3200 500 {}
+N 2250 500 2600 500 {}
+N 2600 500 3200 500 {}
 C {ipin.sym} -1800 -820 0 0 {name=p1 lab=T0}
 C {ipin.sym} -1800 -790 0 0 {name=p2 lab=T1}
 C {ipin.sym} -1800 -760 0 0 {name=p3 lab=T2}
@@ -952,26 +952,7 @@ C {lab_pin.sym} 2750 100 0 1 {name=l165 sig_type=std_logic lab=H}
 C {lab_pin.sym} 2550 100 0 1 {name=l166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2650 100 0 0 {name=l167 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2600 10 0 0 {name=l168 sig_type=std_logic lab=T16}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2850 100 0 0 {name=Y3N
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3050 100 0 1 {name=Y3P
-l=0.13u
-w=1.0u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2800 100 0 0 {name=l169 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 3100 100 0 1 {name=l170 sig_type=std_logic lab=H}
-C {lab_pin.sym} 2900 100 0 1 {name=l171 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3000 100 0 0 {name=l172 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2950 10 0 0 {name=l173 sig_type=std_logic lab=T16}
-C {lab_pin.sym} 3200 200 0 1 {name=l174 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 3200 200 0 1 {name=l169 sig_type=std_logic lab=Y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=XAN
 l=0.13u
 w=0.6u
@@ -986,11 +967,11 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1750 400 0 0 {name=l175 sig_type=std_logic lab=H}
-C {lab_pin.sym} 2050 400 0 1 {name=l176 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 1850 400 0 1 {name=l177 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1950 400 0 0 {name=l178 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1900 310 0 0 {name=l179 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1750 400 0 0 {name=l170 sig_type=std_logic lab=H}
+C {lab_pin.sym} 2050 400 0 1 {name=l171 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 1850 400 0 1 {name=l172 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1950 400 0 0 {name=l173 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1900 310 0 0 {name=l174 sig_type=std_logic lab=Y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2150 400 0 0 {name=X1N
 l=0.13u
 w=0.6u
@@ -1005,9 +986,28 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2100 400 0 0 {name=l180 sig_type=std_logic lab=HB}
-C {lab_pin.sym} 2400 400 0 1 {name=l181 sig_type=std_logic lab=H}
-C {lab_pin.sym} 2200 400 0 1 {name=l182 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2300 400 0 0 {name=l183 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2250 310 0 0 {name=l184 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2100 400 0 0 {name=l175 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 2400 400 0 1 {name=l176 sig_type=std_logic lab=H}
+C {lab_pin.sym} 2200 400 0 1 {name=l177 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2300 400 0 0 {name=l178 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2250 310 0 0 {name=l179 sig_type=std_logic lab=T16}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=X2N
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 400 0 1 {name=X2P
+l=0.13u
+w=1.0u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2450 400 0 0 {name=l180 sig_type=std_logic lab=HB}
+C {lab_pin.sym} 2750 400 0 1 {name=l181 sig_type=std_logic lab=H}
+C {lab_pin.sym} 2550 400 0 1 {name=l182 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2650 400 0 0 {name=l183 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2600 310 0 0 {name=l184 sig_type=std_logic lab=T16}
 C {lab_pin.sym} 3200 500 0 1 {name=l185 sig_type=std_logic lab=X}

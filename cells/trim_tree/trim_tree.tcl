@@ -74,9 +74,9 @@ proc selector {strip side} {
         }
         G {
             return [list \
-                [island $side 0 [list $y $x $x] {TRIM4 HB} {HB TRIM4}] \
-                [island $side 1 [list [lindex $t 16] $y [lindex $t 16]] {TRIM4 HB} {HB TRIM4}] \
-                [island $side 2 [list [lindex $t 16] $y [lindex $t 16]] {HB HB} {TRIM4 TRIM4}]]
+                [island $side 0 [list [lindex $t 16] $x [lindex $t 16]] {HB HB} {TRIM4 TRIM4}] \
+                [island $side 1 [list [lindex $t 16] $y $x] {HB TRIM4} {TRIM4 HB}] \
+                [island $side 2 [list [lindex $t 16] $y [lindex $t 16]] {TRIM4 HB} {HB TRIM4}]]
         }
     }
 }

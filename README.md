@@ -405,7 +405,7 @@ three islands of two fingers (one transmission gate each side of a shared node).
 | B | none, group 2 | S0 to S3 |
 | C | stage 2 (R1 Q R3), group 1 | U1 U3, S0 to S3 |
 | D | stage 3 (X OUT Q), group 3 | TRIM4 and HB, S0 to S3 |
-| G | tap 16's series gate to X and X's loading gate (Y X X), tap 16 to Y (T16 Y T16, twice) | TRIM4 and HB |
+| G | X's loading gates (T16 X T16), Y's loading gate and the series gate to X (T16 Y X), tap 16 to Y (T16 Y T16) | TRIM4 and HB |
 
 A predecoder island holds a NAND and the inverter of its output in three fingers. Metal4
 jumpers join each NAND output and each input inverter's output to the gates it drives. The 18
@@ -428,8 +428,8 @@ end, and VDD leaves the top edge on Metal5.
 | VSS | Metal2 | bottom tap strip, left |
 
 The tap ports are reached from above through the channel, which carries no Metal4 at the tap
-columns. The cell is 12.02 um wide and 61.74 um tall (742 um2 as signoff measures it, `make
-cells` on commit 334be3b).
+columns. The cell is 12.02 um wide and 62.26 um tall (749 um2 as signoff measures it, `make
+cells` on the commit that brought tap 16's loading gates on T16).
 
 ### slice
 
@@ -450,10 +450,10 @@ the comparator's `.mag` views do not hold the kit devices that it places, and th
 | VDD | Metal1 | comparator's n-well ring |
 | VSS | Metal1 | ring, bottom left |
 
-The slice is 13.44 um wide and 109.75 um tall (1479 um2 as signoff measures it, `make cells`
-on commit 334be3b), against the 800 um2 of the plan's area budget. It holds 217 devices (170
-in the tree), 268 when every finger of the comparator is counted. `signoff/pending` carries the
-difference.
+The slice is 13.44 um wide and 110.27 um tall (1486 um2 as signoff measures it, `make cells`
+on the commit that brought tap 16's loading gates on T16), against the 800 um2 of the plan's
+area budget. It holds 217 devices (170 in the tree), 268 when every finger of the comparator
+is counted. `signoff/pending` carries the difference.
 
 ### ladder
 
@@ -576,10 +576,10 @@ T(4g + i) to node R(g) while S(i) is high, the second connects R(g) to node Q wh
 high, and the third connects Q to OUT while H is low. While H is high, T16 reaches OUT through
 nodes Y and X across three gates in series, so its path is as long as every other tap's. Y and
 X carry the loads of a group node and of Q as well, because the threshold follows the load on
-each inner node (design review record, finding S2). Three gates on HB from T16 load Y like the
-three off gates of a group, and one gate on HB with both ends on X gives X the three diffusion
-columns of Q. The gates on HB are off at every code from 16 up, so the path of tap 16 is the
-same for codes 16 to 31.
+each inner node (design review record, finding S2). Two gates on HB from T16 load Y, and two
+more load X, in the place of the off gates on a group node and on Q. The gates on HB are off at
+every code from 16 up, so the path of tap 16 is the same for codes 16 to 31, and below code 16
+they hold Y and X at T16.
 
 `trim_predecoder` (28 devices) turns A1 and A0 into the one-hot outputs Y0 to Y3 (Yk high
 for A1 A0 = k) and their complements YB0 to YB3. It holds two input inverters (A0B, A1B),
