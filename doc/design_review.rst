@@ -645,3 +645,35 @@ Not checked: comparators 1 and 8 at ss and ff, the sf and fs corners, codes othe
 15, 16 and 31, comparators other than 1, 8 and 15, mismatch, repeated firing, the ``trim_tree``
 extraction on its own, ``make test`` and every sign-off check (no ``signoff run``). The design,
 the limits and ``signoff/pending`` are unchanged by this recheck.
+
+Changes after the recheck
+-------------------------
+
+Because of the extraction fault above, commit e08958c drops the gate with both ends on X. Y now
+carries two loading gates on HB from T16 and X two more, so Y and X are held at T16 below code
+16 instead of X floating. Two variants were measured at tt with the recheck's first-firing
+decks on the extracted slice (one thread, ``option klu``), comparators 15 and 1 at codes 8, 15
+and 16. Neither brings the step from code 15 to 16 to 12.5 mV at both comparators.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Variant
+     - Comparator 15 at code 8
+     - Step 15 to 16, comparator 15
+     - Step 15 to 16, comparator 1
+   * - X's link line run on below strip D until as long as Q's (not kept)
+     - +47.1 mV
+     - +3.1 mV
+     - +20.4 mV
+   * - Commit e08958c, X's link line from strip D to strip G only
+     - +43.3 mV
+     - -0.3 mV
+     - +23.2 mV
+
+Every path's threshold still lies some 12 % of the reference differential away from the
+reference, and the paths of codes 0 to 15 and of code 16 differ by a few percent of it, so the
+step error at code 16 follows the reference pair's kick (finding S1). The loads of Y and X
+should be matched again once the replica matches the selected paths. The slice_threshold and
+slice_trim_step rows of the sign-off carry the figures at three corners.

@@ -429,7 +429,7 @@ end, and VDD leaves the top edge on Metal5.
 
 The tap ports are reached from above through the channel, which carries no Metal4 at the tap
 columns. The cell is 12.02 um wide and 62.26 um tall (749 um2 as signoff measures it, `make
-cells` on the commit that brought tap 16's loading gates on T16).
+cells` on commit e08958c).
 
 ### slice
 
@@ -451,7 +451,7 @@ the comparator's `.mag` views do not hold the kit devices that it places, and th
 | VSS | Metal1 | ring, bottom left |
 
 The slice is 13.44 um wide and 110.27 um tall (1486 um2 as signoff measures it, `make cells`
-on the commit that brought tap 16's loading gates on T16), against the 800 um2 of the plan's
+on commit e08958c), against the 800 um2 of the plan's
 area budget. It holds 217 devices (170 in the tree), 268 when every finger of the comparator
 is counted. `signoff/pending` carries the difference.
 
