@@ -394,6 +394,48 @@ its own, once the slice and the ladder are built:
 The calibration bench covers all 15 corners, so these rows run at three corners and the ratio
 at the typical corner only.
 
+The sign-off run on commit 248869a gives these figures. Slice 8 holds its threshold within
+1.7 mV at code 8, while slices 1 and 15 decide some 40 mV outside theirs, about 12 % of the
+reference differential (design review record, finding S1). Fired every 10 ns, the searches of
+slices 1 and 15 find no threshold within 1 LSB of the ideal one, so the repeated and step rows
+print 50 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, mV
+     - tt_typ
+     - ss_wcs
+     - ff_bcs
+   * - Slice 1, code 8, first firing
+     - -391.11
+     - -387.79
+     - -394.04
+   * - Slice 8, code 8, first firing
+     - 1.27
+     - 1.66
+     - 0.88
+   * - Slice 15, code 8, first firing
+     - 392.48
+     - 389.55
+     - 395.02
+   * - Slice 8, code 0, repeated (after above)
+     - -129.98
+     - -131.54
+     - -125.49
+   * - Slice 8, code 16, repeated (after below)
+     - 128.03
+     - 130.18
+     - 123.54
+
+The ideal-tap bench at tt gives a trim step ratio of 0.982. Slice 8 steps by 115.2 mV from code
+8 to 0 and by 110.9 mV from 8 to 16 on the ladder, against 117.4 mV and 112.5 mV on ideal taps,
+so the ladder is not what makes the steps too large. One bench at one corner took 690 s to
+751 s (slice_threshold, 9 first firings at 6.4 s to 8.8 s and 59 to 63 repeated firings at
+10.2 s to 11.3 s, the three corners side by side with the other benches), and 315 s
+(slice_trim_ideal at tt, 27 first firings of four slices at 11.3 s).
+
 ``tests/test_slice_bench.py`` runs the searches on stand-in slices in Python, and the script on
 the behavioural comparator wrapped in the stand-in slice of ``tests/cases/slice_stub.spice``
 (an ideal selector) with the resistor ladder of ``tests/cases/ladder_stub.spice``. A small
