@@ -31,14 +31,30 @@ set tree_gap 600
 set comparator_vdd_x 4250
 set comparator_vdd_y 8500
 
-# The tree's top edge is where its reference lines end, 0.15 um under the top of their pins
-set file [open trim_tree.pins]
-set refp [lsearch -inline -index 0 [split [string trim [read $file]] \n] REFP]
-close $file
-if {$refp eq ""} {
-    liftree::fail "trim_tree.pins holds no REFP port"
+# Port boxes that a part's script wrote, by name
+proc part_pins {part} {
+    set file [open $part.pins]
+    set lines [split [string trim [read $file]] \n]
+    close $file
+    set pins [dict create]
+    foreach line $lines {
+        dict lappend pins [lindex $line 0] [lrange $line 1 end]
+    }
+    return $pins
 }
-set tree_top [expr {[lindex $refp 5] - 150}]
+set pins [dict create comparator [part_pins comparator] trim_tree [part_pins trim_tree]]
+
+# The tree's top edge is where its reference lines end, 0.15 um under the top of their pins
+foreach name {REFP REFN VDD} {
+    if {![dict exists $pins trim_tree $name]} {
+        liftree::fail "trim_tree.pins holds no $name port"
+    }
+}
+lassign [lindex [dict get $pins trim_tree REFP] 0] - x0 - x1 y1
+set tree_top [expr {$y1 - 150}]
+set reference_x [expr {($x0 + $x1) / 2}]
+lassign [lindex [dict get $pins trim_tree VDD] 0] - x0 - x1
+set supply_x [expr {($x0 + $x1) / 2}]
 load trim_tree -silent
 lassign [liftree::cell_box] tree_x0 tree_y0 tree_x1 tree_y1
 load comparator -silent
@@ -53,43 +69,35 @@ box values [liftree::um $comparator_x0] [liftree::um $comparator_y0] [liftree::u
 getcell comparator
 box values [liftree::um $tree_x0] [liftree::um [expr {$dy + $tree_y0}]] [liftree::um $tree_x0] [liftree::um [expr {$dy + $tree_y0}]]
 getcell trim_tree
-set bottom [expr {$dy + $tree_y0}]
 
 # Substrate ring around the tree; its top side runs along the comparator's bottom ring side
-foreach side {left right bottom top} {
-    switch $side {
-        left {set box [list -$ring_half $dy [expr {-$ring_half + $ring_width}] $ring_width]}
-        right {set box [list [expr {$ring_half - $ring_width}] $dy $ring_half $ring_width]}
-        bottom {set box [list -$ring_half $dy $ring_half [expr {$dy + $ring_width}]]}
-        top {set box [list -$ring_half 0 $comparator_x0 $ring_width]}
-    }
+set margin [expr {($ring_width - 160) / 2}]
+foreach box [list [list -$ring_half $dy [expr {-$ring_half + $ring_width}] $ring_width] \
+    [list [expr {$ring_half - $ring_width}] $dy $ring_half $ring_width] \
+    [list -$ring_half $dy $ring_half [expr {$dy + $ring_width}]]] {
     lassign $box x0 y0 x1 y1
-    set margin [expr {($ring_width - 160) / 2}]
-    if {$side eq "top"} {
-        # Overlap the comparator's ring by its width, with contacts only beside it
-        foreach sign {-1 1} {
-            set outer [expr {$sign * $ring_half}]
-            set inner [expr {$sign * ($comparator_x1 - $ring_width)}]
-            set last [expr {$sign * ($comparator_x1 + 240)}]
-            liftree::rect psd [expr {min($outer, $inner)}] $y0 [expr {max($outer, $inner)}] $y1
-            liftree::rect metal1 [expr {min($outer, $inner)}] $y0 [expr {max($outer, $inner)}] $y1
-            liftree::rect psc [expr {min($outer - $sign * $margin, $last)}] [expr {$y0 + $margin}] \
-                [expr {max($outer - $sign * $margin, $last)}] [expr {$y1 - $margin}]
-        }
-        continue
-    }
     liftree::rect psd $x0 $y0 $x1 $y1
     liftree::rect metal1 $x0 $y0 $x1 $y1
     liftree::rect psc [expr {$x0 + $margin}] [expr {$y0 + $margin}] [expr {$x1 - $margin}] [expr {$y1 - $margin}]
 }
 
+# Top side: overlap the comparator's ring by its width, with contacts only beside it
+foreach sign {-1 1} {
+    set outer [expr {$sign * $ring_half}]
+    set inner [expr {$sign * ($comparator_x1 - $ring_width)}]
+    set last [expr {$sign * ($comparator_x1 + 240)}]
+    liftree::rect psd [expr {min($outer, $inner)}] 0 [expr {max($outer, $inner)}] $ring_width
+    liftree::rect metal1 [expr {min($outer, $inner)}] 0 [expr {max($outer, $inner)}] $ring_width
+    liftree::rect psc [expr {min($outer - $sign * $margin, $last)}] $margin \
+        [expr {max($outer - $sign * $margin, $last)}] [expr {$ring_width - $margin}]
+}
+
 # Reference lines on into the comparator's pins
-foreach x {-3140 3140} {
+foreach x [list -$reference_x $reference_x] {
     liftree::rect metal4 [expr {$x - 100}] [expr {-$tree_gap - 150}] [expr {$x + 100}] 150
 }
 
 # VDD from the tree's metal5 line to the comparator's n-well line
-set supply_x 5550
 set tree_vdd_top [expr {$dy + $tree_top + 150}]
 liftree::rect metal5 [expr {$supply_x - 150}] [expr {$tree_vdd_top - 300}] [expr {$supply_x + 150}] [expr {$comparator_vdd_y + 150}]
 liftree::rect metal5 [expr {$comparator_vdd_x - 150}] [expr {$comparator_vdd_y - 150}] [expr {$supply_x + 150}] [expr {$comparator_vdd_y + 150}]
@@ -105,20 +113,14 @@ foreach side {P N} {
 lappend order TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CLK OUTP OUTN READY VDD VSS
 set wanted [dict create comparator {INP INN CLK OUTP OUTN READY VDD} trim_tree [lrange $order 2 40]]
 foreach part {comparator trim_tree} offset [list 0 $dy] {
-    set file [open $part.pins]
-    set lines [split [string trim [read $file]] \n]
-    close $file
-    foreach line $lines {
-        lassign $line name layer x0 y0 x1 y1
-        if {$name ni [dict get $wanted $part]} {
-            continue
-        }
-        dict set wanted $part [lsearch -all -inline -not -exact [dict get $wanted $part] $name]
+    set missing [lmap name [dict get $wanted $part] {expr {[dict exists $pins $part $name] ? [continue] : $name}}]
+    if {[llength $missing]} {
+        liftree::fail "$part.pins holds no port [join $missing {, }]"
+    }
+    foreach name [dict get $wanted $part] {
+        lassign [lindex [dict get $pins $part $name] 0] layer x0 y0 x1 y1
         liftree::pin $name $layer $x0 [expr {$y0 + $offset}] $x1 [expr {$y1 + $offset}]
         liftree::rect $layer $x0 [expr {$y0 + $offset}] $x1 [expr {$y1 + $offset}]
-    }
-    if {[llength [dict get $wanted $part]]} {
-        liftree::fail "$part.pins holds no port [join [dict get $wanted $part] {, }]"
     }
 }
 liftree::pin VSS metal1 -$ring_half $dy [expr {-$ring_half + $ring_width}] [expr {$dy + $ring_width}]
