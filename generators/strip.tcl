@@ -4,16 +4,31 @@
 # stand in the same columns, so that a column joins the two rows on metal2 where both carry one
 # net. Gates are contacted on the outer side of each row and run to metal3 track rows there. Nets
 # that join several columns take metal3 segments in the channel between the rows. A riser is a
-# metal2 line in a wider gap between islands that joins a net's channel segment to its gate
-# tracks, or a supply segment to its tap strip. The NMOS row sits on a substrate tap strip and
-# the PMOS row under an n-well tap strip.
+# metal2 line beside the islands that joins a supply's channel segment to its tap strip. The
+# NMOS row sits on a substrate tap strip and the PMOS row under an n-well tap strip.
 
 namespace eval liftree::strip {
-    variable pitch 510
     variable track_pitch 410
-    variable gap 210
-    variable riser_gap 720
     variable level_pitch 520
+    # Base, height and flip of the strip being drawn
+    variable frame {0 0 0}
+}
+
+# Height in the drawing of a height in the strip being drawn
+proc liftree::strip::Y {y} {
+    variable frame
+    lassign $frame base height flip
+    return [expr {$flip ? $base + $height - $y : $base + $y}]
+}
+
+proc liftree::strip::draw_rect {layer x0 y0 x1 y1} {
+    set a [Y $y0]
+    set b [Y $y1]
+    liftree::rect $layer $x0 [expr {min($a, $b)}] $x1 [expr {max($a, $b)}]
+}
+
+proc liftree::strip::draw_via {kind x y} {
+    liftree::via $kind $x [Y $y]
 }
 
 # Greedy interval colouring: spans is a list of {net x0 x1} of via centres; returns net -> row.
@@ -91,12 +106,13 @@ proc liftree::strip::device {instance type finger length fingers x y gate_side} 
 }
 
 # Draw a strip. The spec holds nfinger, pfinger, length (nm), base (nm), flip (1 puts the NMOS
-# row on top), left and right (nm), name (a prefix of its instances) and islands. An island is {x columns ngates pgates}, with x the left
-# edge of its diffusion and each column a pair {nnet pnet}; a riser is {x riser net}. The
-# optional key extra maps a net to x positions that its channel segment must reach, or its
-# gate tracks where it has no channel segment, and through maps a net to x positions that all
-# its pieces must reach, for a metal4 jumper from gate track to channel to gate track. Returns a dict: height, and per net its metal3 pieces
-# {where y x0 x1} in drawn coordinates.
+# row on top), left and right (nm), name (a prefix of its instances) and islands. An island is
+# {x columns ngates pgates}, with x the left edge of its diffusion and each column a pair
+# {nnet pnet}; a riser is {x riser VSS} or {x riser VDD}. The optional key extra maps a net to x
+# positions that its channel segment must reach, or its gate tracks where it has no channel
+# segment, and through maps a net to x positions that all its pieces must reach, for a metal4
+# jumper from gate track to channel to gate track. Returns a dict: height, the drawn heights of
+# the channel's edges, and per net its metal3 pieces {where y x0 x1} in drawn coordinates.
 proc liftree::strip::draw {spec} {
     variable track_pitch
     variable level_pitch
@@ -121,6 +137,9 @@ proc liftree::strip::draw {spec} {
     foreach island $islands {
         if {[lindex $island 1] eq "riser"} {
             lassign $island x - net
+            if {$net ni {VSS VDD}} {
+                liftree::fail "riser at x = $x is on $net; a riser joins VSS or VDD to its tap strip"
+            }
             dict lappend riser_x $net $x
             continue
         }
@@ -150,7 +169,6 @@ proc liftree::strip::draw {spec} {
         }
     }
     set spans {}
-    set channel_nets {}
     # A gate-only net takes its extra positions on its gate tracks
     set gate_extra [dict filter $extra script {net x} {expr {![dict exists $parts $net]}}]
     dict for {net xs} $parts {
@@ -161,7 +179,6 @@ proc liftree::strip::draw {spec} {
         if {$net in {VSS VDD}} {
             continue
         }
-        lappend channel_nets $net
         lappend spans [list $net {*}[reach $reach]]
     }
     # Supplies take the lowest and the highest channel level, so a split column's NMOS part
@@ -222,21 +239,13 @@ proc liftree::strip::draw {spec} {
     dict for {net level} $levels {
         dict set level_y $net [expr {$n_top + 105 + $level_pitch * $level}]
     }
-
-    # Drawing in strip coordinates
-    set ::liftree::strip::frame [list $base $height $flip]
-    proc Y {y} {
-        lassign $::liftree::strip::frame base height flip
-        return [expr {$flip ? $base + $height - $y : $base + $y}]
+    set track_y [dict create]
+    foreach side {n p} {
+        dict for {net row} [dict get $gate_rows $side] {
+            dict set track_y $side $net [expr {$side eq "n" ? $n_bottom - 500 - $track_pitch * $row : $p_top + 500 + $track_pitch * $row}]
+        }
     }
-    proc draw_rect {layer x0 y0 x1 y1} {
-        set a [Y $y0]
-        set b [Y $y1]
-        liftree::rect $layer $x0 [expr {min($a, $b)}] $x1 [expr {max($a, $b)}]
-    }
-    proc draw_via {kind x y} {
-        liftree::via $kind $x [Y $y]
-    }
+    variable frame [list $base $height $flip]
 
     # Tap strips and n-well
     liftree::tap_strip psd $left [expr {min([Y 0], [Y 400])}] $right [expr {max([Y 0], [Y 400])}]
@@ -267,16 +276,14 @@ proc liftree::strip::draw {spec} {
                 liftree::element "M$name[string toupper $side]${index}_$k [lindex $drain $pick] $gate [lindex $source $pick] $body sg13_lv_$type w=[format %g [expr {$finger / 1000.0}]]u l=[format %g [expr {$length / 1000.0}]]u"
 
                 # Gate pad, via and stub out to its track row; the stub keeps 0.72 um for the metal2 area rule
-                set row [dict get $gate_rows $side $gate]
+                set track [dict get $track_y $side $gate]
                 if {$type eq "nmos"} {
                     set edge $bottom
-                    set track [expr {$n_bottom - 500 - $track_pitch * $row}]
                     draw_rect metal1 [expr {$gx - 130}] [expr {$edge - 560}] [expr {$gx + 130}] [expr {$edge - 140}]
                     draw_via via1 $gx [expr {$edge - 410}]
                     draw_rect metal2 [expr {$gx - 100}] [expr {min($track - 150, $edge - 975)}] [expr {$gx + 100}] [expr {$edge - 255}]
                 } else {
                     set edge [expr {$bottom + $finger}]
-                    set track [expr {$p_top + 500 + $track_pitch * $row}]
                     draw_rect metal1 [expr {$gx - 130}] [expr {$edge + 140}] [expr {$gx + 130}] [expr {$edge + 560}]
                     draw_via via1 $gx [expr {$edge + 410}]
                     draw_rect metal2 [expr {$gx - 100}] [expr {$edge + 255}] [expr {$gx + 100}] [expr {max($track + 150, $edge + 975)}]
@@ -292,11 +299,7 @@ proc liftree::strip::draw {spec} {
             lassign [reach [gather $net [dict get [set ${side}gate_x] $net] $riser_x $gate_extra $through]] x0 x1
             incr x0 -150
             incr x1 150
-            if {$side eq "n"} {
-                set y [expr {$n_bottom - 500 - $track_pitch * $row}]
-            } else {
-                set y [expr {$p_top + 500 + $track_pitch * $row}]
-            }
+            set y [dict get $track_y $side $net]
             draw_rect metal3 $x0 [expr {$y - 100}] $x1 [expr {$y + 100}]
             dict lappend pieces $net [list ${side}gate [Y $y] $x0 $x1]
         }
@@ -339,37 +342,21 @@ proc liftree::strip::draw {spec} {
         dict lappend pieces $net [list channel [Y $y] $x0 $x1]
     }
 
-    # Risers: supplies from their channel segment to their tap strip, signals from the NMOS
-    # gate track over the channel to the PMOS gate track
+    # Risers from each supply's channel segment to its tap strip
     dict for {net xs} $riser_x {
         foreach x $xs {
-            switch $net {
-                VSS {
-                    set low 200
-                    set high [expr {[dict get $level_y VSS] + 150}]
-                    draw_via via1 $x 200
-                }
-                VDD {
-                    set low [expr {[dict get $level_y VDD] - 150}]
-                    set high [expr {$tap_bottom + 200}]
-                    draw_via via1 $x [expr {$tap_bottom + 200}]
-                }
-                default {
-                    set low [expr {[dict exists $gate_rows n $net] ? $n_bottom - 650 - $track_pitch * [dict get $gate_rows n $net] : [dict get $level_y $net] - 150}]
-                    set high [expr {[dict exists $gate_rows p $net] ? $p_top + 650 + $track_pitch * [dict get $gate_rows p $net] : [dict get $level_y $net] + 150}]
-                    foreach side {n p} {
-                        if {[dict exists $gate_rows $side $net]} {
-                            set row [dict get $gate_rows $side $net]
-                            draw_via via2 $x [expr {$side eq "n" ? $n_bottom - 500 - $track_pitch * $row : $p_top + 500 + $track_pitch * $row}]
-                        }
-                    }
-                }
+            if {$net eq "VSS"} {
+                set low 200
+                set high [expr {[dict get $level_y VSS] + 150}]
+                draw_via via1 $x 200
+            } else {
+                set low [expr {[dict get $level_y VDD] - 150}]
+                set high [expr {$tap_bottom + 200}]
+                draw_via via1 $x [expr {$tap_bottom + 200}]
             }
-            if {[dict exists $levels $net]} {
-                draw_via via2 $x [dict get $level_y $net]
-            }
+            draw_via via2 $x [dict get $level_y $net]
             draw_rect metal2 [expr {$x - 100}] $low [expr {$x + 100}] $high
         }
     }
-    return [dict create height $height pieces $pieces channel [list [Y $n_top] [Y $p_bottom]] counts [list $n_rows $level_count $p_rows]]
+    return [dict create height $height pieces $pieces channel [list [Y $n_top] [Y $p_bottom]]]
 }

@@ -131,6 +131,7 @@ def test_strip_joins_and_packs(tmp_path):
     ("{300 {{A A} {B B}} {S0 S1} {SB0 SB1}}", "has 2 columns for 2 gates"),
     ("{300 {{A VSS} {B B}} {G} {G}}", "would take VSS down to the lowest channel level"),
     ("{300 {{VDD A} {B B} {A A}} {G H} {G H}}", "but VDD took the higher channel level"),
+    ("{300 {{A A} {B B}} {G} {G}} {1500 riser A}", "a riser joins VSS or VDD to its tap strip"),
 ])
 def test_strip_refuses_a_bad_island(islands, message, tmp_path):
     result = strip(f"{BASE} islands {{{islands}}}", tmp_path)
