@@ -331,32 +331,29 @@ def measure_steps(bench):
     return results
 
 
-def threshold_bench(slices=SLICES):
+# Run the searches of one session, then report its firings and print every threshold
+def run_session(places, title, measure):
     started = time.monotonic()
-    bench = open_bench([Place(k) for k in slices], "slices")
+    bench = open_bench(places, title)
     try:
-        results = measure_thresholds(bench)
+        results = measure(bench)
     finally:
         bench.close()
         report_time(bench, started)
-
     print_thresholds(results)
+    return results
+
+
+def threshold_bench(slices=SLICES):
+    results = run_session([Place(k) for k in slices], "slices", measure_thresholds)
     for name, value, cases in threshold_figures(results, slices):
         print_failed(name, value, FAILED_ERROR, cases)
         print(f"{name} = {value:.4f}")
 
 
 def ideal_bench(slices=IDEAL_SLICES):
-    started = time.monotonic()
     places = [Place(k) for k in slices] + [Place(k, "ideal") for k in slices]
-    bench = open_bench(places, "ideal_taps")
-    try:
-        results = measure_steps(bench)
-    finally:
-        bench.close()
-        report_time(bench, started)
-
-    print_thresholds(results)
+    results = run_session(places, "ideal_taps", measure_steps)
     ratio = step_ratio(results, slices)
     print_failed("trim_step_ratio", ratio, FAILED_RATIO, results.values())
     print(f"trim_step_ratio = {ratio:.4f}")
