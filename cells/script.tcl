@@ -10,9 +10,7 @@ proc liftree::script_begin {cell suffixes} {
     }
     set out [file normalize $env(LIFTREE_OUT)]
     file delete -force {*}[lmap suffix $suffixes {file join $out $cell$suffix}]
-    if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
-        fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
-    }
+    require_kit $env(LIFTREE_RCFILE)
     return $out
 }
 

@@ -14,6 +14,13 @@ proc liftree::fail {message} {
     exit 1
 }
 
+# Refuse any technology but the kit's; Magic falls back to another when the kit's files are missing
+proc liftree::require_kit {rcfile} {
+    if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
+        fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $rcfile is missing or did not load"
+    }
+}
+
 # Convert nm to the micron strings Magic takes
 proc liftree::um {nm} {
     return [format %.3f [expr {$nm / 1000.0}]]

@@ -24,9 +24,7 @@ foreach {what name} [list "cell name" $cell "generator name" $liftree::generator
 liftree::remove_outputs $out $cell
 
 # Refuse any technology but the kit's
-if {[tech name] ne "ihp-sg13g2" || ![namespace exists ::sg13g2]} {
-    liftree::fail "technology '[tech name]' is loaded, not ihp-sg13g2: the kit's file $env(LIFTREE_RCFILE) is missing or did not load"
-}
+liftree::require_kit $env(LIFTREE_RCFILE)
 
 set source [file join $here $liftree::generator.tcl]
 if {![file exists $source]} {
