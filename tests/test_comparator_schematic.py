@@ -21,7 +21,8 @@ def micron(text):
 
 
 def read_netlist(text, prefix):
-    """Return the .subckt ports and {name: (d, g, s, b, model, w, l, ng)}, each name without its prefix."""
+    """Return the .subckt ports and {name: (d, g, s, b, model, w, l, ng)}, each name without its prefix.
+    A capacitor is (top, bottom, model, w, l)."""
     ports = None
     devices = {}
     for line in text.splitlines():
@@ -33,7 +34,11 @@ def read_netlist(text, prefix):
             continue
         if words[0].lower().startswith("."):
             continue
-        assert words[0].startswith(prefix), f"unexpected element {line}"
+        assert words[0][0] in (prefix, "C" if prefix == "M" else prefix), f"unexpected element {line}"
+        if "cap_cmim" in words[1:4]:
+            values = dict(word.split("=", 1) for word in words[4:])
+            devices[words[0][1:]] = (*words[1:4], micron(values["w"]), micron(values["l"]))
+            continue
         values = dict(word.split("=", 1) for word in words[6:])
         devices[words[0][1:]] = (*words[1:6], micron(values["w"]), micron(values["l"]),
                                  int(values.get("ng", "1")))
@@ -42,7 +47,12 @@ def read_netlist(text, prefix):
 
 def width_totals(devices):
     totals = Counter()
-    for drain, gate, source, body, model, width, length, _ in devices.values():
+    for device in devices.values():
+        if len(device) == 5:
+            top, bottom, model, width, length = device
+            totals[(model, top, bottom, length)] += width
+            continue
+        drain, gate, source, body, model, width, length, _ = device
         totals[(model, drain, gate, source, body, length)] += width
     return {key: round(value, 6) for key, value in totals.items()}
 
@@ -98,7 +108,8 @@ def test_width_totals_match_reference(built, reference):
 @pytest.mark.parametrize("edit", [
     lambda line: line.replace("w=6u", "w=6.5u", 1) if line.startswith("MM1 ") else line,
     lambda line: line.replace("MM5 QN QP XP", "MM5 QN QP XN") if line.startswith("MM5 ") else line,
-    lambda line: "" if line.startswith("MR3NDP ") else line,
+    lambda line: "" if line.startswith("MHRNP ") else line,
+    lambda line: line.replace("l=6.4u", "l=6.5u") if line.startswith("CCHRN2 ") else line,
 ])
 def test_comparison_sees_a_changed_device(built, reference, edit):
     text = "\n".join(edit(line) for line in built.read_text().splitlines())
@@ -110,9 +121,9 @@ def test_netgen_matches_reference(built, tmp_path):
     assert shutil.which("netgen"), "netgen is not on PATH"
     assert NETGEN_SETUP.is_file(), f"no netgen setup at {NETGEN_SETUP}"
 
-    # Give the reference MOS elements instead of subcircuit calls, as the netlist has
+    # Give the reference MOS and capacitor elements instead of subcircuit calls, as the netlist has
     mos_reference = tmp_path / "reference.spice"
-    mos_reference.write_text("".join("M" + line[1:] if line.startswith("X") else line
+    mos_reference.write_text("".join(("C" if "cap_cmim" in line else "M") + line[1:] if line.startswith("X") else line
                                      for line in REFERENCE.read_text().splitlines(keepends=True)))
     report = tmp_path / "netgen.out"
     print("netgen lvs", built, mos_reference)
@@ -142,7 +153,7 @@ def garble_pin(text):
 
 
 def garble_wire(text):
-    return "\n".join(line for line in text.splitlines() if not line.startswith("N -140 250 -140 330 ")) + "\n"
+    return "\n".join(line for line in text.splitlines() if not line.startswith("N 1420 -790 1420 -820 ")) + "\n"
 
 
 def garble_empty(text):
