@@ -19,7 +19,7 @@ C {iopin.sym} -1800 -550 0 1 {name=p10 lab=VSS}
 T {clock inverters and switch drive} -1500 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 -760 0 0 {name=C1N
 l=0.13u
-w=0.3u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -34,7 +34,7 @@ N -1380 -760 -1340 -760 {}
 C {lab_pin.sym} -1340 -760 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1240 -760 0 0 {name=C1P
 l=0.13u
-w=0.6u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -49,7 +49,7 @@ N -1220 -760 -1180 -760 {}
 C {lab_pin.sym} -1180 -760 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1080 -760 0 0 {name=C2N
 l=0.13u
-w=0.6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -64,7 +64,7 @@ N -1060 -760 -1020 -760 {}
 C {lab_pin.sym} -1020 -760 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -920 -760 0 0 {name=C2P
 l=0.13u
-w=1.2u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -170,7 +170,7 @@ C {lab_pin.sym} -1180 -360 0 1 {name=l50 sig_type=std_logic lab=VDD}
 T {sampling switches} -800 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -760 0 0 {name=HPN
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -185,7 +185,7 @@ N -680 -760 -640 -760 {}
 C {lab_pin.sym} -640 -760 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -540 -760 0 0 {name=HPP
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -200,7 +200,7 @@ N -520 -760 -480 -760 {}
 C {lab_pin.sym} -480 -760 0 1 {name=l58 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 -760 0 0 {name=HNN
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -215,7 +215,7 @@ N -360 -760 -320 -760 {}
 C {lab_pin.sym} -320 -760 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -760 0 0 {name=HNP
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -230,7 +230,7 @@ N -200 -760 -160 -760 {}
 C {lab_pin.sym} -160 -760 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 -560 0 0 {name=HRPN
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -245,7 +245,7 @@ N -680 -560 -640 -560 {}
 C {lab_pin.sym} -640 -560 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -540 -560 0 0 {name=HRPP
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -260,7 +260,7 @@ N -520 -560 -480 -560 {}
 C {lab_pin.sym} -480 -560 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -380 -560 0 0 {name=HRNN
 l=0.13u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -275,7 +275,7 @@ N -360 -560 -320 -560 {}
 C {lab_pin.sym} -320 -560 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -220 -560 0 0 {name=HRNP
 l=0.13u
-w=0.6u
+w=1.2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -292,7 +292,7 @@ T {hold capacitors} -100 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -760 0 0 {name=CHP1
 model=cap_cmim
 w=2u
-l=6.4u
+l=5u
 m=1
 spiceprefix=X}
 N 0 -790 0 -820 {}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 0 -700 0 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 160 -760 0 0 {name=CHP2
 model=cap_cmim
 w=2u
-l=6.4u
+l=5u
 m=1
 spiceprefix=X}
 N 160 -790 160 -820 {}
@@ -312,7 +312,7 @@ C {lab_pin.sym} 160 -700 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 -760 0 0 {name=CHN1
 model=cap_cmim
 w=2u
-l=6.4u
+l=5u
 m=1
 spiceprefix=X}
 N 320 -790 320 -820 {}
@@ -322,7 +322,7 @@ C {lab_pin.sym} 320 -700 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 480 -760 0 0 {name=CHN2
 model=cap_cmim
 w=2u
-l=6.4u
+l=5u
 m=1
 spiceprefix=X}
 N 480 -790 480 -820 {}
@@ -332,7 +332,7 @@ C {lab_pin.sym} 480 -700 0 0 {name=l90 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 -560 0 0 {name=CHRP1
 model=cap_cmim
 w=2u
-l=6.4u
+l=5u
 m=1
 spiceprefix=X}
 N 0 -590 0 -620 {}
@@ -342,7 +342,7 @@ C {lab_pin.sym} 0 -500 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 160 -560 0 0 {name=CHRP2
 model=cap_cmim
 w=2u
-l=6.4u
+l=5u
 m=1
 spiceprefix=X}
 N 160 -590 160 -620 {}
@@ -352,7 +352,7 @@ C {lab_pin.sym} 160 -500 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 320 -560 0 0 {name=CHRN1
 model=cap_cmim
 w=2u
-l=6.4u
+l=5u
 m=1
 spiceprefix=X}
 N 320 -590 320 -620 {}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 320 -500 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 480 -560 0 0 {name=CHRN2
 model=cap_cmim
 w=2u
-l=6.4u
+l=5u
 m=1
 spiceprefix=X}
 N 480 -590 480 -620 {}
@@ -386,8 +386,8 @@ C {lab_pin.sym} 720 -700 0 0 {name=l101 sig_type=std_logic lab=VSS}
 N 720 -760 760 -760 {}
 C {lab_pin.sym} 760 -760 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 -760 0 0 {name=M1
-l=0.2u
-w=6u
+l=0.3u
+w=5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -401,8 +401,8 @@ C {lab_pin.sym} 880 -700 0 0 {name=l105 sig_type=std_logic lab=TAIL}
 N 880 -760 920 -760 {}
 C {lab_pin.sym} 920 -760 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -760 0 0 {name=M2
-l=0.2u
-w=6u
+l=0.3u
+w=5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -416,8 +416,8 @@ C {lab_pin.sym} 1040 -700 0 0 {name=l109 sig_type=std_logic lab=TAIL}
 N 1040 -760 1080 -760 {}
 C {lab_pin.sym} 1080 -760 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -760 0 0 {name=M3
-l=0.2u
-w=6u
+l=0.3u
+w=5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -431,8 +431,8 @@ C {lab_pin.sym} 1200 -700 0 0 {name=l113 sig_type=std_logic lab=TAIL}
 N 1200 -760 1240 -760 {}
 C {lab_pin.sym} 1240 -760 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -560 0 0 {name=M4
-l=0.2u
-w=6u
+l=0.3u
+w=5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -448,7 +448,7 @@ C {lab_pin.sym} 760 -560 0 1 {name=l118 sig_type=std_logic lab=VSS}
 T {latch and reset switches} 1300 -880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -760 0 0 {name=M5
 l=0.13u
-w=2u
+w=1.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -463,7 +463,7 @@ N 1420 -760 1460 -760 {}
 C {lab_pin.sym} 1460 -760 0 1 {name=l122 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -760 0 0 {name=M6
 l=0.13u
-w=2u
+w=1.4u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -478,7 +478,7 @@ N 1580 -760 1620 -760 {}
 C {lab_pin.sym} 1620 -760 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -760 0 0 {name=M7
 l=0.13u
-w=1u
+w=0.6u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -493,7 +493,7 @@ N 1740 -760 1780 -760 {}
 C {lab_pin.sym} 1780 -760 0 1 {name=l130 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -760 0 0 {name=M8
 l=0.13u
-w=1u
+w=0.6u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -508,7 +508,7 @@ N 1900 -760 1940 -760 {}
 C {lab_pin.sym} 1940 -760 0 1 {name=l134 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -560 0 0 {name=MR1
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -523,7 +523,7 @@ N 1420 -560 1460 -560 {}
 C {lab_pin.sym} 1460 -560 0 1 {name=l138 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -560 0 0 {name=MR2
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -538,7 +538,7 @@ N 1580 -560 1620 -560 {}
 C {lab_pin.sym} 1620 -560 0 1 {name=l142 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -560 0 0 {name=MR3
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -553,7 +553,7 @@ N 1740 -560 1780 -560 {}
 C {lab_pin.sym} 1780 -560 0 1 {name=l146 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 -560 0 0 {name=MR4
 l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -10,23 +10,24 @@ PORTS = [("INP", "ipin"), ("INN", "ipin"), ("REFP", "ipin"), ("REFN", "ipin"), (
          ("OUTP", "opin"), ("OUTN", "opin"), ("READY", "opin"), ("VDD", "iopin"), ("VSS", "iopin")]
 
 # Sizes in um
-INPUT_W, INPUT_L, INPUT_FINGERS = 6.0, 0.2, 4
+INPUT_W, INPUT_L, INPUT_FINGERS = 5.0, 0.3, 4
 TAIL_W, TAIL_FINGERS = 4.0, 4
-LATCH_NMOS_W, LATCH_PMOS_W, LATCH_FINGERS = 2.0, 1.0, 2
-RESET_W = 0.5
+LATCH_NMOS_W, LATCH_PMOS_W, LATCH_FINGERS = 1.4, 0.6, 2
+RESET_W = 0.3
 INVERTER_NMOS_W, INVERTER_PMOS_W = 0.6, 1.2
 LOGIC_NMOS_W, LOGIC_PMOS_W = 0.3, 0.6
-TAIL_DRIVER_NMOS_W, TAIL_DRIVER_PMOS_W = 0.6, 1.2
-SWITCH_NMOS_W, SWITCH_PMOS_W = 0.3, 0.6
-HOLD_W, HOLD_L = 2.0, 6.4
+CLOCK_NMOS_W, CLOCK_PMOS_W = 0.45, 0.9
+TAIL_DRIVER_NMOS_W, TAIL_DRIVER_PMOS_W = 0.8, 1.6
+SWITCH_NMOS_W, SWITCH_PMOS_W = 0.6, 1.2
+HOLD_W, HOLD_L = 2.0, 5.0
 L = 0.13
 
 # Groups of devices: title, then (name, model, drain, gate, source, body, w, l, fingers);
 # a capacitor is (name, "cap_cmim", top, bottom, w, l)
 GROUPS = [
     ("clock inverters and switch drive", [
-        ("C1N", "nmos", "CLKB", "CLK", "VSS", "VSS", LOGIC_NMOS_W, L, 1),
-        ("C1P", "pmos", "CLKB", "CLK", "VDD", "VDD", LOGIC_PMOS_W, L, 1),
+        ("C1N", "nmos", "CLKB", "CLK", "VSS", "VSS", CLOCK_NMOS_W, L, 1),
+        ("C1P", "pmos", "CLKB", "CLK", "VDD", "VDD", CLOCK_PMOS_W, L, 1),
         ("C2N", "nmos", "TCLK", "CLKB", "VSS", "VSS", TAIL_DRIVER_NMOS_W, L, 1),
         ("C2P", "pmos", "TCLK", "CLKB", "VDD", "VDD", TAIL_DRIVER_PMOS_W, L, 1),
         ("S1N", "nmos", "SW", "CLK", "VSS", "VSS", LOGIC_NMOS_W, L, 1),
