@@ -1,21 +1,23 @@
 Design review
 =============
 
-This record covers the design review of the plan for the 4-bit binary-search sub-ADC
+This record covers the design reviews of the plan for the 4-bit binary-search sub-ADC
 ``bsadc`` (liftree architecture) against the locked specification (liftree sub-ADC
-specification, SG13G2 at 1.2 V). The review took in ordinary operation, limits, errors and
-mode changes, and the budgets of the comparator tree, the reference ladder with its trim, the
-layout generators and the CI load. Of the sub-ADC, only the layout primitives are built so far.
-Most findings will therefore be checked by benches and fault entries that later steps of the
-plan, section Order of work, will build. Until its check exists, a finding stands as a row of
-``signoff/pending`` with a key that starts with ``liftree-own:``.
+specification, SG13G2 at 1.2 V). The first review took in ordinary operation, limits, errors
+and mode changes, and the budgets of the comparator tree, the reference ladder with its trim,
+the layout generators and the CI load. Of the sub-ADC, the layout primitives, the comparator,
+the trim tree, the slice and the ladder are built so far. The boost string, the logic and the
+``bsadc`` layout are not, so many findings will be checked by benches and fault entries that
+later steps of the plan, section Order of work, will build. Until its check exists, a finding
+stands as a row of ``signoff/pending`` with a key that starts with ``liftree-own:``.
 
 Findings of the first review
 ----------------------------
 
 The table lists the nine findings of the first design review (Design review of the liftree
-plan). The plan carries each fix that the table names. In the last column, "step" refers to
-the plan, section Order of work.
+plan). The plan carried each fix that the table names until the fourth review replaced the
+signal replica of finding 1 with sampled gates (finding 15 below). In the last column, "step"
+refers to the plan, section Order of work.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +235,8 @@ The comparator, its benches and two schematic studies now cover findings 1 and 9
 the comparator alone can. The sign-off benches run on the extracted cell at all 15 corners,
 and ``--schematic`` runs them on the xschem netlist. The studies in
 ``benches/comparator_study.py`` run on the schematic device list with the reference paths of
-the benches, at 1.2 V and 27 C.
+the benches, at 1.2 V and 27 C. These runs are of the first comparator, with the signal
+replica, which the fourth review replaced.
 
 .. list-table::
    :header-rows: 1
@@ -274,15 +277,15 @@ Both results change what the later steps must do.
    * - No.
      - Finding
      - Evidence
-     - Consequence for the plan, for the lead to decide
+     - Consequence for the plan
    * - C1
      - The replica cancels the kick only when its wiring matches the reference path to about
        0.2 fF.
      - The kick study above: 1 fF moves the threshold at 350 mV by 30 mV, 0.6 LSB. On the
        extracted comparator the four gate lines are matched within 0.12 fF, but the replica's
        inner nodes carry less junction area than the bench's reference path, whose off
-       branches are separate devices. In a study on the extracted netlist (the comparator
-       layout section of the user guide), 5 fF more on each inner node of the replica brought
+       branches are separate devices. In a study on the extracted netlist (Layout passes
+       of the first comparator, below), 5 fF more on each inner node of the replica brought
        the errors at 150 mV and 350 mV from 8.4 mV and 14.9 mV to 0.84 mV and 1.81 mV at tt.
      - In the slice (step 4) the wiring of each trim tree's selected path, up to the
        comparator pins, and the replica's wiring must be drawn as copies of each other. The
@@ -323,6 +326,103 @@ Both results change what the later steps must do.
 
 The plan itself is unchanged by this step. A change that answers C1 to C4 changes the
 architecture and needs its own design review.
+
+Layout passes of the first comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the layout passes of the first comparator, the one with the signal
+replica, up to the sign-off run on commit cebda1d. The extracted wiring capacitance of each net,
+summed over every capacitor on it, comes from ``make cells`` and
+``signoff extract signoff/liftree.toml comparator`` on commit aef7ff4. The N side of the replica
+carries the same figures as the P side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Net
+     - C, fF
+     - Net
+     - C, fF
+   * - INPI
+     - 11.05
+     - INNI
+     - 10.97
+   * - REFP
+     - 10.98
+     - REFN
+     - 10.93
+   * - XP
+     - 22.31
+     - XN
+     - 22.32
+   * - QP
+     - 22.91
+     - QN
+     - 22.19
+   * - OUTP
+     - 14.80
+     - OUTN
+     - 16.34
+   * - TAIL
+     - 19.56
+     - R1P, R2P
+     - 4.80, 6.94
+
+No net among CLK, READY, OUTP, OUTN, QP, QN, NR and NS couples more than 0.02 fF into any of the
+four gate nets, and TAIL couples 0.35 fF into each of them. XP and XN couple to the gates of
+their own side through the pair cells: XP to INPI 0.39 fF and to REFN 0.33 fF, XN to REFP
+0.39 fF and to INNI 0.35 fF. The cross terms are 0.03 fF to 0.07 fF. Most of the replica's own
+wiring sits between neighbouring columns. R1P couples 2.82 fF and R2P 2.11 fF into INP, R1P and
+R2P 0.82 fF into each other, and R2P 1.76 fF into R2N, whose column runs beside it through the
+PMOS rows. R2P couples 0.80 fF into INPI, mostly across the stage 3 switch's own columns, and
+R1P 0.03 fF.
+
+The sign-off run on commit cebda1d (``signoff run signoff/liftree.toml``, rows
+``comparator_threshold_error_*`` and ``comparator_repeat_difference_*``) gives these threshold
+errors at three of its corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 18 30
+
+   * - Corner
+     - REFP - REFN = 0, mV
+     - 150 mV, mV
+     - 350 mV, mV
+     - Repeated firings differ by, mV
+   * - tt_typ
+     - 1.57
+     - 8.42
+     - 14.94
+     - 0.10 to 0.31
+   * - ss_typ
+     - 2.59
+     - 9.65
+     - 13.89
+     - 0.31 to 1.35
+   * - ff_typ
+     - 1.37
+     - 7.82
+     - 16.11
+     - 0.10
+
+The thresholds lie above the reference at every step. In a study on commit aef7ff4,
+``python3 benches/comparator_search.py threshold`` was run at tt on copies of the netlist that
+the bench simulated, with capacitors to VSS added. With 3 fF more on each of R1P, R2P, R1N and
+R2N the errors at 0, 150 and 350 mV came to 1.57, 3.36 and 6.28 mV, and with 5 fF more to 1.46,
+0.84 and 1.81 mV. Taking all of the replica's own wiring off instead, with its couplings into
+INPI and INNI kept as capacitance to VSS, gave 1.76, 11.23 and 17.29 mV. The reference path of
+the bench holds five separate devices with their full junctions on each internal node, where
+the replica shares diffusions and has 35 % less junction area on R1 and 18 % less on R2.
+
+The timing bench (``signoff sim signoff/liftree.toml comparator_timing --corner tt_typ``) on
+commit aef7ff4 gives a decision with 25 mV overdrive in 0.68 ns to 0.70 ns, against 0.60 ns to
+0.62 ns on commit 2facd80. The gate nets carry 8.4 fF less wiring than before, so the kick moves
+them further. Run in ngspice on a copy of the bench's deck, the same netlist with 8 fF more on
+each gate net decides in 0.60 ns to 0.62 ns again. The threshold bench on that netlist gives
+1.18, 6.67 and 10.64 mV, and with 5 fF more on each replica node as well 1.18, 2.78 and
+3.55 mV. CLK couples 2.6 fF into QN and 2.2 fF into QP.
 
 Review of the trim tree and slice step
 --------------------------------------
@@ -541,8 +641,8 @@ The following cases held:
 - The trees and replicas hold 2,670 devices for 15 slices (154 a tree, 24 a replica), about the
   2,700 that the plan's Simulation cost section counts.
 
-The design, the limits and ``signoff/pending`` are unchanged by this review. The rows for S1
-to S5 are for the lead to enter.
+The design, the limits and ``signoff/pending`` were unchanged by this review. S1 to S5 were
+entered in ``signoff/pending`` afterwards, each as a row of its own.
 
 Recheck of S2 on commit 334be3b
 -------------------------------

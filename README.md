@@ -308,52 +308,9 @@ the schematic's roles INPI and REFP both belong to the A side. A track of the pa
 A gate more than its B gate, and this way the excess reaches the two pairs in opposite senses.
 The clock runs on two mirrored lines, and the reset row's clock track faces the n-well ring.
 
-The table gives the extracted wiring capacitance, summed over every capacitor on a net, from
-`make cells` and `signoff extract signoff/liftree.toml comparator` on commit aef7ff4. The N side
-of the replica carries the same figures as the P side.
-
-| Net | C, fF | Net | C, fF |
-|---|---|---|---|
-| INPI | 11.05 | INNI | 10.97 |
-| REFP | 10.98 | REFN | 10.93 |
-| XP | 22.31 | XN | 22.32 |
-| QP | 22.91 | QN | 22.19 |
-| OUTP | 14.80 | OUTN | 16.34 |
-| TAIL | 19.56 | R1P, R2P | 4.80, 6.94 |
-
-No net among CLK, READY, OUTP, OUTN, QP, QN, NR and NS couples more than 0.02 fF into any of the
-four gate nets, and TAIL couples 0.35 fF into each of them. XP and XN couple to the gates of
-their own side through the pair cells: XP to INPI 0.39 fF and to REFN 0.33 fF, XN to REFP
-0.39 fF and to INNI 0.35 fF. The cross terms are 0.03 fF to 0.07 fF. Most of the replica's own
-wiring sits between neighbouring columns: R1P couples 2.82 fF and R2P 2.11 fF into INP, R1P and
-R2P 0.82 fF into each other, and R2P 1.76 fF into R2N, whose column runs beside it through the
-PMOS rows. R2P couples 0.80 fF into INPI, mostly across the stage 3 switch's own columns, and R1P
-0.03 fF.
-
-The sign-off run on commit cebda1d gives these threshold errors, in mV, at three of its corners.
-
-| Corner | REFP - REFN = 0 | 150 mV | 350 mV | Repeated firings differ by |
-|---|---|---|---|---|
-| tt_typ | 1.57 | 8.42 | 14.94 | 0.10 to 0.31 |
-| ss_typ | 2.59 | 9.65 | 13.89 | 0.31 to 1.35 |
-| ff_typ | 1.37 | 7.82 | 16.11 | 0.10 |
-
-The thresholds lie above the reference at every step. In a study on commit aef7ff4,
-`python3 benches/comparator_search.py threshold` was run at tt on copies of the netlist that the
-bench simulated, with capacitors to VSS added. 3 fF more on each of R1P, R2P, R1N and R2N
-brought the errors to 1.57, 3.36 and 6.28 mV, and 5 fF more to 1.46, 0.84 and 1.81 mV. Taking all of the replica's
-own wiring off instead (its couplings into INPI and INNI kept as capacitance to VSS) gave 1.76,
-11.23 and 17.29 mV. The reference path of the bench holds five separate devices with their full
-junctions on each internal node, where the replica shares diffusions and has 35% less junction
-area on R1 and 18% less on R2.
-
-The timing bench (`signoff sim signoff/liftree.toml comparator_timing --corner tt_typ`) on
-commit aef7ff4 gives a decision with 25 mV overdrive in 0.68 ns to 0.70 ns, against 0.60 ns to
-0.62 ns on commit 2facd80. The gate nets carry 8.4 fF less wiring than before, so the kickback
-moves them further. Run in ngspice on a copy of the bench's deck, the same netlist with 8 fF
-more on each gate net decides in 0.60 ns to 0.62 ns again. The threshold bench on that netlist
-gives 1.18, 6.67 and 10.64 mV, and with 5 fF more on each replica node as well 1.18, 2.78 and
-3.55 mV. CLK couples 2.6 fF into QN and 2.2 fF into QP.
+The extracted wiring capacitance, the threshold errors and the timing of the cell's layout
+passes are kept with the commits and commands that made them in the design review record,
+section Runs of the comparator step.
 
 | Port | Layer | Where |
 |---|---|---|
