@@ -777,3 +777,173 @@ reference, and the paths of codes 0 to 15 and of code 16 differ by a few percent
 step error at code 16 follows the reference pair's kick (finding S1). The loads of Y and X
 should be matched again once the replica matches the selected paths. The slice_threshold and
 slice_trim_step rows of the sign-off carry the figures at three corners.
+
+Findings of the fourth review
+-----------------------------
+
+The comparator step and the trim tree and slice step measured the plan's comparator for the
+first time (sections Runs of the comparator step and Review of the trim tree and slice step
+above). Extracted, it decided in 697 ps at tt and 1273 ps at ss against the budget's 258 ps,
+and it took 290 fJ against the budget's 60 fJ. In the slice its threshold lay about
+12 % of the reference differential away from the reference, because the trim paths carry more
+wiring than the replica. Three schematic studies then looked for the cause and a fix, with the
+project's comparator device list and bench paths, ideal sources and nominal models at tt and ss,
+1.2 V and 27 C. They gave findings 14 to 16 (Design review of the liftree plan, section Fourth
+review).
+
+The fixes for findings 14 to 16 changed the architecture, so the revised plan was reviewed once
+more, independently of the work on the fixes. That review had the requirements, the plan and the
+three studies, and it worked by reading and with short schematic decks at 1.2 V and 27 C with
+ideal sources and capacitors. It showed five faults, findings 17 to 21. The plan carries the fix
+of every finding in the table. As before, "step" refers to the plan, section Order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 14 24 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 14
+     - A reset that lasts only as long as the TRIG pulse leaves every gate short of recovery
+     - The comparator with its replica and the bench paths was clocked as the tree clocks it,
+       low for 0.5 ns and high for 9.5 ns. At 350 mV the repeated threshold moved by +78 mV
+       at tt and +62 mV at ss. At 0 mV the thresholds after an "above" and after a "below"
+       decision differed by 6.8 mV at tt and 59.8 mV at ss. With the 50 % clock of the
+       project's benches, or with 7 ns of reset, the same comparator held within 0.6 mV.
+     - Breaks ``threshold_error`` and ``conversion_codes`` in the block, while every
+       comparator and slice bench passes.
+     - The tree resets itself once the code is captured (DONE latch, capture flip-flops,
+       READY from DONE), so every comparator sits in reset for at least 6.5 ns before it
+       fires. Benches fire comparators and slices in the block's timing: clock high for
+       3.5 ns and low for 6.5 ns in every 10 ns, with the input moving when the clock falls.
+     - The comparator threshold rows at 0, 150 and 350 mV
+       (``comparator_threshold_error_*`` and ``comparator_repeat_difference_*``, bench
+       ``comparator_threshold``) and the slice rows (bench ``slice_threshold``), both fired
+       in the block's timing (step 3). The self-reset logic and ``conversion_codes`` come
+       with the logic and the full block (step 5), and the consistency run of the tree
+       against the slice bench with steps 4 and 5.
+   * - 15
+     - The replica equalises the kicks only while it matches the trim path to about 0.2 fF,
+       and it slows the decision
+     - With 1 fF more on the replica's output, the threshold at 350 mV moved by 30 mV. The
+       slice's trim paths carry 2 fF to 6 fF more than the replica, and in the slice the
+       threshold at code 8 lay 40 mV to 45 mV off at comparators 1 and 15. The replica's
+       high impedance lets the kick pull the gates down, so the schematic decided in 689 ps
+       at ss. Without the replica, with the signal gate behind 1 kOhm and the reference
+       behind the trim path, the threshold at 350 mV was 83 % to 92 % off. Hold capacitors
+       on the reference gates alone left 10 % to 71 %, and with 150 fF on them the reference
+       took 31 ns to settle.
+     - Breaks ``threshold_error``, ``trim_range`` and ``trigger_to_ready``.
+     - Every gate is sampled. Each of the four gates has an identical isolation switch (a
+       transmission gate) and an equal MIM hold capacitor C_H of about 40 fF. The switches
+       are open from the rising clock edge until 250 ps after the tail turns off. The replica
+       is removed, and the trim paths need no load matching.
+     - The sampled comparator of the comparator step (step 3) with its threshold rows at 0,
+       150 and 350 mV, the slice rows, and the calibration bench (step 4).
+   * - 16
+     - Check of the sampled gates of finding 15
+     - Sampled gates with switches of 1.0 um / 2.0 um, the reference through the bench's trim
+       path and 5 kOhm, the signal through 1 kOhm, 3 ns of evaluation and 7 ns of reset. At 0,
+       150 and 350 mV, at tt and ss and for C_H of 25, 50 and 100 fF, the thresholds lay within
+       1.75 mV of the reference, and repeated firing within 1.7 mV of the first. The decision at
+       25 mV took 203 / 335 ps at tt / ss with 25 fF and 169 / 250 ps with 50 fF. A firing took
+       126 fJ to 140 fJ, of which 42 fJ is the drive of the ideal clock. A C_H 1 % larger on one
+       gate moved the threshold at 350 mV by 0.9 mV to 1.5 mV. With 15 comparators on a 1 kOhm
+       input, the input settled to 3 mV in 3.0 ns (25 fF) and 5.5 ns (50 fF) at ss, and a
+       reference gate from 0 V in 9.3 ns and 14.6 ns. With the tree's 0.5 ns reset the same
+       comparator failed by 80 mV and more.
+     - None on its own. The fix of finding 15 holds only together with the self-reset of
+       finding 14.
+     - C_H of about 40 fF, and the switches and the tail sized down to cut the 42 fJ of clock
+       drive. The comparator step fixes both from the extracted cell.
+     - The comparator rows on the extracted cell in the comparator step (step 3): decision,
+       energy, thresholds and offset, with C_H chosen from the extracted cell. The new bench
+       ``comparator_settling`` adds the rows ``comparator_input_settling`` (the input to
+       within 3 mV at ss, with the gate loads of 15 comparators on 1 kOhm, at most 5 ns) and
+       ``comparator_reference_settling`` (a reference gate from 0 V through the trim path, at
+       most 15 ns).
+   * - 17
+     - DONE has no defined state after a VDD ramp with PD low
+     - PD and TRIG were held low through a 1 us VDD ramp, so both the set and the reset input
+       of DONE's NOR latch were low. With 1 fF more on its complement, DONE came up set at
+       tt, ss and ff. READY rose with VDD near 0.6 V (at 500 ns at tt and ff, 511 ns at ss)
+       and followed it to 1.2 V, without a TRIG pulse and with an arbitrary D.
+     - Breaks the READY pin and the wake bench's rule that no READY edge comes before the
+       first TRIG pulse.
+     - A set HOLD also clears DONE. HOLD powers up set, so DONE powers up clear.
+     - The VDD ramp with PD low on the wake bench, built with the logic (step 5). Listed in
+       ``signoff/pending`` until then.
+   * - 18
+     - The energy budget allowed 100 fJ a comparator, and the schematic of the revised
+       comparator already needs more
+     - With C_H of 40 fF and the study's clock drive, one firing took 131 fJ to 139 fJ at tt
+       and 138 fJ to 146 fJ at ff. The ladder's 0.523 pJ at ff, res_bcs, 4 x 146 fJ, 0.17 pJ
+       for the layer-1 clock and 0.15 pJ of logic add up to 1.43 pJ, 5 % under the row before
+       any layout capacitance.
+     - ``energy_per_conversion`` is at risk.
+     - A budget of 125 fJ a comparator, which needs a smaller tail and smaller switches (44 fJ
+       of the 146 fJ is clock and switch drive) and a compact layout. If the extracted
+       comparator exceeds 125 fJ, the block's ladder is drawn at 45 kOhm (about 0.17 pJ less)
+       as a cell of its own.
+     - The new row ``comparator_energy_budget`` (at most 125 fJ, bench
+       ``comparator_timing``) beside the existing ``comparator_energy`` (120 fJ), in the
+       comparator step (step 3). ``energy_per_conversion`` with the full block (step 5). The
+       decision on the 45 kOhm ladder in the slice and calibration step (step 4).
+   * - 19
+     - The acceptance run cannot predict every code exactly when inputs fall near a
+       threshold
+     - In 40 samples with an offset sigma of 13.8 mV, trimmed by the plan's rule, with 64
+       staircase inputs, about 48 codes mismatched per mV of difference between the tree's
+       and the slices' thresholds, 75 at the consistency tolerance of 1/32 LSB. A staircase
+       off the grid gave 2.3 mismatches a run even with identical thresholds.
+     - The acceptance requirement cannot pass as planned.
+     - The inputs of each sample are placed at least 1/16 LSB from every threshold of that
+       sample, and the report states the guard.
+     - The acceptance run with its 1/16 LSB guard (step 6).
+   * - 20
+     - The simulation cost was three to four times too low
+     - On the schematic comparator with its trim paths, an operating point and 1.5 ns of
+       transient cost 0.33 (reltol 1e-4) to 0.46 (1e-5) of a 10 ns firing, not the plan's
+       0.12. On the extracted slice with the ladder a decision costs 1.1 s to 1.6 s, the
+       calibration bench 185 to 257 core minutes, and CI 58 to 67 minutes on 8 cores before
+       the builds.
+     - Breaks the CI limit of 60 minutes.
+     - The calibration bench takes each code's reference voltages from one operating point of
+       the extracted ladder and slices, and judges each decision on the extracted comparator
+       alone. Two rows check these short cuts against the whole slice at three corners. The
+       seconds a decision are measured when the bench is built.
+     - The calibration bench's short cut and its two check rows (step 4), and the CI time
+       recorded at each landing.
+   * - 21
+     - The wake bench probed only inside the outer thresholds, which settle early
+     - At ss, res_wcs with C_H of 40 fF and every comparator at code 8, comparators 5, 6, 10
+       and 11 came within 1/8 LSB only at 23.5 ns to 24.2 ns, and comparators 1 and 15 at
+       17.2 ns. After the boost released (NMOS 4 um, PMOS 8 um, 50 ps edge), the reference
+       common mode of comparator 15 stayed 8.0 mV high at 22 ns and 2.6 mV high at 41 ns (ff,
+       res_bcs). That moves its threshold outward by about 15 mV, so comparator 15 was within
+       1/8 LSB only from 36.4 ns at ff. An input inside the threshold never sees this.
+     - The wake figure reads 10 ns to 20 ns low. The row still held at 40 ns in these decks.
+     - Probes 1/4 LSB inside and outside the thresholds of comparators 1, 5, 6, 10, 11 and 15,
+       all of which must also read right after 200 ns. The boost switches are balanced and
+       released with an edge of about 2 ns, and the wake budget is 40 ns.
+     - The wake bench's probes and the balanced boost release, with the boost string (step 4)
+       and the wake bench (step 5).
+
+The following cases held in the review of the revised plan:
+
+- Power-down leakage is at most 0.23 uA at ff for 500 um of off width.
+- The ladder draws 43.6 uA at ff, res_bcs and 37.2 uA at ss, res_wcs.
+- With C_H of 40 fF a decision takes 268 ps at ss.
+- The trigger-to-ready sum comes to 2.71 ns.
+- A period at 100 MS/s leaves at least 7 ns of reset.
+- The boost's release kicks the reference differential by at most 4.5 mV, and the kick is gone
+  within 5 ns.
+- The calibration rule keeps its bound of 1/8 LSB plus the step non-uniformity.
+
+Not checked: the logic at transistor level, metastable decisions, a TRIG that aborts a
+conversion, the disturbance that a parent's switches put on its children's inputs, kickback,
+Monte Carlo, extraction, temperature and area.
