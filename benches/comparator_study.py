@@ -18,7 +18,8 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ng
 GROUPS = {
     "inputs": re.compile(r"XM[1-4]$"),
     "latch": re.compile(r"XM[5-8]$|XMR[1-4]$|XMT$"),
-    "replica": re.compile(r"XR"),
+    "switches": re.compile(r"XH"),
+    "clock": re.compile(r"XC\d|XS\d"),
     "paths": re.compile(r"XON|XOFF"),
 }
 
@@ -33,7 +34,7 @@ DECK = """* comparator study
 .include {netlist}
 vdd vdd 0 1.2
 vcm cm 0 0.6
-vclk clk 0 pulse(0 1.2 0.2n 20p 20p 4.98n 10n)
+vclk clk 0 pulse(0 1.2 0.2n 20p 20p 3.48n 10n)
 vip sinp cm dc 0
 vin sinn cm dc 0
 vrp srefp cm dc {half_reference}
@@ -52,7 +53,7 @@ while k < {steps}
   let b = -mid / 2
   alter vip dc = a
   alter vin dc = b
-  tran 10p 2.2n
+  tran 10p 3.2n
   let d = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
   echo "decision $&mid $&d"
   set dval = "$&d"
@@ -71,15 +72,15 @@ end
 
 
 def netlist_variant(text, extra_signal_f=0.0, reference_scale=1.0, mismatch=None):
-    """Comparator and bench paths with extra gate-node capacitance, a wider reference pair or mismatch on one group."""
+    """Comparator and bench paths with extra held-gate capacitance, a wider reference pair or mismatch on one group."""
     lines = []
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower().startswith(".subckt") and len(words) > 1 and words[1] == "comparator":
             lines.append(line)
             if extra_signal_f:
-                lines.append(f"cstudyp INPI 0 {extra_signal_f}f")
-                lines.append(f"cstudyn INNI 0 {extra_signal_f}f")
+                lines.append(f"cstudyp HINP 0 {extra_signal_f}f")
+                lines.append(f"cstudyn HINN 0 {extra_signal_f}f")
             continue
         if words and words[0][0] in "xX" and re.search(r"sg13_lv_[np]mos", line):
             if reference_scale != 1.0 and words[0].upper() in ("XM3", "XM4"):
@@ -136,7 +137,7 @@ def kick(text, jobs):
     with ThreadPoolExecutor(jobs) as pool:
         values = list(pool.map(lambda case: run("tt", case[0], netlist_variant(text, extra_signal_f=case[1])), cases))
     for (reference, extra), value in zip(cases, values):
-        print(f"kick: tt, REFP - REFN {reference * 1e3:.0f} mV, {extra:g} fF extra on INPI and INNI: "
+        print(f"kick: tt, REFP - REFN {reference * 1e3:.0f} mV, {extra:g} fF extra on HINP and HINN: "
               f"threshold {value * 1e3:.2f} mV, error {(value - reference) * 1e3:+.2f} mV")
 
 
@@ -167,7 +168,7 @@ def main():
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--samples", type=int, default=30)
-    parser.add_argument("--groups", default="all,inputs,latch,replica,paths")
+    parser.add_argument("--groups", default="all,inputs,latch,switches,clock,paths")
     arguments = parser.parse_args()
     groups = arguments.groups.split(",")
     unknown = [group for group in groups if group != "all" and group not in GROUPS]

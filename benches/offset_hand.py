@@ -11,7 +11,7 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-INPUT_GATES = {"INPI", "INNI", "REFP", "REFN"}
+INPUT_GATES = {"HINP", "HINN", "HREFP", "HREFN"}
 LATCH_NODES = {"QP", "QN"}
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 

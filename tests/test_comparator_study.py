@@ -41,21 +41,21 @@ def test_missing_or_short_output_fails(output):
 
 def test_variant_adds_equal_capacitors_to_the_signal_gates():
     text = comparator_study.netlist_variant(NETLIST, extra_signal_f=0.3)
-    assert "cstudyp INPI 0 0.3f" in text and "cstudyn INNI 0 0.3f" in text
+    assert "cstudyp HINP 0 0.3f" in text and "cstudyn HINN 0 0.3f" in text
 
 
 def test_variant_widens_only_the_reference_pair():
     text = comparator_study.netlist_variant(NETLIST, reference_scale=1.2)
-    assert "XM3 XP REFN TAIL VSS sg13_lv_nmos w=7.2u" in text
-    assert "XM4 XN REFP TAIL VSS sg13_lv_nmos w=7.2u" in text
-    assert "XM1 XP INPI TAIL VSS sg13_lv_nmos w=6u" in text
+    assert "XM3 XP HREFN TAIL VSS sg13_lv_nmos w=6u" in text
+    assert "XM4 XN HREFP TAIL VSS sg13_lv_nmos w=6u" in text
+    assert "XM1 XP HINP TAIL VSS sg13_lv_nmos w=5u" in text
 
 
 def test_variant_keeps_mismatch_on_one_group():
     text = comparator_study.netlist_variant(NETLIST + "xon1n in vdd s1 vss sg13_lv_nmos w=0.6u l=0.13u\n", mismatch="inputs")
     lines = {line.split()[0]: line for line in text.splitlines() if line[:1] in "xX"}
     assert "mm_ok=0" not in lines["XM1"]
-    assert lines["XM5"].endswith("mm_ok=0") and lines["XR1PN"].endswith("mm_ok=0")
+    assert lines["XM5"].endswith("mm_ok=0") and lines["XHPN"].endswith("mm_ok=0")
     assert lines["xon1n"].endswith("mm_ok=0")
 
 

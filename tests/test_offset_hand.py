@@ -73,7 +73,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["garbage\n", ".subckt comparator A B\n.ends\n",
-                                  ".subckt comparator A\nXM1 XP INPI TAIL VSS sg13_lv_nmos w=six l=0.2u\n.ends\n"])
+                                  ".subckt comparator A\nXM1 XP HINP TAIL VSS sg13_lv_nmos w=six l=0.2u\n.ends\n"])
 def test_garbled_netlist_fails(tmp_path, text):
     netlist = tmp_path / "comparator.spice"
     netlist.write_text(text)
