@@ -31,6 +31,7 @@ class StudyError(Exception):
 # Bisection on INP - INN around the reference, inside one ngspice session
 DECK = """* comparator study
 .lib cornerMOSlv.lib mos_{corner}
+.lib cornerCAP.lib cap_typ
 .include {netlist}
 vdd vdd 0 1.2
 vcm cm 0 0.6

@@ -475,7 +475,7 @@ generator's folded form, whose row-end dummies and tap pairs the check covers on
 
 A cell that is drawn by hand rather than by one generator has an xschem schematic and symbol
 in `cells/CELL/`, built from the kit's device symbols (`sg13g2_pr/sg13_lv_nmos.sym`,
-`sg13_lv_pmos.sym` and `rppd.sym`). The schematic's netlist is the cell's sign-off schematic, which signoff's
+`sg13_lv_pmos.sym`, `rppd.sym` and `cap_cmim.sym`). The schematic's netlist is the cell's sign-off schematic, which signoff's
 lvs and `rules/klayout_lvs.py` compare with the layout. `make schematics` (also part of
 `make cells`) writes it to `build/cells/CELL.spice` with `cells/netlist`. To open a schematic
 in the editor, give it the project's start-up file:
@@ -500,18 +500,45 @@ schematic is found by the folder under `cells/`, for example `trim_tree/trim_sel
 
 ### comparator
 
-The schematic holds the 47 devices of the comparator's reference device list with its
-names, nets, W, L and ng. The layout's dummies are not drawn, as both LVS tools drop shorted
-dummies. The input stage (both pairs and the clocked tail) is in the middle, the latch and its
-reset switches above it, the output inverters and the ready detector to the right, and the two
-signal replicas to the left. The internal nets are XP, XN, QP, QN, INPI, INNI, TAIL, NR, NS,
-R1P, R2P, R1N and R2N.
+The comparator is a dual-input strong-arm latch whose four input gates are sampled. Each of
+INP, INN, REFP and REFN reaches its gate of the input pairs (HINP, HINN, HREFP, HREFN) through
+its own transmission gate, and each held gate carries a `cap_cmim` hold capacitor to VSS. The
+four switches and the four capacitors are identical, so the four gates take equal kicks while
+the comparator decides, whatever lies behind the switches, and no kick reaches the input pins
+or the ladder.
+
+The schematic holds the 49 devices (41 transistors and 8 capacitors) of the reference device list
+(`tests/fixtures/comparator_reference.spice`) with its names, nets, W, L and fingers, each
+device with labelled pins in one column a group: clock inverters and switch drive, sampling
+switches, hold capacitors, input pairs and tail, latch and reset switches, and the output
+inverters with the ready detector. The layout's dummies are not drawn, as both LVS tools drop
+shorted dummies. `cells/comparator/draw_schematic.py` writes `comparator.sch` from its device
+table, so a resize is an edit of the sizes at the top of that script and a rerun of it.
+
+| Group | Devices | W / L, um |
+|---|---|---|
+| signal pair (HINP, HINN) and reference pair (HREFN on the XP side, HREFP on the XN side) | M1 to M4, 4 fingers | 5 / 0.3 |
+| clocked tail, gate TCLK | MT, 4 fingers | 4 / 0.13 |
+| latch NMOS and PMOS | M5, M6 and M7, M8, 2 fingers | 1.4 and 0.6 / 0.13 |
+| reset switches on QP, QN, XP, XN, gate TCLK | MR1 to MR4 | 0.3 / 0.13 |
+| sampling switches, NMOS gate SW, PMOS gate SWB | HPN, HPP and the like | 0.6 and 1.2 / 0.13 |
+| hold capacitors, two units a gate | CHP1, CHP2 and the like | 2 x 5 MIM, about 31 fF a gate |
+| CLK to CLKB, CLKB to TCLK | C1N, C1P and C2N, C2P | 0.45 / 0.9 and 0.8 / 1.6 |
+| SW = NOR(CLK, READY), SWB = NOT SW | S1N to S2P, S3N, S3P | 0.3 / 0.6 |
+| output inverters, ready NOR and inverter | MI1N to MRP | 0.6 / 1.2 and 0.3 / 0.6 |
+
+When CLK rises, SW falls at once and opens the NMOS halves of the switches, SWB rises and TCLK
+rises one inverter later, so the tail turns on with the gates already held. When CLK falls,
+TCLK falls and the reset switches precharge the latch. The switches close once READY has fallen,
+that is once both outputs are back in reset, which on the schematic is 0.35 ns (ff) to 0.55 ns
+(ss) after the tail turned off. While CLK is low the switches are closed and every gate tracks
+its source.
 
 | Port | Direction | Function |
 |---|---|---|
-| INP, INN | input | signal, through the replicas to the signal pair (INPI, INNI) |
-| REFP, REFN | input | reference pair; REFN drives the XP side |
-| CLK | input | low resets, high evaluates |
+| INP, INN | input | signal, sampled onto HINP and HINN |
+| REFP, REFN | input | reference, sampled onto HREFP and HREFN; HREFN drives the XP side |
+| CLK | input | low resets and tracks, high holds the gates and evaluates |
 | OUTP, OUTN | output | OUTP high when INP - INN > REFP - REFN; both low in reset |
 | READY | output | high once either output is high |
 | VDD, VSS | supply | 1.2 V and ground |
