@@ -7,6 +7,8 @@ set liftree::cmim_array_parameters {
     {columns integer 2}
     {groups text all}
     {dummy name VSS}
+    {sheet oneof:0|1 0 quiet}
+    {spines text {} quiet}
 }
 
 # Split the group list into unit counts, refusing any that do not fit the array
@@ -179,6 +181,12 @@ proc liftree::cmim_array {values} {
         fail "dummy = '$dummy' is also a group's plate net"
     }
     set place [liftree::cmim_placement $rows $columns $counts]
+    if {$sheet} {
+        return [liftree::cmim_sheet $width $length $rows $columns $counts $place $dummy $spines]
+    }
+    if {$spines ne ""} {
+        fail "spines = '$spines' needs sheet = 1"
+    }
 
     # Lay out the grid with its ring of dummies
     set plate_x [expr {$width + 1200}]
@@ -361,4 +369,181 @@ proc liftree::cmim_array {values} {
 
     set left [expr {-600 - $spine_pitch * ([llength $counts] - 1) - $spine_width}]
     return [list $left 0 [expr {$right + 600 + $spine_pitch * ([llength $spines] - 1) + $spine_width}] $top_edge]
+}
+
+# Draw the array on one Metal5 sheet that carries every bottom plate and every dummy. Units of
+# the left column drop their top plates into the gap above, units of the right column into the
+# gap below, each through a TopMetal1 tab and a TopVia1 onto a Metal5 island in a hole of the
+# sheet. The island runs along the gap to its group's Metal4 spine, so a gap holds one island
+# from each side. Dummy top plates share a TopMetal1 frame that drops onto the sheet in every gap.
+proc liftree::cmim_sheet {width length rows columns counts place dummy spines} {
+    if {$columns != 2} {
+        fail "sheet = 1 draws two columns of active units, one dropping each way, not columns = $columns"
+    }
+
+    # Pitch: the kit's TopMetal1 over each unit sets it, 1.64 um wide and 1.64 um apart
+    set top_width [expr {max($width - 400, 1640)}]
+    set pitch_x [expr {max($width + 600, $top_width + 1640)}]
+    # A gap takes a tab up from the row below and one down from the row above. The TopVia1 keeps
+    # 1.117 um from its own MIM contact, its tab ends 0.32 um past it, and the two islands
+    # keep the 0.24 um that wide Metal5 needs.
+    set via_gap 920
+    set tab_reach 1860
+    set gap 3320
+    set pitch_y [expr {$length + $gap}]
+    set grid_rows [expr {$rows + 2}]
+    set grid_columns [expr {$columns + 2}]
+    set sheet_x [expr {($grid_columns - 1) * $pitch_x + $width + 1200}]
+    set sheet_y [expr {($grid_rows - 1) * $pitch_y + $length + 1200}]
+    set centre [expr {$sheet_x / 2}]
+    set dummy_x [expr {$pitch_x + $pitch_x / 2}]
+
+    # Spines, one a group, as offsets from the centre line
+    set groups [llength $counts]
+    if {$spines eq ""} {
+        set spines [lmap index [lsearch -all $counts *] {expr {(2 * $index - $groups + 1) * 420 / 1000.0}}]
+    } else {
+        set spines [split $spines ,]
+    }
+    if {[llength $spines] != $groups} {
+        fail "spines = '[join $spines ,]' gives [llength $spines] spine(s) for $groups group(s)"
+    }
+    set offsets {}
+    foreach spine $spines {
+        if {![string is double -strict $spine]} {
+            fail "spines = '[join $spines ,]' holds '$spine', which is not a number"
+        }
+        set offset [nm spine $spine]
+        if {abs($offset) > $dummy_x - 860} {
+            fail "spine at $spine um leaves the sheet under the dummy ties; keep it within [um [expr {$dummy_x - 860}]] um of the centre"
+        }
+        lappend offsets $offset
+    }
+    set sorted [lsort -integer $offsets]
+    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+        if {$b - $a < 410} {
+            fail "spines [um $a] um and [um $b] um are closer than 0.41 um"
+        }
+    }
+
+    # Place the units
+    set net {}
+    set count 0
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        set line {}
+        for {set column 0} {$column < $grid_columns} {incr column} {
+            set key [list [expr {$row - 1}] [expr {$column - 1}]]
+            lappend line [expr {[dict exists $place $key] ? [dict get $place $key] : -2}]
+            set x0 [expr {$column * $pitch_x}]
+            set y0 [expr {$row * $pitch_y}]
+            incr count
+            box values [um $x0] [um $y0] [um $x0] [um $y0]
+            magic::gencell sg13g2::cap_cmim unit$count w [um $width] l [um $length] \
+                nx 1 ny 1 guard 0 doports 0
+            select cell unit$count
+            set placed [lmap v [box values] {expr {int(round($v * 1000.0))}}]
+            select clear
+            set expected [list $x0 $y0 [expr {$x0 + $width + 1200}] [expr {$y0 + $length + 1200}]]
+            if {$placed ne $expected} {
+                fail "kit device cap_cmim landed at $placed instead of $expected"
+            }
+        }
+        lappend net $line
+    }
+
+    # Find each active unit's drop: TopVia1 height and island
+    set drops {}
+    for {set row 1} {$row <= $rows} {incr row} {
+        foreach column {1 2} {
+            set group [lindex $net $row $column]
+            set x [expr {$column * $pitch_x + 600 + $width / 2}]
+            set mim_bottom [expr {$row * $pitch_y + 600}]
+            if {$column == 1} {
+                set via [expr {$mim_bottom + $length + $via_gap}]
+                set tab [list [expr {$mim_bottom + $length - 200}] [expr {$mim_bottom + $length + $tab_reach}]]
+            } else {
+                set via [expr {$mim_bottom - $via_gap - 620}]
+                set tab [list [expr {$mim_bottom - $tab_reach}] [expr {$mim_bottom + 200}]]
+            }
+            lappend drops [list $group $x $via $tab]
+        }
+    }
+
+    # Every spine spans the same heights, from the lowest island to the highest
+    set islands [lmap drop $drops {expr {[lindex $drop 0] >= 0 ? [lindex $drop 2] + 310 : [continue]}}]
+    set spine_low [expr {[tcl::mathfunc::min {*}$islands] - 150}]
+    set spine_high [expr {[tcl::mathfunc::max {*}$islands] + 150}]
+
+    # Sheet, with one hole a gap around its islands
+    rect metal5 0 0 $sheet_x $sheet_y
+    set holes [dict create]
+    foreach drop $drops {
+        lassign $drop group x via
+        if {$group < 0} {
+            continue
+        }
+        set spine [expr {$centre + [lindex $offsets $group]}]
+        set hole [list [expr {min($x, $spine) - 550}] [expr {$via - 240}] [expr {max($x, $spine) + 550}] [expr {$via + 860}]]
+        set key [expr {($via + 310) / $pitch_y}]
+        if {[dict exists $holes $key]} {
+            lassign [dict get $holes $key] a b c d
+            lassign $hole e f g h
+            set hole [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+        }
+        dict set holes $key $hole
+    }
+    dict for {key hole} $holes {
+        box values {*}[lmap value $hole {um $value}]
+        erase metal5
+    }
+
+    # Tabs, TopVia1, islands and their vias onto the spines; a spare unit drops onto the sheet
+    foreach drop $drops {
+        lassign $drop group x via tab
+        rect metal6 [expr {$x - $top_width / 2}] [lindex $tab 0] [expr {$x + $top_width / 2}] [lindex $tab 1]
+        rect via5 [expr {$x - 310}] $via [expr {$x + 310}] [expr {$via + 620}]
+        if {$group < 0} {
+            continue
+        }
+        set spine [expr {$centre + [lindex $offsets $group]}]
+        rect metal5 [expr {min($x, $spine) - 310}] $via [expr {max($x, $spine) + 310}] [expr {$via + 620}]
+        via via4 $spine [expr {$via + 310}]
+    }
+
+    # Dummy frame on TopMetal1, dropping onto the sheet in every gap at both sides
+    set low [expr {600 + 200}]
+    set high [expr {$sheet_y - 600 - 200}]
+    foreach x [list [expr {$centre - $dummy_x}] [expr {$centre + $dummy_x}]] {
+        rect metal6 [expr {$x - $top_width / 2}] $low [expr {$x + $top_width / 2}] $high
+        for {set row 0} {$row < $grid_rows - 1} {incr row} {
+            set y [expr {$row * $pitch_y + 600 + $length + $gap / 2}]
+            rect via5 [expr {$x - 310}] [expr {$y - 310}] [expr {$x + 310}] [expr {$y + 310}]
+        }
+    }
+    foreach y [list $low [expr {$sheet_y - 600 - $length + 200}]] {
+        rect metal6 [expr {$centre - $dummy_x - $top_width / 2}] $y [expr {$centre + $dummy_x + $top_width / 2}] [expr {$y + $length - 400}]
+    }
+
+    # Spines, labelled at their foot
+    foreach offset $offsets group [lsearch -all $counts *] {
+        set x [expr {$centre + $offset}]
+        rect metal4 [expr {$x - 100}] $spine_low [expr {$x + 100}] $spine_high
+        lappend liftree::drawn [list T$group metal4 [expr {$x - 100}] $spine_low [expr {$x + 100}] $spine_high]
+        pin T$group metal4 [expr {$x - 100}] $spine_low [expr {$x + 100}] [expr {$spine_low + 300}]
+    }
+    pin $dummy metal5 0 0 600 600
+
+    # Netlist, top plate first
+    set unit_l [format %g [expr {$length / 1000.0}]]
+    set unit_w [format %g [expr {$width / 1000.0}]]
+    set serial [dict create]
+    foreach line $net {
+        foreach group $line {
+            set name [expr {$group < 0 ? "DUM" : $group}]
+            dict incr serial $name
+            set nets [expr {$group < 0 ? "$dummy $dummy" : "T$group $dummy"}]
+            element "C${name}_[dict get $serial $name] $nets cap_cmim w=${unit_w}u l=${unit_l}u"
+        }
+    }
+    return [list 0 0 $sheet_x $sheet_y]
 }
