@@ -1,10 +1,12 @@
-# Dual-input strong-arm comparator
+# Dual-input strong-arm comparator with sampled gates
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root generators lib.tcl]
 source [file join $root generators pair.tcl]
 source [file join $root generators ring_nwell.tcl]
+source [file join $root generators strip.tcl]
+source [file join $root generators cmim_array.tcl]
 source [file join $root cells script.tcl]
 set liftree::generator comparator
 set cell comparator
@@ -13,8 +15,8 @@ set cell comparator
 set input_w 6.0
 set input_l 0.2
 set input_fingers 4
-set tail_w 8.0
-set tail_fingers 8
+set tail_w 4.0
+set tail_fingers 4
 set latch_nmos_w 2.0
 set latch_pmos_w 1.0
 set latch_fingers 2
@@ -23,9 +25,13 @@ set inverter_nmos_w 0.6
 set inverter_pmos_w 1.2
 set logic_nmos_w 0.3
 set logic_pmos_w 0.6
-set switch_nmos_w 0.6
-set switch_pmos_w 1.0
-set off_ratio 3
+set switch_nmos_w 0.3
+set switch_pmos_w 0.6
+set clock_nmos_w 0.3
+set clock_pmos_w 0.6
+set clock_fingers 2
+set hold_w 2.0
+set hold_l 6.4
 set l 0.13
 
 # Floorplan, nm
@@ -34,15 +40,15 @@ set ring_clearance 210
 set well_clearance 300
 set well_space 300
 set nmos_space 400
-set replica_gap 220
-set replica_unit_gap 300
-set replica_well_clearance 180
 set facing_gap 320
-# INPI and INNI lines reach this far below the replica's output track, trimmed so that the
-# extracted INPI and INNI match REFP and REFN
-set replica_line_extension 6000
-set gate_line 1260
-set channel_gap 640
+
+# Metal4 lines: the held gates and their VSS shields in the middle, every other net outside them
+set hold_x [dict create HREFN -1530 HINP -510 HINN 510 HREFP 1530]
+set shield_x {-2040 -1020 0 1020 2040}
+set line_x [dict create XP -2460 XN 2460 OUTP -2460 OUTN 2460 QN -2880 QP 2880 TAIL 3300 NR -3300 \
+    READY 3300 TCLK 3720 SW -4140 SWB 4140 CLK -4980 VDD 5220 VSS 6320]
+# The trim tree delivers REFP and REFN at these x
+set reference_x 3140
 
 set out [liftree::script_begin $cell {.mag .gds .pins _layout.spice}]
 
@@ -85,11 +91,12 @@ proc place {block x y prefix nets {mirror 0} {flip 0}} {
     }
     foreach line $netlist {
         set words [split $line]
-        set mapped [list M$prefix[string range [lindex $words 0] 1 end]]
-        foreach net [lrange $words 1 4] {
+        set mapped [list [string index [lindex $words 0] 0]$prefix[string range [lindex $words 0] 1 end]]
+        set count [expr {[string index [lindex $words 0] 0] eq "C" ? 2 : 4}]
+        foreach net [lrange $words 1 $count] {
             lappend mapped [expr {[dict exists $nets $net] ? [dict get $nets $net] : $net}]
         }
-        lappend elements [join [concat $mapped [lrange $words 5 end]]]
+        lappend elements [join [concat $mapped [lrange $words [expr {$count + 1}] end]]]
     }
     return $placed
 }
@@ -127,6 +134,26 @@ proc next_row {block flip gap} {
 proc stack_row {block prefix nets flip gap} {
     set y [next_row $block $flip $gap]
     return [place $block [expr {-[device_centre $block]}] $y $prefix $nets 0 $flip]
+}
+
+# Run the metal3 tracks of the given nets on to x, so that a line there can land on them
+proc widen {placed nets x} {
+    set widened {}
+    foreach item $placed {
+        lassign $item net layer x0 y0 x1 y1
+        if {$net in $nets && $layer eq "metal3"} {
+            if {$x + 150 > $x1} {
+                liftree::rect metal3 $x1 $y0 [expr {$x + 150}] $y1
+                set x1 [expr {$x + 150}]
+            }
+            if {$x - 150 < $x0} {
+                liftree::rect metal3 [expr {$x - 150}] $y0 $x0 $y1
+                set x0 [expr {$x - 150}]
+            }
+        }
+        lappend widened [list $net $layer $x0 $y0 $x1 $y1]
+    }
+    return $widened
 }
 
 # Drop a via3 from a metal4 line at x onto every track of the net; returns their heights
@@ -172,20 +199,15 @@ proc route {net x blocks {extra {}}} {
 }
 
 # Run the lines of two nets at -x and x over one span, so they load their nets alike
-proc mirrored {left right x blocks {extra {}} {right_blocks {}}} {
-    if {![llength $right_blocks]} {
-        set right_blocks $blocks
-    }
-    set ys [concat [reach $left -$x $blocks $extra] [reach $right $x $right_blocks $extra]]
+proc mirrored {left right x blocks {extra {}}} {
+    set ys [concat [reach $left -$x $blocks $extra] [reach $right $x $blocks $extra]]
     line -$x $ys
     line $x $ys
 }
 
-# Stack vias from metal1 up to metal4 at (x, y); without a via1 the pad must land on a metal2 tie
-proc stack {x y {via1 1}} {
-    if {$via1} {
-        liftree::via via1 $x $y
-    }
+# Stack vias from metal1 up to metal4 at (x, y)
+proc stack {x y} {
+    liftree::via via1 $x $y
     liftree::rect metal2 [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]
     liftree::via via2 $x $y
     liftree::rect metal3 [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] [expr {$y + 200}]
@@ -199,7 +221,7 @@ proc tap_centre {placed} {
     return [expr {([lindex $strip 3] + [lindex $strip 5]) / 2}]
 }
 
-# Bridge the tap strips of a placed block to a ring edge at left and right; {} skips a side
+# Bridge the tap strips of a placed block to a ring edge at left and right
 proc bridge {placed diffusion left right} {
     foreach item $placed {
         lassign $item net layer x0 y0 x1 y1
@@ -207,7 +229,7 @@ proc bridge {placed diffusion left right} {
             continue
         }
         foreach {a b} [list $left $x0 $x1 $right] {
-            if {$a ne "" && $b ne "" && $b > $a} {
+            if {$b > $a} {
                 liftree::rect $diffusion $a [expr {$y0 - 50}] $b [expr {$y1 + 50}]
                 liftree::rect metal1 $a $y0 $b $y1
             }
@@ -215,56 +237,69 @@ proc bridge {placed diffusion left right} {
     }
 }
 
-# Alternate two nets over the columns of a device with the given fingers
-proc alternate {first second fingers} {
-    set nets {}
-    for {set k 0} {$k <= $fingers} {incr k} {
-        lappend nets [expr {$k % 2 ? $second : $first}]
-    }
-    return $nets
-}
-
-# Lay out the units of a replica strip from the inside edge of a side. A unit is {name fingers
-# gate columns}; each gets its centre and column positions, measured outwards.
-proc strip_plan {units} {
-    global length replica_unit_gap
-    set pitch [expr {$length + 380}]
-    set u 0
-    set plan {}
-    foreach unit $units {
-        lassign $unit name fingers gate columns
-        set width [expr {$fingers * $pitch + 300}]
-        set centre [expr {$u + $width / 2}]
-        set positions {}
-        for {set k 0} {$k <= $fingers} {incr k} {
-            lappend positions [expr {$centre + (2 * $k - $fingers) * $pitch / 2}]
+# Metal3 pieces of a strip as placed tracks, of the given kinds
+proc strip_tracks {drawn {kinds {ngate pgate channel}}} {
+    set placed {}
+    dict for {net pieces} [dict get $drawn pieces] {
+        foreach piece $pieces {
+            lassign $piece where y x0 x1
+            if {$where ni $kinds} {
+                continue
+            }
+            lappend placed [list $net metal3 $x0 [expr {$y - 100}] $x1 [expr {$y + 100}]]
         }
-        lappend plan [list $name $fingers $gate $columns $centre $positions]
-        incr u [expr {$width + $replica_unit_gap}]
     }
-    return $plan
+    return $placed
 }
 
-# Place one kit device centred on (x, y) with its gate contacts on one side only
-proc switch_device {instance type finger fingers x y gate_side} {
+# Land a metal4 line on a strip column in the channel: via2, a metal3 pad and via3
+proc land {x y} {
+    liftree::via via2 $x $y
+    liftree::rect metal3 [expr {$x - 100}] [expr {$y - 360}] [expr {$x + 100}] [expr {$y + 360}]
+    liftree::via via3 $x $y
+}
+
+# Dummy device beside a strip row, every terminal tied on metal1 to a piece of its tap strip,
+# so that the block holds the tie and the kit's deck drops the dummy like a pair's
+proc strip_dummy {instance type bottom finger tap} {
     global length
-    set pitch [expr {$length + 380}]
-    set half_x [expr {$fingers * $pitch / 2 + ($type eq "pmos" ? 460 : 150)}]
-    set bare [expr {$type eq "pmos" ? 310 : 180}]
-    set below [expr {$finger / 2 + ($gate_side eq "bottom" ? 370 : $bare)}]
-    box values [liftree::um [expr {$x - $half_x}]] [liftree::um [expr {$y - $below}]] \
-        [liftree::um [expr {$x - $half_x}]] [liftree::um [expr {$y - $below}]]
-    magic::gencell sg13g2::sg13_lv_$type $instance \
-        w [expr {$finger / 1000.0}] l [expr {$length / 1000.0}] nf $fingers \
-        guard 0 conn_gates 1 viagate 0 topc [expr {$gate_side eq "top"}] botc [expr {$gate_side eq "bottom"}] \
-        viasrc 100 viadrn 100
-    select cell $instance
-    lassign [lmap v [box values] {expr {int(round($v * 1000.0))}}] x0 y0
-    select clear
-    if {$x0 != $x - $half_x || $y0 != $y - $below} {
-        liftree::fail "kit device sg13_lv_$type landed at $x0 $y0 instead of [expr {$x - $half_x}] [expr {$y - $below}]"
+    set width [expr {$length + 380 + 300}]
+    set well [expr {$type eq "pmos" ? 310 : 0}]
+    set below [expr {$type eq "nmos" ? 370 : 310}]
+    box values [liftree::um -$well] [liftree::um [expr {$bottom - $below}]] [liftree::um -$well] [liftree::um [expr {$bottom - $below}]]
+    magic::gencell sg13g2::sg13_lv_$type $instance w [expr {$finger / 1000.0}] l [expr {$length / 1000.0}] nf 1 \
+        guard 0 conn_gates 0 viagate 0 topc [expr {$type eq "pmos"}] botc [expr {$type eq "nmos"}] viasrc 0 viadrn 0
+    set size "w=[format %g [expr {$finger / 1000.0}]]u l=[format %g [expr {$length / 1000.0}]]u"
+    if {$type eq "nmos"} {
+        liftree::rect metal1 0 [expr {$bottom - 560}] $width [expr {$bottom + $finger}]
+        liftree::rect metal1 [expr {$width / 2 - 150}] [expr {$tap - 200}] [expr {$width / 2 + 150}] [expr {$bottom - 560}]
+        liftree::tap_strip psd -300 [expr {$tap - 200}] [expr {$width + 300}] [expr {$tap + 200}] 0
+        liftree::rect psc 200 [expr {$tap - 80}] [expr {$width - 200}] [expr {$tap + 80}]
+        liftree::element "M$instance VSS VSS VSS VSS sg13_lv_nmos $size"
+    } else {
+        set top [expr {$bottom + $finger}]
+        liftree::rect metal1 0 $bottom $width [expr {$top + 560}]
+        liftree::rect metal1 [expr {$width / 2 - 150}] [expr {$top + 560}] [expr {$width / 2 + 150}] [expr {$tap + 200}]
+        liftree::tap_strip nsd -300 [expr {$tap - 200}] [expr {$width + 300}] [expr {$tap + 200}] 0
+        liftree::rect nsc 200 [expr {$tap - 80}] [expr {$width - 200}] [expr {$tap + 80}]
+        liftree::rect nwell -550 [expr {$bottom - 310}] [expr {$width + 550}] [expr {$tap + 510}]
+        liftree::element "M$instance VDD VDD VDD VDD sg13_lv_pmos $size"
     }
 }
+
+# Hold capacitors: one sheet array, the units of each held gate mirrored through its centre
+set hold_nets {HINP HINN HREFP HREFN}
+set hold [liftree::block comparator_hold {
+    liftree::cmim_array [dict create w $hold_w l $hold_l rows 4 columns 2 groups 2,2,2,2 dummy VSS sheet 1 \
+        spines [join [lmap net $hold_nets {liftree::um [dict get $hold_x $net]}] ,]]
+}]
+set hold_box [dict get $hold bbox]
+set hold_height [expr {[lindex $hold_box 3] - [lindex $hold_box 1]}]
+set hold_half [expr {([lindex $hold_box 2] - [lindex $hold_box 0]) / 2}]
+set spine_low [lindex [lsearch -inline -index 0 [dict get $hold pins] T0] 3]
+# Gaps between the array's rows, where the sheet takes the VSS vias
+set hold_pitch [expr {[liftree::nm hold_l $hold_l] + 3320}]
+set hold_gap_low [expr {600 + [liftree::nm hold_l $hold_l] + 1660}]
 
 # Input pairs, two copies of one cell
 set input_pair [dict create form pair type nmos w $input_w pmos_w {} l $input_l fingers $input_fingers \
@@ -288,11 +323,11 @@ set latch_pmos_pair [liftree::block comparator_latch_pmos_pair {
 set tail_half [expr {$tail_fingers / 2}]
 set tail [liftree::block comparator_tail {
     liftree::rows [list [row nmos [expr {$tail_w / $tail_fingers}] $length VSS \
-        [list [list T1 $tail_half TAIL CLK VSS] [list T2 $tail_half TAIL CLK VSS]] {TAIL} {CLK} {VSS} 0]] {} 0
+        [list [list T1 $tail_half TAIL TCLK VSS] [list T2 $tail_half TAIL TCLK VSS]] {TAIL} {TCLK} {VSS}]] {} 0
 }]
 set reset [liftree::block comparator_reset {
     liftree::rows [list [row pmos $reset_w $length VDD \
-        {{R3 1 XP CLK VDD} {R1 1 QN CLK VDD} {R2 1 QP CLK VDD} {R4 1 XN CLK VDD}} {XP QN QP XN} {CLK} {VDD} 0]] {} 0
+        {{R3 1 XP TCLK VDD} {R1 1 QN TCLK VDD} {R2 1 QP TCLK VDD} {R4 1 XN TCLK VDD}} {XP QN QP XN} {TCLK} {VDD} 0]] {} 0
 }]
 set inverter_fingers [expr {int(round($inverter_nmos_w / $logic_nmos_w))}]
 set logic_nmos [liftree::block comparator_logic_nmos {
@@ -309,49 +344,58 @@ set logic_pmos [liftree::block comparator_logic_pmos {
 }]
 
 load comparator -silent
+set liftree::netlist {}
 
-# Replica switches. Each side holds two strips of one NMOS and one PMOS row, with the units of
-# both rows in the same columns, so every source and drain column runs straight from one row
-# to the other on metal2. Stage 1's switch and stage 2's switch share a diffusion, and so do
-# stage 3's off gate and stage 2's off gates. The two PMOS rows face each other inside one
-# n-well ring. From the bottom up: NMOS A, ring, PMOS A, VSS line, PMOS B, ring, NMOS B.
-set strip_a [list [list ON12 2 on {R2 R1 IN}] [list OFF1 $off_ratio off [alternate IN R1 $off_ratio]]]
-set strip_b [list [list ON3 1 on {R2 OUT}] [list OFF23 [expr {$off_ratio + 1}] off [concat OUT [alternate IN R2 $off_ratio]]]]
-set replica_plan [dict create A [strip_plan $strip_a] B [strip_plan $strip_b]]
+# Sampling switches: four identical transmission gates in one strip, a dummy at each end. Each
+# held column stands under its line, so the four lines drop alike.
+set strip_half 5500
 set switch_nmos [liftree::nm switch_nmos_w $switch_nmos_w]
 set switch_pmos [liftree::nm switch_pmos_w $switch_pmos_w]
-set contact_reach 370
+set switch_order {HREFN REFN HINP INP HINN INN HREFP REFP}
+set switch_islands {}
+foreach {held input} $switch_order {
+    set x [expr {[dict get $hold_x $held] - 660}]
+    lappend switch_islands [list $x [list [list $input $input] [list $held $held]] {SW} {SWB}]
+}
+# The held columns land on their lines in the channel, which sits at the lines' lower end
+set switch_base [expr {$spine_low + 150 - 1910}]
+set dummy_left [expr {[lindex $switch_islands 0 0] - 1020}]
+set dummy_right [expr {[lindex $switch_islands end 0] + 1020}]
+set switch_strip [liftree::strip::draw [dict create name sw nfinger $switch_nmos pfinger $switch_pmos \
+    length $length base $switch_base flip 0 left [expr {$dummy_left + 1000}] right [expr {$dummy_right - 190}] \
+    islands $switch_islands \
+    extra [dict create SW [dict get $line_x SW] SWB [dict get $line_x SWB]]]]
+lassign [dict get $switch_strip channel] switch_n_top switch_p_bottom
+set switch_channel [expr {($switch_n_top + $switch_p_bottom) / 2}]
+set switch_top [expr {$switch_base + [dict get $switch_strip height]}]
+set switch_nwell_bottom [expr {$switch_p_bottom - 310}]
+set switch_tap [expr {$switch_top - 310 - 200}]
+set placed_switch [strip_tracks $switch_strip]
+set strip_elements $liftree::netlist
+set switch_dummy [liftree::block comparator_switch_dummy {
+    strip_dummy DUMN nmos [expr {$switch_n_top - $switch_nmos - $switch_base}] $switch_nmos 200
+    strip_dummy DUMP pmos [expr {$switch_p_bottom - $switch_base}] $switch_pmos [expr {$switch_tap - $switch_base}]
+}]
+place $switch_dummy $dummy_left $switch_base L {}
+place $switch_dummy $dummy_right $switch_base R {}
 
-# Row heights
-set y_nmos_a [expr {$ring_width + $nmos_space + $switch_nmos / 2 + $contact_reach}]
-set replica_well_bottom [expr {$y_nmos_a + $switch_nmos / 2 + $contact_reach + $nmos_space + 310 + $ring_width}]
-set y_pmos_a [expr {$replica_well_bottom + $well_clearance + $switch_pmos / 2 + $contact_reach}]
-set replica_vss [expr {$y_pmos_a + $switch_pmos / 2 + $contact_reach + 350}]
-set y_pmos_b [expr {$replica_vss + 350 + $switch_pmos / 2 + $contact_reach}]
-set replica_well_top [expr {$y_pmos_b + $switch_pmos / 2 + $contact_reach + $well_clearance}]
-set y_nmos_b [expr {$replica_well_top + $ring_width + 310 + $nmos_space + $switch_nmos / 2 + $contact_reach}]
-set replica_top [expr {$y_nmos_b + $switch_nmos / 2 + $contact_reach}]
+# The n-well tap strip runs on to the VDD line
+liftree::rect nsd [expr {$dummy_right + 1110}] [expr {$switch_tap - 200}] $strip_half [expr {$switch_tap + 200}]
+liftree::rect metal1 [expr {$dummy_right + 1110}] [expr {$switch_tap - 150}] $strip_half [expr {$switch_tap + 150}]
+liftree::rect nwell [expr {$dummy_right + 1110}] $switch_nwell_bottom [expr {$strip_half + 310}] $switch_top
+set liftree::netlist $strip_elements
 
-# Track heights. R1 and R2 take one track over the n-well ring, joining columns that run from row
-# to row. The other nets take a track beside each row, so their columns stop short of the ring.
-set replica_tracks [dict create \
-    A [dict create R1 [expr {$replica_well_bottom - $ring_width / 2}] \
-        IN [list [expr {$y_nmos_a + $switch_nmos / 2 + 300}] [expr {$y_pmos_a - $switch_pmos / 2 - 300}]]] \
-    B [dict create R2 [expr {$replica_well_top + $ring_width / 2}] \
-        OUT [list [expr {$y_pmos_b + $switch_pmos / 2 + 300}] [expr {$y_nmos_b - $switch_nmos / 2 - 300}]] \
-        IN [list [expr {$y_pmos_b + $switch_pmos / 2 + 300}] [expr {$y_nmos_b - $switch_nmos / 2 - 300}]]]]
-
-# Input pairs meet gate track to gate track, so the lines of XP, XN and TAIL cross all four
-# gate tracks once, and the four gate lines cross the reference pair's source and drain tracks once
-set top [expr {$replica_top + 300}]
-set placed_reference [stack_row $reference_pair F {DA XN GA REFP DB XP GB REFN S TAIL} 0 0]
-set placed_signal [stack_row $signal_pair S {DA XP GA INPI DB XN GB INNI S TAIL} 1 $channel_gap]
-set placed_tail [stack_row $tail {} {} 0 $shared]
+# Input stage and latch, from the bottom: the tail, the reference pair upside down, the signal
+# pair on their shared tap strip and the latch NMOS pair. The drain and tail tracks of both
+# pairs lie around the shared strip, and each pair's gate tracks face a tap strip.
+set top [expr {$switch_top + $nmos_space}]
+set placed_tail [stack_row $tail {} {} 1 0]
+set placed_reference [stack_row $reference_pair F {DA XN GA HREFP DB XP GB HREFN S TAIL} 1 $facing_gap]
+set placed_signal [stack_row $signal_pair S {DA XP GA HINP DB XN GB HINN S TAIL} 0 $shared]
 set placed_latch_nmos [stack_row $latch_nmos_pair L {DA QN GA QP SA XP DB QP GB QN SB XN} 0 0]
 
 # Latch n-well: reset switches, latch PMOS pair and output PMOS. The clock track of the reset
-# row faces the ring, and the latch PMOS pair's QN track faces the QN track of the output row,
-# so the clock reaches QP and QN alike.
+# row faces the ring, and the latch PMOS pair's QN track faces the QN track of the output row.
 set latch_well_bottom [expr {$top + $nmos_space + 310 + $ring_width}]
 set top [expr {$latch_well_bottom + $well_clearance}]
 set placed_reset [stack_row $reset {} {} 1 0]
@@ -360,49 +404,77 @@ set gate_nets {GOUTP OUTP GNR NR GOUTN OUTN}
 set placed_logic_pmos [stack_row $logic_pmos {} $gate_nets 1 $facing_gap]
 set latch_well_top [expr {$top + $well_clearance}]
 
-# Output NMOS row under the top edge
+# Output NMOS row over the n-well ring
 set top [expr {$latch_well_top + $ring_width + 310 + $nmos_space}]
 set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 0 0]
 
-# N-well rings, each around its PMOS blocks
-set latch_pmos_blocks [list $placed_latch_pmos $placed_reset $placed_logic_pmos]
-proc well_half {blocks} {
-    global well_clearance
-    set half 0
-    foreach placed $blocks {
-        lassign [extent $placed] x0 y0 x1 y1
-        set half [expr {max($half, -$x0, $x1)}]
+# Clock inverters and switch drive: CLKB and TCLK from CLK, SW = NOR(CLK, READY) and SWB
+set clock_islands [list \
+    [list -3300 [list {CLKB CLKB} {VSS VDD} {TCLK TCLK} {VSS VDD}] {CLK CLKB CLKB} {CLK CLKB CLKB}] \
+    [list -1080 [list {VSS VDD} {SW SS} {VSS SW}] {READY CLK} {READY CLK}] \
+    [list 900 [list {SWB SWB} {VSS VDD}] {SW} {SW}] \
+    [list -5000 riser VSS] [list 4700 riser VDD]]
+set drive_base [expr {$top + 200}]
+set drive_strip [liftree::strip::draw [dict create name drive nfinger [liftree::nm clock_nmos_w $clock_nmos_w] \
+    pfinger [liftree::nm clock_pmos_w $clock_pmos_w] length $length base $drive_base flip 0 \
+    left -$strip_half right $strip_half islands $clock_islands \
+    extra [dict create TCLK [list -[dict get $line_x TCLK] [dict get $line_x TCLK]] SWB [dict get $line_x SWB] \
+        SW [dict get $line_x SW]] \
+    through [dict create CLK [dict get $line_x CLK] READY [dict get $line_x READY] CLKB -1700 SW 1620]]]
+set drive_top [expr {$drive_base + [dict get $drive_strip height]}]
+# The risers end on their tap strips' vias; close their metal2 past them
+liftree::rect metal2 -5100 [expr {$drive_base + 50}] -4900 [expr {$drive_base + 300}]
+liftree::rect metal2 4600 [expr {$drive_top - 610}] 4800 [expr {$drive_top - 360}]
+set placed_drive [strip_tracks $drive_strip]
+set drive_channel [strip_tracks $drive_strip channel]
+set top $drive_top
+
+# Narrow NMOS fingers: each column's metal1 grows into the channel, and each VSS column that
+# stops at the lowest channel level widens its metal2, both to the area rules
+foreach islands [list $switch_islands $clock_islands] drawn [list $switch_strip $drive_strip] \
+    finger [list $switch_nmos [liftree::nm clock_nmos_w $clock_nmos_w]] {
+    set n_top [lindex [dict get $drawn channel] 0]
+    foreach island $islands {
+        lassign $island x columns
+        if {$columns eq "riser"} {
+            continue
+        }
+        foreach column $columns k [lsearch -all $columns *] {
+            set u [expr {$x + 150 + 510 * $k}]
+            liftree::rect metal1 [expr {$u - 130}] [expr {$n_top - $finger + 50}] [expr {$u + 130}] [expr {$n_top + 200}]
+            if {[lindex $column 0] eq "VSS" && [lindex $column 1] ne "VSS"} {
+                liftree::rect metal2 [expr {$u - 140}] [expr {$n_top - $finger + 30}] [expr {$u + 140}] [expr {$n_top + 255}]
+            }
+        }
     }
-    return [expr {$half + $well_clearance}]
 }
-set replica_reach 0
-foreach unit [concat {*}[dict values $replica_plan]] {
-    lassign $unit name fingers gate columns centre
-    set replica_reach [expr {max($replica_reach, $replica_gap / 2 + $centre + $fingers * ($length + 380) / 2 + 460)}]
+
+# N-well ring around the latch PMOS blocks
+set latch_pmos_blocks [list $placed_latch_pmos $placed_reset $placed_logic_pmos]
+set latch_well_half 0
+foreach placed $latch_pmos_blocks {
+    lassign [extent $placed] x0 y0 x1 y1
+    set latch_well_half [expr {max($latch_well_half, -$x0, $x1)}]
 }
-set replica_well_half [expr {$replica_reach + $replica_well_clearance}]
-set latch_well_half [well_half $latch_pmos_blocks]
-set well_rings {}
-foreach well_half_width [list $replica_well_half $latch_well_half] low [list $replica_well_bottom $latch_well_bottom] \
-    high [list $replica_well_top $latch_well_top] {
-    lappend well_rings [liftree::ring_nwell [dict create box [list [liftree::um -$well_half_width] [liftree::um $low] \
-        [liftree::um $well_half_width] [liftree::um $high]] width [liftree::um $ring_width] rows 1 net VDD]]
+set latch_well_half [expr {$latch_well_half + $well_clearance}]
+if {$latch_well_half > 5110} {
+    liftree::fail "the latch n-well ring reaches past x = +-5.11 um, too close to the substrate ring"
 }
+set latch_well_half 5110
+set well_ring [liftree::ring_nwell [dict create box [list [liftree::um -$latch_well_half] [liftree::um $latch_well_bottom] \
+    [liftree::um $latch_well_half] [liftree::um $latch_well_top]] width [liftree::um $ring_width] rows 1 net VDD]]
 set liftree::ports {}
 
-# Substrate ring opening: everything drawn, and the n-wells kept clear of its taps
-set core_nmos [list $placed_reference $placed_signal $placed_tail $placed_latch_nmos $placed_logic_nmos]
-set nmos_blocks $core_nmos
-set half 0
-foreach ring $well_rings {
-    set half [expr {max($half, [lindex $ring 2] + $well_space)}]
-}
-foreach placed $nmos_blocks {
-    lassign [extent $placed] x0 y0 x1 y1
-    set half [expr {max($half, -$x0 + $ring_clearance, $x1 + $ring_clearance)}]
-}
+# Substrate ring, as wide as the hold array and as tall as the cell
+set half [expr {$hold_half - $ring_width - 30}]
 set bottom $ring_width
-set top [expr {$top + $nmos_space}]
+set top [expr {max($top + $nmos_space, $hold_height - $ring_width)}]
+foreach placed [list $placed_tail $placed_reference $placed_signal $placed_latch_nmos $placed_logic_nmos] {
+    lassign [extent $placed] x0 y0 x1 y1
+    if {-$x0 + $ring_clearance > $half || $x1 + $ring_clearance > $half} {
+        liftree::fail "a row reaches past the substrate ring at x = +-$half"
+    }
+}
 
 # Substrate ring, one side a call
 proc ring_side {side} {
@@ -426,221 +498,123 @@ ring_side left
 ring_side right
 
 # Tie the tap strips to the rings
-foreach placed $core_nmos {
+foreach placed [list $placed_tail $placed_reference $placed_signal $placed_latch_nmos $placed_logic_nmos] {
     bridge $placed psd -$half $half
 }
 foreach placed $latch_pmos_blocks {
     bridge $placed nsd -$latch_well_half $latch_well_half
 }
-
-# Gate tracks of the input pairs
-set bottom_edge [expr {$bottom - $ring_width + 150}]
-set gate_tracks [lsearch -all -inline -regexp -index 0 [concat $placed_reference $placed_signal] {^(INPI|INNI|REFP|REFN)$}]
-set reference_tap [tap_centre $placed_reference]
-
-# Shield every gate track on its far side with a VSS track 0.22 um away: one between the
-# facing tracks of the two pairs, and one on the device side of each A track
-set channel_tracks [lsort -integer [lmap item $gate_tracks {lindex $item 3}]]
-lassign $channel_tracks a_reference b_reference b_signal a_signal
-lassign [extent $gate_tracks] shield_left - shield_right
-foreach shield_bottom [list [expr {$a_reference - 420}] [expr {($b_reference + 200 + $b_signal) / 2 - 100}] \
-    [expr {$a_signal + 420}]] {
-    liftree::rect metal3 $shield_left $shield_bottom $shield_right [expr {$shield_bottom + 200}]
-    foreach x {-2720 -1680 -840 840 1680 2720} {
-        liftree::via via3 $x [expr {$shield_bottom + 100}]
+foreach y [list [expr {$switch_base + 200}] [expr {$drive_base + 200}]] \
+    ends [list [list [expr {$dummy_left - 300}] [expr {$dummy_right + 1110}]] [list -$strip_half $strip_half]] {
+    lassign $ends left right
+    foreach {a b} [list -$half $left $right $half] {
+        liftree::rect psd $a [expr {$y - 250}] $b [expr {$y + 250}]
+        liftree::rect metal1 $a [expr {$y - 150}] $b [expr {$y + 150}]
     }
 }
-set channel_top [expr {$a_signal + 520}]
 
-# Replica rows: type, strip, height, and where the ties of the VDD gates and of the VSS gates end.
-# The VDD gates face the n-well ring and the VSS gates the substrate ring, the VSS line inside
-# the n-well or the reference pair's tap strip.
-set replica_rows [list \
-    [list nmos A $y_nmos_a bottom [expr {$replica_well_bottom - $ring_width / 2}] [expr {$ring_width / 2}]] \
-    [list pmos A $y_pmos_a top [expr {$replica_well_bottom - $ring_width / 2}] $replica_vss] \
-    [list pmos B $y_pmos_b bottom [expr {$replica_well_top + $ring_width / 2}] $replica_vss] \
-    [list nmos B $y_nmos_b top [expr {$replica_well_top + $ring_width / 2}] $reference_tap]]
-set pitch [expr {$length + 380}]
-foreach side {P N} sign {-1 1} {
-    set nets [dict create IN IN$side R1 R1$side R2 R2$side OUT [dict get {P INPI N INNI} $side]]
-    foreach row $replica_rows {
-        lassign $row type strip y far vdd_end vss_end
-        set finger [expr {$type eq "nmos" ? $switch_nmos : $switch_pmos}]
-        set near [dict get {top bottom bottom top} $far]
-        foreach unit [dict get $replica_plan $strip] {
-            lassign $unit name fingers role columns centre positions
-            set x [expr {$sign * ($replica_gap / 2 + $centre)}]
-            set gate [dict get {nmos,on VDD nmos,off VSS pmos,on VSS pmos,off VDD} $type,$role]
-            set gate_side [expr {$gate eq "VDD" ? $near : $far}]
-            switch_device [string tolower $type$side$name] $type $finger $fingers $x $y $gate_side
+# Place the hold array over everything
+set placed_hold [place $hold -$hold_half 0 H [dict create T0 HINP T1 HINN T2 HREFP T3 HREFN]]
 
-            # Tie the gate contacts to their supply
-            set first [expr {$x - $sign * ($fingers - 1) * $pitch / 2}]
-            set last [expr {$x + $sign * ($fingers - 1) * $pitch / 2}]
-            set end [expr {$gate eq "VDD" ? $vdd_end : $vss_end}]
-            if {$gate_side eq "top"} {
-                set edge [expr {$y + $finger / 2 + 140}]
-            } else {
-                set edge [expr {$y - $finger / 2 - 140}]
-            }
-            liftree::rect metal1 [expr {min($first, $last) - 150}] [expr {min($edge, $end)}] \
-                [expr {max($first, $last) + 150}] [expr {max($edge, $end)}]
-
-            # Record one device for each pair of source and drain nets
-            set widths [dict create]
-            for {set k 0} {$k < $fingers} {incr k} {
-                set pair [lsort [list [lindex $columns $k] [lindex $columns [expr {$k + 1}]]]]
-                dict incr widths $pair $finger
-            }
-            set body [expr {$type eq "nmos" ? "VSS" : "VDD"}]
-            dict for {pair width} $widths {
-                lassign $pair drain source
-                lappend elements "M[string toupper $type]$side$name[join $pair {}] [dict get $nets $drain] $gate\
-                    [dict get $nets $source] $body sg13_lv_$type w=[format %g [expr {$width / 1000.0}]]u l=[format %g [expr {$length / 1000.0}]]u"
-            }
-        }
-    }
-
-    # Source and drain columns on metal2. R1 and R2 run from the NMOS row to the PMOS row of
-    # their strip, the other nets only to the track beside their row, and the column that R2
-    # holds in both strips runs on through the PMOS rows.
-    set column_at [dict create]
-    foreach strip {A B} {
-        foreach unit [dict get $replica_plan $strip] {
-            lassign $unit name fingers role columns centre positions
-            foreach net $columns u $positions {
-                dict lappend column_at $strip,$net $u
-            }
-        }
-    }
-    set through [lmap u [dict get $column_at B,R2] {expr {$u in [dict get $column_at A,R2] ? $u : [continue]}}]
-    if {[llength [dict get $column_at A,R2]] != 1 || [llength $through] != 1} {
-        liftree::fail "strip A's R2 column is not a column of R2 in strip B"
-    }
-    foreach strip {A B} low [list $y_nmos_a $y_pmos_b] high [list $y_pmos_a $y_nmos_b] \
-        low_edge [list [expr {$y_nmos_a - $switch_nmos / 2}] [expr {$y_pmos_b - $switch_pmos / 2}]] \
-        high_edge [list [expr {$y_pmos_a + $switch_pmos / 2}] [expr {$y_nmos_b + $switch_nmos / 2}]] {
-        set tracks [dict get $replica_tracks $strip]
-        foreach unit [dict get $replica_plan $strip] {
-            lassign $unit name fingers role columns centre positions
-            foreach net $columns u $positions {
-                set x [expr {$sign * ($replica_gap / 2 + $u)}]
-                if {$net eq "R2" && $u == $through} {
-                    liftree::rect metal2 [expr {$x - 100}] [expr {$y_nmos_a - $switch_nmos / 2}] \
-                        [expr {$x + 100}] [expr {$y_nmos_b + $switch_nmos / 2}]
-                } elseif {[llength [dict get $tracks $net]] == 1} {
-                    liftree::rect metal2 [expr {$x - 100}] $low_edge [expr {$x + 100}] $high_edge
-                } else {
-                    lassign [dict get $tracks $net] low_track high_track
-                    liftree::rect metal2 [expr {$x - 100}] $low [expr {$x + 100}] [expr {$low_track + 150}]
-                    liftree::rect metal2 [expr {$x - 100}] [expr {$high_track - 150}] [expr {$x + 100}] $high
-                }
-            }
-        }
-
-        # Join the columns of each net on metal3
-        dict for {net ys} $tracks {
-            set us [dict get $column_at $strip,$net]
-            set x0 [expr {$sign * ($replica_gap / 2 + [tcl::mathfunc::min {*}$us] - 150)}]
-            set x1 [expr {$sign * ($replica_gap / 2 + [tcl::mathfunc::max {*}$us] + 150)}]
-            if {$net eq "OUT"} {
-                set x0 [expr {$sign * min(abs($x0), $gate_line - 150)}]
-                set x1 [expr {$sign * max(abs($x1), $gate_line + 150)}]
-            }
-            foreach y $ys {
-                liftree::rect metal3 [expr {min($x0, $x1)}] [expr {$y - 100}] [expr {max($x0, $x1)}] [expr {$y + 100}]
-                foreach u $us {
-                    liftree::via via2 [expr {$sign * ($replica_gap / 2 + $u)}] $y
-                }
-            }
-        }
-    }
-
-    # Input line from the bottom edge to both strips' input tracks, over an input column of each
-    set replica_input_column [lindex [lmap u [dict get $column_at B,IN] {expr {$u in [dict get $column_at A,IN] ? $u : [continue]}}] 0]
-    set x [expr {$sign * ($replica_gap / 2 + $replica_input_column)}]
-    set ys [concat [dict get $replica_tracks A IN] [dict get $replica_tracks B IN]]
-    foreach y $ys {
-        liftree::via via3 $x $y
-    }
-    line $x [concat $ys $bottom_edge]
-
-    # VSS line between the PMOS rows, out over the n-well ring to the substrate ring on metal2
-    set inner [expr {$replica_well_half - 300}]
-    liftree::rect metal1 [expr {min($sign * $inner, 0)}] [expr {$replica_vss - 150}] [expr {max($sign * $inner, 0)}] [expr {$replica_vss + 150}]
-    set hop_from [expr {$sign * ($inner - 200)}]
-    set hop_to [expr {$sign * ($half + 200)}]
-    liftree::via via1 $hop_from $replica_vss
-    liftree::via via1 $hop_to $replica_vss
-    liftree::rect metal2 [expr {min($hop_from, $hop_to) - 100}] [expr {$replica_vss - 150}] \
-        [expr {max($hop_from, $hop_to) + 100}] [expr {$replica_vss + 150}]
-
-    # VSS shield lines over the pairs; the one inside each reference line runs from the bottom edge
-    foreach x {840 1680 3560} {
-        line [expr {$sign * $x}] [list [stack [expr {$sign * $x}] $reference_tap] $channel_top]
-    }
-    line [expr {$sign * 2720}] [list [stack [expr {$sign * 2720}] [expr {$bottom - $ring_width / 2}]] $channel_top]
+# Held gate lines from their switch columns through both pairs' gate tracks
+set gate_blocks [list $placed_reference $placed_signal]
+foreach net $hold_nets {
+    set x [dict get $hold_x $net]
+    land $x $switch_channel
+    drop $placed_reference $net $x
+    drop $placed_signal $net $x
 }
 
-# Gate lines of equal reach over the pairs; the replica's output lines run on below its output
-# track by as much as makes INPI and INNI match REFP and REFN
-lassign [dict get $replica_tracks B OUT] replica_output_low replica_output
-foreach net {INPI INNI} x [list -$gate_line $gate_line] {
-    foreach y [list $replica_output_low $replica_output] {
-        liftree::via via3 $x $y
+# VSS shields beside the held gate lines, tied down at the pairs' shared tap strip
+set shared_tap [tap_centre $placed_signal]
+set spine_high [lindex [lsearch -inline -index 1 $placed_hold metal4] 5]
+foreach x $shield_x {
+    stack $x $shared_tap
+    line $x [list [expr {$switch_top + 150}] $spine_high]
+}
+
+# Inputs from the bottom edge to their switch columns; REFP and REFN step over from the tree's x
+set pin_bottom 0
+foreach {held input} $switch_order {
+    set x [expr {[dict get $hold_x $held] - 510}]
+    land $x $switch_channel
+    set pin $x
+    if {$input in {REFP REFN}} {
+        set pin [expr {$input eq "REFP" ? $reference_x : -$reference_x}]
+        set jog 2000
+        liftree::rect metal4 [expr {min($x, $pin) - 100}] [expr {$jog - 100}] [expr {max($x, $pin) + 100}] [expr {$jog + 100}]
+        liftree::rect metal4 [expr {$pin - 100}] $pin_bottom [expr {$pin + 100}] [expr {$jog + 100}]
+        line $x [list $jog $switch_channel]
+    } else {
+        line $x [list [expr {$pin_bottom + 150}] $switch_channel]
     }
-    line $x [concat [reach $net $x [list $placed_signal] {}] [expr {max($replica_output - $replica_line_extension, $bottom_edge)}] \
-        $replica_output_low $channel_top]
+    liftree::pin $input metal4 [expr {$pin - 100}] $pin_bottom [expr {$pin + 100}] [expr {$pin_bottom + 400}]
 }
-foreach net {REFN REFP} x {-3140 3140} {
-    line $x [concat [reach $net $x [list $placed_reference] {}] $bottom_edge $channel_top]
-}
-
-# Link the n-wells. The replica's source and drain columns cross its ring, so the line leaves
-# from the ring's corner and steps over to the latch ring on metal4.
-set replica_corner [expr {$replica_well_half + $ring_width / 2}]
-set latch_link [expr {$latch_well_half + $ring_width / 2}]
-set latch_ring_bottom [expr {$latch_well_bottom - $ring_width / 2}]
-foreach sign {-1 1} {
-    line [expr {$sign * $replica_corner}] [list [stack [expr {$sign * $replica_corner}] [expr {$replica_well_top + $ring_width / 2}]] $latch_ring_bottom]
-    stack [expr {$sign * $latch_link}] $latch_ring_bottom
-    liftree::rect metal4 [expr {min($sign * $latch_link, $sign * $replica_corner) - 100}] [expr {$latch_ring_bottom - 150}] \
-        [expr {max($sign * $latch_link, $sign * $replica_corner) + 100}] [expr {$latch_ring_bottom + 150}]
-}
-
-# Latch PMOS sources down to their tap strip. The metal2 pad is narrowed and set off to the right,
-# clear of the reset row's source column 0.26 um to the left.
-set latch_tap [tap_centre $placed_latch_pmos]
-liftree::via via1 100 $latch_tap
-liftree::rect metal2 -50 [expr {$latch_tap - 250}] 250 [expr {$latch_tap + 250}]
-liftree::via via2 100 $latch_tap
-liftree::rect metal3 -200 [expr {$latch_tap - 200}] 200 [expr {$latch_tap + 200}]
-liftree::via via3 0 $latch_tap
-route VDD 0 [list $placed_latch_pmos] [list $latch_tap]
 
 # Integrating nodes, tail and latch nodes
-route TAIL 0 [list $placed_tail $placed_reference $placed_signal]
-mirrored XP XN 420 [list $placed_reset $placed_latch_nmos $placed_reference $placed_signal]
-mirrored QN QP 840 [list $placed_latch_pmos $placed_reset $placed_logic_pmos $placed_logic_nmos $placed_latch_nmos]
+set placed_tail [widen $placed_tail {TAIL TCLK} [dict get $line_x TAIL]]
+set placed_tail [widen $placed_tail {TCLK} [dict get $line_x TCLK]]
+set placed_tail [widen $placed_tail {TCLK} -[dict get $line_x TCLK]]
+set placed_tail [widen $placed_tail {TAIL} -[dict get $line_x TAIL]]
+mirrored TAIL TAIL [dict get $line_x TAIL] [list $placed_tail $placed_reference $placed_signal]
+set placed_latch_nmos [widen $placed_latch_nmos {XP QN} [dict get $line_x QN]]
+set placed_latch_nmos [widen $placed_latch_nmos {XN QP} [dict get $line_x QP]]
+set placed_reset [widen $placed_reset {XP QN TCLK} [dict get $line_x QN]]
+set placed_reset [widen $placed_reset {XN QP TCLK} [dict get $line_x QP]]
+set placed_reset [widen $placed_reset {TCLK} -[dict get $line_x TCLK]]
+set placed_reset [widen $placed_reset {TCLK} [dict get $line_x TCLK]]
+mirrored XP XN [dict get $line_x XN] [list $placed_reference $placed_signal $placed_latch_nmos $placed_reset]
+set placed_latch_pmos [widen $placed_latch_pmos {QN QP} [dict get $line_x QN]]
+set placed_latch_pmos [widen $placed_latch_pmos {QN QP} [dict get $line_x QP]]
+foreach name {logic_pmos logic_nmos} {
+    set placed_$name [widen [set placed_$name] {QN OUTP NR} [dict get $line_x QN]]
+    set placed_$name [widen [set placed_$name] {QP OUTN READY} [dict get $line_x QP]]
+    set placed_$name [widen [set placed_$name] {NR} [dict get $line_x NR]]
+    set placed_$name [widen [set placed_$name] {READY} [dict get $line_x READY]]
+}
+mirrored QN QP [dict get $line_x QP] [list $placed_latch_nmos $placed_reset $placed_latch_pmos $placed_logic_pmos $placed_logic_nmos]
 
-# Outputs, ready detector and clock to the top edge; the clock takes two lines, so it reaches QP
-# and QN alike
+# Clock: TCLK from the drive strip to the reset row and the tail, on two mirrored lines
 set top_edge [expr {$top + $ring_width - 150}]
-mirrored OUTP OUTN 2520 [list $placed_logic_pmos $placed_logic_nmos] [list $top_edge]
-route NR 0 [list $placed_logic_pmos $placed_logic_nmos]
-route READY 2100 [list $placed_logic_pmos $placed_logic_nmos] [list $top_edge]
-foreach x {-1680 1680} {
-    route CLK $x [list $placed_reset $placed_tail] [list $top_edge]
+mirrored TCLK TCLK [dict get $line_x TCLK] [list $drive_channel $placed_reset $placed_tail]
+
+# Switch drive down to the sampling switches
+route SW [dict get $line_x SW] [list $drive_channel $placed_switch]
+route SWB [dict get $line_x SWB] [list $drive_channel $placed_switch]
+
+# Outputs, ready detector and clock to the top edge
+set above_reset [list $placed_logic_pmos $placed_logic_nmos]
+mirrored OUTP OUTN [dict get $line_x OUTN] $above_reset [list $top_edge]
+route NR [dict get $line_x NR] $above_reset
+route READY [dict get $line_x READY] [concat $above_reset [list $placed_drive]] [list $top_edge]
+route CLK [dict get $line_x CLK] [list $placed_drive] [list $top_edge]
+
+# Drive strip jumpers: CLKB and SW from their channel segments to their gate tracks
+route CLKB -1700 [list $placed_drive]
+route SW 1620 [list $placed_drive]
+
+# VDD: latch PMOS sources, the n-well ring and the n-well tap strips of both strips
+set latch_tap [tap_centre $placed_latch_pmos]
+set vdd_x [dict get $line_x VDD]
+set placed_latch_pmos [widen $placed_latch_pmos {VDD} $vdd_x]
+set ys [list {*}[drop $placed_latch_pmos VDD $vdd_x] [stack $vdd_x [expr {$latch_well_bottom - $ring_width / 2}]] [stack $vdd_x [expr {$latch_well_top + $ring_width / 2}]] \
+    [stack $vdd_x $switch_tap] [stack $vdd_x [expr {$drive_top - 510}]]]
+line $vdd_x $ys
+
+# VSS: lines over the ring sides, tied to the ring and to the hold array's sheet in every gap
+foreach sign {-1 1} {
+    set x [expr {$sign * [dict get $line_x VSS]}]
+    set ys [list [stack $x [expr {$bottom + 1000}]] [stack $x [expr {$top - 1000}]]]
+    line $x $ys
+    for {set gap 0} {$gap <= 4} {incr gap} {
+        liftree::via via4 $x [expr {$hold_gap_low + $gap * $hold_pitch}]
+    }
 }
 
 # Ports
-set pin_bottom [expr {$bottom - $ring_width}]
 set pin_top [expr {$top + $ring_width}]
-set input_x [expr {$replica_gap / 2 + $replica_input_column}]
-foreach {name x} [list INP -$input_x INN $input_x REFP 3140 REFN -3140] {
-    liftree::pin $name metal4 [expr {$x - 100}] $pin_bottom [expr {$x + 100}] [expr {$pin_bottom + 400}]
-}
-foreach {name x} {CLK -1680 OUTP -2520 OUTN 2520 READY 2100} {
+foreach name {CLK OUTP OUTN READY} {
+    set x [dict get $line_x $name]
     liftree::pin $name metal4 [expr {$x - 100}] [expr {$pin_top - 400}] [expr {$x + 100}] $pin_top
 }
 set well_outer [expr {$latch_well_half + $ring_width}]
@@ -649,6 +623,7 @@ liftree::pin VSS metal1 [expr {-$half - $ring_width}] [expr {$bottom - $ring_wid
 
 # Label the ports and write the cell, its blocks and the netlist it was meant to hold
 set order {INP INN REFP REFN CLK OUTP OUTN READY VDD VSS}
+set elements [concat $elements $liftree::netlist]
 liftree::label_ports $order
 liftree::write_views $cell $out cells/comparator/comparator.tcl $order $elements
 exit 0
