@@ -143,7 +143,7 @@ proc liftree::strip::draw {spec} {
             dict lappend riser_x $net $x
             continue
         }
-        lassign $island x cols ngates pgates
+        lassign $island x cols ngates pgates island_nfinger island_pfinger
         set fingers [llength $ngates]
         if {[llength $cols] != $fingers + 1 || [llength $pgates] != $fingers} {
             liftree::fail "island at x = $x has [llength $cols] columns for $fingers gates"
@@ -156,7 +156,17 @@ proc liftree::strip::draw {spec} {
             dict lappend ngate_x [lindex $ngates $k] $gx
             dict lappend pgate_x [lindex $pgates $k] $gx
         }
-        lappend devices [list $x $fingers $cols $ngates $pgates]
+        # An island may take narrower fingers than its rows; they keep to the gate side
+        foreach side {n p} value [list $island_nfinger $island_pfinger] {
+            if {$value eq ""} {
+                set ${side}_width [set ${side}finger]
+            } elseif {![string is integer -strict $value] || $value < 300 || $value > [set ${side}finger]} {
+                liftree::fail "island at x = $x asks for [liftree::um $value] um fingers, not 0.3 um to [liftree::um [set ${side}finger]] um"
+            } else {
+                set ${side}_width $value
+            }
+        }
+        lappend devices [list $x $fingers $cols $ngates $pgates $n_width $p_width]
     }
 
     # Channel nets: every source or drain net on two or more column parts, a riser or an extra
@@ -256,9 +266,9 @@ proc liftree::strip::draw {spec} {
     set pieces [dict create]
     set index 0
     foreach device $devices {
-        lassign $device x fingers cols ngates pgates
+        lassign $device x fingers cols ngates pgates n_width p_width
         incr index
-        foreach type {nmos pmos} finger [list $nfinger $pfinger] bottom [list $n_bottom $p_bottom] \
+        foreach type {nmos pmos} finger [list $n_width $p_width] bottom [list $n_bottom [expr {$p_top - $p_width}]] \
             gates [list $ngates $pgates] side {n p} {
             set outer [expr {$type eq "nmos" ? "bottom" : "top"}]
             if {$flip} {
