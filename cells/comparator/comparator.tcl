@@ -12,26 +12,29 @@ set liftree::generator comparator
 set cell comparator
 
 # Device sizes, um
-set input_w 6.0
-set input_l 0.2
+set input_w 5.0
+set input_l 0.3
 set input_fingers 4
 set tail_w 4.0
 set tail_fingers 4
-set latch_nmos_w 2.0
-set latch_pmos_w 1.0
+set latch_nmos_w 1.4
+set latch_pmos_w 0.6
 set latch_fingers 2
-set reset_w 0.5
+set reset_w 0.3
 set inverter_nmos_w 0.6
 set inverter_pmos_w 1.2
 set logic_nmos_w 0.3
 set logic_pmos_w 0.6
-set switch_nmos_w 0.3
-set switch_pmos_w 0.6
-set clock_nmos_w 0.3
-set clock_pmos_w 0.6
-set clock_fingers 2
+set switch_nmos_w 0.6
+set switch_pmos_w 1.2
+set clock_nmos_w 0.45
+set clock_pmos_w 0.9
+set tail_clock_nmos_w 0.8
+set tail_clock_pmos_w 1.6
+set drive_nmos_w 0.3
+set drive_pmos_w 0.6
 set hold_w 2.0
-set hold_l 6.4
+set hold_l 5.0
 set l 0.13
 
 # Floorplan, nm
@@ -271,14 +274,14 @@ proc strip_dummy {instance type bottom finger tap} {
         guard 0 conn_gates 0 viagate 0 topc [expr {$type eq "pmos"}] botc [expr {$type eq "nmos"}] viasrc 0 viadrn 0
     set size "w=[format %g [expr {$finger / 1000.0}]]u l=[format %g [expr {$length / 1000.0}]]u"
     if {$type eq "nmos"} {
-        liftree::rect metal1 0 [expr {$bottom - 560}] $width [expr {$bottom + $finger}]
+        liftree::rect metal1 20 [expr {$bottom - 560}] [expr {$width - 20}] [expr {$bottom + $finger}]
         liftree::rect metal1 [expr {$width / 2 - 150}] [expr {$tap - 200}] [expr {$width / 2 + 150}] [expr {$bottom - 560}]
         liftree::tap_strip psd -300 [expr {$tap - 200}] [expr {$width + 300}] [expr {$tap + 200}] 0
         liftree::rect psc 200 [expr {$tap - 80}] [expr {$width - 200}] [expr {$tap + 80}]
         liftree::element "M$instance VSS VSS VSS VSS sg13_lv_nmos $size"
     } else {
         set top [expr {$bottom + $finger}]
-        liftree::rect metal1 0 $bottom $width [expr {$top + 560}]
+        liftree::rect metal1 20 $bottom [expr {$width - 20}] [expr {$top + 560}]
         liftree::rect metal1 [expr {$width / 2 - 150}] [expr {$top + 560}] [expr {$width / 2 + 150}] [expr {$tap + 200}]
         liftree::tap_strip nsd -300 [expr {$tap - 200}] [expr {$width + 300}] [expr {$tap + 200}] 0
         liftree::rect nsc 200 [expr {$tap - 80}] [expr {$width - 200}] [expr {$tap + 80}]
@@ -409,18 +412,20 @@ set top [expr {$latch_well_top + $ring_width + 310 + $nmos_space}]
 set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 0 0]
 
 # Clock inverters and switch drive: CLKB and TCLK from CLK, SW = NOR(CLK, READY) and SWB
+set drive_n [liftree::nm drive_nmos_w $drive_nmos_w]
+set drive_p [liftree::nm drive_pmos_w $drive_pmos_w]
 set clock_islands [list \
-    [list -3300 [list {CLKB CLKB} {VSS VDD} {TCLK TCLK} {VSS VDD}] {CLK CLKB CLKB} {CLK CLKB CLKB}] \
-    [list -1080 [list {VSS VDD} {SW SS} {VSS SW}] {READY CLK} {READY CLK}] \
-    [list 900 [list {SWB SWB} {VSS VDD}] {SW} {SW}] \
+    [list -2200 [list {CLKB CLKB} {VSS VDD}] {CLK} {CLK} [liftree::nm clock_nmos_w $clock_nmos_w] [liftree::nm clock_pmos_w $clock_pmos_w]] \
+    [list -1180 [list {VSS VDD} {TCLK TCLK}] {CLKB} {CLKB}] \
+    [list -160 [list {VSS VDD} {SW SS} {VSS SW}] {READY CLK} {READY CLK} $drive_n $drive_p] \
+    [list 1370 [list {SWB SWB} {VSS VDD}] {SW} {SW} $drive_n $drive_p] \
     [list -5000 riser VSS] [list 4700 riser VDD]]
 set drive_base [expr {$top + 200}]
-set drive_strip [liftree::strip::draw [dict create name drive nfinger [liftree::nm clock_nmos_w $clock_nmos_w] \
-    pfinger [liftree::nm clock_pmos_w $clock_pmos_w] length $length base $drive_base flip 0 \
+set drive_strip [liftree::strip::draw [dict create name drive nfinger [liftree::nm tail_clock_nmos_w $tail_clock_nmos_w] \
+    pfinger [liftree::nm tail_clock_pmos_w $tail_clock_pmos_w] length $length base $drive_base flip 0 \
     left -$strip_half right $strip_half islands $clock_islands \
-    extra [dict create TCLK [list -[dict get $line_x TCLK] [dict get $line_x TCLK]] SWB [dict get $line_x SWB] \
-        SW [dict get $line_x SW]] \
-    through [dict create CLK [dict get $line_x CLK] READY [dict get $line_x READY] CLKB -1700 SW 1620]]]
+    extra [dict create TCLK -[dict get $line_x TCLK] SWB [dict get $line_x SWB] SW [dict get $line_x SW]] \
+    through [dict create CLK [dict get $line_x CLK] READY [dict get $line_x READY] CLKB -1290 SW 1265]]]
 set drive_top [expr {$drive_base + [dict get $drive_strip height]}]
 # The risers end on their tap strips' vias; close their metal2 past them
 liftree::rect metal2 -5100 [expr {$drive_base + 50}] -4900 [expr {$drive_base + 300}]
@@ -429,22 +434,24 @@ set placed_drive [strip_tracks $drive_strip]
 set drive_channel [strip_tracks $drive_strip channel]
 set top $drive_top
 
-# Narrow NMOS fingers: each column's metal1 grows into the channel, and each VSS column that
-# stops at the lowest channel level widens its metal2, both to the area rules
+# Narrow NMOS fingers: each column's metal1 grows into the channel to the area rule
 foreach islands [list $switch_islands $clock_islands] drawn [list $switch_strip $drive_strip] \
-    finger [list $switch_nmos [liftree::nm clock_nmos_w $clock_nmos_w]] {
-    set n_top [lindex [dict get $drawn channel] 0]
+    finger [list $switch_nmos [liftree::nm tail_clock_nmos_w $tail_clock_nmos_w]] {
+    set n_bottom [expr {[lindex [dict get $drawn channel] 0] - $finger}]
     foreach island $islands {
-        lassign $island x columns
+        lassign $island x columns - - width
         if {$columns eq "riser"} {
+            continue
+        }
+        if {$width eq ""} {
+            set width $finger
+        }
+        if {$width >= 440} {
             continue
         }
         foreach column $columns k [lsearch -all $columns *] {
             set u [expr {$x + 150 + 510 * $k}]
-            liftree::rect metal1 [expr {$u - 130}] [expr {$n_top - $finger + 50}] [expr {$u + 130}] [expr {$n_top + 200}]
-            if {[lindex $column 0] eq "VSS" && [lindex $column 1] ne "VSS"} {
-                liftree::rect metal2 [expr {$u - 140}] [expr {$n_top - $finger + 30}] [expr {$u + 140}] [expr {$n_top + 255}]
-            }
+            liftree::rect metal1 [expr {$u - 130}] [expr {$n_bottom + 50}] [expr {$u + 130}] [expr {$n_bottom + $width + 200}]
         }
     }
 }
@@ -576,7 +583,8 @@ mirrored QN QP [dict get $line_x QP] [list $placed_latch_nmos $placed_reset $pla
 
 # Clock: TCLK from the drive strip to the reset row and the tail, on two mirrored lines
 set top_edge [expr {$top + $ring_width - 150}]
-mirrored TCLK TCLK [dict get $line_x TCLK] [list $drive_channel $placed_reset $placed_tail]
+mirrored TCLK TCLK [dict get $line_x TCLK] [list $placed_reset $placed_tail]
+route TCLK -[dict get $line_x TCLK] [list $drive_channel $placed_reset]
 
 # Switch drive down to the sampling switches
 route SW [dict get $line_x SW] [list $drive_channel $placed_switch]
@@ -590,8 +598,8 @@ route READY [dict get $line_x READY] [concat $above_reset [list $placed_drive]] 
 route CLK [dict get $line_x CLK] [list $placed_drive] [list $top_edge]
 
 # Drive strip jumpers: CLKB and SW from their channel segments to their gate tracks
-route CLKB -1700 [list $placed_drive]
-route SW 1620 [list $placed_drive]
+route CLKB -1290 [list $placed_drive]
+route SW 1265 [list $placed_drive]
 
 # VDD: latch PMOS sources, the n-well ring and the n-well tap strips of both strips
 set latch_tap [tap_centre $placed_latch_pmos]
