@@ -360,8 +360,7 @@ foreach {held input} $switch_order {
     set x [expr {[dict get $hold_x $held] - 660}]
     lappend switch_islands [list $x [list [list $input $input] [list $held $held]] {SW} {SWB}]
 }
-# The held columns land on their lines in the channel, which sits at the lines' lower end
-set switch_base [expr {$spine_low + 150 - 1910}]
+set switch_base $ring_width
 set dummy_left [expr {[lindex $switch_islands 0 0] - 1020}]
 set dummy_right [expr {[lindex $switch_islands end 0] + 1020}]
 set switch_strip [liftree::strip::draw [dict create name sw nfinger $switch_nmos pfinger $switch_pmos \
@@ -413,6 +412,8 @@ set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 0 0]
 
 # Clock inverters and switch drive: CLKB and TCLK from CLK, SW = NOR(CLK, READY) and SWB
 set drive_n [liftree::nm drive_nmos_w $drive_nmos_w]
+# Jumpers from CLKB and SW in the channel to their gate tracks, where QN and QP have ended below
+set jumper_x [list [dict get $line_x QN] [dict get $line_x QP]]
 set drive_p [liftree::nm drive_pmos_w $drive_pmos_w]
 set clock_islands [list \
     [list -2200 [list {CLKB CLKB} {VSS VDD}] {CLK} {CLK} [liftree::nm clock_nmos_w $clock_nmos_w] [liftree::nm clock_pmos_w $clock_pmos_w]] \
@@ -425,7 +426,7 @@ set drive_strip [liftree::strip::draw [dict create name drive nfinger [liftree::
     pfinger [liftree::nm tail_clock_pmos_w $tail_clock_pmos_w] length $length base $drive_base flip 0 \
     left -$strip_half right $strip_half islands $clock_islands \
     extra [dict create TCLK -[dict get $line_x TCLK] SWB [dict get $line_x SWB] SW [dict get $line_x SW]] \
-    through [dict create CLK [dict get $line_x CLK] READY [dict get $line_x READY] CLKB -1290 SW 1265]]]
+    through [dict create CLK [dict get $line_x CLK] READY [dict get $line_x READY] CLKB [lindex $jumper_x 0] SW [lindex $jumper_x 1]]]]
 set drive_top [expr {$drive_base + [dict get $drive_strip height]}]
 # The risers end on their tap strips' vias; close their metal2 past them
 liftree::rect metal2 -5100 [expr {$drive_base + 50}] -4900 [expr {$drive_base + 300}]
@@ -503,6 +504,7 @@ ring_side bottom
 ring_side top
 ring_side left
 ring_side right
+liftree::rect metal1 -$half [expr {$ring_width - 50}] $half [expr {$switch_base + 100}]
 
 # Tie the tap strips to the rings
 foreach placed [list $placed_tail $placed_reference $placed_signal $placed_latch_nmos $placed_logic_nmos] {
@@ -520,14 +522,22 @@ foreach y [list [expr {$switch_base + 200}] [expr {$drive_base + 200}]] \
     }
 }
 
-# Place the hold array over everything
-set placed_hold [place $hold -$hold_half 0 H [dict create T0 HINP T1 HINN T2 HREFP T3 HREFN]]
+# Place the hold array over everything, its spines ending below the drive strip, so that no
+# clock or drive track crosses them there
+set spine_top [lindex [lsearch -inline -index 1 [dict get $hold tracks] metal4] 5]
+set hold_y [expr {min($top + $ring_width - $hold_height, $drive_base - $spine_top - 300)}]
+if {$hold_y < 0} {
+    liftree::fail "the hold array's spines reach the drive strip"
+}
+set placed_hold [place $hold -$hold_half $hold_y H [dict create T0 HINP T1 HINN T2 HREFP T3 HREFN]]
+incr spine_low $hold_y
+incr hold_gap_low $hold_y
 
-# Held gate lines from their switch columns through both pairs' gate tracks
-set gate_blocks [list $placed_reference $placed_signal]
+# Held gate lines from their switch columns to the array's spines, through both pairs' gate tracks
 foreach net $hold_nets {
     set x [dict get $hold_x $net]
     land $x $switch_channel
+    line $x [list $switch_channel $spine_low]
     drop $placed_reference $net $x
     drop $placed_signal $net $x
 }
@@ -548,7 +558,7 @@ foreach {held input} $switch_order {
     set pin $x
     if {$input in {REFP REFN}} {
         set pin [expr {$input eq "REFP" ? $reference_x : -$reference_x}]
-        set jog 2000
+        set jog 1000
         liftree::rect metal4 [expr {min($x, $pin) - 100}] [expr {$jog - 100}] [expr {max($x, $pin) + 100}] [expr {$jog + 100}]
         liftree::rect metal4 [expr {$pin - 100}] $pin_bottom [expr {$pin + 100}] [expr {$jog + 100}]
         line $x [list $jog $switch_channel]
@@ -598,8 +608,8 @@ route READY [dict get $line_x READY] [concat $above_reset [list $placed_drive]] 
 route CLK [dict get $line_x CLK] [list $placed_drive] [list $top_edge]
 
 # Drive strip jumpers: CLKB and SW from their channel segments to their gate tracks
-route CLKB -1290 [list $placed_drive]
-route SW 1265 [list $placed_drive]
+route CLKB [lindex $jumper_x 0] [list $placed_drive]
+route SW [lindex $jumper_x 1] [list $placed_drive]
 
 # VDD: latch PMOS sources, the n-well ring and the n-well tap strips of both strips
 set latch_tap [tap_centre $placed_latch_pmos]
