@@ -617,7 +617,8 @@ set vdd_x [dict get $line_x VDD]
 set placed_latch_pmos [widen $placed_latch_pmos {VDD} $vdd_x]
 set ys [list {*}[drop $placed_latch_pmos VDD $vdd_x] [stack $vdd_x [expr {$latch_well_bottom - $ring_width / 2}]] [stack $vdd_x [expr {$latch_well_top + $ring_width / 2}]] \
     [stack $vdd_x $switch_tap] [stack $vdd_x [expr {$drive_top - 510}]]]
-line $vdd_x $ys
+# The line runs on to the bottom edge, where the slice brings VDD in
+line $vdd_x [concat $ys 150]
 
 # VSS: lines over the ring sides, tied to the ring and to the hold array's sheet in every gap
 foreach sign {-1 1} {
@@ -638,6 +639,7 @@ foreach name {CLK OUTP OUTN READY} {
 set well_outer [expr {$latch_well_half + $ring_width}]
 liftree::pin VDD metal1 -$well_outer [expr {$latch_well_top - $ring_width}] -$latch_well_half $latch_well_top
 liftree::pin VSS metal1 [expr {-$half - $ring_width}] [expr {$bottom - $ring_width}] -$half $bottom
+liftree::pin VDD metal4 [expr {$vdd_x - 100}] 0 [expr {$vdd_x + 100}] 400
 
 # Label the ports and write the cell, its blocks and the netlist it was meant to hold
 set order {INP INN REFP REFN CLK OUTP OUTN READY VDD VSS}

@@ -27,9 +27,6 @@ foreach part {comparator trim_tree} {
 set ring_width 400
 set ring_half 6720
 set tree_gap 600
-# The comparator's VDD line up the replica's n-well corner
-set comparator_vdd_x 4250
-set comparator_vdd_y 8500
 
 # Port boxes that a part's script wrote, by name
 proc part_pins {part} {
@@ -43,6 +40,14 @@ proc part_pins {part} {
     return $pins
 }
 set pins [dict create comparator [part_pins comparator] trim_tree [part_pins trim_tree]]
+
+# The comparator takes VDD on a metal4 pin at its bottom edge
+set comparator_vdd [lsearch -inline -index 0 [dict get $pins comparator VDD] metal4]
+if {$comparator_vdd eq ""} {
+    liftree::fail "comparator.pins holds no VDD port on metal4 at the bottom edge"
+}
+lassign $comparator_vdd - comparator_vdd_x0 - comparator_vdd_x1
+set comparator_vdd_x [expr {($comparator_vdd_x0 + $comparator_vdd_x1) / 2}]
 
 # The tree's top edge is where its reference lines end, 0.15 um under the top of their pins
 foreach name {REFP REFN VDD} {
@@ -78,18 +83,22 @@ foreach box [list [list -$ring_half $dy [expr {-$ring_half + $ring_width}] $ring
     lassign $box x0 y0 x1 y1
     liftree::rect psd $x0 $y0 $x1 $y1
     liftree::rect metal1 $x0 $y0 $x1 $y1
-    liftree::rect psc [expr {$x0 + $margin}] [expr {$y0 + $margin}] [expr {$x1 - $margin}] [expr {$y1 - $margin}]
+    # Contacts of the sides stop short of the comparator's own ring contacts
+    liftree::rect psc [expr {$x0 + $margin}] [expr {$y0 + $margin}] [expr {$x1 - $margin}] [expr {min($y1 - $margin, -$tree_gap / 2)}]
 }
 
-# Top side: overlap the comparator's ring by its width, with contacts only beside it
+# Top side: overlap the comparator's ring by its width, with contacts only where there is room
+# beside it
 foreach sign {-1 1} {
     set outer [expr {$sign * $ring_half}]
     set inner [expr {$sign * ($comparator_x1 - $ring_width)}]
-    set last [expr {$sign * ($comparator_x1 + 240)}]
+    set last [expr {$comparator_x1 + 240}]
     liftree::rect psd [expr {min($outer, $inner)}] 0 [expr {max($outer, $inner)}] $ring_width
     liftree::rect metal1 [expr {min($outer, $inner)}] 0 [expr {max($outer, $inner)}] $ring_width
-    liftree::rect psc [expr {min($outer - $sign * $margin, $last)}] $margin \
-        [expr {max($outer - $sign * $margin, $last)}] [expr {$ring_width - $margin}]
+    if {$ring_half - $margin - $last >= 160} {
+        liftree::rect psc [expr {min($outer - $sign * $margin, $sign * $last)}] $margin \
+            [expr {max($outer - $sign * $margin, $sign * $last)}] [expr {$ring_width - $margin}]
+    }
 }
 
 # Reference lines on into the comparator's pins
@@ -97,11 +106,15 @@ foreach x [list -$reference_x $reference_x] {
     liftree::rect metal4 [expr {$x - 100}] [expr {-$tree_gap - 150}] [expr {$x + 100}] 150
 }
 
-# VDD from the tree's metal5 line to the comparator's n-well line
+# VDD from the tree's metal5 line across the gap to the comparator's metal4 pin; metal5 stays
+# under the comparator, whose hold array covers it on that layer
 set tree_vdd_top [expr {$dy + $tree_top + 150}]
-liftree::rect metal5 [expr {$supply_x - 150}] [expr {$tree_vdd_top - 300}] [expr {$supply_x + 150}] [expr {$comparator_vdd_y + 150}]
-liftree::rect metal5 [expr {$comparator_vdd_x - 150}] [expr {$comparator_vdd_y - 150}] [expr {$supply_x + 150}] [expr {$comparator_vdd_y + 150}]
-liftree::via via4 $comparator_vdd_x $comparator_vdd_y
+set link_y [expr {-$tree_gap / 2}]
+liftree::rect metal5 [expr {$supply_x - 150}] [expr {$tree_vdd_top - 300}] [expr {$supply_x + 150}] [expr {$link_y + 150}]
+liftree::rect metal5 [expr {min($comparator_vdd_x, $supply_x) - 150}] [expr {$link_y - 150}] \
+    [expr {max($comparator_vdd_x, $supply_x) + 150}] [expr {$link_y + 150}]
+liftree::via via4 $comparator_vdd_x $link_y
+liftree::rect metal4 [expr {$comparator_vdd_x - 100}] [expr {$link_y - 150}] [expr {$comparator_vdd_x + 100}] 150
 
 # Ports on pieces of the parts' pins, so that each label sits on paint of this cell
 set order {INP INN}
