@@ -1,7 +1,9 @@
-# Comparator layout and rows without dummies
+# Comparator layout, its hold array and rows without dummies
 
+import importlib.util
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -11,6 +13,19 @@ ROOT = Path(__file__).resolve().parent.parent
 PORTS = {"INP", "INN", "REFP", "REFN", "CLK", "OUTP", "OUTN", "READY", "VDD", "VSS"}
 PAIRS = {"comparator_signal_pair", "comparator_reference_pair",
          "comparator_latch_nmos_pair", "comparator_latch_pmos_pair"}
+HELD = {"HINP", "HINN", "HREFP", "HREFN"}
+
+
+def load(name, path):
+    sys.path.insert(0, str(path.parent))
+    specification = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+mim_check = load("mim_check", ROOT / "rules/mim_check.py")
+gds_input = load("gds_input", ROOT / "rules/gds_input.py")
 
 
 def layout(out, **environment):
@@ -69,11 +84,15 @@ def test_comparator_places_its_pairs_as_subcells(comparator):
     assert PAIRS <= children, f"missing pair subcells: {PAIRS - children}"
 
 
+def elements(out):
+    return [line.split() for line in (out / "comparator_layout.spice").read_text().splitlines()
+            if line[:1] in ("M", "C")]
+
+
 def test_comparator_netlist_holds_every_device(comparator):
-    lines = [line.split() for line in (comparator / "comparator_layout.spice").read_text().splitlines()
-             if line.startswith("M")]
+    lines = [words for words in elements(comparator) if words[0].startswith("M")]
     dummies = [words for words in lines if len(set(words[1:5])) == 1]
-    assert len(dummies) == 8
+    assert len(dummies) == 12
 
     # Merge the units of each device as LVS does, sources and drains either way round
     devices = {}
@@ -81,10 +100,105 @@ def test_comparator_netlist_holds_every_device(comparator):
         if words not in dummies:
             key = (words[5], frozenset((words[1], words[3])), words[2], words[4])
             devices[key] = devices.get(key, 0.0) + float(words[6][2:-1])
-    assert len(devices) == 47
-    assert devices[("sg13_lv_nmos", frozenset(("XP", "TAIL")), "INPI", "VSS")] == pytest.approx(6.0)
-    assert devices[("sg13_lv_nmos", frozenset(("TAIL", "VSS")), "CLK", "VSS")] == pytest.approx(8.0)
+    assert len(devices) == 41
+    assert devices[("sg13_lv_nmos", frozenset(("XP", "TAIL")), "HINP", "VSS")] == pytest.approx(5.0)
+    assert devices[("sg13_lv_nmos", frozenset(("TAIL", "VSS")), "TCLK", "VSS")] == pytest.approx(4.0)
     assert all(float(words[7][2:-1]) >= 0.13 for words in lines)
+
+
+def test_comparator_switches_are_one_row_of_identical_devices(comparator):
+    switches = {}
+    for words in elements(comparator):
+        if words[0].startswith("M") and words[2] in ("SW", "SWB"):
+            held = {words[1], words[3]} & HELD
+            if held:
+                switches.setdefault(words[2], {})[held.pop()] = (words[5], words[6], words[7])
+    assert set(switches["SW"]) == HELD and set(switches["SWB"]) == HELD
+    assert len(set(switches["SW"].values())) == 1 and len(set(switches["SWB"].values())) == 1
+
+    # Gates of the switch strip's rows: six alike in each row, four switches between two dummies
+    library, top, found = labels(comparator / "comparator.gds")
+    gates = (db.Region(top.begin_shapes_rec(library.layer(5, 0)))
+             & db.Region(top.begin_shapes_rec(library.layer(1, 0)))).merged()
+    low = [polygon.bbox() for polygon in gates.each() if polygon.bbox().top < 6000]
+    for height in (600, 1200):
+        row = sorted((box for box in low if box.height() == height), key=lambda box: box.left)
+        assert len(row) == 6, f"{len(row)} gates {height} nm wide in the switch rows"
+        assert len({(box.bottom, box.top, box.width()) for box in row}) == 1
+        assert len({b.left - a.left for a, b in zip(row, row[1:])}) == 1
+
+
+def test_comparator_hold_capacitors_are_one_group(comparator):
+    caps = [words for words in elements(comparator) if words[0].startswith("C")]
+    held = {}
+    for words in caps:
+        held.setdefault(words[1], []).append(words[2])
+    assert {net: len(plates) for net, plates in held.items() if net != "VSS"} == {net: 2 for net in HELD}
+    assert all(plate == "VSS" for plates in held.values() for plate in plates)
+    assert len(held["VSS"]) == 16
+
+    # One grid of equal units over the devices
+    library, top, found = labels(comparator / "comparator.gds")
+    units = [polygon.bbox() for polygon in
+             db.Region(top.begin_shapes_rec(library.layer(36, 0))).merged().each()]
+    assert len(units) == 24
+    assert len({(box.width(), box.height()) for box in units}) == 1
+    assert len({box.left for box in units}) == 4 and len({box.bottom for box in units}) == 6
+
+
+def test_comparator_sits_in_a_closed_ring(comparator):
+    result = subprocess.run([sys.executable, str(ROOT / "rules/ring_check.py"), str(comparator / "comparator.gds")],
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "pass: closed substrate ring" in result.stdout
+
+
+def sheet(cell, words, out):
+    env = dict(os.environ, PDK="ihp-sg13g2", LIFTREE_OUT=str(out))
+    print(f"gencell cmim_array {cell} {' '.join(words)}")
+    return subprocess.run([str(ROOT / "generators/gencell"), "cmim_array", cell, *words], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+HOLD = ["sheet=1", "rows=4", "columns=2", "w=2", "l=5", "groups=2,2,2,2", "spines=-0.51,0.51,1.53,-1.53"]
+
+
+def test_sheet_array_mirrors_each_group_through_its_centre(tmp_path):
+    result = sheet("hold", HOLD, tmp_path)
+    assert result.returncode == 0, result.stderr
+    layout, top = gds_input.read_top(str(tmp_path / "hold.gds"))
+    units = mim_check.extract_units(layout, top)
+    assert len(units) == 24
+    assert all(unit.bottom == {"VSS"} for unit in units)
+    xs = sorted({unit.x2 for unit in units})
+    ys = sorted({unit.y2 for unit in units})
+    centre = (xs[0] + xs[-1], ys[0] + ys[-1])
+    for group in range(4):
+        members = [unit for unit in units if unit.top == {f"T{group}"}]
+        assert len(members) == 2, f"T{group} holds {len(members)} units"
+        a, b = members
+        assert (a.x2 + b.x2, a.y2 + b.y2) == centre
+    dummies = [unit for unit in units if unit.top == {"VSS"}]
+    assert len(dummies) == 16
+    assert all(unit.x2 in (xs[0], xs[-1]) or unit.y2 in (ys[0], ys[-1]) for unit in dummies)
+
+
+@pytest.mark.parametrize("words, message", [
+    (["sheet=1", "columns=4"], "draws two columns of active units"),
+    (["sheet=1", "columns=2", "groups=2,2", "spines=0.5"], "gives 1 spine(s) for 2 group(s)"),
+    (["sheet=1", "columns=2", "groups=2,2", "spines=0,0.4"], "closer than 0.41 um"),
+    (["sheet=1", "columns=2", "groups=2,2", "spines=0.2,-0.205"], "closer than 0.41 um"),
+    (["sheet=1", "columns=2", "w=2", "groups=2,2", "spines=0,4.065"], "leaves the sheet under the dummy ties"),
+    (["sheet=1", "columns=2", "w=2", "groups=2,2", "spines=-4.065,0"], "leaves the sheet under the dummy ties"),
+    (["sheet=1", "columns=2", "groups=2,2", "spines=0,one"], "'one', which is not a number"),
+    (["spines=0"], "needs sheet = 1"),
+])
+def test_sheet_array_refuses_bad_spines(words, message, tmp_path):
+    result = sheet("hold", words, tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr, result.stderr
+    assert not (tmp_path / "hold.gds").exists()
 
 
 def test_comparator_refuses_another_kit(tmp_path):
