@@ -258,71 +258,98 @@ The sign-off schematic `NAME.spice` comes from the cell's xschem schematic.
 
 ### comparator
 
-The sub-ADC's dual-input strong-arm comparator with its ready detector and signal replica. The
-signal, reference, latch NMOS and latch PMOS pairs are `pair` generator cells placed as the
-subcells `comparator_signal_pair`, `comparator_reference_pair`, `comparator_latch_nmos_pair`
-and `comparator_latch_pmos_pair`, each one row of A B B A units between dummies. The tail (two
-units of four fingers), the reset switches, the output inverters and the ready detector are
-rows without dummies in their own subcells. Every row is tight: its source and drain tracks on
-Metal3 run under the devices, and a source on the body net drops straight onto the tap strip
-instead of taking a track. Metal4 lines join the tracks of a net across the
-rows.
+The sub-ADC's dual-input strong-arm comparator with sampled gates. Each input reaches the gate of
+its input pair through a transmission gate, and each held gate (HINP, HINN, HREFP, HREFN) carries
+two MIM hold units to VSS. The signal, reference, latch NMOS and latch PMOS pairs are `pair`
+generator cells placed as the subcells `comparator_signal_pair`, `comparator_reference_pair`,
+`comparator_latch_nmos_pair` and `comparator_latch_pmos_pair`, each one row of A B B A units between
+dummies. The tail, the reset switches and the output logic are tight rows without dummies in their
+own subcells, as in the pair generator's rows. Every device size is a variable at the top of the
+script, so a resize is an edit of those numbers and a rebuild.
 
-Rows are stacked in pairs that share one tap strip, the lower row of a pair turned upside down,
-so two pairs meet gate track to gate track. From the bottom up the comparator holds the signal
-replica, then the reference pair, the signal pair, the tail and the latch NMOS pair, then an
-n-well ring around the reset switches, the latch PMOS pair and the output PMOS row, and the
-output NMOS row under the top edge. One substrate ring encloses everything, and its four sides
-are drawn by four separate calls of `ring_side`. Metal4 lines join the replica's n-well ring to
-the latch's. The device sizes are set at the top of the script.
+From the bottom up the cell holds:
 
-The replica switches are kit devices placed straight into the top cell, with the N side the
-mirror image of the P side. Each side is split into two strips, and a strip is one NMOS row and
-one PMOS row with their units in the same columns, so each source and drain column runs straight
-from one row to the other on Metal2.
-
-| Strip | Units, from the middle outwards | Columns |
+| Part | Rows | Nets on its tracks |
 |---|---|---|
-| A | stage 1 and stage 2 switches (two fingers), stage 1 off gates (three fingers) | R2 R1 IN, IN R1 IN R1 |
-| B | stage 3 switch, stage 3 and stage 2 off gates (four fingers) | R2 OUT, OUT IN R2 IN R2 |
+| switch strip | four transmission gates between a dummy at each end, NMOS row on the bottom ring side, PMOS row under its n-well tap strip | INP INN REFP REFN, the held gates, SW and SWB |
+| tail | one row upside down, its tap strip on top | TAIL, TCLK |
+| reference pair | upside down, its gate tracks facing the tail's tap strip | XN XP TAIL, HREFP HREFN |
+| signal pair | on the reference pair's tap strip | XP XN TAIL, HINP HINN |
+| latch NMOS pair | its tap strip facing the signal pair's gate tracks | QN XP XN QP |
+| n-well ring | reset row upside down, latch PMOS pair, output PMOS row upside down | XP QN QP XN TCLK, the outputs |
+| output NMOS row | over the n-well ring | OUTP NR READY OUTN |
+| drive strip | clock inverters (CLKB, TCLK) and SW = NOR(CLK, READY) with its inverter (SWB) | |
 
-From the bottom up the replica holds NMOS A, an n-well ring, PMOS A, a VSS line, PMOS B, the
-ring again and NMOS B, so the two PMOS rows share the ring. The R1 and R2 columns join on a
-Metal3 track over the ring, and the one R2 column that both strips hold runs on through the PMOS
-rows. IN and OUT columns stop at a track beside their own row, and the input and output lines
-on Metal4 (INP and INPI on the P side) join those tracks. Every gate that goes to VDD faces the n-well ring and is tied to it on
-Metal1. Every gate that goes to VSS faces the substrate ring, the VSS line between the PMOS rows
-or the reference pair's tap strip. The VSS line leaves the n-well over the ring on Metal2.
+One substrate ring encloses everything, and its four sides are drawn by four separate calls of
+`ring_side`. The drain and tail tracks of both input pairs lie around their shared tap strip, so XP,
+XN and TAIL join the two pairs within about 3 um. Metal4 lines join the tracks of a net across the
+rows, and a row's track runs on past its units where the line of its net lies outside them.
 
-The four gate nets of the input pairs are laid out as one matched set. The two pairs meet with
-their gate tracks in a channel, so each line of XP, XN and TAIL crosses all four gate tracks once
-and each gate line crosses the reference pair's source and drain tracks once. A VSS track on
-Metal3 runs 0.22 um from every gate track on the side away from its partner. The gate lines run
-on Metal4 with a VSS line or a quiet replica line 0.42 um away on both sides, and no switching
-line runs beside them or crosses them outside the channel. Below the reference pair, REFP and
-REFN have a VSS line on their inner side only and INPI and INNI none, and REFP and REFN run from
-the bottom edge past the replica. INPI and INNI start 6.0 um below the replica's upper output track
-(`replica_line_extension`), which gives them the wiring of the reference lines. Note that this
-length must be trimmed again whenever the replica rows change. The reference pair takes XN on its A side (GA is REFP), as in
-the schematic's roles INPI and REFP both belong to the A side. A track of the pair cell loads its
-A gate more than its B gate, and this way the excess reaches the two pairs in opposite senses.
-The clock runs on two mirrored lines, and the reset row's clock track faces the n-well ring.
+The four sampling switches are one island each in a strip drawn by `generators/strip.tcl`, all with
+the input column on the left and the held column on the right, at one pitch. A dummy at each end
+of both rows, tied to its own piece of tap strip on Metal1, gives the outer switches the same
+neighbours as the inner ones. Each held column stands under the Metal4 line of its gate, which
+drops onto it in the channel and runs straight up through both pairs' gate tracks to the hold
+array. The four held gate lines have the same length. A VSS line runs 0.51 um from each of them on
+both sides, so every held gate line has the same neighbours, and the lines of every other net
+stay outside this band. The drive strip sits above the end of the held gate lines, so that no clock
+or drive track crosses them. Tracks that cross the band span it from side to side, so they cross
+all four held gate lines alike.
 
-The extracted wiring capacitance, the threshold errors and the timing of the cell's layout
-passes are kept with the commits and commands that made them in the design review record,
-section Runs of the comparator step.
+| Line | x, um |
+|---|---|
+| HREFN, HINP, HINN, HREFP | -1.53, -0.51, 0.51, 1.53 |
+| VSS shields | 0, +-1.02, +-2.04 |
+| XP and OUTP, XN and OUTN | -2.46, 2.46 |
+| QN, QP | -2.88, 2.88 |
+| TAIL (input stage), NR and READY (output rows) | +-3.30 |
+| TCLK | +-3.72 |
+| SW, SWB | -4.14, 4.14 |
+| CLK | -4.98 |
+| VDD | 5.22 |
+| VSS, over the ring sides | +-6.32 |
+
+The hold capacitors are one `cmim_array` block, `comparator_hold`, drawn with `sheet=1`: four rows of
+two active units inside a ring of 16 dummy units, two units for each held gate, mirrored through
+the array's centre. In this form every bottom plate and every dummy lies on one Metal5 sheet on VSS,
+and the units sit as close as TopMetal1 allows (1.64 um wide and 1.64 um apart), 3.28 um apart in x
+for a 2 um unit. Each unit of the left column brings its top plate up through a TopMetal1 tab and a
+TopVia1 onto a Metal5 island in the gap above its row, and each unit of the right column down into
+the gap below, so each gap holds one island from each side. The island runs along the gap to the
+Metal4 spine of its group, which `spines` places. The dummies share a TopMetal1 frame that drops onto
+the sheet in every gap. The array lies over the devices, whose wiring stays on Metal4 and below, and
+the VSS lines over the ring sides tie the sheet down in every gap. The array is 13.04 um wide for 2
+um units, which sets the width of the cell.
 
 | Port | Layer | Where |
 |---|---|---|
-| INP, INN, REFP, REFN | Metal4 | bottom edge |
+| INP, INN | Metal4 | bottom edge, under their switch columns |
+| REFP, REFN | Metal4 | bottom edge at x = 3.14 um and -3.14 um, where the trim tree delivers them |
 | CLK, OUTP, OUTN, READY | Metal4 | top edge |
-| VDD | Metal1 | n-well ring |
+| VDD | Metal1, Metal4 | n-well ring; the VDD line at the bottom edge, for the slice |
 | VSS | Metal1 | substrate ring |
 
-The cell is 10.92 um wide and 47.30 um tall (520 um2 as signoff measures the GDS, on commit
-aef7ff4). It is within the 11 um width that the slice allows and within the 600 um2 that leaves
-room for the two trim selectors in the 800 um2 slice. The extracted netlist holds 98 devices,
-every finger counted, of which 8 are pair dummies.
+The cell is 13.04 um wide and 50.86 um tall (664 um2 as signoff measures the GDS, `make cells` on
+commit c670e20). The extracted netlist holds 76 transistors, every finger counted, of which 12 are
+dummies, and 24 MIM units, of which 16 are dummies. The table gives the extracted wiring
+capacitance, summed over every capacitor on a net, from `make cells` and `signoff extract
+signoff/liftree.toml comparator` on the same commit.
+
+| Net | C, fF | Net | C, fF |
+|---|---|---|---|
+| XP | 22.07 | XN | 21.75 |
+| QP | 28.13 | QN | 27.92 |
+| TAIL | 17.66 | TCLK | 30.08 |
+| HINP | 25.38 | HINN | 25.80 |
+| HREFP | 25.39 | HREFN | 26.40 |
+| SW | 22.88 | SWB | 14.20 |
+| CLK | 5.22 | READY | 15.59 |
+| OUTP | 22.14 | OUTN | 22.40 |
+
+The held gates carry 17.8 fF to 19.3 fF of it to VSS, mostly the sheet over their lines, and
+HINP and HINN couple 3.24 fF into each other along the signal pair's gate tracks (HREFP and HREFN
+2.79 fF). The largest couplings of the latch are XP to XN 5.79 fF, QN to QP 5.74 fF, QN to OUTP
+6.09 fF and QP to OUTN 6.17 fF.
 
 ### Switch strips
 
