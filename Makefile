@@ -42,13 +42,21 @@ LAYOUTS = comparator trim_tree slice ladder
 # Sign-off netlists drawn in xschem
 SCHEMATICS = comparator trim_tree slice ladder
 
-.PHONY: all cells schematics signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance ring-check clean
+# Testbenches drawn in xschem, netlisted into the decks that signoff runs
+TESTBENCHES = comparator_timing comparator_settling
+
+.PHONY: all cells schematics testbenches signoff test deps lvs-klayout pair-check mim-check ladder-check ladder-resistance ring-check clean
 
 all: cells
 
-cells: $(PRIMITIVES:%=$(CELLS)/%.gds) $(LAYOUTS:%=$(CELLS)/%.gds) schematics
+cells: $(PRIMITIVES:%=$(CELLS)/%.gds) $(LAYOUTS:%=$(CELLS)/%.gds) schematics testbenches
 
 schematics: $(SCHEMATICS:%=$(CELLS)/%.spice)
+
+testbenches: $(TESTBENCHES:%=build/benches/%.spice)
+
+build/benches/%.spice: benches/%.sch benches/netlist benches/trim_path.sym cells/comparator/comparator.sym cells/comparator/comparator.sch cells/xschemrc
+	benches/netlist $< $@
 
 $(CELLS)/%.gds $(CELLS)/%.mag $(CELLS)/%.spice &: $(GENERATOR_SOURCES) Makefile
 	generators/gencell $(firstword $($*)) $* $(wordlist 2,99,$($*))
