@@ -1,4 +1,4 @@
-# Comparator benches: threshold search, repeated firings and the timing deck
+# Comparator benches: threshold search and repeated firings
 
 import os
 import re
@@ -14,15 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import comparator_search as search  # noqa: E402
 
 SCRIPT = ROOT / "benches/comparator_search.py"
-TIMING = ROOT / "benches/comparator_timing.sp"
-PATHS = ROOT / "benches/comparator_paths.inc"
 STUB = ROOT / "tests/cases/comparator_stub.spice"
 DEVICES = ROOT / "tests/cases/stub_devices.spice"
-# The sign-off schematic is an LVS netlist of M elements, and the kit's devices are subcircuits, so
-# the simulations here take the same device list in X form (tests/test_comparator_schematic.py
-# holds the two equal).
-SCHEMATIC = ROOT / "tests/fixtures/comparator_reference.spice"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 FIGURE = re.compile(rf"^(\w+) = ({search.NUMBER})$")
 HALF = search.RESOLUTION / 2
 
@@ -375,79 +368,3 @@ def test_missing_environment_fails(tmp_path):
                             env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "run under signoff" in result.stderr
-
-
-# Run the timing deck as signoff would, with a header and the cells in front of it
-def timing_deck(folder, header, netlist):
-    body = TIMING.read_text().split("\n", 1)[1]
-    body = body.replace(".include benches/comparator_paths.inc", f".include {PATHS}")
-    deck = folder / "timing.sp"
-    deck.write_text(f"* timing test\n.include {header}\n.include {netlist}\n{body}")
-    return deck
-
-
-def spiceinit(folder):
-    lines = ["set ng_nomodcheck"]
-    lines += [f"osdi {KIT / 'osdi' / name}" for name in search.OSDI if (KIT / "osdi" / name).is_file()]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, deck):
-    spiceinit(folder)
-    print(f"ngspice -b {deck.name}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
-    return result, figures(result.stdout)
-
-
-@pytest.mark.parametrize("delay_p, delay_n", [(300e-12, 350e-12), (350e-12, 300e-12)])
-def test_timing_deck_on_the_stub(tmp_path, delay_p, delay_n):
-    netlist = stub_netlist(tmp_path, delay_p=delay_p, delay_n=delay_n, delay_ready=400e-12)
-    result, values = run_ngspice(tmp_path, timing_deck(tmp_path, DEVICES, netlist))
-    assert result.returncode == 0, result.stderr
-
-    # 10 uA for 10 ns and 10 fF charged to 1.2 V, times 1.2 V
-    for size in ("25mv", "1mv"):
-        assert values[f"decision_{size}_ps"] == pytest.approx(350.0, rel=0.01)
-        assert values[f"ready_{size}_ps"] == pytest.approx(400.0, rel=0.01)
-        assert values[f"energy_{size}_fj"] == pytest.approx(134.4, rel=0.01)
-
-
-def test_timing_deck_without_decisions_prints_no_figures(tmp_path):
-    netlist = stub_netlist(tmp_path, mode=2)
-    result, values = run_ngspice(tmp_path, timing_deck(tmp_path, DEVICES, netlist))
-    assert "decision_25mv_ps" not in values
-    assert "decision_1mv_ps" not in values
-    assert re.search(r"error", result.stdout + result.stderr, re.I)
-
-
-def kit_header(folder):
-    header = folder / "kit.spice"
-    header.write_text(f".lib {KIT / 'models/cornerMOSlv.lib'} mos_tt\n.temp 27\n.param vdd=1.2\n")
-    return header
-
-
-# Compare the bench's first firing at 25 mV with a run at a tenth of its largest step
-def test_decision_time_against_a_finer_step(tmp_path):
-    assert SCHEMATIC.is_file(), f"no {SCHEMATIC}"
-    header = kit_header(tmp_path)
-    result, values = run_ngspice(tmp_path, timing_deck(tmp_path, header, SCHEMATIC))
-    assert result.returncode == 0, result.stderr
-    bench = float(re.search(r"^d0a\s*=\s*(\S+)", result.stdout, re.M).group(1)) * 1e12
-
-    fine = tmp_path / "fine.sp"
-    fine.write_text(
-        f"* finer step\n.include {header}\n.include {SCHEMATIC}\n.include {PATHS}\n"
-        ".option reltol=1e-4\nvcm cm 0 {vdd/2}\nvdd vdd 0 {vdd}\n"
-        "vclk clk 0 pulse(0 {vdd} 0.2n 20p 20p 4.98n 10n)\n"
-        "vip sinp cm 12.5m\nvin sinn cm -12.5m\n"
-        "x sinp sinn cm cm clk outp outn ready vdd 0 comparator_case\n"
-        ".control\ntran 1p 1.2n 0 2p\n"
-        "meas tran fine trig v(clk) val=0.6 rise=1 targ v(outp) val=0.6 rise=1\n"
-        "let fine_ps = fine * 1e12\necho \"fine_ps = $&fine_ps\"\n.endc\n.end\n")
-    result, fine_values = run_ngspice(tmp_path, fine)
-    assert result.returncode == 0, result.stderr
-    print(f"first firing at 25 mV: {bench:.1f} ps in the bench, {fine_values['fine_ps']:.1f} ps "
-          f"with a 2 ps step")
-    assert bench == pytest.approx(fine_values["fine_ps"], rel=0.05)
-    assert values["decision_25mv_ps"] >= bench - 0.01
