@@ -1,9 +1,10 @@
 Comparator benches
 ==================
 
-The comparator of the sub-ADC is measured by three benches of ``signoff/liftree.toml``, which
-signoff runs on the extracted comparator at all 15 corners, and the offset bench over 40
-mismatch samples at the typical corner. Each bench instantiates the cell ``comparator`` by name,
+The comparator of the sub-ADC is measured by the benches of ``signoff/liftree.toml``, which
+signoff runs on the extracted comparator: the timing and threshold benches at all 15 corners,
+the settling bench at the five process corners, and the offset bench over 40 mismatch samples
+at the typical corner. Each bench instantiates the cell ``comparator`` by name,
 so signoff supplies the extracted netlist, or the schematic when you pass ``--schematic``.
 Figures are printed in ps, fJ and mV, and their names end in the unit.
 
@@ -45,6 +46,7 @@ be at ``build/cells/comparator.spice``:
 .. code-block:: sh
 
    signoff sim signoff/liftree.toml comparator_timing --schematic --corner tt_typ
+   signoff sim signoff/liftree.toml comparator_settling --schematic --corner tt_typ
    signoff sim signoff/liftree.toml comparator_threshold --schematic --corner tt_typ
    signoff sim signoff/liftree.toml comparator_offset --schematic --samples 40
 
@@ -54,24 +56,263 @@ leaves its decks and ngspice logs under ``build/signoff``.
 Decision time, READY delay and energy
 -------------------------------------
 
-``benches/comparator_timing.sp`` fires four comparators twice, with the references at
-mid-supply. Two see 25 mV of overdrive and two see 1 mV. In each pair one starts positive and
-one negative, and the input changes sign at 6.2 ns, with the clock low, so the second firing
-follows a decision the other way. The decision time runs from CLK rising through half of VDD to
-the rising output crossing half of VDD, and the figure is the worst of the four firings at each
-overdrive. At 1 mV the comparator's own offset may turn the decision, so there either output
-counts. The READY delay is measured in the same way, and the run lasts to 15 ns so that the
-second firing's READY arrives within it at ss.
+The timing bench is the xschem testbench ``benches/comparator_timing.sch``. It places four
+comparators (``comparator/comparator.sym``), each in the source network of the bench circuit
+above and with its own supply and clock, so that their charges can be read apart. Two see
+25 mV of overdrive and two see 1 mV, and in each pair one starts positive and one negative. The
+references sit at mid-supply.
 
-The energy of a decision is VDD times the charge of one full cycle, evaluation and reset, from
-0.2 ns to 10.2 ns. The charge is all that the comparator's VDD pin draws, plus the charge that
-the clock source pushes into CLK from its rising to its falling edge, which a CMOS clock driver
-would draw from VDD. The charge of the input and reference sources is not counted. The row
-``comparator_energy`` judges the 25 mV firings, and the stretch row ``comparator_energy_1mv``
-shows the 1 mV firings, where the latch takes longer to resolve.
+Every comparator fires in the block's timing. The clock rises at 0.2 ns with 20 ps edges,
+stays high for 3.5 ns and repeats every 10 ns. The input changes sign when the clock falls at
+3.7 ns, so the second firing at 10.2 ns follows a decision the other way. The run lasts 15 ns,
+so that the second firing's READY arrives within it at ss.
 
-The largest time step is 20 ps. A 2 ps step moved the delays by under 3 ps at the typical
-corner, and a reltol of 1e-5 in place of 1e-4 moved every figure by under 0.3 %.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 60
+
+   * - Figure
+     - Measured
+   * - ``decision_25mv_ps``, ``decision_1mv_ps``
+     - from CLK rising through VDD/2 to the rising output crossing VDD/2, the worst of the four
+       firings at each overdrive. At 1 mV the comparator's own offset may turn the decision, so
+       either output counts there.
+   * - ``ready_25mv_ps``, ``ready_1mv_ps``
+     - from CLK rising to READY rising, in the same way
+   * - ``energy_25mv_fj``, ``energy_1mv_fj``
+     - VDD times the charge of one firing and its reset, the worse of the two signs
+
+The charge of a firing is all that the comparator's VDD pin draws from 0.2 ns to 10.2 ns, plus
+the charge that the clock source pushes into CLK from its rising edge to its falling edge
+(0.2 ns to 3.7 ns), which a CMOS clock driver would draw from VDD. The clock inverters and the
+switch drive are inside the cell, so both terms include them. The charge of the input and
+reference sources is not counted. The largest time step is 20 ps, and a test holds the first
+firing at 25 mV within 5 % of a run at a 2 ps step.
+
+The testbench is netlisted by ``make cells`` (or ``make testbenches``) into
+``build/benches/comparator_timing.spice``, the deck that ``[[bench]] comparator_timing`` names,
+so ``make signoff`` and ``.ci/run`` always run the current schematic. You can netlist it by hand:
+
+.. code-block:: sh
+
+   benches/netlist benches/comparator_timing.sch build/benches/comparator_timing.spice
+
+``benches/netlist`` runs xschem in batch with ``cells/xschemrc``, a home folder of its own under
+``build/xschem/`` and its undo buffer in memory, so that make can start several at once. It exits
+1 and leaves no deck when xschem exits with an error or prints a warning, when a symbol is
+missing, when a device pin sits on a net without a label (xschem names a pin that lost its wire
+``net1`` without a warning), and when the netlist places no cell or lacks its ``.control``
+block or its ``.end``. xschem descends into the comparator's own schematic, and the netlister
+drops that subcircuit, because signoff supplies the cell. It puts a title line first and makes
+every include path relative to the deck's folder, so the deck runs from any working folder.
+
+The trim paths are placed with ``benches/trim_path.sym``, a primitive symbol for the subcircuit
+``trim_path`` of ``benches/comparator_paths.inc``, which the deck includes. Both testbenches are
+written by ``benches/draw_testbenches.py``, which is not part of the build. When you change a
+testbench, change the writer and run it again (``python3 benches/draw_testbenches.py``), because
+a test fails when a committed schematic differs from what the writer produces. To look at a
+testbench in the editor, give xschem the project's start-up file:
+
+.. code-block:: sh
+
+   xschem --rcfile cells/xschemrc benches/comparator_timing.sch
+
+On commit be34841 with the second design's schematic,
+``signoff sim signoff/liftree.toml comparator_timing --schematic --corner tt_typ`` took 9 s and
+gives these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - 25 mV
+     - 1 mV
+   * - decision, ps
+     - 277.59
+     - 334.03
+   * - READY, ps
+     - 383.09
+     - 502.75
+   * - energy, fJ
+     - 131.75
+     - 139.82
+
+CACE datasheet
+~~~~~~~~~~~~~~
+
+The CACE datasheet ``cace/comparator.yaml`` runs the same deck over supply and temperature at
+tt. Its template ``cace/templates/comparator_timing.sch`` holds one code block, which sets the
+kit's model sections, the temperature and the supply, includes the comparator netlist that CACE
+writes from ``cells/comparator/comparator.sch`` and the built deck, and writes four figures to
+CACE's data file. The datasheet is not part of CI. Run it from ``cace/`` after ``make cells``:
+
+.. code-block:: sh
+
+   cd cace
+   PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk cace comparator.yaml -j 2 -s schematic
+
+CACE writes its netlists and runs under ``build/cace/``. On commit be34841 it took 33 s with two
+jobs, and at 1.2 V and 27 C it gives the figures of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - VDD, V
+     - Temperature, C
+     - Decision at 25 mV, ps
+     - Decision at 1 mV, ps
+     - READY at 25 mV, ps
+     - Energy at 25 mV, fJ
+   * - 1.08
+     - -40
+     - 431.3
+     - 635.3
+     - 567.2
+     - 101.6
+   * - 1.08
+     - 27
+     - 375.8
+     - 490.2
+     - 509.5
+     - 104.4
+   * - 1.08
+     - 85
+     - 351.0
+     - 414.2
+     - 484.0
+     - 108.0
+   * - 1.2
+     - -40
+     - 295.5
+     - 386.6
+     - 399.2
+     - 128.3
+   * - 1.2
+     - 85
+     - 271.4
+     - 304.9
+     - 379.2
+     - 135.8
+   * - 1.32
+     - -40
+     - 223.6
+     - 270.0
+     - 307.5
+     - 158.2
+   * - 1.32
+     - 27
+     - 219.5
+     - 250.3
+     - 306.9
+     - 162.4
+   * - 1.32
+     - 85
+     - 221.1
+     - 239.9
+     - 311.6
+     - 167.5
+
+The settling bench is not in the datasheet, because its figures come from a script that reads
+the waveforms after the run. Sweep it with signoff instead, for example
+``signoff sim signoff/liftree.toml comparator_settling --schematic --corner ss_typ --at vdd=1.08,1.32``.
+
+Settling and disturbance
+------------------------
+
+The settling bench is the xschem testbench ``benches/comparator_settling.sch``. It places 15
+comparators on one input network, as the block does: INP and INN each reach all 15 through one
+1 kOhm resistor. Each comparator has its own 5 kOhm resistor and ``trim_path`` on each reference,
+fed from one pair of reference sources, and 5 fF on each output. The comparator ``xdut`` is
+probed and fired, and the other 14 (``xother[14:1]``) stay in reset with CLK at 0 V.
+
+The deck runs three transients, each from its own operating point. ``alterparam`` and ``reset``
+change the stimulus between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 40
+
+   * - Run
+     - Stimulus
+     - Figure
+   * - reference
+     - every reference source steps from 0 V to VDD/2 + 175 mV (REFP) and VDD/2 - 175 mV (REFN)
+       at 0.2 ns, the input sits at full scale, every clock is low, 30 ns
+     - ``reference_settling_ns``, the time from the step until HREFP and HREFN of ``xdut`` are
+       and stay within 3 mV of their final value, the later of the two
+   * - input
+     - INP steps from VDD/2 - 0.2 V to VDD/2 + 0.2 V and INN the other way at 0.2 ns, the
+       references sit at their values, every clock is low, 10 ns
+     - ``input_settling_ns``, the same for HINP and HINN
+   * - firing
+     - ``xdut`` fires once in the block's timing at 0.2 ns, every source holds its value, 10 ns
+     - ``inp_disturbance_mv``, the largest move of INP or INN from its value at the clock edge
+       over the firing and its reset, and ``ladder_disturbance_mv``, the same for the node
+       between 5 kOhm and the trim path on either reference of ``xdut``
+
+The final value of a held gate is its source's value at the end of the run, which the gate
+reaches exactly, because no current flows through the closed switch once the gate is charged. A gate that is still more
+than 3 mV away at the end of its run ends the bench with an error, so a short run cannot hide a
+slow gate. The deck writes the waveforms with ``wrdata`` (``reference_settling.txt``,
+``input_settling.txt`` and ``firing.txt``), and ``benches/comparator_settling.py``, the bench's
+post script, prints the four figures. It fails on a missing, garbled or truncated file and on a
+source that never steps. You can run it on any run folder:
+
+.. code-block:: sh
+
+   python3 benches/comparator_settling.py build/signoff/liftree.sim.comparator_settling/spec/comparator_settling/tt_typ
+
+The largest time step is 200 ps in the reference run and 50 ps in the other two. Against 20 ps
+and 5 ps, on the schematic at tt on commit be34841, the reference settling moved by 19 ps, the
+input settling by 1 ps and the disturbances by 1.4 % (INP) and 1.1 % (ladder), and the run took
+five times as long.
+
+The rows ``comparator_input_settling`` (5 ns) and ``comparator_reference_settling`` (15 ns) run
+at the five process corners with the typical resistor section, because neither the comparator
+nor the bench holds a kit resistor, so the other resistor sections repeat these figures. The
+disturbance figures have no row. On commit be34841,
+``signoff sim signoff/liftree.toml comparator_settling --schematic -j 2`` gives these figures
+with the second design's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - input settling, ns
+     - 4.001
+     - 4.562
+     - 3.693
+     - 4.058
+     - 4.123
+   * - reference settling, ns
+     - 7.509
+     - 10.68
+     - 5.678
+     - 6.871
+     - 8.208
+   * - INP disturbance, mV
+     - 2.262
+     - 2.156
+     - 2.423
+     - 2.221
+     - 2.360
+   * - ladder disturbance, mV
+     - 6.493
+     - 5.096
+     - 7.783
+     - 7.113
+     - 5.762
+
+The five corners took 107 s on two cores, about 33 s of core time a corner for the
+three operating points and 50 ns of transient of 15 comparators with their trim paths.
 
 Thresholds
 ----------
@@ -147,6 +388,18 @@ Rows
    * - comparator_energy_1mv (stretch)
      - ``comparator_timing.energy_1mv_fj``
      - 120 fJ
+   * - comparator_decision_budget
+     - ``comparator_timing.decision_25mv_ps``
+     - 330 ps
+   * - comparator_energy_budget
+     - ``comparator_timing.energy_25mv_fj``
+     - 125 fJ
+   * - comparator_input_settling, five process corners
+     - ``comparator_settling.input_settling_ns``
+     - 5 ns
+   * - comparator_reference_settling, five process corners
+     - ``comparator_settling.reference_settling_ns``
+     - 15 ns
    * - comparator_threshold_error_0, _150, _350
      - ``comparator_threshold.error_ref0_mv`` and so on
      - 6.25 mV
@@ -265,14 +518,34 @@ Tests
 -----
 
 ``tests/test_comparator_bench.py`` runs the search on stand-in comparators in Python and the
-script and the timing deck on the behavioural comparator of ``tests/cases/comparator_stub.spice``
+script on the behavioural comparator of ``tests/cases/comparator_stub.spice``
 with resistors for the trim-path devices. It covers thresholds found within the resolution and
 two thresholds just over the resolution apart, errors and repeat differences just past and just
 inside their limits, the worst of unequal values in both orders, comparators stuck above, stuck
 below or never deciding, a chain that cannot be forced below, and missing, garbled, truncated or
-wrongly connected netlists, which must end the script with a non-zero exit. It also compares the
-first firing at 25 mV of the timing deck with a run at a 2 ps step on the schematic, within 5 %.
-That test needs ``build/cells/comparator.spice``.
+wrongly connected netlists, which must end the script with a non-zero exit.
+
+``tests/test_comparator_testbenches.py`` netlists both testbenches and checks each deck: the
+title line, the comparators and their source network against ``comparator_case``, the measures
+and figures of the timing deck, the columns that the settling script reads, and every clock in
+the block's timing. A 50 % clock, other high times and periods, and a garbled or missing pulse
+are refused. A truncated, garbled or empty schematic, a missing trim path or comparator symbol
+and a lost wire must end the netlister with a non-zero exit and leave no deck. The tests run the
+timing deck on the behavioural comparator with either output the slower one, just inside and
+just past the decision and energy budgets, and without decisions, and they compare its first
+firing at 25 mV with a run at a 2 ps step on the comparator's reference device list, within 5 %.
+They also check that the committed schematics are what the writer produces.
+
+``tests/test_comparator_settling.py`` runs the settling script on made-up waveforms: settling
+times just inside and just past both limits, the later side and the larger disturbance in both
+orders, a wave that leaves the band again, a gate that has not settled at the end of its run,
+and missing, empty, garbled, truncated or unordered files, which must end the script with a
+non-zero exit. It runs the deck on the sampled-gate comparator of
+``tests/cases/sampled_stub.spice``. Its input settling must match one pole of 15 hold capacitors
+behind 1 kOhm, its reference settling one pole behind 5 kOhm and the trim path, and its clock
+kick must reach INP divided by the hold capacitors in reset. ``tests/test_cace.py`` reads the
+CACE datasheet and checks that it names the comparator, its pins, the timing deck and the budget
+limits.
 
 Slice thresholds
 ----------------

@@ -41,8 +41,9 @@ fails when the sign-off fails.
 | KLayout 0.30 with its Python module (`$PYTHON_EXE`) | the kit's LVS deck, the project's layout checks |
 | netgen, ngspice | called by `signoff` |
 | GNU make, bash, rsync | the build; rsync only to copy the lock |
-| xschem 3.4 | the schematics in `cells/`, netlisted in batch; `.ci/run` installs it with apt-get when it is missing |
-| pytest | the tests, installed by `make test` from `tests/requirements.txt` |
+| xschem 3.4 | the schematics in `cells/` and the testbenches in `benches/`, netlisted in batch; `.ci/run` installs it with apt-get when it is missing |
+| pytest, PyYAML | the tests, installed by `make test` from `tests/requirements.txt` |
+| CACE 2.13 | the comparator's datasheet in `cace/`, which sweeps the timing testbench over supply and temperature; installed with `pip install cace`, not part of CI. The settling bench is not in it, because its figures come from a script that reads the waveforms after the run, and you sweep it with `signoff sim ... --at` instead |
 
 The Makefile sets `PDK=ihp-sg13g2` itself, because the machine may name another kit in its
 environment. The locked specification `signoff/liftree.limits.toml` is a copy that is never
@@ -597,7 +598,9 @@ a `.subckt` line on `+` lines, which the netlister joins before it compares the 
 | MIM check | `rules/mim_check.py GDS --groups 1,2,4,8` (`make mim-check` on `cmim_binary`) | the MIM units of an array sit on one grid, every outer position holds a dummy unit, and each group holds the given number of units |
 | group capacitance | `benches/mim_capacitance.py` | the group capacitances of the extracted `cmim_binary` at the typical corner against the kit's model |
 | mirror ratio | `[[bench]] mirror_ratio` in `signoff/liftree.toml` (`benches/mirror_ratio.sp`) | own rows of the sign-off at every corner: the extracted `mirror` at 10 uA gives 0.98 to 1.02 times its reference current, and `mirror_pmos` 2.94 to 3.06 times |
-| comparator benches | `[[bench]] comparator_timing`, `comparator_threshold` and `comparator_offset` in `signoff/liftree.toml` | own rows of the sign-off: decision time, READY delay and energy, thresholds at 0, +150 and +350 mV on the first and on repeated firings, and the offset sigma over 40 mismatch samples; see the comparator benches guide in `doc/` |
+| comparator benches | `[[bench]] comparator_timing`, `comparator_settling`, `comparator_threshold` and `comparator_offset` in `signoff/liftree.toml` | own rows of the sign-off: decision time, READY delay and energy in the block's timing, also against the block's budgets of 330 ps and 125 fJ, settling of the held input and reference gates of 15 comparators on one input, thresholds at 0, +150 and +350 mV on the first and on repeated firings, and the offset sigma over 40 mismatch samples; see the comparator benches guide in `doc/` |
+| comparator testbenches | `tests/test_comparator_testbenches.py` and `tests/test_comparator_settling.py` (in `make test`) | `benches/netlist` writes each xschem testbench into its deck with the comparators on the network of `comparator_case` and every clock in the block's timing, and fails and leaves no deck on a garbled schematic, a missing symbol and a lost wire; the timing deck and the settling script give the expected figures on behavioural comparators, just inside and just past their limits |
+| CACE datasheet | `cace comparator.yaml -j 2 -s schematic` in `cace/` | the timing testbench's figures at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C at tt, against the budgets; not part of CI |
 | ladder check | `rules/ladder_check.py GDS ...` | a folded ladder segment holds every tap T0 to Tn once, one unit between each two neighbouring taps, a dummy unit beyond both ends of the string, and taps T(n/2 + m) and T(n/2 - m) mirrored across the fold within 5 nm with no tap between them |
 | ring check | `rules/ring_check.py GDS` (`make ring-check` on `comparator` and `slice`) | every placement of the comparator sits in a closed substrate ring around all its gates and its n-well, and every row of its pair cells ends in dummy gates tied to the substrate ring or an n-well ring |
 | ladder resistance | `make ladder-resistance` | extracts `ladder_folded16` and prints its resistance from T0 to T16 at res_typ (`benches/ladder_resistance.spice`) |
