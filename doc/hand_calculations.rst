@@ -409,25 +409,25 @@ point by the same amount, whichever pair the device belongs to, so the input-ref
 of the input stage is the root sum of the four threshold sigmas. The kit's mismatch model
 (``sg13g2_moslv_mismatch.lib``, parameter ``sg13g2_lv_nmos_delvto_mm``) gives each device a
 threshold sigma of 3.9 mV um over the square root of its gate area. Each input device of the
-comparator is 6 um by 0.2 um, so
+comparator is 5 um by 0.3 um, so
 
 .. math::
 
-   \sigma_\mathrm{offset} = \sqrt{4} \, \frac{3.9\ \mathrm{mV\,um}}{\sqrt{6 \times 0.2\ \mathrm{um^2}}}
-   = 7.12\ \mathrm{mV}
+   \sigma_\mathrm{offset} = \sqrt{4} \, \frac{3.9\ \mathrm{mV\,um}}{\sqrt{5 \times 0.3\ \mathrm{um^2}}}
+   = 6.37\ \mathrm{mV}
 
 The current-factor term (``factuo``, 0.5 % um) adds about 0.3 mV at the input stage's overdrive
-of about 0.1 V and is left out. So are the latch and the transmission gates, whose share depends
-on the kick and cannot be had by hand.
+of about 0.1 V and is left out. So is the latch, whose share depends on the gain of the
+integration phase and cannot be had by hand.
 
-The comparison uses a Monte Carlo run in which only the four input devices carry mismatch,
-with the signal and the references driven through the bench's paths as in the offset bench.
-Over 30 samples it gave 10.94 mV, 1.54 times the hand value. The remaining factor comes from the
-kick: during a decision the gate nodes behind the replica and the trim path fall by over
-100 mV, and a device with a lower threshold pulls its own gate further. A factor of 2 in the
-area, in the coefficient or in the number of devices would put the ratio near 0.8 or 3, and a
-sample count of 2 would scatter it by half its value. ``benches/offset_hand.py`` accepts a ratio
-from 0.75 to 1.6 and fails outside it.
+The four gates are sampled onto equal hold capacitors, so they are stiff while the comparator
+decides and the kick no longer adds to the input stage's offset. A Monte Carlo run in which only
+the four input devices carry mismatch, with the signal and the references driven through the
+bench's paths as in the offset bench, gave 5.34 mV over 30 samples, 0.84 times the hand value.
+With 30 samples the sigma itself scatters by about 13 %. A factor of 2 in the area, in the
+coefficient or in the number of devices would put the ratio near 0.6 or 1.7, and a sample count
+of 2 would scatter it by half its value. ``benches/offset_hand.py`` accepts a ratio from 0.75 to
+1.6 and fails outside it.
 
 The same study splits the full offset by device group. Each group alone carries mismatch, and
 the rest is ideal.
@@ -439,28 +439,32 @@ the rest is ideal.
    * - Mismatch on
      - Sigma over 30 samples
    * - every device
-     - 19.75 mV
+     - 9.61 mV
    * - the four input devices
-     - 10.94 mV
+     - 5.34 mV
    * - the latch, reset switches and tail
-     - 6.21 mV
-   * - the replica transmission gates
-     - 6.26 mV
+     - 7.47 mV
+   * - the sampling switches
+     - 0.26 mV
+   * - the clock inverters and switch drive
+     - 0.00 mV
    * - the reference paths of the bench
-     - 6.91 mV
+     - 0.05 mV
 
-The groups do not add up to the full figure in quadrature (15.7 mV against 19.75 mV), because
-each group's mismatch also changes the kick that the others see. The sign-off row
-``comparator_offset_sigma`` takes 40 samples of the full comparator on the extracted netlist
-and gave 13.80 mV on commit cebda1d, less than the schematic. The likely cause is the
-extracted wiring on the gate nodes, which makes the kick smaller; no run has checked this.
+The input devices and the latch add in quadrature (9.18 mV against 9.61 mV). The latch is the
+larger share: its NMOS devices are 1.4 um by 0.13 um, chosen for speed. Latch devices of 2 um by
+0.2 um (NMOS) and 1 um by 0.2 um (PMOS) lowered the full sigma from 8.9 mV to 8.3 mV over 40
+samples in a scratch deck, and cost 21 ps of decision time at ss and 12 fJ at ff on the
+schematic, so they were not taken. The sampling switches, the clock devices and the source
+network no longer matter, because the switches are open while the comparator decides.
 
 Runs
 ~~~~
 
-The figures come from commit c70b7f4, run from the top of the repository:
+The figures come from the schematic device list of commit 2b10796, run from the top of the
+repository:
 
 .. code-block:: sh
 
-   python3 benches/comparator_study.py offset --jobs 4 --samples 30
-   /opt/eda/bin/python3 benches/offset_hand.py --netlist tests/fixtures/comparator_reference.spice --measured 10.94
+   python3 benches/comparator_study.py offset --jobs 3 --samples 30
+   /opt/eda/bin/python3 benches/offset_hand.py --netlist build/cells/comparator.spice --measured 5.34
