@@ -11,6 +11,8 @@ import threading
 import time
 from pathlib import Path
 
+import block_timing as timing
+
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "benches/comparator_paths.inc"
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -29,12 +31,8 @@ MOST_FIRINGS = 40
 FAILED_ERROR = 50.0
 FAILED_OFFSET = 1000.0
 
-# Clock in ns: the first edge at 0.2, then every 10 ns. Decisions are read 4.5 ns after an edge,
-# and a repeated run pauses 6 ns after an edge, with the clock low, to set the next input.
-EDGE = 0.2
-PERIOD = 10.0
-SETTLE = 4.5
-PAUSE = 6.0
+# Times in ns. A decision is read 3.2 ns after its rising edge, while the clock is still high.
+READ = 3.2
 MAX_STEP = 0.5
 
 # The default reltol of 1e-3 moved the thresholds by up to 6 mV. At 1e-4 they still moved by
@@ -354,9 +352,8 @@ class Bench:
         self.spice = Spice(deck, workdir, workdir / f"{title}.log", options)
         self.repeated = False
         self.firings = 0
-        self.runs = 0
         self.retries = 0
-        self.seconds = 0.0
+        self.tally = {False: [0, 0.0], True: [0, 0.0]}
 
     def begin(self, repeated):
         self.repeated = repeated
@@ -370,7 +367,7 @@ class Bench:
                  f".include {FIXTURES}",
                  "vdd vdd 0 {vdd}",
                  "vcm cm 0 {vdd/2}",
-                 f"vclk clk 0 pulse(0 {{vdd}} {EDGE:g}n 20p 20p {PERIOD / 2 - 0.02:g}n {PERIOD:g}n)"]
+                 timing.clock_source()]
         for number, reference in enumerate(references):
             half = reference / 2000
             lines += [f"vip{number} sinp{number} cm dc 0",
@@ -390,10 +387,10 @@ class Bench:
             self.spice.command(f"alter vin{number} dc = {-millivolts / 2000:.9g}")
 
         # Fire once from the operating point, or run on to the pause after the next firing.
-        # A repeated run changes its inputs in that pause, with the clock low.
-        edge = EDGE + (self.firings * PERIOD if self.repeated else 0.0)
+        # A repeated run pauses when the clock has fallen and changes its inputs there.
+        firing = self.firings if self.repeated else 0
         if not self.repeated:
-            run = f"tran {MAX_STEP:g}n {edge + SETTLE + MAX_STEP:g}n 0 {MAX_STEP:g}n"
+            run = f"tran {MAX_STEP:g}n {timing.falling(0):g}n 0 {MAX_STEP:g}n"
             try:
                 self.spice.command(run)
             except SimulationError as error:
@@ -408,22 +405,35 @@ class Bench:
             self.spice.command("delete all")
             if self.firings == 0:
                 self.spice.command("op")
-            self.spice.command(f"stop when time > {(edge + PAUSE) * 1e-9:.6g}")
+            self.spice.command(f"stop when time > {timing.falling(firing) * 1e-9:.6g}")
             if self.firings == 0:
-                self.spice.command(f"tran {MAX_STEP:g}n {EDGE + MOST_FIRINGS * PERIOD:g}n 0 "
+                self.spice.command(f"tran {MAX_STEP:g}n {timing.rising(MOST_FIRINGS):g}n 0 "
                                    f"{MAX_STEP:g}n")
             else:
                 self.spice.command("resume")
+            self.check_pause(timing.falling(firing))
 
-        at = edge + SETTLE
+        at = timing.rising(firing) + READ
         values = self.values([("supply", "v(vdd)")] + [
             (f"{side}{self.index[name]}", f"v(out{side}{self.index[name]})")
             for name in trials for side in ("p", "n")], at)
         self.firings += 1
-        self.runs += 1
-        self.seconds += time.monotonic() - start
+        tally = self.tally[self.repeated]
+        tally[0] += 1
+        tally[1] += time.monotonic() - start
         return {name: decision(values[f"p{self.index[name]}"], values[f"n{self.index[name]}"],
                                values["supply"]) for name in trials}
+
+    # Refuse a pause that missed the falling edge, as the input would then move elsewhere.
+    # The printed time carries 7 digits, so allow 1 ps below the edge.
+    def check_pause(self, falling):
+        self.spice.command("let paused = time[length(time) - 1] * 1e9")
+        found = measures(self.spice.command("print paused"))
+        if "paused" not in found:
+            raise SimulationError("no time of the pause")
+        if not falling - 0.001 <= found["paused"] <= falling + timing.TOLERANCE:
+            raise SimulationError(f"paused at {found['paused']:.4f} ns, not at the falling edge "
+                                  f"{falling:g} ns")
 
     def values(self, reads, at):
         found = {}
@@ -454,6 +464,14 @@ def open_bench(reference, title, options=None):
     header, netlist, workdir = environment()
     names = {f"ref{label(reference)}_first": 0, f"ref{label(reference)}": 0}
     return Bench(names, [reference], header, netlist, workdir, title, options)
+
+
+def report_firings(bench):
+    for repeated, (count, seconds) in bench.tally.items():
+        if count:
+            kind = "repeated firings" if repeated else "first firings"
+            print(f"{bench.title}: {count} {kind} in {seconds:.1f} s, "
+                  f"{seconds / count:.2f} s a firing")
 
 
 def report_failures(title, cases):
@@ -514,8 +532,8 @@ def measure_reference(reference):
         return first, list(chain.cases.values())
     finally:
         bench.close()
-        print(f"{bench.title}: {bench.runs} runs and firings in {bench.seconds:.1f} s, "
-              f"{bench.retries} again with gear")
+        report_firings(bench)
+        print(f"{bench.title}: {bench.retries} again with gear")
 
 
 def threshold_bench(references=REFERENCES):
@@ -539,7 +557,8 @@ def offset_bench():
         case = first_firing(bench, Case(0.0, "first", -LSB, LSB), check_again=True)
     finally:
         bench.close()
-        print(f"offset: {bench.runs} runs in {bench.seconds:.1f} s, {bench.retries} again with gear")
+        report_firings(bench)
+        print(f"offset: {bench.retries} again with gear")
     print(f"threshold_mv = {FAILED_OFFSET if case.threshold is None else case.threshold:.4f}")
 
 

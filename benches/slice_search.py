@@ -7,6 +7,7 @@ import subprocess
 import sys
 import time
 
+import block_timing as timing
 import comparator_search as search
 
 ROOT = search.ROOT
@@ -87,7 +88,6 @@ class SliceBench(search.Bench):
     def __init__(self, places, header, netlist, ladder, workdir, title):
         self.ladder = ladder
         self.places = places
-        self.tally = {False: [0, 0.0], True: [0, 0.0]}
         index = {}
         for number, place in enumerate(places):
             for code in CODES:
@@ -108,8 +108,7 @@ class SliceBench(search.Bench):
             lines.append(f".include {self.ladder}")
         lines += ["vdd vdd 0 {vdd}",
                   "vcm cm 0 {vdd/2}",
-                  f"vclk clk 0 pulse(0 {{vdd}} {search.EDGE:g}n 20p 20p "
-                  f"{search.PERIOD / 2 - 0.02:g}n {search.PERIOD:g}n)"]
+                  timing.clock_source()]
 
         # Ladder with PD low, or ideal taps
         kinds = {place.taps for place in places}
@@ -157,14 +156,6 @@ class SliceBench(search.Bench):
             for bit in range(5):
                 level = self.supply if (code >> bit) & 1 else 0.0
                 self.spice.command(f"alter vtrim{number}b{bit} dc = {level:.9g}")
-
-    def fire(self, trials):
-        start = time.monotonic()
-        decisions = super().fire(trials)
-        tally = self.tally[self.repeated]
-        tally[0] += 1
-        tally[1] += time.monotonic() - start
-        return decisions
 
 
 # Extract the ladder into the run folder. Without --out the extraction would empty the report
@@ -297,11 +288,7 @@ def open_bench(places, title):
 
 
 def report_time(bench, started):
-    for repeated, (count, seconds) in bench.tally.items():
-        if count:
-            kind = "repeated firings" if repeated else "first firings"
-            print(f"{bench.title}: {count} {kind} in {seconds:.1f} s, "
-                  f"{seconds / count:.2f} s a firing")
+    search.report_firings(bench)
     print(f"{bench.title}: {bench.retries} again with gear, "
           f"{time.monotonic() - started:.1f} s in all with the extraction")
 
