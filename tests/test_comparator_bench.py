@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import block_timing as timing  # noqa: E402
 import comparator_search as search  # noqa: E402
 
 SCRIPT = ROOT / "benches/comparator_search.py"
@@ -109,6 +110,15 @@ def test_no_decision_in_the_middle_fails():
     search.search([case], Undecided({}).fire, report=quiet)
     assert case.threshold is None
     assert "no decision" in case.failure
+
+
+@pytest.mark.parametrize("threshold", [25.1, -25.1])
+def test_threshold_just_past_the_window_has_no_straddle(threshold):
+    case = first_case()
+    search.search([case], Stand({case.name: threshold}).fire, report=quiet)
+    print(f"threshold {threshold} mV: {case.failure}")
+    assert case.threshold is None
+    assert "no straddle" in case.failure
 
 
 def test_recheck_catches_a_threshold_that_moved():
@@ -339,6 +349,78 @@ def test_measure_without_a_value_fails():
     bench.spice = Silent()
     with pytest.raises(search.SimulationError, match="no value"):
         bench.values([("p0", "v(outp0)")], 2.2)
+
+
+class Paused:
+    def __init__(self, answer):
+        self.answer = answer
+
+    def command(self, text):
+        return ["ngspice 9 -> " + text] + (self.answer if text.startswith("print") else [])
+
+
+@pytest.mark.parametrize("shift, accepted", [(0.0, True), (0.049, True), (0.051, False),
+                                             (-0.0005, True), (-0.002, False), (6.0, False)])
+def test_pause_must_be_at_the_falling_edge(shift, accepted):
+    falling = timing.falling(3)
+    bench = search.Bench.__new__(search.Bench)
+    bench.spice = Paused([f"paused = {falling + shift:.6e}"])
+    print(f"pause {shift * 1000:+g} ps from the falling edge at {falling:g} ns")
+    if accepted:
+        bench.check_pause(falling)
+    else:
+        with pytest.raises(search.SimulationError, match="not at the falling edge"):
+            bench.check_pause(falling)
+
+
+@pytest.mark.parametrize("answer, says", [([], "no time of the pause"),
+                                          (["paused = 3.72e-0x"], "not a number")])
+def test_pause_without_a_time_fails(answer, says):
+    bench = search.Bench.__new__(search.Bench)
+    bench.spice = Paused(answer)
+    with pytest.raises(search.SimulationError, match=says):
+        bench.check_pause(timing.falling(0))
+
+
+# Fire the behavioural comparator three times in one repeated run and read its input around
+# each falling edge
+def test_repeated_inputs_move_when_the_clock_falls(tmp_path):
+    netlist = stub_netlist(tmp_path, offset=OFF_GRID)
+    bench = search.Bench({"a": 0}, [0.0], DEVICES, netlist, tmp_path, "pause")
+    try:
+        bench.begin(True)
+        trials = (4.0, -4.0, 8.0)
+        decisions = [bench.fire({"a": value})["a"] for value in trials]
+        assert decisions == [1, -1, 1]
+        for firing, (value, following) in enumerate(zip(trials, trials[1:])):
+            falling = timing.falling(firing)
+            found = {}
+            for key, at in (("read", timing.rising(firing) + search.READ),
+                            ("before", falling - 0.005), ("after", falling + 0.005)):
+                sides = bench.values([("p", "v(sinp0)"), ("n", "v(sinn0)")], at)
+                found[key] = (sides["p"] - sides["n"]) * 1000
+            print(f"firing {firing}: {found['read']:g} mV read, {found['before']:g} mV before "
+                  f"and {found['after']:g} mV after the fall at {falling:g} ns")
+            assert found["read"] == pytest.approx(value)
+            assert found["before"] == pytest.approx(value)
+            assert found["after"] == pytest.approx(following)
+    finally:
+        bench.close()
+
+
+# The stub's outputs fall with the clock, so a decision slower than the read time is no decision
+@pytest.mark.parametrize("delay, decides", [(3.05e-9, True), (3.3e-9, False)])
+def test_decision_is_read_before_the_clock_falls(tmp_path, delay, decides):
+    result = run_search(tmp_path, "offset", stub_netlist(tmp_path, offset=3.0, delay_p=delay,
+                                                         delay_n=delay))
+    assert result.returncode == 0, result.stderr
+    threshold = figures(result.stdout)["threshold_mv"]
+    print(f"decision after {delay * 1e9:g} ns: threshold {threshold} mV")
+    if decides:
+        assert threshold == pytest.approx(3.0, abs=HALF)
+    else:
+        assert threshold == search.FAILED_OFFSET
+        assert "no decision" in result.stdout
 
 
 @pytest.mark.parametrize("answer, fatal", [

@@ -298,14 +298,14 @@ sys.exit(int(os.environ.get("FAKE_EXIT", "0")))
 """
 
 
-def slice_netlist(folder, offset=OFF_GRID, hysteresis=0.0, mode=0, fault=0):
+def slice_netlist(folder, offset=OFF_GRID, hysteresis=0.0, mode=0, fault=0, delay=100e-12):
     netlist = folder / "slice.spice"
     netlist.write_text(
         "* Behavioural slice with its parameters\n"
         f".param slice_fault={fault}\n"
         f".param stub_offset={offset * 1e-3:.9g} stub_hysteresis={hysteresis * 1e-3:.9g} "
         f"stub_mode={mode}\n"
-        ".param stub_delay_p=100p stub_delay_n=100p stub_delay_ready=150p\n"
+        f".param stub_delay_p={delay:.9g} stub_delay_n={delay:.9g} stub_delay_ready=150p\n"
         ".param stub_supply=10u stub_clock_cap=10f\n"
         f".include {STUB}\n.include {SLICE}\n")
     return netlist
@@ -377,6 +377,21 @@ def test_threshold_bench_on_the_stand_ins(tmp_path):
     assert values["error_code8_repeated_mv"] == pytest.approx(1.0 + OFF_GRID, abs=HALF)
     assert values["trim_step_error_mv"] == pytest.approx(0.0, abs=2 * HALF)
     assert "s a firing" in result.stdout
+
+
+# The stub's outputs fall with the clock, so a decision slower than the read time is no decision
+@pytest.mark.parametrize("delay, decides", [(3.05e-9, True), (3.3e-9, False)])
+def test_decision_is_read_before_the_clock_falls(tmp_path, delay, decides):
+    result = run_bench(tmp_path, "ideal", slice_netlist(tmp_path, delay=delay),
+                       ladder_netlist(tmp_path))
+    assert result.returncode == 0, result.stderr
+    ratio = figures(result.stdout)["trim_step_ratio"]
+    print(f"decision after {delay * 1e9:g} ns: ratio {ratio}")
+    if decides:
+        assert ratio == pytest.approx(1.0, abs=0.005)
+    else:
+        assert ratio == slices.FAILED_RATIO
+        assert "no decision" in result.stdout
 
 
 def test_extraction_stays_in_the_run_folder(tmp_path):
