@@ -25,7 +25,8 @@ Every comparator in a bench is wrapped in the subcircuit ``comparator_case`` of
    * - REFP, REFN
      - an ideal source through 5 kOhm and one ``trim_path``
    * - CLK
-     - an ideal pulse with 20 ps edges, rising at 0.2 ns and every 10 ns after, high for 5 ns
+     - an ideal pulse with 20 ps edges, rising at 0.2 ns and every 10 ns after, in the block's
+       timing (see Clock timing)
    * - OUTP, OUTN, READY
      - 5 fF each, for a gate input and its wire
 
@@ -73,6 +74,45 @@ shows the 1 mV firings, where the latch takes longer to resolve.
 The largest time step is 20 ps. A 2 ps step moved the delays by under 3 ps at the typical
 corner, and a reltol of 1e-5 in place of 1e-4 moved every figure by under 0.3 %.
 
+Clock timing
+------------
+
+The threshold, offset and slice benches fire a comparator as the tree of the sub-ADC does. Its
+clock is high for 3.5 ns and low for 6.5 ns of every 10 ns period, and its input moves to the
+next value when the clock falls, so the comparator tracks the new input in reset for the whole
+low phase before it fires again. A 50 % clock gives the comparator more time to recover than
+the tree does and hides the history error that the tree would show (Design review of the
+liftree plan, finding 14).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40
+
+   * - Event
+     - Time
+   * - clock rising edge starts
+     - 0.2 ns, then every 10 ns
+   * - clock edges
+     - 20 ps
+   * - clock high, at half of VDD
+     - 3.5 ns (pulse width 3.48 ns)
+   * - decision read
+     - 3.2 ns after the rising edge starts
+   * - input set, in a repeated run
+     - at the end of the falling edge, 3.72 ns after the rising edge starts
+
+``benches/block_timing.py`` holds these times and writes the clock source of every search deck.
+The decision is read while the clock is still high, so a comparator that has not decided 3.2 ns
+after the edge counts as undecided, and its search fails.
+
+``check_clock`` in the same module reads every ``pulse(...)`` source of a deck, with times in
+seconds or with the suffixes f, p, n, u and m. It refuses a clock whose high time (the width
+plus half of each edge) is not 3.5 ns within 50 ps, a period other than 10 ns, a 50 % clock, a
+garbled pulse and a deck without one. ``tests/test_block_timing.py`` runs it on the decks that
+both search scripts write and on the timing deck (``benches/comparator_timing.sp``, or the
+netlisted ``build/benches/comparator_timing.spice``), so a bench that fires with a 50 % clock
+fails ``make test``.
+
 Thresholds
 ----------
 
@@ -80,15 +120,17 @@ Thresholds
 reference (REFP - REFN of 0, +150 and +350 mV), and moves the differential input INP - INN with
 ``alter`` between runs.
 
-The first-firing threshold is found with the clock low from the operating point and one firing
-a run. The interval starts at the reference plus and minus 1/2 LSB and is halved until it is no
-wider than 0.21 mV. Each end of the interval is then fired at unless a trial already decided
-there, so a threshold is printed only when its lower end decided below and its upper end above.
-Without that straddle, or when a trial decides nothing within 4.5 ns of the edge, the error is
-printed as 50 mV and no threshold is printed.
+The first-firing threshold is found from the operating point with the clock low, one firing a
+run, and each run ends with the falling edge. The interval starts at the reference plus and
+minus 1/2 LSB and is halved until it is no wider than 0.21 mV. Each end of the interval is then
+fired at unless a trial already decided there, so a threshold is printed only when its lower
+end decided below and its upper end above. Without that straddle, or when a trial has not
+decided at the read time, the error is printed as 50 mV and no threshold is printed.
 
-The repeated-firing thresholds come from one long run that fires every 10 ns and pauses with
-the clock low, 6 ns after each edge, to set the next input. The decision of each firing picks
+The repeated-firing thresholds come from one long run that fires every 10 ns. The run pauses at
+the end of each falling edge, where ``alter`` sets the next input, so the input moves when the
+clock falls, as in the tree. The script reads back the time of every pause and stops with an
+error when it is not within 50 ps after the edge. The decision of each firing picks
 the search that the next firing serves, so each firing is a trial of the threshold after an
 above decision or after a below decision. When one of the two searches is finished, a firing at
 the first-firing threshold plus or minus 1/4 LSB forces the decision that the other one needs,
@@ -104,8 +146,10 @@ Offset
 ------
 
 ``benches/comparator_search.py offset`` finds the first-firing threshold at reference 0 over
-plus and minus 1 LSB, to cover five times the 11 mV limit of the sigma. It then fires again at
-both ends of the final interval and fails when either decides the other way. A failed search
+plus and minus 1 LSB, to cover five times the 11 mV limit of the sigma. Each firing runs from
+the operating point and is read 3.2 ns after the rising edge, as in the threshold bench. It
+then fires again at both ends of the final interval and fails when either decides the other
+way. A failed search
 prints 1000 mV, which lifts the sigma of 40 samples past its limit on its own.
 
 Signoff runs each sample with the kit's mismatch sections and its own seed. The kit draws the
@@ -161,10 +205,12 @@ Results on the schematic
 ------------------------
 
 These figures come from ``signoff sim signoff/liftree.toml BENCH --schematic -j 2`` for each of
-the three benches (with ``--samples 40`` for the offset) on commit 6e584a6, with the
-comparator's reference netlist as its schematic. The resistor corners gave the same figures as
-``typ`` at every process corner, since neither the comparator nor the bench holds a kit
-resistor, so only the process corners are shown.
+the three benches (with ``--samples 40`` for the offset), with the comparator's reference
+netlist as its schematic. The timing figures are from commit 6e584a6, and the threshold error,
+repeat difference and offset figures from commit 8eaca90, where the benches fire in the block's
+timing. The resistor corners gave the same figures as ``typ`` at every process corner, since
+neither the comparator nor the bench holds a kit resistor, so only the process corners are
+shown.
 
 .. list-table::
    :header-rows: 1
@@ -226,14 +272,14 @@ resistor, so only the process corners are shown.
      - 0.31
 
 The worst threshold error and repeat difference are at +350 mV, except the 0.49 mV error at fs,
-which is at +150 mV. The offset sigma over 40 samples is 17.0 mV, and the thresholds ran from
--37.0 mV to 30.4 mV. The schematic misses the decision time at ss, the energy at ff and fs, and
+which is at +150 mV. The offset sigma over 40 samples is 14.9 mV, and the thresholds ran from
+-22.4 mV to 37.8 mV. The schematic misses the decision time at ss, the energy at ff and fs, and
 the offset sigma, and these rows are listed in ``signoff/pending``.
 
 Run time
 --------
 
-The same runs took these times on two cores. The extracted netlist adds its wiring
+The runs above took these times on two cores. The extracted netlist adds its wiring
 capacitance, so expect more.
 
 .. list-table::
@@ -249,17 +295,18 @@ capacitance, so expect more.
      - 143 s
      - 10 s
    * - comparator_threshold, 15 corners
-     - 283 s
-     - 532 s
-     - 34 s
+     - 187 s
+     - 353 s
+     - 24 s
    * - comparator_offset, 40 samples
-     - 77 s
-     - 145 s
-     - 3.6 s
+     - 66 s
+     - 130 s
+     - 3.3 s
 
-One comparator with its two trim paths takes about 0.3 s for a first firing from the operating
-point and 0.5 s to 0.9 s for each 10 ns cycle of a repeated run at a reltol of 1e-5, and 0.25 s
-for each at 1e-4, on the schematic at the typical corner.
+One comparator with its two trim paths takes 0.23 s to 0.55 s for a first firing from the
+operating point and 0.30 s to 0.58 s for each 10 ns cycle of a repeated run at a reltol of 1e-5
+(0.35 s and 0.45 s on average over the 15 corners), and 0.15 s to 0.32 s for a first firing at
+1e-4 in the offset bench. These times include reading the outputs.
 
 Tests
 -----
@@ -270,9 +317,15 @@ with resistors for the trim-path devices. It covers thresholds found within the 
 two thresholds just over the resolution apart, errors and repeat differences just past and just
 inside their limits, the worst of unequal values in both orders, comparators stuck above, stuck
 below or never deciding, a chain that cannot be forced below, and missing, garbled, truncated or
-wrongly connected netlists, which must end the script with a non-zero exit. It also compares the
-first firing at 25 mV of the timing deck with a run at a 2 ps step on the schematic, within 5 %.
-That test needs ``build/cells/comparator.spice``.
+wrongly connected netlists, which must end the script with a non-zero exit. In the block's
+timing it fires the behavioural comparator in one repeated run and reads its input on both
+sides of every falling edge, refuses a pause 51 ps late, 2 ps early or without a time, and
+shows that a decision slower than the read time counts as no decision.
+``tests/test_block_timing.py`` tests the clock checker with the block's clock, a 50 % clock,
+high times just past 50 ps on both sides, wrong periods, garbled and missing pulses, and then
+runs it on the decks (see Clock timing). ``tests/test_comparator_bench.py`` also compares the
+first firing at 25 mV of the timing deck with a run at a 2 ps step on the schematic, within
+5 %. That test needs ``build/cells/comparator.spice``.
 
 Slice thresholds
 ----------------
@@ -293,8 +346,8 @@ or one that leaves no ``ladder.spice`` holding the subcircuit ``ladder``, ends t
 non-zero exit, as does any ngspice error.
 
 One ngspice session holds the ladder with PD low and slices 1, 8 and 15 side by side, each with
-its own input and trim sources, all on one clock, so the searches of the three slices fire
-together.
+its own input and trim sources, all on one clock in the block's timing, so the searches of the
+three slices fire together.
 
 .. list-table::
    :header-rows: 1
@@ -311,23 +364,24 @@ together.
    * - TRIM0 to TRIM4
      - DC sources at 0 or VDD, changed with ``alter`` before a search starts
    * - CLK
-     - the clock of the comparator benches
+     - the clock of the comparator benches, in the block's timing
    * - OUTP, OUTN, READY
      - 5 fF each
 
 Tap j is TPj for j above 0, TN|j| below 0 and VCM at 0. Slice k at trim code c then has the
 threshold (k - 8) x 50 mV + (min(c, 16) - 8) x 12.5 mV.
 
-The searches are those of the comparator threshold bench, over the ideal threshold plus and
-minus 1 LSB and down to 0.21 mV, so that an error of up to 1 LSB is measured rather than left
-as a failed search. The session adds the option ``klu`` to the comparator bench's ``reltol``
-of 1e-5. The extracted ladder's coupling capacitors make ngspice's default sparse solver
-spend most of a firing factoring the matrix, and KLU took a third of the time over the same
-time points (one 10 ns cycle of the three slices and the ladder at tt: 34.7 s by default,
-11.3 s with KLU, on the slice and ladder of commit 8136819). The bench first finds the first-firing thresholds at code 8,
-then runs the repeated firings every 10 ns at codes 8, 0 and 16, each code in a run of its own
-from the operating point. The firings that force a decision go 1/4 LSB to either side of the
-code-8 first-firing threshold moved by (c - 8) x 12.5 mV.
+The searches are those of the comparator threshold bench, with the same read time and the same
+pause at each falling edge, over the ideal threshold plus and minus 1 LSB and down to 0.21 mV,
+so that an error of up to 1 LSB is measured rather than left as a failed search. The session
+adds the option ``klu`` to the comparator bench's ``reltol`` of 1e-5. The extracted ladder's
+coupling capacitors make ngspice's default sparse solver spend most of a firing factoring the
+matrix, and KLU took a third of the time over the same time points (one 10 ns cycle of the three
+slices and the ladder at tt: 34.7 s by default, 11.3 s with KLU, on the slice and ladder of
+commit 8136819). The bench first finds the first-firing thresholds at code 8, then runs the
+repeated firings every 10 ns at codes 8, 0 and 16, each code in a run of its own from the
+operating point. The firings that force a decision go 1/4 LSB to either side of the code-8
+first-firing threshold moved by (c - 8) x 12.5 mV.
 
 .. list-table::
    :header-rows: 1
@@ -394,11 +448,11 @@ its own, once the slice and the ladder are built:
 The calibration bench covers all 15 corners, so these rows run at three corners and the ratio
 at the typical corner only.
 
-The sign-off run on commit 248869a gives these figures. Slice 8 holds its threshold within
-1.7 mV at code 8, while slices 1 and 15 decide some 40 mV outside theirs, about 12 % of the
-reference differential (design review record, finding S1). Fired every 10 ns, the searches of
-slices 1 and 15 find no threshold within 1 LSB of the ideal one, so the repeated and step rows
-print 50 mV.
+These figures come from ``signoff sim signoff/liftree.toml slice_threshold --corner CORNER``
+on commit 8eaca90. Slice 8 holds its threshold within 1.7 mV at code 8, while slices 1 and 15
+decide some 40 mV outside theirs, about 12 % of the reference differential (design review
+record, finding S1). Fired every 10 ns, the searches of slices 1 and 15 at code 8 find no
+threshold within 1 LSB of the ideal one, so the repeated and step rows print 50 mV.
 
 .. list-table::
    :header-rows: 1
@@ -421,20 +475,21 @@ print 50 mV.
      - 389.55
      - 395.02
    * - Slice 8, code 0, repeated (after above)
-     - -129.98
-     - -131.54
-     - -125.49
+     - -122.17
+     - -124.71
+     - -119.43
    * - Slice 8, code 16, repeated (after below)
-     - 128.03
-     - 130.18
-     - 123.54
+     - 120.61
+     - 123.93
+     - 117.48
 
-The ideal-tap bench at tt gives a trim step ratio of 0.982. Slice 8 steps by 115.2 mV from code
-8 to 0 and by 110.9 mV from 8 to 16 on the ladder, against 117.4 mV and 112.5 mV on ideal taps,
-so the ladder is not what makes the steps too large. One bench at one corner took 690 s to
-751 s (slice_threshold, 9 first firings at 6.4 s to 8.8 s and 59 to 63 repeated firings at
-10.2 s to 11.3 s, the three corners side by side with the other benches), and 315 s
-(slice_trim_ideal at tt, 27 first firings of four slices at 11.3 s).
+The ideal-tap bench at tt (``slice_trim_ideal --corner tt_typ``, same commit) gives a trim
+step ratio of 0.982. Slice 8 steps by 115.2 mV from code 8 to 0 and by 110.9 mV from 8 to 16 on
+the ladder, against 117.4 mV and 112.5 mV on ideal taps, so the ladder is not what makes the
+steps too large. One bench at one corner took 463 s to 523 s with the extraction
+(slice_threshold, 9 first firings at 3.7 s to 6.1 s and 62 to 82 repeated firings at 5.7 s to
+6.6 s, tt alone on one core and ss and ff side by side on two), and 199 s (slice_trim_ideal at
+tt, 27 first firings of four slices at 7.1 s).
 
 ``tests/test_slice_bench.py`` runs the searches on stand-in slices in Python, and the script on
 the behavioural comparator wrapped in the stand-in slice of ``tests/cases/slice_stub.spice``
@@ -442,6 +497,6 @@ the behavioural comparator wrapped in the stand-in slice of ``tests/cases/slice_
 stand-in of ``signoff extract`` copies that ladder into the run folder. The tests check every
 threshold at codes 0, 8 and 16 against (k - 8) x 50 mV + (c - 8) x 12.5 mV, errors and steps
 just past and just inside their limits, the worst of unequal values in both orders, slices stuck
-above, stuck below or never deciding, swapped REFP and REFN, a reversed trim code, a mirrored
-ladder, a ladder with a wrong unit, and missing, failed, garbled and truncated extractions and
-netlists, which must end the script with a non-zero exit.
+above, stuck below or never deciding, a decision slower than the read time, swapped REFP and
+REFN, a reversed trim code, a mirrored ladder, a ladder with a wrong unit, and missing, failed,
+garbled and truncated extractions and netlists, which must end the script with a non-zero exit.
