@@ -48,8 +48,8 @@ set facing_gap 320
 # Metal4 lines: the held gates and their VSS shields in the middle, every other net outside them
 set hold_x [dict create HREFN -1530 HINP -510 HINN 510 HREFP 1530]
 set shield_x {-2040 -1020 0 1020 2040}
-set line_x [dict create XP -2460 XN 2460 OUTP -2460 OUTN 2460 QN -2880 QP 2880 TAIL 3300 NR -3300 \
-    READY 3300 TCLK 3720 SW -4140 SWB 4140 CLK -4980 VDD 5220 VSS 6320]
+set line_x [dict create XP -2460 XN 2460 OUTP -3720 OUTN 3720 QN -2880 QP 2880 TAIL 3300 NR -4560 \
+    READY 4560 TCLK 3720 SW -4140 SWB 4140 CLK -5400 VDD 5220 VSS 6320]
 # The trim tree delivers REFP and REFN at these x
 set reference_x 3140
 
@@ -306,7 +306,7 @@ set hold_gap_low [expr {600 + [liftree::nm hold_l $hold_l] + 1660}]
 
 # Input pairs, two copies of one cell
 set input_pair [dict create form pair type nmos w $input_w pmos_w {} l $input_l fingers $input_fingers \
-    rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order {}]
+    rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order DA,S,DB]
 set signal_pair [liftree::block comparator_signal_pair {liftree::pair $input_pair}]
 set reference_pair [liftree::block comparator_reference_pair {liftree::pair $input_pair}]
 set shared -400
@@ -318,7 +318,7 @@ set latch_nmos_pair [liftree::block comparator_latch_nmos_pair {
 }]
 set latch_pmos_pair [liftree::block comparator_latch_pmos_pair {
     liftree::pair [dict create form pair type pmos w $latch_pmos_w pmos_w {} l $l fingers $latch_fingers \
-        rows 1 series 2 dummies 1 shared_source 1 body VDD tight 1 order {}]
+        rows 1 series 2 dummies 1 shared_source 1 body VDD tight 1 order DA,S,DB]
 }]
 
 # Tail in two halves, reset switches and output logic. The logic rows take their tracks in
@@ -330,7 +330,7 @@ set tail [liftree::block comparator_tail {
 }]
 set reset [liftree::block comparator_reset {
     liftree::rows [list [row pmos $reset_w $length VDD \
-        {{R3 1 XP TCLK VDD} {R1 1 QN TCLK VDD} {R2 1 QP TCLK VDD} {R4 1 XN TCLK VDD}} {XP QN QP XN} {TCLK} {VDD} 0]] {} 0
+        {{R3 1 XP TCLK VDD} {R1 1 QN TCLK VDD} {R2 1 QP TCLK VDD} {R4 1 XN TCLK VDD}} {XP QN VDD QP XN} {TCLK} {VDD} 0]] {} 0
 }]
 set inverter_fingers [expr {int(round($inverter_nmos_w / $logic_nmos_w))}]
 set logic_nmos [liftree::block comparator_logic_nmos {
@@ -387,10 +387,36 @@ liftree::rect metal1 [expr {$dummy_right + 1110}] [expr {$switch_tap - 150}] $st
 liftree::rect nwell [expr {$dummy_right + 1110}] $switch_nwell_bottom [expr {$strip_half + 310}] $switch_top
 set liftree::netlist $strip_elements
 
+# Clock inverters and switch drive: CLKB and TCLK from CLK, SW = NOR(CLK, READY) and SWB. The
+# strip sits right above the switch strip and under the tail, so that SW, SWB and TCLK stay
+# short and only CLK and READY come down from the top edge.
+set drive_n [liftree::nm drive_nmos_w $drive_nmos_w]
+# Jumpers from CLKB and SW in the channel to their gate tracks, below the latch lines
+set jumper_x [list [dict get $line_x QN] [dict get $line_x QP]]
+set drive_p [liftree::nm drive_pmos_w $drive_pmos_w]
+set clock_islands [list \
+    [list -2200 [list {CLKB CLKB} {VSS VDD}] {CLK} {CLK} [liftree::nm clock_nmos_w $clock_nmos_w] [liftree::nm clock_pmos_w $clock_pmos_w]] \
+    [list -1180 [list {VSS VDD} {TCLK TCLK}] {CLKB} {CLKB}] \
+    [list -160 [list {VSS VDD} {SW SS} {VSS SW}] {READY CLK} {READY CLK} $drive_n $drive_p] \
+    [list 1370 [list {SWB SWB} {VSS VDD}] {SW} {SW} $drive_n $drive_p] \
+    [list -5000 riser VSS] [list 4700 riser VDD]]
+set drive_base [expr {$switch_top + $nmos_space}]
+set drive_strip [liftree::strip::draw [dict create name drive nfinger [liftree::nm tail_clock_nmos_w $tail_clock_nmos_w] \
+    pfinger [liftree::nm tail_clock_pmos_w $tail_clock_pmos_w] length $length base $drive_base flip 0 \
+    left -$strip_half right $strip_half islands $clock_islands \
+    extra [dict create TCLK -[dict get $line_x TCLK] SWB [dict get $line_x SWB] SW [dict get $line_x SW]] \
+    through [dict create CLK [dict get $line_x CLK] READY [dict get $line_x READY] CLKB [lindex $jumper_x 0] SW [lindex $jumper_x 1]]]]
+set drive_top [expr {$drive_base + [dict get $drive_strip height]}]
+# The risers end on their tap strips' vias; close their metal2 past them
+liftree::rect metal2 -5100 [expr {$drive_base + 50}] -4900 [expr {$drive_base + 300}]
+liftree::rect metal2 4600 [expr {$drive_top - 610}] 4800 [expr {$drive_top - 360}]
+set placed_drive [strip_tracks $drive_strip]
+set drive_channel [strip_tracks $drive_strip channel]
+
 # Input stage and latch, from the bottom: the tail, the reference pair upside down, the signal
 # pair on their shared tap strip and the latch NMOS pair. The drain and tail tracks of both
 # pairs lie around the shared strip, and each pair's gate tracks face a tap strip.
-set top [expr {$switch_top + $nmos_space}]
+set top [expr {$drive_top + $nmos_space}]
 set placed_tail [stack_row $tail {} {} 1 0]
 set placed_reference [stack_row $reference_pair F {DA XN GA HREFP DB XP GB HREFN S TAIL} 1 $facing_gap]
 set placed_signal [stack_row $signal_pair S {DA XP GA HINP DB XN GB HINN S TAIL} 0 $shared]
@@ -409,31 +435,6 @@ set latch_well_top [expr {$top + $well_clearance}]
 # Output NMOS row over the n-well ring
 set top [expr {$latch_well_top + $ring_width + 310 + $nmos_space}]
 set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 0 0]
-
-# Clock inverters and switch drive: CLKB and TCLK from CLK, SW = NOR(CLK, READY) and SWB
-set drive_n [liftree::nm drive_nmos_w $drive_nmos_w]
-# Jumpers from CLKB and SW in the channel to their gate tracks, where QN and QP have ended below
-set jumper_x [list [dict get $line_x QN] [dict get $line_x QP]]
-set drive_p [liftree::nm drive_pmos_w $drive_pmos_w]
-set clock_islands [list \
-    [list -2200 [list {CLKB CLKB} {VSS VDD}] {CLK} {CLK} [liftree::nm clock_nmos_w $clock_nmos_w] [liftree::nm clock_pmos_w $clock_pmos_w]] \
-    [list -1180 [list {VSS VDD} {TCLK TCLK}] {CLKB} {CLKB}] \
-    [list -160 [list {VSS VDD} {SW SS} {VSS SW}] {READY CLK} {READY CLK} $drive_n $drive_p] \
-    [list 1370 [list {SWB SWB} {VSS VDD}] {SW} {SW} $drive_n $drive_p] \
-    [list -5000 riser VSS] [list 4700 riser VDD]]
-set drive_base [expr {$top + 200}]
-set drive_strip [liftree::strip::draw [dict create name drive nfinger [liftree::nm tail_clock_nmos_w $tail_clock_nmos_w] \
-    pfinger [liftree::nm tail_clock_pmos_w $tail_clock_pmos_w] length $length base $drive_base flip 0 \
-    left -$strip_half right $strip_half islands $clock_islands \
-    extra [dict create TCLK -[dict get $line_x TCLK] SWB [dict get $line_x SWB] SW [dict get $line_x SW]] \
-    through [dict create CLK [dict get $line_x CLK] READY [dict get $line_x READY] CLKB [lindex $jumper_x 0] SW [lindex $jumper_x 1]]]]
-set drive_top [expr {$drive_base + [dict get $drive_strip height]}]
-# The risers end on their tap strips' vias; close their metal2 past them
-liftree::rect metal2 -5100 [expr {$drive_base + 50}] -4900 [expr {$drive_base + 300}]
-liftree::rect metal2 4600 [expr {$drive_top - 610}] 4800 [expr {$drive_top - 360}]
-set placed_drive [strip_tracks $drive_strip]
-set drive_channel [strip_tracks $drive_strip channel]
-set top $drive_top
 
 # Narrow NMOS fingers: each column's metal1 grows into the channel to the area rule
 foreach islands [list $switch_islands $clock_islands] drawn [list $switch_strip $drive_strip] \
@@ -522,13 +523,8 @@ foreach y [list [expr {$switch_base + 200}] [expr {$drive_base + 200}]] \
     }
 }
 
-# Place the hold array over everything, its spines ending below the drive strip, so that no
-# clock or drive track crosses them there
-set spine_top [lindex [lsearch -inline -index 1 [dict get $hold tracks] metal4] 5]
-set hold_y [expr {min($top + $ring_width - $hold_height, $drive_base - $spine_top - 300)}]
-if {$hold_y < 0} {
-    liftree::fail "the hold array's spines reach the drive strip"
-}
+# Place the hold array over everything, flush with the top edge
+set hold_y [expr {$top + $ring_width - $hold_height}]
 set placed_hold [place $hold -$hold_half $hold_y H [dict create T0 HINP T1 HINN T2 HREFP T3 HREFN]]
 incr spine_low $hold_y
 incr hold_gap_low $hold_y
@@ -584,10 +580,9 @@ mirrored XP XN [dict get $line_x XN] [list $placed_reference $placed_signal $pla
 set placed_latch_pmos [widen $placed_latch_pmos {QN QP} [dict get $line_x QN]]
 set placed_latch_pmos [widen $placed_latch_pmos {QN QP} [dict get $line_x QP]]
 foreach name {logic_pmos logic_nmos} {
-    set placed_$name [widen [set placed_$name] {QN OUTP NR} [dict get $line_x QN]]
-    set placed_$name [widen [set placed_$name] {QP OUTN READY} [dict get $line_x QP]]
-    set placed_$name [widen [set placed_$name] {NR} [dict get $line_x NR]]
-    set placed_$name [widen [set placed_$name] {READY} [dict get $line_x READY]]
+    foreach net {QN QP OUTP OUTN NR READY} {
+        set placed_$name [widen [set placed_$name] $net [dict get $line_x $net]]
+    }
 }
 mirrored QN QP [dict get $line_x QP] [list $placed_latch_nmos $placed_reset $placed_latch_pmos $placed_logic_pmos $placed_logic_nmos]
 
