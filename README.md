@@ -273,18 +273,24 @@ From the bottom up the cell holds:
 | Part | Rows | Nets on its tracks |
 |---|---|---|
 | switch strip | four transmission gates between a dummy at each end, NMOS row on the bottom ring side, PMOS row under its n-well tap strip | INP INN REFP REFN, the held gates, SW and SWB |
-| tail | one row upside down, its tap strip on top | TAIL, TCLK |
-| reference pair | upside down, its gate tracks facing the tail's tap strip | XN XP TAIL, HREFP HREFN |
-| signal pair | on the reference pair's tap strip | XP XN TAIL, HINP HINN |
-| latch NMOS pair | its tap strip facing the signal pair's gate tracks | QN XP XN QP |
-| n-well ring | reset row upside down, latch PMOS pair, output PMOS row upside down | XP QN QP XN TCLK, the outputs |
-| output NMOS row | over the n-well ring | OUTP NR READY OUTN |
 | drive strip | clock inverters (CLKB, TCLK) and SW = NOR(CLK, READY) with its inverter (SWB) | |
+| tail | one row upside down, its tap strip on top | TAIL, TCLK |
+| reference pair | upside down, its gate tracks facing the tail's tap strip | XN TAIL XP, HREFP HREFN |
+| signal pair | on the reference pair's tap strip | XP TAIL XN, HINP HINN |
+| latch NMOS pair | its tap strip facing the signal pair's gate tracks | QN XP XN QP |
+| n-well ring | reset row upside down, latch PMOS pair, output PMOS row upside down | XP QN VDD QP XN TCLK, QN VDD QP, the outputs |
+| output NMOS row | over the n-well ring | OUTP NR READY OUTN |
 
 One substrate ring encloses everything, and its four sides are drawn by four separate calls of
 `ring_side`. The drain and tail tracks of both input pairs lie around their shared tap strip, so XP,
 XN and TAIL join the two pairs within about 3 um. Metal4 lines join the tracks of a net across the
 rows, and a row's track runs on past its units where the line of its net lies outside them.
+The drive strip sits between the switch strip and the tail, so SW and SWB reach the switches
+within about 5 um and TCLK reaches the tail within about 3 um. CLK and READY come down to it
+from the top edge on lines of their own, outside those of the latch. The
+tail is placed between the drain tracks in both input pairs, and VDD between the latch nodes in
+the reset row and the latch PMOS pair, so that XP and XN, and QP and QN, are not neighbours on
+those rows.
 
 The four sampling switches are one island each in a strip drawn by `generators/strip.tcl`, all with
 the input column on the left and the held column on the right, at one pitch. A dummy at each end
@@ -293,20 +299,22 @@ neighbours as the inner ones. Each held column stands under the Metal4 line of i
 drops onto it in the channel and runs straight up through both pairs' gate tracks to the hold
 array. The four held gate lines have the same length. A VSS line runs 0.51 um from each of them on
 both sides, so every held gate line has the same neighbours, and the lines of every other net
-stay outside this band. The drive strip sits above the end of the held gate lines, so that no clock
-or drive track crosses them. Tracks that cross the band span it from side to side, so they cross
-all four held gate lines alike.
+stay outside this band. Tracks of the input stage and the latch that cross the band span it from
+side to side, so they cross all four held gate lines alike. The held gate lines also pass over the
+drive strip, whose tracks do not all span the band, so the four held gates couple slightly
+differently to CLKB, TCLK, SW and SWB (0.15 fF or less each in the extraction below).
 
 | Line | x, um |
 |---|---|
 | HREFN, HINP, HINN, HREFP | -1.53, -0.51, 0.51, 1.53 |
 | VSS shields | 0, +-1.02, +-2.04 |
-| XP and OUTP, XN and OUTN | -2.46, 2.46 |
+| XP, XN | -2.46, 2.46 |
 | QN, QP | -2.88, 2.88 |
-| TAIL (input stage), NR and READY (output rows) | +-3.30 |
-| TCLK | +-3.72 |
-| SW, SWB | -4.14, 4.14 |
-| CLK | -4.98 |
+| TAIL | +-3.30 |
+| TCLK (up to the reset row), OUTP and OUTN (from the output PMOS row up) | +-3.72 |
+| SW, SWB (up to the drive strip) | -4.14, 4.14 |
+| NR, READY | -4.56, 4.56 |
+| CLK | -5.40 |
 | VDD | 5.22 |
 | VSS, over the ring sides | +-6.32 |
 
@@ -318,8 +326,8 @@ for a 2 um unit. Each unit of the left column brings its top plate up through a 
 TopVia1 onto a Metal5 island in the gap above its row, and each unit of the right column down into
 the gap below, so each gap holds one island from each side. The island runs along the gap to the
 Metal4 spine of its group, which `spines` places. The dummies share a TopMetal1 frame that drops onto
-the sheet in every gap. The array lies over the devices, whose wiring stays on Metal4 and below, and
-the VSS lines over the ring sides tie the sheet down in every gap. The array is 13.04 um wide for 2
+the sheet in every gap. The array lies over the devices, flush with the top edge. Their wiring
+stays on Metal4 and below, and the VSS lines over the ring sides tie the sheet down in every gap. The array is 13.04 um wide for 2
 um units, which sets the width of the cell.
 
 | Port | Layer | Where |
@@ -330,27 +338,29 @@ um units, which sets the width of the cell.
 | VDD | Metal1, Metal4 | n-well ring; the VDD line at the bottom edge, for the slice |
 | VSS | Metal1 | substrate ring |
 
-The cell is 13.04 um wide and 50.86 um tall (664 um2 as signoff measures the GDS, `make cells` on
-commit c670e20). The extracted netlist holds 76 transistors, every finger counted, of which 12 are
+The cell is 13.04 um wide and 51.47 um tall (672 um2 as signoff measures the GDS, `make cells` on
+commit 71e6c30). The extracted netlist holds 76 transistors, every finger counted, of which 12 are
 dummies, and 24 MIM units, of which 16 are dummies. The table gives the extracted wiring
 capacitance, summed over every capacitor on a net, from `make cells` and `signoff extract
 signoff/liftree.toml comparator` on the same commit.
 
 | Net | C, fF | Net | C, fF |
 |---|---|---|---|
-| XP | 22.07 | XN | 21.75 |
-| QP | 28.13 | QN | 27.92 |
-| TAIL | 17.66 | TCLK | 30.08 |
-| HINP | 25.38 | HINN | 25.80 |
-| HREFP | 25.39 | HREFN | 26.40 |
-| SW | 22.88 | SWB | 14.20 |
-| CLK | 5.22 | READY | 15.59 |
-| OUTP | 22.14 | OUTN | 22.40 |
+| XP | 21.09 | XN | 20.68 |
+| QP | 23.92 | QN | 24.54 |
+| TAIL | 20.21 | TCLK | 16.84 |
+| HINP | 26.40 | HINN | 26.85 |
+| HREFP | 26.32 | HREFN | 27.43 |
+| SW | 9.07 | SWB | 5.46 |
+| CLK | 12.36 | READY | 21.29 |
+| OUTP | 16.77 | OUTN | 16.83 |
+| NR | 18.64 | CLKB | 5.22 |
 
-The held gates carry 17.8 fF to 19.3 fF of it to VSS, mostly the sheet over their lines, and
-HINP and HINN couple 3.24 fF into each other along the signal pair's gate tracks (HREFP and HREFN
-2.79 fF). The largest couplings of the latch are XP to XN 5.79 fF, QN to QP 5.74 fF, QN to OUTP
-6.09 fF and QP to OUTN 6.17 fF.
+The held gates carry 18.8 fF to 20.3 fF of it to VSS, mostly the sheet over their lines, and
+HINP and HINN couple 3.23 fF into each other along the signal pair's gate tracks (HREFP and HREFN
+2.82 fF). The largest couplings are NR to OUTP 7.95 fF, TAIL to XP and
+to XN 5.7 fF, QN to XP 5.01 fF, QP to XN 4.73 fF, QN to OUTP 4.39 fF, QP to OUTN 4.45 fF, QN to
+QP 3.52 fF and XP to XN 2.32 fF.
 
 ### Switch strips
 
