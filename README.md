@@ -285,12 +285,11 @@ One substrate ring encloses everything, and its four sides are drawn by four sep
 `ring_side`. The drain and tail tracks of both input pairs lie around their shared tap strip, so XP,
 XN and TAIL join the two pairs within about 3 um. Metal4 lines join the tracks of a net across the
 rows, and a row's track runs on past its units where the line of its net lies outside them.
-The drive strip sits between the switch strip and the tail, so SW and SWB reach the switches
-within about 5 um and TCLK reaches the tail within about 3 um. CLK and READY come down to it
-from the top edge on lines of their own, outside those of the latch. The
-tail is placed between the drain tracks in both input pairs, and VDD between the latch nodes in
-the reset row and the latch PMOS pair, so that XP and XN, and QP and QN, are not neighbours on
-those rows.
+The drive strip sits between the switch strip and the tail, so SW and SWB reach the switches on
+lines 8.4 um and 5.5 um long, and TCLK reaches the tail within about 6 um. CLK and READY come down
+to it from the top edge on lines of their own, outside those of the latch. The tail track lies
+between the drain tracks in both input pairs, and a VDD track between the latch nodes in the reset
+row and among the source and drain tracks of the latch PMOS pair.
 
 The four sampling switches are one island each in a strip drawn by `generators/strip.tcl`, all with
 the input column on the left and the held column on the right, at one pitch. A dummy at each end
