@@ -201,6 +201,8 @@ decoupling.
 | rows, columns | 2 | active units inside the dummy ring, 1 to 16 each |
 | groups | all | unit counts of the groups in order, such as `1,2,4,8`, or `all` for one group of every active unit |
 | dummy | VSS | net of the dummy units' plates |
+| sheet | 0 | 1 draws the sheet form below, for hold capacitors whose bottom plates all go to one net |
+| spines | (centred) | with sheet 1, the x of each group's Metal4 spine from the array's centre line, in um, comma separated |
 
 | Port | Layer | Net |
 |---|---|---|
@@ -248,6 +250,19 @@ device. The kit's KLayout deck purges them from the extracted layout, so `rules/
 leaves capacitor lines whose two plates share a net out of its copy of the schematic. Each
 group's capacitance is compared with a hand calculation in Hand calculations, section MIM
 array capacitance.
+
+The sheet form serves the comparator's hold capacitors, whose bottom plates all sit on VSS. It
+takes two columns of active units, and one Metal5 sheet on the dummy net carries every bottom
+plate and every dummy unit, so no bottom track or spine is drawn. The units sit as close as the
+kit's TopMetal1 over each unit allows (1.64 um wide and 1.64 um apart). A unit of the left
+column takes its top plate up into the gap above its row, and a unit of the right column down
+into the gap below, each through a TopMetal1 tab and a TopVia1 onto a Metal5 island in a hole of
+the sheet. The island runs along the gap to its group's Metal4 spine, and every spine spans the
+same heights, so the groups carry alike wiring. The dummy top plates share a TopMetal1 frame
+that drops onto the sheet in every gap. Each group's spine is its port Tk, labelled at its foot
+on Metal4, and the dummy net is labelled on the sheet. The form refuses any column count but
+two, a spine list of the wrong length, spines closer than 0.41 um, and spines that would reach
+the dummy ties.
 
 ## Layout scripts
 
