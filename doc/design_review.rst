@@ -947,3 +947,156 @@ The following cases held in the review of the revised plan:
 Not checked: the logic at transistor level, metastable decisions, a TRIG that aborts a
 conversion, the disturbance that a parent's switches put on its children's inputs, kickback,
 Monte Carlo, extraction, temperature and area.
+
+Review of the second comparator step
+------------------------------------
+
+The second comparator step built the sampled-gate comparator of the plan (liftree architecture,
+sections Operation, Comparator and Layout), with one departure from it. The switches close once
+READY has fallen, not at a fixed delay after the tail turns off. The schematic, the clock
+sequence, the first layout and the new rows were examined on commit f335d91 by reading and with
+short schematic decks, which are not kept in the project. The decks drive the device list of
+``tests/fixtures/comparator_reference.spice`` through the source network of
+``benches/comparator_paths.inc`` in the block's timing (clock high 3.5 ns, low 6.5 ns), with the
+kit's models at tt, ss and ff, 1.2 V, 27 C, one thread and reltol 1e-5 (1e-4 in the settling
+decks, as in the bench). First-firing thresholds
+were bisected to 0.04 mV. The repeated thresholds come from
+``signoff sim signoff/liftree.toml comparator_threshold --schematic`` at tt_typ and ss_typ, and
+from the same search (``benches/comparator_search.py threshold``) run by hand on variants of the
+device list. Some variants replace the switch drive with behavioural sources. They are study
+decks only and say which edge order fixes a fault, not how to draw it. Settling was measured on
+the 15-comparator network of ``benches/comparator_settling.sch``, with the probed comparator
+fired once and the input stepped at the clock's falling edge. Figures of the extracted cell are
+those of the first layout, as the step reported them, because no extraction ran here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 34 18 28
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Suggested fix
+   * - D1
+     - The NMOS and PMOS halves of the switches open about 60 to 80 ps apart, so the switch
+       charge splits by source impedance and the threshold falls short of the reference
+     - SW falls 42 ps after CLK at tt and 51 ps at ss, while SWB crosses mid-supply only at
+       104 ps and 127 ps. The sign-off bench on the schematic gives threshold errors at
+       350 mV of 6.45 mV (tt) and 7.45 mV (ss), 6.54 mV at 150 mV (ss), and a repeat
+       difference of 2.54 mV at 150 mV (ss). A first-firing deck gives -5.49 mV at 350 mV at
+       ff. With ideal sources on all four pins the error at ss is +0.02 mV, and with the
+       1.0 / 2.0 um switches of finding 16 it grows to -15.84 mV. With both halves switched
+       together by a behavioural drive, and the close still gated by READY, the same search gives
+       errors of at most 1.03 mV and repeat differences of at most 0.93 mV at tt and ss.
+     - Breaks ``comparator_threshold_error_350`` at tt and ss, and
+       ``comparator_threshold_error_150`` and ``comparator_repeat_difference_150`` at ss, on
+       the schematic.
+     - Drive SW and SWB from one node through paths of matched delay (an inverter in one path
+       and an always-on transmission gate in the other, sized so that both cross mid-supply
+       together). Keep the READY-gated close.
+   * - D2
+     - The tail turns on together with the NMOS halves and before the PMOS halves, not one
+       inverter after the switches open
+     - TCLK reaches 10 % of VDD 44 ps after CLK at tt and 55 ps at ss, within 4 ps of the
+       fall of SW and 60 ps to 72 ps before SWB crosses mid-supply. At 350 mV, 0.42 fC to
+       0.61 fC passes each switch after that point, and the four charges differ by up to
+       0.18 fC. Four more inverters before the tail moved the first-firing threshold at ss
+       only from -7.05 mV to -7.32 mV, so this order does not cause D1.
+     - Departs from the plan, section Comparator. No row is broken by it in these decks.
+     - With the fix of D1, let TCLK follow both switch drives by one stage, so that the tail
+       kick never reaches a conducting switch.
+   * - D3
+     - A comparator that is still undecided when its clock falls closes its switches as its
+       tail turns off, before the integrating nodes are precharged
+     - With the clock high for only 150 ps, READY stays low and SW crosses mid-supply 71 ps
+       (tt) and 83 ps (ss) after CLK falls, within 3 ps of TCLK, where a decided comparator
+       closes 0.44 ns to 0.54 ns later. With the behavioural drive of D1, closing at the
+       clock's fall instead of on READY moved the repeat difference at 350 mV at ss from
+       0.31 mV to 1.76 mV, while at 150 mV it fell from 0.93 mV to 0.52 mV. A metastable
+       firing was not followed by a threshold search, so this is the effect of an early
+       close on the next firing.
+     - Only after an undecided comparator, which in the block means a conversion aborted by
+       TRIG. ``comparator_repeat_difference_350`` would be missed on the next firing.
+     - Delay the falling edge of the NOR's clock input by about 250 ps (a skewed inverter
+       pair), so that an undecided comparator closes its switches as the plan asks and a
+       decided one still waits for READY.
+   * - D4
+     - The wiring of each held gate adds about 25 fF to its hold capacitance, which the input
+       and the reference cannot charge in the reset
+     - The schematic presents 40.7 fF at INP in reset (AC at tt), close to the plan's C_H of
+       about 40 fF, and the first layout adds 25.4 fF to 26.4 fF a held gate. With that
+       wiring added to the schematic, the input gate settles to 3 mV in 7.48 ns at ss
+       (7.9 ns extracted), and at the next firing, 6.5 ns after a full-scale step, each gate
+       is still 6.3 mV short, 12.6 mV (1/4 LSB) differentially. The extracted reference
+       settles in 16.4 ns.
+     - Breaks ``comparator_input_settling`` and ``comparator_reference_settling``. In the
+       block a decision at 100 MS/s depends on the previous input by up to 1/4 LSB, and the
+       wake budget of 40 ns assumed 40 fF.
+     - Budget C_H as MIM plus wiring plus gate. Take the held gate lines from under the VSS
+       sheet (17.8 fF to 19.3 fF of the wiring is to VSS) or use one MIM unit a gate, so
+       that each gate carries about 40 fF. Fix D1 first, because less capacitance raises
+       its error (at tt, 25 fF more on each gate took it from -6.31 mV to -3.69 mV).
+   * - D5
+     - The comparator takes 2.7 times its area budget, and the slice and the block exceed
+       theirs
+     - The comparator is 13.04 um x 50.86 um (663 um2) against about 250 um2. The hold
+       array alone is 623 um2, of which 80 um2 is active MIM, and its width sets the cell's.
+       The device rows under it fill the same height (poly from 1.33 um to 48.41 um), so
+       the array alone does not set the cell's size. The slice is 13.44 um x 113.83 um
+       (1530 um2, ``make build/cells/slice.gds`` on this commit) against 800 um2. 15 slices
+       take 22,950 um2, and with the ladder, boost string and logic the block comes to about
+       28,450 um2.
+     - Breaks the specification, row ``area`` (20,000 um2), by 42 %. A slice must stay under
+       about 967 um2 (finding S3), which leaves the comparator about 100 um2 beside the
+       current trim tree.
+     - Drop the hold array's dummy ring. Unequal wiring hardly moves the threshold here
+       (see below), so the ring buys little matching. Pack the device rows more tightly, and
+       shrink the trim tree as the slice area row already asks.
+   * - D6
+     - Energy per firing misses both rows already on the schematic
+     - At 25 mV a firing and its reset take 124.6 fJ (ss), 130.6 fJ (tt) and 137.6 fJ (ff),
+       clock drive included. The extracted first layout took 439 fJ at ss. With the plan's
+       energy budget, 4 x 137.6 fJ gives 1.39 pJ a conversion at ff on the schematic (7 %
+       margin), and the extracted 439 fJ gives about 2.6 pJ.
+     - Breaks ``comparator_energy`` at tt, ss and ff and ``comparator_energy_budget`` at tt
+       and ff on the schematic, and ``energy_per_conversion`` with the extracted cell.
+     - Cut the wiring on the switching nets first (TCLK, QP, QN, SW and the outputs carry
+       22 fF to 30 fF each). The 45 kOhm ladder saves about 42 fJ a comparator, which
+       covers the schematic's excess but not the layout's.
+   * - D7
+     - The decision at ss misses the 330 ps budget on the schematic
+     - At 25 mV the decision takes 380 ps at ss (280 ps at tt, 216 ps at ff). With 380 ps
+       the plan's trigger-to-ready sum comes to 2.91 ns, and with the extracted 1328 ps to
+       about 6.7 ns.
+     - Breaks ``comparator_decision_budget`` at ss on the schematic and
+       ``trigger_to_ready`` with the extracted cell.
+     - The layout's wiring is the main cause. The schematic's remaining 50 ps at ss needs a
+       stronger latch or a smaller load on QP and QN, to be weighed against D6.
+
+The following cases held:
+
+- A child that is never clocked keeps CLK and READY low, so its switches stay closed and its
+  gates track their sources throughout.
+- With PD high the tree is held in reset, so every switch is closed and the gates follow the
+  taps to 0 V. The first firing after PD falls starts from tracking gates, as the settling
+  bench's reference run assumes.
+- The READY-gated close comes 437 ps (tt), 536 ps (ss) and 351 ps (ff) after TCLK falls, and
+  0.41 ns to 0.72 ns after the clock falls. It costs almost nothing in input settling: at ss
+  the fired gate settles 4.568 ns after a step at the clock's fall against 4.562 ns for a
+  gate that tracked throughout, and 7.479 ns against 7.478 ns with the wiring of D4. The
+  reference does not step between firings, so its settling is not affected.
+- An aborted conversion within the datasheet leaves at least 6.5 ns of reset, because the TRIG
+  period is at least 10 ns. Only a TRIG period under 10 ns can end a reset before the
+  switches close, and the fired comparators then decide on their previous sample.
+- Unequal wiring on the held gates moves the threshold little. 1 fF more on HREFN moved it at
+  350 mV by +0.04 mV (+0.08 mV with the drive of D1), and the extracted pattern of 25.38,
+  25.80, 25.39 and 26.40 fF gave the same threshold as 25.4 fF on all four.
+- At 0 mV the thresholds lie within 0.21 mV of the reference and repeat within 0.31 mV at tt
+  and ss.
+
+Not checked: the extracted cell and the second layout pass, the sf and fs corners, the
+resistor corners, supply and temperature, Monte Carlo and the offset of 8.9 mV, a metastable
+firing simulated as such, the logic and the tree (not built), the wake bench, the disturbance
+that a parent's switches put on its children's inputs, and DRC and LVS. The repeated
+thresholds at ff were not run. Figures of the extracted cell are those of the step.
