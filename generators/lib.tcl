@@ -263,8 +263,9 @@ proc liftree::finger_nm {name width fingers} {
 # join. Every track and tap strip is recorded in liftree::drawn as {net layer x0 y0 x1 y1}, and
 # the span of each row's devices and dummies as {{} devices x0 y0 x1 y1}. Optional row keys:
 # tight 1 runs the source and drain tracks under the devices and only across the units, local
-# lists the body net when its sources drop straight onto the tap strip without a track, and
-# tap_contacts 0 leaves the contacts of the tap strip to a wider row that shares it.
+# lists the body net when its sources drop straight onto the tap strip without a track,
+# tap_contacts 0 leaves the contacts of the tap strip to a wider row that shares it, and trim 1
+# ends each track just past the outermost vias of its net instead of running it across the row.
 proc liftree::rows {rows ports {join 1}} {
     variable drawn
     set track 200
@@ -373,8 +374,16 @@ proc liftree::rows {rows ports {join 1}} {
         }
         set next_base [expr {$y - $track_pitch + $track + 400}]
 
+        # A trimmed row ends each track 0.15 um past its outermost vias
+        set trim [expr {[dict exists $row trim] && [dict get $row trim]}]
+        if {$trim} {
+            set reaches [liftree::track_reaches $slots $length $local $track_right $body $risers $track_pitch]
+        }
+
         # Tracks, and the tie of a body track to the tap strip past the last unit
+        set starts [dict create]
         dict for {net y} $track_y {
+            set begin $row_left
             set end $track_right
             if {$net eq $body} {
                 set end [expr {$track_right + 450}]
@@ -383,8 +392,12 @@ proc liftree::rows {rows ports {join 1}} {
                 liftree::rect metal2 [expr {$x - 100}] [expr {$base + 50}] [expr {$x + 100}] [expr {$y + $track + 50}]
                 liftree::via via1 $x [expr {$base + 200}]
             }
-            liftree::rect metal3 $row_left $y $end [expr {$y + $track}]
-            lappend drawn [list $net metal3 $row_left $y $end [expr {$y + $track}]]
+            if {$trim && [dict exists $reaches $net]} {
+                lassign [dict get $reaches $net] begin end
+            }
+            dict set starts $net $begin
+            liftree::rect metal3 $begin $y $end [expr {$y + $track}]
+            lappend drawn [list $net metal3 $begin $y $end [expr {$y + $track}]]
         }
 
         # Devices
@@ -457,7 +470,7 @@ proc liftree::rows {rows ports {join 1}} {
         lappend drawn [list {} devices $start $base [expr {$track_right + 420 * [dict get $row dummies] + ($pitch + 300) * [dict get $row dummies]}] $next_base]
         set base $next_base
         lappend row_tracks $track_y
-        lappend row_lefts $row_left
+        lappend row_lefts $starts
     }
     set height [expr {$base - 400}]
 
@@ -489,8 +502,9 @@ proc liftree::rows {rows ports {join 1}} {
             continue
         }
         set found 0
-        foreach tracks $row_tracks left $row_lefts {
+        foreach tracks $row_tracks starts $row_lefts {
             if {[dict exists $tracks $net]} {
+                set left [dict get $starts $net]
                 set y [dict get $tracks $net]
                 liftree::pin $net metal3 $left $y [expr {$left + $track}] [expr {$y + $track}]
                 set found 1
@@ -502,6 +516,41 @@ proc liftree::rows {rows ports {join 1}} {
         }
     }
     return [list 0 0 $right $height]
+}
+
+# Ends of each track of a trimmed row: 0.15 um past the outermost via2 of the net, and at
+# least 0.72 um long for the metal3 area rule
+proc liftree::track_reaches {slots length local track_right body risers track_pitch} {
+    set xs [dict create]
+    foreach slot $slots {
+        lassign $slot x unit
+        if {$unit eq ""} {
+            continue
+        }
+        lassign $unit name fingers drain gate source
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set net [expr {$k % 2 ? $source : $drain}]
+            if {$net ni $local} {
+                dict lappend xs $net [liftree::column $x $length $fingers $k]
+            }
+        }
+        dict lappend xs $gate [liftree::gate $x $length $fingers 0]
+    }
+    dict lappend xs $body [expr {$track_right + 300}]
+    foreach net $risers {
+        dict lappend xs $net [expr {200 + $track_pitch * [lsearch -exact $risers $net]}]
+    }
+    set reaches [dict create]
+    dict for {net list} $xs {
+        set x0 [expr {[tcl::mathfunc::min {*}$list] - 150}]
+        set x1 [expr {[tcl::mathfunc::max {*}$list] + 150}]
+        if {$x1 - $x0 < 720} {
+            set middle [expr {($x0 + $x1) / 2}]
+            lassign [list [expr {$middle - 360}] [expr {$middle + 360}]] x0 x1
+        }
+        dict set reaches $net [list $x0 $x1]
+    }
+    return $reaches
 }
 
 # Draw a tap strip (psd for the substrate, nsd for an n-well) with one contact row and metal1

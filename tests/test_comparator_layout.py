@@ -232,3 +232,50 @@ def test_bad_dummy_counts_are_refused(words, message, tmp_path):
     assert result.returncode == 1
     assert message in result.stderr, result.stderr
     assert not (tmp_path / "switch.gds").exists()
+
+
+TRIMMED_ROW = r"""
+source {lib}
+load trimmed -silent
+set liftree::drawn {{}}
+set units {{{{A 1 X G1 S}} {{B 1 S G2 Y}} {{C 2 X G3 S}}}}
+liftree::rows [list [dict create type nmos finger 600 length 130 dummies 0 body S units $units \
+    below {{X Y S}} above {{G1 G2 G3}} tight 1 trim {trim}]] {{X}} 0
+set out [open {out} w]
+foreach item $liftree::drawn {{
+    puts $out $item
+}}
+close $out
+exit 0
+"""
+
+
+def trimmed_tracks(tmp_path, trim):
+    script = tmp_path / f"trim{trim}.tcl"
+    out = tmp_path / f"trim{trim}.txt"
+    script.write_text(TRIMMED_ROW.format(lib=ROOT / "generators/lib.tcl", trim=trim, out=out))
+    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    print(f"magic {script.name}")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)], cwd=tmp_path,
+                   stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    assert out.exists(), f"{script.name} wrote no tracks"
+    tracks = {}
+    for line in out.read_text().splitlines():
+        net, layer, x0, y0, x1, y1 = line.split()
+        if layer == "metal3":
+            tracks[net] = (int(x0), int(x1))
+    return tracks
+
+
+def test_trimmed_row_ends_each_track_at_its_vias(tmp_path):
+    full = trimmed_tracks(tmp_path, 0)
+    trimmed = trimmed_tracks(tmp_path, 1)
+    assert set(trimmed) == set(full)
+    # Units A, B and C start at 0, 1.23 and 2.46 um; their columns stand 0.51 um apart
+    assert trimmed["X"] == (0, 2460 + 150 + 1020 + 150)
+    assert trimmed["Y"] == (1890 - 360, 1890 + 360)
+    assert trimmed["G1"][1] - trimmed["G1"][0] == 720
+    assert trimmed["G3"][0] > full["G3"][0]
+    for net, (x0, x1) in trimmed.items():
+        assert full[net][0] <= x0 < x1 <= full[net][1] + 450
+        assert x1 - x0 >= 720

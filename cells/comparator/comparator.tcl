@@ -57,10 +57,10 @@ set out [liftree::script_begin $cell {.mag .gds .pins _layout.spice}]
 
 set length [liftree::nm l $l]
 set elements {}
-# One tight row of devices without dummies
+# One tight, trimmed row of devices without dummies
 proc row {type width length body units below above {local {}} {contacts 1}} {
     dict create type $type finger [liftree::nm width $width] length $length dummies 0 body $body \
-        units $units below $below above $above tight 1 local $local tap_contacts $contacts
+        units $units below $below above $above tight 1 trim 1 local $local tap_contacts $contacts
 }
 
 # Place a block with its drawing origin at (x, y). A mirrored block runs leftwards from x, and
@@ -434,7 +434,7 @@ set latch_well_top [expr {$top + $well_clearance}]
 
 # Output NMOS row over the n-well ring
 set top [expr {$latch_well_top + $ring_width + 310 + $nmos_space}]
-set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 0 0]
+set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 1 0]
 
 # Narrow NMOS fingers: each column's metal1 grows into the channel to the area rule
 foreach islands [list $switch_islands $clock_islands] drawn [list $switch_strip $drive_strip] \
