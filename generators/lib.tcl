@@ -266,6 +266,7 @@ proc liftree::finger_nm {name width fingers} {
 # lists the body net when its sources drop straight onto the tap strip without a track,
 # tap_contacts 0 leaves the contacts of the tap strip to a wider row that shares it, and trim 1
 # ends each track just past the outermost vias of its net instead of running it across the row.
+# track_step sets the pitch of the row's own tracks, 0.41 um by default.
 proc liftree::rows {rows ports {join 1}} {
     variable drawn
     set track 200
@@ -345,6 +346,7 @@ proc liftree::rows {rows ports {join 1}} {
         set device sg13_lv_$type
         set l_um [format %g [expr {$length / 1000.0}]]
         set bottom_contact [expr {$finger >= 440}]
+        set step [expr {[dict exists $row track_step] ? [dict get $row track_step] : $track_pitch}]
         lappend bases $base
 
         # Body tap strip; a row that shares the strip of a wider row can leave the contacts to it
@@ -357,12 +359,12 @@ proc liftree::rows {rows ports {join 1}} {
         set y [expr {$base + 700}]
         foreach net $below {
             dict set track_y $net $y
-            incr y $track_pitch
+            incr y $step
         }
-        set centre [expr {$y - $track_pitch + $track + 400 + $half_finger + 370}]
+        set centre [expr {$y - $step + $track + 400 + $half_finger + 370}]
         # A tight row runs its source and drain tracks under the devices, to below the top of the diffusion
         if {$tight} {
-            set centre [expr {max($base + 1070 + $finger, $base + 610 + [llength $below] * $track_pitch) - $half_finger}]
+            set centre [expr {max($base + 1070 + $finger, $base + 1020 + ([llength $below] - 1) * $step) - $half_finger}]
         }
         set top [expr {$centre + $half_finger}]
 
@@ -370,9 +372,9 @@ proc liftree::rows {rows ports {join 1}} {
         set y [expr {$top + 570 + 400}]
         foreach net $above {
             dict set track_y $net $y
-            incr y $track_pitch
+            incr y $step
         }
-        set next_base [expr {$y - $track_pitch + $track + 400}]
+        set next_base [expr {$y - $step + $track + 400}]
 
         # A trimmed row ends each track 0.15 um past its outermost vias
         set trim [expr {[dict exists $row trim] && [dict get $row trim]}]

@@ -14,6 +14,7 @@ set liftree::pair_parameters {
     {body name B}
     {tight oneof:0|1 0 quiet}
     {order text {} quiet}
+    {track_step integer 410 quiet}
 }
 
 # Refuse a parameter that the form does not use, unless it keeps its default
@@ -27,12 +28,13 @@ proc liftree::unused {values form names} {
 }
 
 proc liftree::pair {values} {
-    set values [dict merge {tight 0 order {}} $values]
+    set values [dict merge {tight 0 order {} track_step 410} $values]
     dict with values {}
     liftree::within l $l 0.13 10.0
     liftree::within w $w 0.15 200.0
     liftree::within fingers $fingers 1 64 ""
     liftree::within dummies $dummies 0 4 ""
+    liftree::within track_step $track_step 410 2000 nm
     set length [liftree::nm l $l]
     switch $form {
         pair {
@@ -43,14 +45,14 @@ proc liftree::pair {values} {
             return [liftree::common_centroid $values $length]
         }
         single {
-            liftree::unused $values $form {pmos_w series rows shared_source order}
+            liftree::unused $values $form {pmos_w series rows shared_source order track_step}
             set finger [liftree::finger_nm w $w $fingers]
             set row [dict create type $type finger $finger length $length dummies $dummies body $body \
                 units [list [list 1 $fingers D G S]] below {D S} above {G} tight $tight]
             return [liftree::rows [list $row] [list D G S $body]]
         }
         stack {
-            liftree::unused $values $form {pmos_w rows shared_source order}
+            liftree::unused $values $form {pmos_w rows shared_source order track_step}
             liftree::within series $series 2 4 ""
             set finger [liftree::finger_nm w $w $fingers]
             set nets [list D]
@@ -69,7 +71,7 @@ proc liftree::pair {values} {
             return [liftree::rows [list $row] [concat D $gates S $body]]
         }
         tgate {
-            liftree::unused $values $form {type series rows shared_source body order}
+            liftree::unused $values $form {type series rows shared_source body order track_step}
             if {$pmos_w eq ""} {
                 set pmos_w $w
             }
@@ -118,7 +120,7 @@ proc liftree::common_centroid {values length} {
             lappend units [list $side[dict get $counts $side] $unit_fingers D$side G$side [dict get $source_of $side]]
         }
         lappend specs [dict create type $type finger $finger length $length dummies $dummies body $body \
-            units $units below $below above {GA GB} tight $tight]
+            units $units below $below above {GA GB} tight $tight track_step $track_step]
     }
     set outline [liftree::rows $specs [concat {DA DB GA GB} [lrange $below 2 end] $body]]
     return $outline

@@ -279,3 +279,28 @@ def test_trimmed_row_ends_each_track_at_its_vias(tmp_path):
     for net, (x0, x1) in trimmed.items():
         assert full[net][0] <= x0 < x1 <= full[net][1] + 450
         assert x1 - x0 >= 720
+
+
+def test_pair_track_step_spreads_its_tracks(tmp_path):
+    heights = {}
+    for step in (410, 820):
+        result = gencell(f"step{step}", ["w=2", "fingers=2", f"track_step={step}"], tmp_path)
+        assert result.returncode == 0, result.stderr
+        library = db.Layout()
+        library.read(str(tmp_path / f"step{step}.gds"))
+        heights[step] = library.top_cell().bbox().height() * library.dbu
+    # Two gaps between the three source and drain tracks and one between the gate tracks
+    assert heights[820] - heights[410] == pytest.approx(3 * 0.41, abs=0.001)
+
+
+@pytest.mark.parametrize("words, message", [
+    (["track_step=409"], "track_step = 409 nm is outside 410 to 2000 nm"),
+    (["track_step=2001"], "track_step = 2001 nm is outside 410 to 2000 nm"),
+    (["form=single", "track_step=820"], "track_step = 820 does not apply to form = single"),
+    (["track_step=wide"], "track_step = 'wide' is not a whole number"),
+])
+def test_bad_track_steps_are_refused(words, message, tmp_path):
+    result = gencell("stepped", words, tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr, result.stderr
+    assert not (tmp_path / "stepped.gds").exists()

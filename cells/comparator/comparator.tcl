@@ -44,6 +44,8 @@ set well_clearance 300
 set well_space 300
 set nmos_space 400
 set facing_gap 320
+set latch_track_step 620
+set input_track_step 620
 
 # Metal4 lines: the held gates and their VSS shields in the middle, every other net outside them
 set hold_x [dict create HREFN -1530 HINP -510 HINN 510 HREFP 1530]
@@ -306,7 +308,7 @@ set hold_gap_low [expr {600 + [liftree::nm hold_l $hold_l] + 1660}]
 
 # Input pairs, two copies of one cell
 set input_pair [dict create form pair type nmos w $input_w pmos_w {} l $input_l fingers $input_fingers \
-    rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order DA,S,DB]
+    rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order DA,S,DB track_step $input_track_step]
 set signal_pair [liftree::block comparator_signal_pair {liftree::pair $input_pair}]
 set reference_pair [liftree::block comparator_reference_pair {liftree::pair $input_pair}]
 set shared -400
@@ -314,11 +316,11 @@ set shared -400
 # Latch pairs
 set latch_nmos_pair [liftree::block comparator_latch_nmos_pair {
     liftree::pair [dict create form pair type nmos w $latch_nmos_w pmos_w {} l $l fingers $latch_fingers \
-        rows 1 series 2 dummies 1 shared_source 0 body VSS tight 1 order DA,SA,SB,DB]
+        rows 1 series 2 dummies 1 shared_source 0 body VSS tight 1 order DA,SA,SB,DB track_step $latch_track_step]
 }]
 set latch_pmos_pair [liftree::block comparator_latch_pmos_pair {
     liftree::pair [dict create form pair type pmos w $latch_pmos_w pmos_w {} l $l fingers $latch_fingers \
-        rows 1 series 2 dummies 1 shared_source 1 body VDD tight 1 order DA,S,DB]
+        rows 1 series 2 dummies 1 shared_source 1 body VDD tight 1 order DB,S,DA track_step $latch_track_step]
 }]
 
 # Tail in two halves, reset switches and output logic. The logic rows take their tracks in
@@ -330,7 +332,7 @@ set tail [liftree::block comparator_tail {
 }]
 set reset [liftree::block comparator_reset {
     liftree::rows [list [row pmos $reset_w $length VDD \
-        {{R3 1 XP TCLK VDD} {R1 1 QN TCLK VDD} {R2 1 QP TCLK VDD} {R4 1 XN TCLK VDD}} {XP QN VDD QP XN} {TCLK} {VDD} 0]] {} 0
+        {{R3 1 XP TCLK VDD} {R1 1 QN TCLK VDD} {R2 1 QP TCLK VDD} {R4 1 XN TCLK VDD}} {QN QP VDD XP XN} {TCLK} {VDD} 0]] {} 0
 }]
 set inverter_fingers [expr {int(round($inverter_nmos_w / $logic_nmos_w))}]
 set logic_nmos [liftree::block comparator_logic_nmos {
