@@ -47,10 +47,12 @@ set facing_gap 320
 set latch_track_step 620
 set input_track_step 620
 
-# Metal4 lines: the held gates and their VSS shields in the middle, every other net outside them
+# Metal4 lines: the held gates and their VSS shields in the middle, every other net outside them.
+# The latch nodes step in from QN and QP to latch_upper_x over the latch PMOS pair.
 set hold_x [dict create HREFN -1530 HINP -510 HINN 510 HREFP 1530]
 set shield_x {-2040 -1020 0 1020 2040}
-set line_x [dict create XP -2460 XN 2460 OUTP -3720 OUTN 3720 QN -2880 QP 2880 TAIL 3300 NR -4560 \
+set latch_upper_x 2880
+set line_x [dict create XP -2670 XN 2670 OUTP -3720 OUTN 3720 QN -3300 QP 3300 TAIL 3300 NR -4560 \
     READY 4560 TCLK 3720 SW -4140 SWB 4140 CLK -5400 VDD 5220 VSS 6320]
 # The trim tree delivers REFP and REFN at these x
 set reference_x 3140
@@ -394,7 +396,7 @@ set liftree::netlist $strip_elements
 # short and only CLK and READY come down from the top edge.
 set drive_n [liftree::nm drive_nmos_w $drive_nmos_w]
 # Jumpers from CLKB and SW in the channel to their gate tracks, below the latch lines
-set jumper_x [list [dict get $line_x QN] [dict get $line_x QP]]
+set jumper_x [list -$latch_upper_x $latch_upper_x]
 set drive_p [liftree::nm drive_pmos_w $drive_pmos_w]
 set clock_islands [list \
     [list -2200 [list {CLKB CLKB} {VSS VDD}] {CLK} {CLK} [liftree::nm clock_nmos_w $clock_nmos_w] [liftree::nm clock_pmos_w $clock_pmos_w]] \
@@ -579,14 +581,29 @@ set placed_reset [widen $placed_reset {XN QP TCLK} [dict get $line_x QP]]
 set placed_reset [widen $placed_reset {TCLK} -[dict get $line_x TCLK]]
 set placed_reset [widen $placed_reset {TCLK} [dict get $line_x TCLK]]
 mirrored XP XN [dict get $line_x XN] [list $placed_reference $placed_signal $placed_latch_nmos $placed_reset]
-set placed_latch_pmos [widen $placed_latch_pmos {QN QP} [dict get $line_x QN]]
-set placed_latch_pmos [widen $placed_latch_pmos {QN QP} [dict get $line_x QP]]
+set placed_latch_pmos [widen $placed_latch_pmos {QN QP} -$latch_upper_x]
+set placed_latch_pmos [widen $placed_latch_pmos {QN QP} $latch_upper_x]
+set output_x [dict merge $line_x [dict create QN -$latch_upper_x QP $latch_upper_x]]
 foreach name {logic_pmos logic_nmos} {
     foreach net {QN QP OUTP OUTN NR READY} {
-        set placed_$name [widen [set placed_$name] $net [dict get $line_x $net]]
+        set placed_$name [widen [set placed_$name] $net [dict get $output_x $net]]
     }
 }
-mirrored QN QP [dict get $line_x QP] [list $placed_latch_nmos $placed_reset $placed_latch_pmos $placed_logic_pmos $placed_logic_nmos]
+
+# Latch nodes: outside the XP and XN lines up to the reset row, then a step in over the tap
+# strip that the reset row shares with the latch PMOS pair
+set latch_x [dict get $line_x QP]
+set lower [concat [reach QN -$latch_x [list $placed_latch_nmos $placed_reset] {}] \
+    [reach QP $latch_x [list $placed_latch_nmos $placed_reset] {}]]
+set upper_blocks [list $placed_latch_pmos $placed_logic_pmos $placed_logic_nmos]
+set upper [concat [reach QN -$latch_upper_x $upper_blocks {}] [reach QP $latch_upper_x $upper_blocks {}]]
+set step_y [tap_centre $placed_latch_pmos]
+foreach sign {-1 1} {
+    line [expr {$sign * $latch_x}] [concat $lower $step_y]
+    line [expr {$sign * $latch_upper_x}] [concat $upper $step_y]
+    liftree::rect metal4 [expr {min($sign * $latch_x, $sign * $latch_upper_x) - 100}] [expr {$step_y - 100}] \
+        [expr {max($sign * $latch_x, $sign * $latch_upper_x) + 100}] [expr {$step_y + 100}]
+}
 
 # Clock: TCLK from the drive strip to the reset row and the tail, on two mirrored lines
 set top_edge [expr {$top + $ring_width - 150}]
