@@ -341,13 +341,13 @@ set logic_nmos [liftree::block comparator_logic_nmos {
     liftree::rows [list [row nmos $logic_nmos_w $length VSS \
         [list [list I1N $inverter_fingers OUTP QN VSS] {N1 1 NR GOUTP VSS} {RN 1 READY GNR VSS} \
             {N2 1 NR GOUTN VSS} [list I2N $inverter_fingers OUTN QP VSS]] \
-        {OUTP NR READY OUTN} {QN GOUTP GNR GOUTN QP} {VSS}]] {} 0
+        {OUTP READY NR OUTN} {GOUTP QP QN GOUTN GNR} {VSS}]] {} 0
 }]
 set logic_pmos [liftree::block comparator_logic_pmos {
     liftree::rows [list [row pmos $logic_pmos_w $length VDD \
         [list [list I1P $inverter_fingers OUTP QN VDD] {N3 1 NR GOUTP NS} {RP 1 READY GNR VDD} \
             {N4 1 NS GOUTN VDD} [list I2P $inverter_fingers OUTN QP VDD]] \
-        {OUTN READY NS NR OUTP} {QP GOUTN GNR GOUTP QN} {VDD}]] {} 0
+        {OUTP READY NR OUTN NS} {GOUTP QP QN GOUTN GNR} {VDD}]] {} 0
 }]
 
 load comparator -silent
