@@ -264,9 +264,12 @@ its input pair through a transmission gate, and each held gate (HINP, HINN, HREF
 two MIM hold units to VSS. The signal, reference, latch NMOS and latch PMOS pairs are `pair`
 generator cells placed as the subcells `comparator_signal_pair`, `comparator_reference_pair`,
 `comparator_latch_nmos_pair` and `comparator_latch_pmos_pair`, each one row of A B B A units between
-dummies. The tail, the reset switches and the output logic are tight rows without dummies in their
-own subcells, as in the pair generator's rows. Every device size is a variable at the top of the
-script, so a resize is an edit of those numbers and a rebuild.
+dummies. The four pairs are drawn with `track_step=620`, which puts their Metal3 tracks 0.62 um
+apart instead of 0.41 um. The tail, the reset switches and the output logic are tight rows without
+dummies in their own subcells, as in the pair generator's rows, and their tracks are trimmed (row
+key `trim`): each ends just past the outermost via of its net and runs on only as far as the
+Metal4 line of that net. Every device size is a variable at the top of the script, so a resize is
+an edit of those numbers and a rebuild.
 
 From the bottom up the cell holds:
 
@@ -278,8 +281,8 @@ From the bottom up the cell holds:
 | reference pair | upside down, its gate tracks facing the tail's tap strip | XN TAIL XP, HREFP HREFN |
 | signal pair | on the reference pair's tap strip | XP TAIL XN, HINP HINN |
 | latch NMOS pair | its tap strip facing the signal pair's gate tracks | QN XP XN QP |
-| n-well ring | reset row upside down, latch PMOS pair, output PMOS row upside down | XP QN VDD QP XN TCLK, QN VDD QP, the outputs |
-| output NMOS row | over the n-well ring | OUTP NR READY OUTN |
+| n-well ring | reset row upside down, latch PMOS pair, output PMOS row upside down | QN QP VDD XP XN TCLK, QP VDD QN, the outputs |
+| output NMOS row | upside down over the n-well ring, its gate tracks facing the ring | OUTP READY NR OUTN |
 
 One substrate ring encloses everything, and its four sides are drawn by four separate calls of
 `ring_side`. The drain and tail tracks of both input pairs lie around their shared tap strip, so XP,
@@ -288,8 +291,18 @@ rows, and a row's track runs on past its units where the line of its net lies ou
 The drive strip sits between the switch strip and the tail, so SW and SWB reach the switches on
 lines 8.4 um and 5.5 um long, and TCLK reaches the tail within about 6 um. CLK and READY come down
 to it from the top edge on lines of their own, outside those of the latch. The tail track lies
-between the drain tracks in both input pairs, and a VDD track between the latch nodes in the reset
-row and among the source and drain tracks of the latch PMOS pair.
+between the drain tracks in both input pairs, and a VDD track between the latch nodes in the latch
+PMOS pair. The latch NMOS pair has QN nearest its tap strip and the latch PMOS pair QP, so the two
+latch nodes see the same supplies. XP and XN take the lowest tracks of the reset row, next to its
+gate track, so their lines end there.
+
+The QN and QP lines run outside the XP and XN lines from the latch NMOS pair up to the reset row,
+where the tail line ends well below them, and step in by 0.42 um over the tap strip that the reset
+row shares with the latch PMOS pair. The XP and XN lines keep 0.43 um from the outer VSS shields
+and from the latch lines. Because the tracks of the output rows are trimmed, the tracks of a latch
+node or output on the left run beside tracks of right-side nets only where they do not overlap,
+so the output rows order their tracks to keep every overlapping pair of nets apart except READY
+and NR in the output NMOS row.
 
 The four sampling switches are one island each in a strip drawn by `generators/strip.tcl`, all with
 the input column on the left and the held column on the right, at one pitch. A dummy at each end
@@ -307,8 +320,9 @@ differently to CLKB, TCLK, SW and SWB (0.15 fF or less each in the extraction be
 |---|---|
 | HREFN, HINP, HINN, HREFP | -1.53, -0.51, 0.51, 1.53 |
 | VSS shields | 0, +-1.02, +-2.04 |
-| XP, XN | -2.46, 2.46 |
-| QN, QP | -2.88, 2.88 |
+| XP, XN | -2.67, 2.67 |
+| QN, QP (up to the reset row) | -3.30, 3.30 |
+| QN, QP (from the latch PMOS pair up) | -2.88, 2.88 |
 | TAIL | +-3.30 |
 | TCLK (up to the reset row), OUTP and OUTN (from the output PMOS row up) | +-3.72 |
 | SW, SWB (up to the drive strip) | -4.14, 4.14 |
@@ -337,29 +351,30 @@ um units, which sets the width of the cell.
 | VDD | Metal1, Metal4 | n-well ring; the VDD line at the bottom edge, for the slice |
 | VSS | Metal1 | substrate ring |
 
-The cell is 13.04 um wide and 51.47 um tall (672 um2 as signoff measures the GDS, `make cells` on
-commit 71e6c30). The extracted netlist holds 76 transistors, every finger counted, of which 12 are
+The cell is 13.04 um wide and 53.36 um tall (697 um2 as signoff measures the GDS, `make cells` on
+commit 1af1136). The extracted netlist holds 76 transistors, every finger counted, of which 12 are
 dummies, and 24 MIM units, of which 16 are dummies. The table gives the extracted wiring
 capacitance, summed over every capacitor on a net, from `make cells` and `signoff extract
 signoff/liftree.toml comparator` on the same commit.
 
 | Net | C, fF | Net | C, fF |
 |---|---|---|---|
-| XP | 21.09 | XN | 20.68 |
-| QP | 23.92 | QN | 24.54 |
-| TAIL | 20.21 | TCLK | 16.84 |
-| HINP | 26.40 | HINN | 26.85 |
-| HREFP | 26.32 | HREFN | 27.43 |
-| SW | 9.07 | SWB | 5.46 |
-| CLK | 12.36 | READY | 21.29 |
-| OUTP | 16.77 | OUTN | 16.83 |
-| NR | 18.64 | CLKB | 5.22 |
+| XP | 14.62 | XN | 14.44 |
+| QP | 15.90 | QN | 16.98 |
+| TAIL | 17.01 | TCLK | 19.03 |
+| HINP | 26.01 | HINN | 26.48 |
+| HREFP | 25.92 | HREFN | 27.04 |
+| SW | 8.90 | SWB | 5.27 |
+| CLK | 12.69 | READY | 16.57 |
+| OUTP | 7.06 | OUTN | 6.40 |
+| NR | 7.69 | CLKB | 5.21 |
 
-The held gates carry 18.8 fF to 20.3 fF of it to VSS, mostly the sheet over their lines, and
-HINP and HINN couple 3.23 fF into each other along the signal pair's gate tracks (HREFP and HREFN
-2.82 fF). The largest couplings are NR to OUTP 7.95 fF, TAIL to XP and
-to XN 5.7 fF, QN to XP 5.01 fF, QP to XN 4.73 fF, QN to OUTP 4.39 fF, QP to OUTN 4.45 fF, QN to
-QP 3.52 fF and XP to XN 2.32 fF.
+The held gates carry 19.4 fF to 20.9 fF of it to VSS, mostly the sheet over their lines, and
+HINP and HINN couple 2.26 fF into each other along the signal pair's gate tracks (HREFP and HREFN
+1.84 fF). The largest couplings are TAIL to XP and to XN 4.0 fF, TAIL to TCLK 3.46 fF, QN to QP
+2.38 fF, QN to XP 2.30 fF, QP to XN 2.10 fF, NR to OUTP 1.96 fF and XP to XN 1.77 fF. QN carries
+1.08 fF more than QP, spread over its couplings to VSS, XP, NR and TCLK, while QP couples 0.35 fF
+more to VDD.
 
 ### Switch strips
 
