@@ -44,11 +44,15 @@ set well_clearance 300
 set well_space 300
 set nmos_space 400
 set facing_gap 320
+set latch_track_step 620
+set input_track_step 620
 
-# Metal4 lines: the held gates and their VSS shields in the middle, every other net outside them
+# Metal4 lines: the held gates and their VSS shields in the middle, every other net outside them.
+# The latch nodes step in from QN and QP to latch_upper_x over the latch PMOS pair.
 set hold_x [dict create HREFN -1530 HINP -510 HINN 510 HREFP 1530]
 set shield_x {-2040 -1020 0 1020 2040}
-set line_x [dict create XP -2460 XN 2460 OUTP -3720 OUTN 3720 QN -2880 QP 2880 TAIL 3300 NR -4560 \
+set latch_upper_x 2880
+set line_x [dict create XP -2670 XN 2670 OUTP -3720 OUTN 3720 QN -3300 QP 3300 TAIL 3300 NR -4560 \
     READY 4560 TCLK 3720 SW -4140 SWB 4140 CLK -5400 VDD 5220 VSS 6320]
 # The trim tree delivers REFP and REFN at these x
 set reference_x 3140
@@ -57,10 +61,10 @@ set out [liftree::script_begin $cell {.mag .gds .pins _layout.spice}]
 
 set length [liftree::nm l $l]
 set elements {}
-# One tight row of devices without dummies
+# One tight, trimmed row of devices without dummies
 proc row {type width length body units below above {local {}} {contacts 1}} {
     dict create type $type finger [liftree::nm width $width] length $length dummies 0 body $body \
-        units $units below $below above $above tight 1 local $local tap_contacts $contacts
+        units $units below $below above $above tight 1 trim 1 local $local tap_contacts $contacts
 }
 
 # Place a block with its drawing origin at (x, y). A mirrored block runs leftwards from x, and
@@ -306,7 +310,7 @@ set hold_gap_low [expr {600 + [liftree::nm hold_l $hold_l] + 1660}]
 
 # Input pairs, two copies of one cell
 set input_pair [dict create form pair type nmos w $input_w pmos_w {} l $input_l fingers $input_fingers \
-    rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order DA,S,DB]
+    rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order DA,S,DB track_step $input_track_step]
 set signal_pair [liftree::block comparator_signal_pair {liftree::pair $input_pair}]
 set reference_pair [liftree::block comparator_reference_pair {liftree::pair $input_pair}]
 set shared -400
@@ -314,11 +318,11 @@ set shared -400
 # Latch pairs
 set latch_nmos_pair [liftree::block comparator_latch_nmos_pair {
     liftree::pair [dict create form pair type nmos w $latch_nmos_w pmos_w {} l $l fingers $latch_fingers \
-        rows 1 series 2 dummies 1 shared_source 0 body VSS tight 1 order DA,SA,SB,DB]
+        rows 1 series 2 dummies 1 shared_source 0 body VSS tight 1 order DA,SA,SB,DB track_step $latch_track_step]
 }]
 set latch_pmos_pair [liftree::block comparator_latch_pmos_pair {
     liftree::pair [dict create form pair type pmos w $latch_pmos_w pmos_w {} l $l fingers $latch_fingers \
-        rows 1 series 2 dummies 1 shared_source 1 body VDD tight 1 order DA,S,DB]
+        rows 1 series 2 dummies 1 shared_source 1 body VDD tight 1 order DB,S,DA track_step $latch_track_step]
 }]
 
 # Tail in two halves, reset switches and output logic. The logic rows take their tracks in
@@ -330,20 +334,20 @@ set tail [liftree::block comparator_tail {
 }]
 set reset [liftree::block comparator_reset {
     liftree::rows [list [row pmos $reset_w $length VDD \
-        {{R3 1 XP TCLK VDD} {R1 1 QN TCLK VDD} {R2 1 QP TCLK VDD} {R4 1 XN TCLK VDD}} {XP QN VDD QP XN} {TCLK} {VDD} 0]] {} 0
+        {{R3 1 XP TCLK VDD} {R1 1 QN TCLK VDD} {R2 1 QP TCLK VDD} {R4 1 XN TCLK VDD}} {QN QP VDD XP XN} {TCLK} {VDD} 0]] {} 0
 }]
 set inverter_fingers [expr {int(round($inverter_nmos_w / $logic_nmos_w))}]
 set logic_nmos [liftree::block comparator_logic_nmos {
     liftree::rows [list [row nmos $logic_nmos_w $length VSS \
         [list [list I1N $inverter_fingers OUTP QN VSS] {N1 1 NR GOUTP VSS} {RN 1 READY GNR VSS} \
             {N2 1 NR GOUTN VSS} [list I2N $inverter_fingers OUTN QP VSS]] \
-        {OUTP NR READY OUTN} {QN GOUTP GNR GOUTN QP} {VSS}]] {} 0
+        {OUTP READY NR OUTN} {GOUTP QP QN GOUTN GNR} {VSS}]] {} 0
 }]
 set logic_pmos [liftree::block comparator_logic_pmos {
     liftree::rows [list [row pmos $logic_pmos_w $length VDD \
         [list [list I1P $inverter_fingers OUTP QN VDD] {N3 1 NR GOUTP NS} {RP 1 READY GNR VDD} \
             {N4 1 NS GOUTN VDD} [list I2P $inverter_fingers OUTN QP VDD]] \
-        {OUTN READY NS NR OUTP} {QP GOUTN GNR GOUTP QN} {VDD}]] {} 0
+        {OUTP READY NR OUTN NS} {GOUTP QP QN GOUTN GNR} {VDD}]] {} 0
 }]
 
 load comparator -silent
@@ -392,7 +396,7 @@ set liftree::netlist $strip_elements
 # short and only CLK and READY come down from the top edge.
 set drive_n [liftree::nm drive_nmos_w $drive_nmos_w]
 # Jumpers from CLKB and SW in the channel to their gate tracks, below the latch lines
-set jumper_x [list [dict get $line_x QN] [dict get $line_x QP]]
+set jumper_x [list -$latch_upper_x $latch_upper_x]
 set drive_p [liftree::nm drive_pmos_w $drive_pmos_w]
 set clock_islands [list \
     [list -2200 [list {CLKB CLKB} {VSS VDD}] {CLK} {CLK} [liftree::nm clock_nmos_w $clock_nmos_w] [liftree::nm clock_pmos_w $clock_pmos_w]] \
@@ -434,7 +438,7 @@ set latch_well_top [expr {$top + $well_clearance}]
 
 # Output NMOS row over the n-well ring
 set top [expr {$latch_well_top + $ring_width + 310 + $nmos_space}]
-set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 0 0]
+set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 1 0]
 
 # Narrow NMOS fingers: each column's metal1 grows into the channel to the area rule
 foreach islands [list $switch_islands $clock_islands] drawn [list $switch_strip $drive_strip] \
@@ -577,14 +581,29 @@ set placed_reset [widen $placed_reset {XN QP TCLK} [dict get $line_x QP]]
 set placed_reset [widen $placed_reset {TCLK} -[dict get $line_x TCLK]]
 set placed_reset [widen $placed_reset {TCLK} [dict get $line_x TCLK]]
 mirrored XP XN [dict get $line_x XN] [list $placed_reference $placed_signal $placed_latch_nmos $placed_reset]
-set placed_latch_pmos [widen $placed_latch_pmos {QN QP} [dict get $line_x QN]]
-set placed_latch_pmos [widen $placed_latch_pmos {QN QP} [dict get $line_x QP]]
+set placed_latch_pmos [widen $placed_latch_pmos {QN QP} -$latch_upper_x]
+set placed_latch_pmos [widen $placed_latch_pmos {QN QP} $latch_upper_x]
+set output_x [dict merge $line_x [dict create QN -$latch_upper_x QP $latch_upper_x]]
 foreach name {logic_pmos logic_nmos} {
     foreach net {QN QP OUTP OUTN NR READY} {
-        set placed_$name [widen [set placed_$name] $net [dict get $line_x $net]]
+        set placed_$name [widen [set placed_$name] $net [dict get $output_x $net]]
     }
 }
-mirrored QN QP [dict get $line_x QP] [list $placed_latch_nmos $placed_reset $placed_latch_pmos $placed_logic_pmos $placed_logic_nmos]
+
+# Latch nodes: outside the XP and XN lines up to the reset row, then a step in over the tap
+# strip that the reset row shares with the latch PMOS pair
+set latch_x [dict get $line_x QP]
+set lower [concat [reach QN -$latch_x [list $placed_latch_nmos $placed_reset] {}] \
+    [reach QP $latch_x [list $placed_latch_nmos $placed_reset] {}]]
+set upper_blocks [list $placed_latch_pmos $placed_logic_pmos $placed_logic_nmos]
+set upper [concat [reach QN -$latch_upper_x $upper_blocks {}] [reach QP $latch_upper_x $upper_blocks {}]]
+set step_y [tap_centre $placed_latch_pmos]
+foreach sign {-1 1} {
+    line [expr {$sign * $latch_x}] [concat $lower $step_y]
+    line [expr {$sign * $latch_upper_x}] [concat $upper $step_y]
+    liftree::rect metal4 [expr {min($sign * $latch_x, $sign * $latch_upper_x) - 100}] [expr {$step_y - 100}] \
+        [expr {max($sign * $latch_x, $sign * $latch_upper_x) + 100}] [expr {$step_y + 100}]
+}
 
 # Clock: TCLK from the drive strip to the reset row and the tail, on two mirrored lines
 set top_edge [expr {$top + $ring_width - 150}]
