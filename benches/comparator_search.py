@@ -103,9 +103,13 @@ class Case:
             return None
         return (self.low + self.high) / 2
 
+    # An interval closed around an undecided trial is as wide as the resolution, up to rounding
+    def wider(self, resolution):
+        return self.high - self.low > resolution * (1 + 1e-9)
+
     def finished(self, resolution):
         return self.failure is not None or (
-            not self.unchecked and self.high - self.low <= resolution)
+            not self.unchecked and not self.wider(resolution))
 
     def fail(self, reason):
         if self.failure is None:
@@ -114,18 +118,22 @@ class Case:
     # Halve the interval, then fire at each end that no trial has decided yet.
     # A threshold is given only when both ends of its interval decided the right way.
     def next_trial(self, resolution=RESOLUTION):
-        if self.high - self.low > resolution:
+        if self.wider(resolution):
             self.checking = None
             return (self.low + self.high) / 2
         self.checking = self.unchecked[0]
         return getattr(self, self.checking)
 
-    def record(self, trial, decision):
+    # A trial that leaves the latch undecided at the read time lies on the threshold, so the
+    # interval closes around it to the resolution, and both of its ends must then decide.
+    def record(self, trial, decision, resolution=RESOLUTION):
         if isinstance(decision, str):
             self.fail(decision)
         elif self.checking:
             end = self.checking
-            if decision != expected(end):
+            if decision == 0:
+                self.fail(f"no decision at the {end} end {trial:.4f} mV")
+            elif decision != expected(end):
                 self.fail(f"no straddle: the {end} end {trial:.4f} mV decided {word(decision)}, "
                           f"not {word(expected(end))}")
             self.unchecked.remove(end)
@@ -135,6 +143,10 @@ class Case:
         elif decision == -1:
             self.low = trial
             self.unchecked = [end for end in self.unchecked if end != "low"]
+        elif decision == 0:
+            self.low = max(self.low, trial - resolution / 2)
+            self.high = min(self.high, trial + resolution / 2)
+            self.unchecked = ["low", "high"]
         else:
             self.fail(f"no decision at {trial:.4f} mV")
 
@@ -149,7 +161,7 @@ def search(cases, fire, resolution=RESOLUTION, report=print):
         trials = {case.name: case.next_trial(resolution) for case in live}
         decisions = fire(trials)
         for case in live:
-            case.record(trials[case.name], decisions[case.name])
+            case.record(trials[case.name], decisions[case.name], resolution)
         runs += 1
         report(f"search: run {runs}, {len(live)} cases")
 

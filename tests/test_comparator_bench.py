@@ -105,6 +105,28 @@ def test_no_decision_in_the_middle_fails():
     assert "no decision" in case.failure
 
 
+# A trial closer to the threshold than the latch resolves by the read time decides nothing.
+# Within a quarter of the resolution the search closes on that trial; a comparator that stays
+# undecided over more than half the resolution on both sides fails at an end.
+@pytest.mark.parametrize("band, found", [(0.25 * search.RESOLUTION, True), (0.55 * search.RESOLUTION, False)])
+@pytest.mark.parametrize("threshold", [0.0, 3.3])
+def test_undecided_trial_at_the_threshold(threshold, band, found):
+    class Metastable(Stand):
+        def fire(self, trials):
+            return {name: (0 if abs(value - threshold) < band else (1 if value > threshold else -1))
+                    for name, value in trials.items()}
+
+    case = first_case()
+    search.search([case], Metastable({}).fire, report=quiet)
+    print(f"threshold {threshold} mV, undecided within {band:.4f} mV: {case.threshold} {case.failure}")
+    if found:
+        assert case.failure is None
+        assert abs(case.threshold - threshold) <= HALF
+    else:
+        assert case.threshold is None
+        assert "no decision at the" in case.failure
+
+
 @pytest.mark.parametrize("threshold", [25.1, -25.1])
 def test_threshold_just_past_the_window_has_no_straddle(threshold):
     case = first_case()
