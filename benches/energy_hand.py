@@ -17,7 +17,7 @@ EPSILON_OX = 3.9 * 8.854e-12
 # Nets that swing rail to rail once in every firing, and their share of a firing.
 # One of QP and QN falls and one of OUTP and OUTN rises, so each of those pairs counts once
 # at the mean of its two nets. The ready NOR's stack node discharges after one decision of two.
-FULL_SWING = ("CLK", "CLKB", "TCLK", "SW", "SWB", "SS", "XP", "XN", "NR", "READY")
+FULL_SWING = ("CLK", "CLKB", "TCLK", "SN", "SW", "SWB", "SS", "XP", "XN", "NR", "READY")
 ONE_OF = (("QP", "QN"), ("OUTP", "OUTN"))
 HALF_SWING = ("NS",)
 

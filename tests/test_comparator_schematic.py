@@ -109,7 +109,7 @@ def test_width_totals_match_reference(built, reference):
     lambda line: line.replace("w=5u", "w=5.5u", 1) if line.startswith("MM1 ") else line,
     lambda line: line.replace("MM5 QN QP XP", "MM5 QN QP XN") if line.startswith("MM5 ") else line,
     lambda line: "" if line.startswith("MHRNP ") else line,
-    lambda line: line.replace("l=5u", "l=5.1u") if line.startswith("CCHRN2 ") else line,
+    lambda line: line.replace("l=2u", "l=2.1u") if line.startswith("CCHRN2 ") else line,
 ])
 def test_comparison_sees_a_changed_device(built, reference, edit):
     text = "\n".join(edit(line) for line in built.read_text().splitlines())

@@ -18,8 +18,10 @@ INVERTER_NMOS_W, INVERTER_PMOS_W = 0.6, 1.2
 LOGIC_NMOS_W, LOGIC_PMOS_W = 0.3, 0.6
 CLOCK_NMOS_W, CLOCK_PMOS_W = 0.45, 0.9
 TAIL_DRIVER_NMOS_W, TAIL_DRIVER_PMOS_W = 0.8, 1.6
+DRIVE_NMOS_W, DRIVE_PMOS_W = 0.6, 1.2
+PASS_W, PASS_L = 0.3, 0.5
 SWITCH_NMOS_W, SWITCH_PMOS_W = 0.6, 1.2
-HOLD_W, HOLD_L = 2.0, 5.0
+HOLD_W, HOLD_L = 2.0, 2.0
 L = 0.13
 
 # Groups of devices: title, then (name, model, drain, gate, source, body, w, l, fingers);
@@ -30,12 +32,14 @@ GROUPS = [
         ("C1P", "pmos", "CLKB", "CLK", "VDD", "VDD", CLOCK_PMOS_W, L, 1),
         ("C2N", "nmos", "TCLK", "CLKB", "VSS", "VSS", TAIL_DRIVER_NMOS_W, L, 1),
         ("C2P", "pmos", "TCLK", "CLKB", "VDD", "VDD", TAIL_DRIVER_PMOS_W, L, 1),
-        ("S1N", "nmos", "SW", "CLK", "VSS", "VSS", LOGIC_NMOS_W, L, 1),
-        ("S2N", "nmos", "SW", "READY", "VSS", "VSS", LOGIC_NMOS_W, L, 1),
+        ("S1N", "nmos", "SN", "CLK", "VSS", "VSS", LOGIC_NMOS_W, L, 1),
+        ("S2N", "nmos", "SN", "READY", "VSS", "VSS", LOGIC_NMOS_W, L, 1),
         ("S1P", "pmos", "SS", "READY", "VDD", "VDD", LOGIC_PMOS_W, L, 1),
-        ("S2P", "pmos", "SW", "CLK", "SS", "VDD", LOGIC_PMOS_W, L, 1),
-        ("S3N", "nmos", "SWB", "SW", "VSS", "VSS", LOGIC_NMOS_W, L, 1),
-        ("S3P", "pmos", "SWB", "SW", "VDD", "VDD", LOGIC_PMOS_W, L, 1),
+        ("S2P", "pmos", "SN", "CLK", "SS", "VDD", LOGIC_PMOS_W, L, 1),
+        ("S3N", "nmos", "SWB", "SN", "VSS", "VSS", DRIVE_NMOS_W, L, 1),
+        ("S3P", "pmos", "SWB", "SN", "VDD", "VDD", DRIVE_PMOS_W, L, 1),
+        ("S4N", "nmos", "SN", "VDD", "SW", "VSS", PASS_W, PASS_L, 1),
+        ("S4P", "pmos", "SN", "VSS", "SW", "VDD", PASS_W, PASS_L, 1),
     ]),
     ("sampling switches", [
         (f"H{side}{half}", kind, pin, gate, held, body, width, L, 1)

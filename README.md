@@ -559,7 +559,7 @@ four switches and the four capacitors are identical, so the four gates take equa
 the comparator decides, whatever lies behind the switches, and no kick reaches the input pins
 or the ladder.
 
-The schematic holds the 49 devices (41 transistors and 8 capacitors) of the reference device list
+The schematic holds the 51 devices (43 transistors and 8 capacitors) of the reference device list
 (`tests/fixtures/comparator_reference.spice`) with its names, nets, W, L and fingers, each
 device with labelled pins in one column a group: clock inverters and switch drive, sampling
 switches, hold capacitors, input pairs and tail, latch and reset switches, and the output
@@ -574,17 +574,27 @@ table, so a resize is an edit of the sizes at the top of that script and a rerun
 | latch NMOS and PMOS | M5, M6 and M7, M8, 2 fingers | 1.4 and 0.6 / 0.13 |
 | reset switches on QP, QN, XP, XN, gate TCLK | MR1 to MR4 | 0.3 / 0.13 |
 | sampling switches, NMOS gate SW, PMOS gate SWB | HPN, HPP and the like | 0.6 and 1.2 / 0.13 |
-| hold capacitors, two units a gate | CHP1, CHP2 and the like | 2 x 5 MIM, about 31 fF a gate |
+| hold capacitors, two units a gate | CHP1, CHP2 and the like | 2 x 2 MIM, about 12.6 fF a gate |
 | CLK to CLKB, CLKB to TCLK | C1N, C1P and C2N, C2P | 0.45 / 0.9 and 0.8 / 1.6 |
-| SW = NOR(CLK, READY), SWB = NOT SW | S1N to S2P, S3N, S3P | 0.3 / 0.6 |
+| SN = NOR(CLK, READY) | S1N, S2N, S1P, S2P | 0.3 / 0.6 |
+| SWB = NOT SN | S3N, S3P | 0.6 / 1.2 |
+| SW = SN through an always-on transmission gate | S4N, S4P | 0.3 and 0.3 / 0.5 |
 | output inverters, ready NOR and inverter | MI1N to MRP | 0.6 / 1.2 and 0.3 / 0.6 |
 
-When CLK rises, SW falls at once and opens the NMOS halves of the switches, SWB rises and TCLK
-rises one inverter later, so the tail turns on with the gates already held. When CLK falls,
-TCLK falls and the reset switches precharge the latch. The switches close once READY has fallen,
-that is once both outputs are back in reset, which on the schematic is 0.35 ns (ff) to 0.55 ns
-(ss) after the tail turned off. While CLK is low the switches are closed and every gate tracks
-its source.
+When CLK rises, SN falls. SWB rises through an inverter, and SW falls through the always-on
+transmission gate, whose delay matches the inverter's, so the NMOS and PMOS halves of every
+switch open together. TCLK rises in the same stage, and the tail turns on once the switches are
+open. When CLK falls, TCLK falls and the reset switches precharge the latch. The switches close
+once READY has fallen, that is once both outputs are back in reset. While CLK is low the
+switches are closed and every gate tracks its source.
+
+The hold capacitance of a gate is its two MIM units plus the wiring of its held line, which runs
+under the Metal5 sheet of the hold array with a VSS line on each side. The MIM units are sized
+so that the sum on the extracted cell lies in the 25 fF to 50 fF that the plan's study covered.
+A switch whose NMOS half opened before its PMOS half let the switch charge drain back into the
+unequal source impedances of the signal and the reference, which moved the threshold at 350 mV
+by 6 to 7 mV on the schematic (Design review record, section Review of the second comparator
+step, finding D1); the transmission gate in the SW path brought it under 1.4 mV.
 
 | Port | Direction | Function |
 |---|---|---|
