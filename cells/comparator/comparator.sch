@@ -168,7 +168,7 @@ C {lab_pin.sym} -1220 -300 0 0 {name=l49 sig_type=std_logic lab=SWB}
 N -1220 -360 -1180 -360 {}
 C {lab_pin.sym} -1180 -360 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1080 -360 0 0 {name=S4N
-l=0.5u
+l=0.13u
 w=0.3u
 ng=1
 m=1
@@ -183,7 +183,7 @@ C {lab_pin.sym} -1060 -300 0 0 {name=l53 sig_type=std_logic lab=SW}
 N -1060 -360 -1020 -360 {}
 C {lab_pin.sym} -1020 -360 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -920 -360 0 0 {name=S4P
-l=0.5u
+l=0.13u
 w=0.3u
 ng=1
 m=1

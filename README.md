@@ -578,7 +578,7 @@ table, so a resize is an edit of the sizes at the top of that script and a rerun
 | CLK to CLKB, CLKB to TCLK | C1N, C1P and C2N, C2P | 0.45 / 0.9 and 0.8 / 1.6 |
 | SN = NOR(CLK, READY) | S1N, S2N, S1P, S2P | 0.3 / 0.6 |
 | SWB = NOT SN | S3N, S3P | 0.6 / 1.2 |
-| SW = SN through an always-on transmission gate | S4N, S4P | 0.3 and 0.3 / 0.5 |
+| SW = SN through an always-on transmission gate | S4N, S4P | 0.3 and 0.3 / 0.13 |
 | output inverters, ready NOR and inverter | MI1N to MRP | 0.6 / 1.2 and 0.3 / 0.6 |
 
 When CLK rises, SN falls. SWB rises through an inverter, and SW falls through the always-on
@@ -594,7 +594,7 @@ so that the sum on the extracted cell lies in the 25 fF to 50 fF that the plan's
 A switch whose NMOS half opened before its PMOS half let the switch charge drain back into the
 unequal source impedances of the signal and the reference, which moved the threshold at 350 mV
 by 6 to 7 mV on the schematic (Design review record, section Review of the second comparator
-step, finding D1); the transmission gate in the SW path brought it under 1.4 mV.
+step, finding D1); the transmission gate in the SW path brought it to 1.2 mV to 2.1 mV at ff, tt and ss.
 
 | Port | Direction | Function |
 |---|---|---|
