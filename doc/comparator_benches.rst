@@ -344,7 +344,7 @@ liftree plan, finding 14).
 
 ``benches/block_timing.py`` holds these times and writes the clock source of every search deck.
 The decision is read while the clock is still high, so a comparator that has not decided 3.2 ns
-after the edge counts as undecided, and its search fails.
+after the edge counts as undecided at that trial.
 
 ``check_clock`` in the same module reads every ``pulse(...)`` source of a deck, with times in
 seconds or with the suffixes f, p, n, u and m. It refuses a clock whose high time (the width
@@ -365,8 +365,11 @@ The first-firing threshold is found from the operating point with the clock low,
 run, and each run ends with the falling edge. The interval starts at the reference plus and
 minus 1/2 LSB and is halved until it is no wider than 0.21 mV. Each end of the interval is then
 fired at unless a trial already decided there, so a threshold is printed only when its lower
-end decided below and its upper end above. Without that straddle, or when a trial has not
-decided at the read time, the error is printed as 50 mV and no threshold is printed.
+end decided below and its upper end above. A trial that leaves the latch undecided at the read
+time lies on the threshold, closer than the latch resolves in 3.2 ns, so the interval closes to
+0.21 mV around that trial and both of its ends must then decide. Without the straddle, or when
+an end of the interval has not decided, the error is printed as 50 mV and no threshold is
+printed. A comparator that never decides therefore fails at the first end it fires.
 
 The repeated-firing thresholds come from one long run that fires every 10 ns. The run pauses at
 the end of each falling edge, where ``alter`` sets the next input, so the input moves when the
