@@ -2,12 +2,13 @@
 # Comparator energy per firing by hand
 
 import argparse
-import json
 import math
 import os
 import re
 import sys
 from pathlib import Path
+
+from hand_check import CannotCheck, judge, measured_figure
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -29,10 +30,6 @@ TAIL_SWING = 0.2
 # junctions and gates and narrow enough to catch a factor of 2
 RATIO_LOW = 0.67
 RATIO_HIGH = 1.5
-
-
-class CannotCheck(Exception):
-    pass
 
 
 def value(text, what):
@@ -142,21 +139,6 @@ def hand_energy(transistors, wiring, kit, vdd, load):
     return rows
 
 
-def measured_energy(report, figure):
-    if not report.is_file():
-        raise CannotCheck(f"no sign-off report {report}")
-    try:
-        figures = json.loads(report.read_text())["figures"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise CannotCheck(f"cannot read the figures of {report} ({error})") from None
-    if figure not in figures:
-        raise CannotCheck(f"no figure {figure} in {report}")
-    found = figures[figure]
-    if not isinstance(found, (int, float)) or not math.isfinite(found) or found <= 0:
-        raise CannotCheck(f"figure {figure} = {found!r} is not a positive number")
-    return float(found)
-
-
 def main():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     parser = argparse.ArgumentParser(description="Energy of one comparator firing from the switched capacitances "
@@ -167,7 +149,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--load", type=float, default=5.0, help="bench load on OUTP, OUTN and READY, fF")
     parser.add_argument("--report", type=Path, help="signoff report.json holding the simulated figure")
-    parser.add_argument("--figure", default="comparator_timing.energy_25mv_fj", help="figure of the report, in fJ")
+    parser.add_argument("--figure", default="spec.comparator_energy",
+                        help="figure of the report, in fJ (the row's worst corner)")
     parser.add_argument("--measured", type=float, help="simulated energy in fJ, instead of --report")
     arguments = parser.parse_args()
 
@@ -184,21 +167,12 @@ def main():
         print(f"energy_hand: energy = {hand:.1f} fJ")
         if arguments.measured is None and arguments.report is None:
             return 0
-        if arguments.measured is not None:
-            if not math.isfinite(arguments.measured) or arguments.measured <= 0:
-                raise CannotCheck(f"measured energy {arguments.measured} is not a positive number")
-            measured = arguments.measured
-        else:
-            measured = measured_energy(arguments.report, arguments.figure)
+        measured = measured_figure(arguments.measured, arguments.report, arguments.figure, "energy")
     except CannotCheck as reason:
         print(f"energy_hand: cannot check: {reason}", file=sys.stderr)
         return 2
 
-    ratio = measured / hand
-    verdict = "pass" if RATIO_LOW <= ratio <= RATIO_HIGH else "FAIL"
-    print(f"energy_hand: {verdict}: simulated {measured:.1f} fJ is {ratio:.2f} x the hand value "
-          f"(accepted {RATIO_LOW} to {RATIO_HIGH})")
-    return 0 if verdict == "pass" else 1
+    return judge("energy_hand", f"simulated {measured:.1f} fJ", measured / hand, RATIO_LOW, RATIO_HIGH)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,13 @@
 # Comparator offset sigma by hand
 
 import argparse
-import json
 import math
 import os
 import re
 import sys
 from pathlib import Path
+
+from hand_check import CannotCheck, judge, measured_figure
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -19,10 +20,6 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 # current-factor terms, which only add, so the range reaches further above 1 than below.
 RATIO_LOW = 0.75
 RATIO_HIGH = 1.6
-
-
-class CannotCheck(Exception):
-    pass
 
 
 def mismatch_coefficients(path):
@@ -100,21 +97,6 @@ def latch_devices(devices):
             if device[2] in LATCH_NODES and device[1] in LATCH_NODES and device[1] != device[2]]
 
 
-def measured_sigma(report, figure):
-    if not report.is_file():
-        raise CannotCheck(f"no sign-off report {report}")
-    try:
-        figures = json.loads(report.read_text())["figures"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise CannotCheck(f"cannot read the figures of {report} ({error})") from None
-    if figure not in figures:
-        raise CannotCheck(f"no figure {figure} in {report}")
-    value = figures[figure]
-    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise CannotCheck(f"figure {figure} = {value!r} is not a positive number")
-    return float(value) * 1e-3
-
-
 def main():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     parser = argparse.ArgumentParser(description="Offset sigma of the comparator from the kit's mismatch "
@@ -123,7 +105,7 @@ def main():
     parser.add_argument("--mismatch", type=Path,
                         default=root / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib")
     parser.add_argument("--report", type=Path, help="signoff report.json holding the Monte Carlo figure")
-    parser.add_argument("--figure", default="comparator_offset.offset_sigma_mv",
+    parser.add_argument("--figure", default="spec.comparator_offset_sigma",
                         help="figure of the report, in mV")
     parser.add_argument("--measured", type=float, help="Monte Carlo sigma in mV, instead of --report")
     arguments = parser.parse_args()
@@ -143,21 +125,12 @@ def main():
         print(f"offset_hand: sigma = {sigma * 1e3:.2f} mV (four input devices)")
         if arguments.measured is None and arguments.report is None:
             return 0
-        if arguments.measured is not None:
-            if not math.isfinite(arguments.measured) or arguments.measured <= 0:
-                raise CannotCheck(f"measured sigma {arguments.measured} is not a positive number")
-            measured = arguments.measured * 1e-3
-        else:
-            measured = measured_sigma(arguments.report, arguments.figure)
+        measured = measured_figure(arguments.measured, arguments.report, arguments.figure, "sigma") * 1e-3
     except CannotCheck as reason:
         print(f"offset_hand: cannot check: {reason}", file=sys.stderr)
         return 2
 
-    ratio = measured / sigma
-    verdict = "pass" if RATIO_LOW <= ratio <= RATIO_HIGH else "FAIL"
-    print(f"offset_hand: {verdict}: Monte Carlo {measured * 1e3:.2f} mV is {ratio:.2f} x the hand value "
-          f"(accepted {RATIO_LOW} to {RATIO_HIGH})")
-    return 0 if verdict == "pass" else 1
+    return judge("offset_hand", f"Monte Carlo {measured * 1e3:.2f} mV", measured / sigma, RATIO_LOW, RATIO_HIGH)
 
 
 if __name__ == "__main__":

@@ -115,9 +115,9 @@ def test_report_figure_is_read(tmp_path):
     path = write(tmp_path, extracted_stub())
     value = hand(path)
     report = tmp_path / "report.json"
-    report.write_text('{"figures": {"comparator_timing.energy_25mv_fj": %f}}' % value)
+    report.write_text('{"figures": {"spec.comparator_energy": %f}}' % value)
     assert run("--netlist", path, "--report", report).returncode == 0
-    report.write_text('{"figures": {"comparator_timing.energy_25mv_fj": -1}}')
+    report.write_text('{"figures": {"spec.comparator_energy": -1}}')
     assert run("--netlist", path, "--report", report).returncode == 2
     report.write_text("not json")
     assert run("--netlist", path, "--report", report).returncode == 2

@@ -41,12 +41,12 @@ def write_report(path, figures):
 
 @pytest.mark.parametrize("ratio, code", [(1.2, 0), (3.0, 1)])
 def test_figure_from_the_report(tmp_path, ratio, code):
-    report = write_report(tmp_path / "report.json", {"comparator_offset.offset_sigma_mv": HAND_MV * ratio})
+    report = write_report(tmp_path / "report.json", {"spec.comparator_offset_sigma": HAND_MV * ratio})
     assert run("--netlist", NETLIST, "--report", report).returncode == code
 
 
-@pytest.mark.parametrize("figures", [{}, {"comparator_offset.offset_sigma_mv": 0},
-                                     {"comparator_offset.offset_sigma_mv": "nan"}])
+@pytest.mark.parametrize("figures", [{}, {"spec.comparator_offset_sigma": 0},
+                                     {"spec.comparator_offset_sigma": "nan"}])
 def test_report_without_a_usable_figure_fails(tmp_path, figures):
     report = write_report(tmp_path / "report.json", figures)
     result = run("--netlist", NETLIST, "--report", report)
