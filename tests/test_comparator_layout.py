@@ -100,9 +100,15 @@ def test_comparator_netlist_holds_every_device(comparator):
         if words not in dummies:
             key = (words[5], frozenset((words[1], words[3])), words[2], words[4])
             devices[key] = devices.get(key, 0.0) + float(words[6][2:-1])
-    assert len(devices) == 41
+    assert len(devices) == 43
     assert devices[("sg13_lv_nmos", frozenset(("XP", "TAIL")), "HINP", "VSS")] == pytest.approx(5.0)
     assert devices[("sg13_lv_nmos", frozenset(("TAIL", "VSS")), "TCLK", "VSS")] == pytest.approx(4.0)
+
+    # Switch drive: SWB inverts SN, SW passes it through a gate tied on
+    assert devices[("sg13_lv_nmos", frozenset(("SWB", "VSS")), "SN", "VSS")] == pytest.approx(0.6)
+    assert devices[("sg13_lv_pmos", frozenset(("SWB", "VDD")), "SN", "VDD")] == pytest.approx(1.2)
+    assert devices[("sg13_lv_nmos", frozenset(("SN", "SW")), "VDD", "VSS")] == pytest.approx(0.3)
+    assert devices[("sg13_lv_pmos", frozenset(("SN", "SW")), "VSS", "VDD")] == pytest.approx(0.3)
     assert all(float(words[7][2:-1]) >= 0.13 for words in lines)
 
 
@@ -142,7 +148,7 @@ def test_comparator_hold_capacitors_are_one_group(comparator):
     units = [polygon.bbox() for polygon in
              db.Region(top.begin_shapes_rec(library.layer(36, 0))).merged().each()]
     assert len(units) == 24
-    assert len({(box.width(), box.height()) for box in units}) == 1
+    assert {(box.width() * library.dbu, box.height() * library.dbu) for box in units} == {(2.0, 2.0)}
     assert len({box.left for box in units}) == 4 and len({box.bottom for box in units}) == 6
 
 
@@ -161,7 +167,7 @@ def sheet(cell, words, out):
                           capture_output=True, text=True, timeout=300)
 
 
-HOLD = ["sheet=1", "rows=4", "columns=2", "w=2", "l=5", "groups=2,2,2,2", "spines=-0.51,0.51,1.53,-1.53"]
+HOLD = ["sheet=1", "rows=4", "columns=2", "w=2", "l=2", "groups=2,2,2,2", "spines=-0.51,0.51,1.53,-1.53"]
 
 
 def test_sheet_array_mirrors_each_group_through_its_centre(tmp_path):

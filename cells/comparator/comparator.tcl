@@ -33,8 +33,11 @@ set tail_clock_nmos_w 0.8
 set tail_clock_pmos_w 1.6
 set drive_nmos_w 0.3
 set drive_pmos_w 0.6
+set swb_nmos_w 0.6
+set swb_pmos_w 1.2
+set pass_w 0.3
 set hold_w 2.0
-set hold_l 5.0
+set hold_l 2.0
 set l 0.13
 
 # Floorplan, nm
@@ -53,7 +56,7 @@ set hold_x [dict create HREFN -1530 HINP -510 HINN 510 HREFP 1530]
 set shield_x {-2040 -1020 0 1020 2040}
 set latch_upper_x 2880
 set line_x [dict create XP -2670 XN 2670 OUTP -3720 OUTN 3720 QN -3300 QP 3300 TAIL 3300 NR -4560 \
-    READY 4560 TCLK 3720 SW -4140 SWB 4140 CLK -5400 VDD 5220 VSS 6320]
+    READY 4560 TCLK 3720 SW 4140 SWB -4140 CLK -5400 VDD 5220 VSS 6320]
 # The trim tree delivers REFP and REFN at these x
 set reference_x 3140
 
@@ -391,28 +394,36 @@ liftree::rect metal1 [expr {$dummy_right + 1110}] [expr {$switch_tap - 150}] $st
 liftree::rect nwell [expr {$dummy_right + 1110}] $switch_nwell_bottom [expr {$strip_half + 310}] $switch_top
 set liftree::netlist $strip_elements
 
-# Clock inverters and switch drive: CLKB and TCLK from CLK, SW = NOR(CLK, READY) and SWB. The
-# strip sits right above the switch strip and under the tail, so that SW, SWB and TCLK stay
-# short and only CLK and READY come down from the top edge.
+# Clock inverters and switch drive: CLKB and TCLK from CLK, SN = NOR(CLK, READY), SWB from SN by
+# an inverter at the left end and SW from SN by an always-on transmission gate at the right end,
+# mirrored about the middle, so SW and SWB reach their lines alike. The strip sits right above
+# the switch strip and under the tail, so that SW, SWB and TCLK stay short and only CLK and
+# READY come down from the top edge.
 set drive_n [liftree::nm drive_nmos_w $drive_nmos_w]
-# Jumpers from CLKB and SW in the channel to their gate tracks, below the latch lines
-set jumper_x [list -$latch_upper_x $latch_upper_x]
 set drive_p [liftree::nm drive_pmos_w $drive_pmos_w]
+set pass [liftree::nm pass_w $pass_w]
+# Jumpers from CLKB and SN in the channel to their gate tracks, clear of the VSS shields and TCLK
+set jumper_x {-2450 -3310}
+# The pass gate's NMOS gate track runs on to the VDD line and its PMOS gate track to the right
+# VSS line, which tie them on. VSS has no riser, because a riser would pull that gate track
+# across the strip, so its channel segment runs out to both VSS lines instead.
 set clock_islands [list \
+    [list -3450 [list {SWB SWB} {VSS VDD}] {SN} {SN} [liftree::nm swb_nmos_w $swb_nmos_w] [liftree::nm swb_pmos_w $swb_pmos_w]] \
     [list -2200 [list {CLKB CLKB} {VSS VDD}] {CLK} {CLK} [liftree::nm clock_nmos_w $clock_nmos_w] [liftree::nm clock_pmos_w $clock_pmos_w]] \
     [list -1180 [list {VSS VDD} {TCLK TCLK}] {CLKB} {CLKB}] \
-    [list -160 [list {VSS VDD} {SW SS} {VSS SW}] {READY CLK} {READY CLK} $drive_n $drive_p] \
-    [list 1370 [list {SWB SWB} {VSS VDD}] {SW} {SW} $drive_n $drive_p] \
-    [list -5000 riser VSS] [list 4700 riser VDD]]
+    [list -160 [list {VSS VDD} {SN SS} {VSS SN}] {READY CLK} {READY CLK} $drive_n $drive_p] \
+    [list 2640 [list {SN SN} {SW SW}] {VDD} {VSS} $pass $pass] \
+    [list 4700 riser VDD]]
 set drive_base [expr {$switch_top + $nmos_space}]
 set drive_strip [liftree::strip::draw [dict create name drive nfinger [liftree::nm tail_clock_nmos_w $tail_clock_nmos_w] \
     pfinger [liftree::nm tail_clock_pmos_w $tail_clock_pmos_w] length $length base $drive_base flip 0 \
     left -$strip_half right $strip_half islands $clock_islands \
-    extra [dict create TCLK -[dict get $line_x TCLK] SWB [dict get $line_x SWB] SW [dict get $line_x SW]] \
-    through [dict create CLK [dict get $line_x CLK] READY [dict get $line_x READY] CLKB [lindex $jumper_x 0] SW [lindex $jumper_x 1]]]]
+    extra [dict create TCLK -[dict get $line_x TCLK] SWB [dict get $line_x SWB] SW [dict get $line_x SW] \
+        VSS -[dict get $line_x VSS]] \
+    through [dict create CLK [dict get $line_x CLK] READY [dict get $line_x READY] CLKB [lindex $jumper_x 0] \
+        SN [lindex $jumper_x 1] VDD [dict get $line_x VDD] VSS [dict get $line_x VSS]]]]
 set drive_top [expr {$drive_base + [dict get $drive_strip height]}]
-# The risers end on their tap strips' vias; close their metal2 past them
-liftree::rect metal2 -5100 [expr {$drive_base + 50}] -4900 [expr {$drive_base + 300}]
+# The riser ends on its tap strip's via; close its metal2 past it
 liftree::rect metal2 4600 [expr {$drive_top - 610}] 4800 [expr {$drive_top - 360}]
 set placed_drive [strip_tracks $drive_strip]
 set drive_channel [strip_tracks $drive_strip channel]
@@ -440,24 +451,32 @@ set latch_well_top [expr {$top + $well_clearance}]
 set top [expr {$latch_well_top + $ring_width + 310 + $nmos_space}]
 set placed_logic_nmos [stack_row $logic_nmos {} $gate_nets 1 0]
 
-# Narrow NMOS fingers: each column's metal1 grows into the channel to the area rule
+# Narrow fingers: each column's metal1 grows into the channel to the area rule
 foreach islands [list $switch_islands $clock_islands] drawn [list $switch_strip $drive_strip] \
-    finger [list $switch_nmos [liftree::nm tail_clock_nmos_w $tail_clock_nmos_w]] {
-    set n_bottom [expr {[lindex [dict get $drawn channel] 0] - $finger}]
+    nfinger [list $switch_nmos [liftree::nm tail_clock_nmos_w $tail_clock_nmos_w]] \
+    pfinger [list $switch_pmos [liftree::nm tail_clock_pmos_w $tail_clock_pmos_w]] {
+    lassign [dict get $drawn channel] n_top p_bottom
+    set n_bottom [expr {$n_top - $nfinger}]
+    set p_top [expr {$p_bottom + $pfinger}]
     foreach island $islands {
-        lassign $island x columns - - width
+        lassign $island x columns - - n_width p_width
         if {$columns eq "riser"} {
             continue
         }
-        if {$width eq ""} {
-            set width $finger
+        if {$n_width eq ""} {
+            set n_width $nfinger
         }
-        if {$width >= 440} {
-            continue
+        if {$p_width eq ""} {
+            set p_width $pfinger
         }
         foreach column $columns k [lsearch -all $columns *] {
             set u [expr {$x + 150 + 510 * $k}]
-            liftree::rect metal1 [expr {$u - 130}] [expr {$n_bottom + 50}] [expr {$u + 130}] [expr {$n_bottom + $width + 200}]
+            if {$n_width < 440} {
+                liftree::rect metal1 [expr {$u - 130}] [expr {$n_bottom + 50}] [expr {$u + 130}] [expr {$n_bottom + $n_width + 200}]
+            }
+            if {$p_width < 440} {
+                liftree::rect metal1 [expr {$u - 130}] [expr {$p_top - $p_width - 200}] [expr {$u + 130}] [expr {$p_top - 50}]
+            }
         }
     }
 }
@@ -532,6 +551,17 @@ set hold_y [expr {$top + $ring_width - $hold_height}]
 set placed_hold [place $hold -$hold_half $hold_y H [dict create T0 HINP T1 HINN T2 HREFP T3 HREFN]]
 incr spine_low $hold_y
 incr hold_gap_low $hold_y
+
+# The array draws its dummy frame's end bars 0.4 um shorter than a unit, under the TopMetal1
+# width for 2 um units, so widen them to 1.64 um about their centres
+set bar [expr {[liftree::nm hold_l $hold_l] - 400}]
+if {$bar < 1640} {
+    set unit [liftree::nm hold_w $hold_w]
+    set frame_half [expr {$hold_half - ($unit + 1200 - max($unit - 400, 1640)) / 2}]
+    foreach centre [list [expr {$hold_y + 800 + $bar / 2}] [expr {$hold_y + $hold_height - 800 - $bar / 2}]] {
+        liftree::rect metal6 -$frame_half [expr {$centre - 820}] $frame_half [expr {$centre + 820}]
+    }
+}
 
 # Held gate lines from their switch columns to the array's spines, through both pairs' gate tracks
 foreach net $hold_nets {
@@ -621,24 +651,31 @@ route NR [dict get $line_x NR] $above_reset
 route READY [dict get $line_x READY] [concat $above_reset [list $placed_drive]] [list $top_edge]
 route CLK [dict get $line_x CLK] [list $placed_drive] [list $top_edge]
 
-# Drive strip jumpers: CLKB and SW from their channel segments to their gate tracks
+# Drive strip jumpers: CLKB and SN from their channel segments to their gate tracks
 route CLKB [lindex $jumper_x 0] [list $placed_drive]
-route SW [lindex $jumper_x 1] [list $placed_drive]
+route SN [lindex $jumper_x 1] [list $placed_drive]
 
 # VDD: latch PMOS sources, the n-well ring and the n-well tap strips of both strips
 set latch_tap [tap_centre $placed_latch_pmos]
 set vdd_x [dict get $line_x VDD]
 set placed_latch_pmos [widen $placed_latch_pmos {VDD} $vdd_x]
 set ys [list {*}[drop $placed_latch_pmos VDD $vdd_x] [stack $vdd_x [expr {$latch_well_bottom - $ring_width / 2}]] [stack $vdd_x [expr {$latch_well_top + $ring_width / 2}]] \
-    [stack $vdd_x $switch_tap] [stack $vdd_x [expr {$drive_top - 510}]]]
+    [stack $vdd_x $switch_tap] [stack $vdd_x [expr {$drive_top - 510}]] {*}[drop $placed_drive VDD $vdd_x]]
 # The line runs on to the bottom edge, where the slice brings VDD in
 line $vdd_x [concat $ys 150]
 
-# VSS: lines over the ring sides, tied to the ring and to the hold array's sheet in every gap
+# VSS: lines over the ring sides, tied to the ring, to the drive strip's channel and the pass gate
+# and to the hold array's sheet in every gap
 foreach sign {-1 1} {
     set x [expr {$sign * [dict get $line_x VSS]}]
     set ys [list [stack $x [expr {$bottom + 1000}]] [stack $x [expr {$top - 1000}]]]
     line $x $ys
+    foreach item $placed_drive {
+        lassign $item net layer x0 y0 x1 y1
+        if {$net eq "VSS" && $x0 <= $x - 150 && $x + 150 <= $x1} {
+            liftree::via via3 $x [expr {($y0 + $y1) / 2}]
+        }
+    }
     for {set gap 0} {$gap <= 4} {incr gap} {
         liftree::via via4 $x [expr {$hold_gap_low + $gap * $hold_pitch}]
     }
