@@ -291,7 +291,7 @@ From the bottom up the cell holds:
 | Part | Rows | Nets on its tracks |
 |---|---|---|
 | switch strip | four transmission gates between a dummy at each end, NMOS row on the bottom ring side, PMOS row under its n-well tap strip | INP INN REFP REFN, the held gates, SW and SWB |
-| drive strip | clock inverters (CLKB, TCLK) and SW = NOR(CLK, READY) with its inverter (SWB) | |
+| drive strip | the SWB inverter, the clock inverters (CLKB, TCLK), SN = NOR(CLK, READY) and the pass gate from SN to SW | SWB, CLKB, TCLK, SN, SW and the supplies |
 | tail | one row upside down, its tap strip on top | TAIL, TCLK |
 | reference pair | upside down, its gate tracks facing the tail's tap strip | XN TAIL XP, HREFP HREFN |
 | signal pair | on the reference pair's tap strip | XP TAIL XN, HINP HINN |
@@ -304,7 +304,7 @@ One substrate ring encloses everything, and its four sides are drawn by four sep
 XN and TAIL join the two pairs within about 3 um. Metal4 lines join the tracks of a net across the
 rows, and a row's track runs on past its units where the line of its net lies outside them.
 The drive strip sits between the switch strip and the tail, so SW and SWB reach the switches on
-lines 8.4 um and 5.5 um long, and TCLK reaches the tail within about 6 um. CLK and READY come down
+lines 8.4 um and 4.9 um long, and TCLK reaches the tail within about 6 um. CLK and READY come down
 to it from the top edge on lines of their own, outside those of the latch. The tail track lies
 between the drain tracks in both input pairs, and a VDD track between the latch nodes in the latch
 PMOS pair. The latch NMOS pair has QN nearest its tap strip and the latch PMOS pair QP, so the two
@@ -329,7 +329,17 @@ both sides, so every held gate line has the same neighbours, and the lines of ev
 stay outside this band. Tracks of the input stage and the latch that cross the band span it from
 side to side, so they cross all four held gate lines alike. The held gate lines also pass over the
 drive strip, whose tracks do not all span the band, so the four held gates couple slightly
-differently to CLKB, TCLK, SW and SWB (0.15 fF or less each in the extraction below).
+differently to CLK, CLKB, TCLK, READY, SN, SW and SWB (0.07 fF or less each in the extraction
+below).
+
+The drive strip is one strip of `generators/strip.tcl`. The NOR of CLK and READY drives SN, the
+SWB inverter stands at the left end and the always-on pass gate from SN to SW at the right end,
+mirrored about the middle of the strip. So the SWB and SW columns lie 0.84 um inside their lines
+at -4.14 um and 4.14 um, and their channel segments have the same length. The SN segment runs
+from the inverter's jumper to the pass gate across the whole band. The pass gate's NMOS gate track
+runs on to the VDD line and its PMOS gate track to the right VSS line, where vias tie them on.
+The strip has no VSS riser, because the strip generator would run a VSS gate track on to it
+across the strip, and its VSS channel segment runs out to both VSS lines instead.
 
 | Line | x, um |
 |---|---|
@@ -340,23 +350,27 @@ differently to CLKB, TCLK, SW and SWB (0.15 fF or less each in the extraction be
 | QN, QP (from the latch PMOS pair up) | -2.88, 2.88 |
 | TAIL | +-3.30 |
 | TCLK (up to the reset row), OUTP and OUTN (from the output PMOS row up) | +-3.72 |
-| SW, SWB (up to the drive strip) | -4.14, 4.14 |
+| SWB, SW (up to the drive strip) | -4.14, 4.14 |
+| SN, CLKB (drive strip jumpers) | -3.31, -2.45 |
 | NR, READY | -4.56, 4.56 |
 | CLK | -5.40 |
 | VDD | 5.22 |
 | VSS, over the ring sides | +-6.32 |
 
-The hold capacitors are one `cmim_array` block, `comparator_hold`, drawn with `sheet=1`: four rows of
-two active units inside a ring of 16 dummy units, two units for each held gate, mirrored through
-the array's centre. In this form every bottom plate and every dummy lies on one Metal5 sheet on VSS,
-and the units sit as close as TopMetal1 allows (1.64 um wide and 1.64 um apart), 3.28 um apart in x
-for a 2 um unit. Each unit of the left column brings its top plate up through a TopMetal1 tab and a
-TopVia1 onto a Metal5 island in the gap above its row, and each unit of the right column down into
-the gap below, so each gap holds one island from each side. The island runs along the gap to the
-Metal4 spine of its group, which `spines` places. The dummies share a TopMetal1 frame that drops onto
-the sheet in every gap. The array lies over the devices, flush with the top edge. Their wiring
-stays on Metal4 and below, and the VSS lines over the ring sides tie the sheet down in every gap. The array is 13.04 um wide for 2
-um units, which sets the width of the cell.
+The hold capacitors are one `cmim_array` block, `comparator_hold`, drawn with `sheet=1`: four rows
+of two active units inside a ring of 16 dummy units, two units for each held gate, mirrored through
+the array's centre. In this form every bottom plate and every dummy lies on one Metal5 sheet on
+VSS, and the units sit as close as TopMetal1 allows (1.64 um wide and 1.64 um apart), 3.28 um apart
+in x for a 2 um unit. Each unit of the left column brings its top plate up through a TopMetal1 tab
+and a TopVia1 onto a Metal5 island in the gap above its row, and each unit of the right column down
+into the gap below, so each gap holds one island from each side. The island runs along the gap to
+the Metal4 spine of its group, which `spines` places. The dummies share a TopMetal1 frame that
+drops onto the sheet in every gap. The array lies over the devices, flush with the top edge, and
+covers the upper 29.8 um of the cell for 2 x 2 um units. Their wiring stays on Metal4 and below,
+and the VSS lines over the ring sides tie the sheet down in every gap. The array is 13.04 um wide
+for 2 um units, which sets the width of the cell. It draws the end bars of its dummy frame 0.4 um
+shorter than a unit, which is under the TopMetal1 width of 1.64 um for 2 um units, so the script
+widens them to 1.64 um.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -367,29 +381,31 @@ um units, which sets the width of the cell.
 | VSS | Metal1 | substrate ring |
 
 The cell is 13.04 um wide and 53.36 um tall (697 um2 as signoff measures the GDS, `make cells` on
-commit 1af1136). The extracted netlist holds 76 transistors, every finger counted, of which 12 are
+commit ca4d37e). The extracted netlist holds 78 transistors, every finger counted, of which 12 are
 dummies, and 24 MIM units, of which 16 are dummies. The table gives the extracted wiring
 capacitance, summed over every capacitor on a net, from `make cells` and `signoff extract
 signoff/liftree.toml comparator` on the same commit.
 
 | Net | C, fF | Net | C, fF |
 |---|---|---|---|
-| XP | 14.62 | XN | 14.44 |
-| QP | 15.90 | QN | 16.98 |
-| TAIL | 17.01 | TCLK | 19.03 |
-| HINP | 26.01 | HINN | 26.48 |
-| HREFP | 25.92 | HREFN | 27.04 |
-| SW | 8.90 | SWB | 5.27 |
-| CLK | 12.69 | READY | 16.57 |
-| OUTP | 7.06 | OUTN | 6.40 |
-| NR | 7.69 | CLKB | 5.21 |
+| XP | 14.34 | XN | 14.22 |
+| QP | 16.00 | QN | 17.06 |
+| TAIL | 16.27 | TCLK | 18.26 |
+| HINP | 25.14 | HINN | 25.57 |
+| HREFP | 24.88 | HREFN | 26.02 |
+| SW | 4.24 | SWB | 3.56 |
+| SN | 6.98 | CLKB | 5.96 |
+| CLK | 11.52 | READY | 15.64 |
+| OUTP | 7.07 | OUTN | 6.42 |
+| NR | 7.77 | | |
 
-The held gates carry 19.4 fF to 20.9 fF of it to VSS, mostly the sheet over their lines, and
-HINP and HINN couple 2.26 fF into each other along the signal pair's gate tracks (HREFP and HREFN
-1.84 fF). The largest couplings are TAIL to XP and to XN 4.0 fF, TAIL to TCLK 3.46 fF, QN to QP
-2.38 fF, QN to XP 2.30 fF, QP to XN 2.10 fF, NR to OUTP 1.96 fF and XP to XN 1.77 fF. QN carries
-1.08 fF more than QP, spread over its couplings to VSS, XP, NR and TCLK, while QP couples 0.35 fF
-more to VDD.
+The held gates carry 19.0 fF to 20.4 fF of it to VSS, mostly the sheet over their lines, and HINP
+and HINN couple 1.77 fF into each other along the signal pair's gate tracks (HREFP and HREFN 1.34
+fF). HREFN carries 1.14 fF more than HREFP, nearly all of it to VSS, and HINN 0.43 fF more than
+HINP. The largest couplings are TAIL to XP and to XN 4.0 fF, TAIL to TCLK 3.46 fF, QN to QP 2.35
+fF, QN to XP 2.30 fF, QP to XN 2.10 fF, NR to OUTP 1.96 fF and XP to XN 1.77 fF. SN couples 1.59 fF
+to TCLK, whose channel segment lies next to it in the drive strip. QN carries 1.06 fF more than QP,
+spread over its couplings to VSS, XP, NR and TCLK, while QP couples 0.36 fF more to VDD.
 
 ### Switch strips
 
