@@ -520,8 +520,12 @@ proc liftree::cmim_sheet {width length rows columns counts place dummy spines} {
             rect via5 [expr {$x - 310}] [expr {$y - 310}] [expr {$x + 310}] [expr {$y + 310}]
         }
     }
+    # The end bars keep the TopMetal1 width (TM1.a) on units under 2.04 um
+    set bar [expr {max($length - 400, 1640)}]
     foreach y [list $low [expr {$sheet_y - 600 - $length + 200}]] {
-        rect metal6 [expr {$centre - $dummy_x - $top_width / 2}] $y [expr {$centre + $dummy_x + $top_width / 2}] [expr {$y + $length - 400}]
+        set middle [expr {$y + ($length - 400) / 2}]
+        rect metal6 [expr {$centre - $dummy_x - $top_width / 2}] [expr {$middle - $bar / 2}] \
+            [expr {$centre + $dummy_x + $top_width / 2}] [expr {$middle + $bar / 2}]
     }
 
     # Spines, labelled at their foot

@@ -552,17 +552,6 @@ set placed_hold [place $hold -$hold_half $hold_y H [dict create T0 HINP T1 HINN 
 incr spine_low $hold_y
 incr hold_gap_low $hold_y
 
-# The array draws its dummy frame's end bars 0.4 um shorter than a unit, under the TopMetal1
-# width for 2 um units, so widen them to 1.64 um about their centres
-set bar [expr {[liftree::nm hold_l $hold_l] - 400}]
-if {$bar < 1640} {
-    set unit [liftree::nm hold_w $hold_w]
-    set frame_half [expr {$hold_half - ($unit + 1200 - max($unit - 400, 1640)) / 2}]
-    foreach centre [list [expr {$hold_y + 800 + $bar / 2}] [expr {$hold_y + $hold_height - 800 - $bar / 2}]] {
-        liftree::rect metal6 -$frame_half [expr {$centre - 820}] $frame_half [expr {$centre + 820}]
-    }
-}
-
 # Held gate lines from their switch columns to the array's spines, through both pairs' gate tracks
 foreach net $hold_nets {
     set x [dict get $hold_x $net]
