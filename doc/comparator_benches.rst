@@ -457,16 +457,14 @@ Rows
      - sigma of ``comparator_offset.threshold_mv``
      - 11 mV
 
-Results on the schematic
-------------------------
+Results on the extracted cell
+-----------------------------
 
-These figures come from ``signoff sim signoff/liftree.toml BENCH --schematic -j 2`` for each of
-the three benches (with ``--samples 40`` for the offset), with the comparator's reference
-netlist as its schematic. The timing figures are from commit 6e584a6, and the threshold error,
-repeat difference and offset figures from commit 8eaca90, where the benches fire in the block's
-timing. The resistor corners gave the same figures as ``typ`` at every process corner, since
-neither the comparator nor the bench holds a kit resistor, so only the process corners are
-shown.
+These figures come from ``signoff run signoff/liftree.toml -j 6`` on commit 51ef24e, on the
+extracted comparator. The resistor corners gave the same figures as ``typ`` at every process
+corner, since neither the comparator nor the bench holds a kit resistor, so only the process
+corners are shown. The READY delays and the energies at 1 mV come from ``signoff sim
+signoff/liftree.toml comparator_timing -j 2`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -479,90 +477,93 @@ shown.
      - sf
      - fs
    * - decision at 25 mV, ps
-     - 368.8
-     - 689.1
-     - 228.2
-     - 441.4
-     - 312.3
+     - 660.0
+     - 954.3
+     - 487.0
+     - 717.5
+     - 621.1
    * - decision at 1 mV, ps
-     - 480.4
-     - 888.9
-     - 298.7
-     - 566.4
-     - 418.1
+     - 799.6
+     - 1315.5
+     - 545.7
+     - 861.9
+     - 764.1
    * - READY at 25 mV, ps
-     - 471.3
-     - 824.3
-     - 307.4
-     - 546.5
-     - 412.9
-   * - READY at 1 mV, ps
-     - 586.7
-     - 1025.5
-     - 381.2
-     - 674.6
-     - 522.2
+     - 956.2
+     - 1335.0
+     - 718.3
+     - 1012.7
+     - 921.0
    * - energy at 25 mV, fJ
-     - 118.8
-     - 111.9
-     - 126.0
-     - 116.4
-     - 121.6
+     - 309.4
+     - 303.8
+     - 317.5
+     - 307.4
+     - 311.2
    * - energy at 1 mV, fJ
-     - 128.4
-     - 118.7
-     - 137.9
-     - 126.3
-     - 130.7
-   * - worst threshold error, mV
-     - 0.68
+     - 336.4
+     - 321.0
+     - 339.8
+     - 343.9
+     - 329.9
+   * - threshold error at 0 mV, mV
+     - 1.57
+     - 0.81
+     - 2.44
+     - 0.79
+     - 2.15
+   * - threshold error at 350 mV, mV
      - 0.88
-     - 0.49
-     - 1.46
-     - 0.49
-   * - worst repeat difference, mV
-     - 0.52
-     - 0.52
-     - 0.31
-     - 0.93
-     - 0.31
+     - 3.52
+     - 2.61
+     - 1.66
+     - 1.04
+   * - repeat difference at 350 mV, mV
+     - 1.35
+     - 1.56
+     - 1.14
+     - 1.76
+     - 1.14
+   * - input settling, ns
+     - 4.90
+     - 5.58
+     - 4.52
+     - 4.97
+     - 4.99
+   * - reference settling, ns
+     - 8.43
+     - 12.04
+     - 6.34
+     - 7.70
+     - 9.22
+   * - INP disturbance, mV
+     - 1.23
+     - 1.19
+     - 1.11
+     - 1.25
+     - 1.27
+   * - ladder disturbance, mV
+     - 3.92
+     - 3.30
+     - 4.47
+     - 3.84
+     - 4.33
 
-The worst threshold error and repeat difference are at +350 mV, except the 0.49 mV error at fs,
-which is at +150 mV. The offset sigma over 40 samples is 14.9 mV, and the thresholds ran from
--22.4 mV to 37.8 mV. The schematic misses the decision time at ss, the energy at ff and fs, and
-the offset sigma, and these rows are listed in ``signoff/pending``.
+The threshold error at 150 mV lies between 0.21 mV and 3.13 mV (ss), and the repeat difference
+at 0 and 150 mV between 0.10 mV and 0.52 mV over the 15 corners. The offset sigma over 40
+samples is 7.94 mV. The decision times, the energies, the input settling at ss and the repeat
+difference at 350 mV at sf miss their rows, which ``signoff/pending`` lists with these figures.
 
 Run time
 --------
 
-The runs above took these times on two cores. The extracted netlist adds its wiring
-capacitance, so expect more.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20 20
-
-   * - Bench
-     - Wall time, 2 cores
-     - Core time
-     - One corner or sample
-   * - comparator_timing, 15 corners
-     - 75 s
-     - 143 s
-     - 10 s
-   * - comparator_threshold, 15 corners
-     - 187 s
-     - 353 s
-     - 24 s
-   * - comparator_offset, 40 samples
-     - 66 s
-     - 130 s
-     - 3.3 s
-
-One comparator with its two trim paths takes 0.23 s to 0.55 s for a first firing from the
-operating point and 0.30 s to 0.58 s for each 10 ns cycle of a repeated run at a reltol of 1e-5
-(0.35 s and 0.45 s on average over the 15 corners), and 0.15 s to 0.32 s for a first firing at
-1e-4 in the offset bench. These times include reading the outputs.
+On the extracted comparator with its two bench reference paths (78 and 40 transistors), at tt,
+one thread, a reltol of 1e-5 and a largest step of 0.5 ns, an operating point and 1.5 ns of
+transient take 0.56 s of analysis, and an operating point and one 10 ns firing 0.90 s (about 2 s
+with ngspice's start and the netlist loading). The threshold bench spends 0.44 s to 0.57 s on a
+first firing and 0.52 s to 0.84 s on each 10 ns cycle of a repeated run, outputs read included.
+The whole sign-off took 14 min 24 s with ``-j 6`` on commit 51ef24e, while other simulations ran
+beside it.
 
 Tests
 -----
