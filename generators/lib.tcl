@@ -204,7 +204,7 @@ proc liftree::within {name value low high {unit um}} {
 # landed. Without stubs the source and drain stay on metal1, as dummies want. Without a
 # bottom gate contact the poly ends 0.18 um below the diffusion, and a PMOS device's n-well
 # 0.31 um below it.
-proc liftree::mos {instance type finger_nm length_nm fingers x y {stubs 1} {bottom_contact 1}} {
+proc liftree::mos {instance type finger_nm length_nm fingers x y {stubs 1} {bottom_contact 1} {connected 1}} {
     set device sg13_lv_$type
     set pitch [expr {$length_nm + 380}]
     set half_x [expr {$fingers * $pitch / 2 + ($type eq "pmos" ? 460 : 150)}]
@@ -214,7 +214,7 @@ proc liftree::mos {instance type finger_nm length_nm fingers x y {stubs 1} {bott
         [um [expr {$x - $half_x}]] [um [expr {$y - $below}]]
     magic::gencell sg13g2::$device $instance \
         w [expr {$finger_nm / 1000.0}] l [expr {$length_nm / 1000.0}] nf $fingers \
-        guard 0 conn_gates 1 viagate 0 topc 1 botc $bottom_contact \
+        guard 0 conn_gates $connected viagate 0 topc 1 botc $bottom_contact \
         viasrc [expr {100 * $stubs}] viadrn [expr {100 * $stubs}]
     select cell $instance
     set placed [lmap v [box values] {expr {int(round($v * 1000.0))}}]
@@ -416,6 +416,10 @@ proc liftree::rows {rows ports {join 1}} {
                 liftree::element "MDUM$dummy_count $body $body $body $body $device w=[format %g [expr {$finger / 1000.0}]]u l=${l_um}u"
                 continue
             }
+            if {[dict exists $row island] && [dict get $row island]} {
+                liftree::island $unit $type $finger $length $x $centre $base $top $track $track_y $tight $body
+                continue
+            }
             lassign $unit name fingers drain gate source
             liftree::mos [string tolower $name] $type $finger $length $fingers $x $centre 1 $bottom_contact
 
@@ -520,6 +524,49 @@ proc liftree::rows {rows ports {join 1}} {
     return [list 0 0 $right $height]
 }
 
+# Draw one shared-diffusion island of a row centred on x: a kit device with a gate contact on
+# every finger, each column down to the track of its net and each gate up to the track of its own.
+# A unit is {name fingers columns gates}, with one net for each column and each gate.
+proc liftree::island {unit type finger length x centre base top track track_y tight body} {
+    lassign $unit name fingers columns gates
+    set half_finger [expr {$finger / 2}]
+    set bottom [expr {$centre - $half_finger}]
+    set size "w=[format %g [expr {$finger / 1000.0}]]u l=[format %g [expr {$length / 1000.0}]]u"
+    if {[llength $columns] != $fingers + 1 || [llength $gates] != $fingers} {
+        fail "island $name has [llength $columns] columns for [llength $gates] gates"
+    }
+    liftree::mos [string tolower $name] $type $finger $length $fingers $x $centre 1 0 0
+
+    # Columns down to their tracks
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set column [liftree::column $x $length $fingers $k]
+        set y [dict get $track_y [lindex $columns $k]]
+        set low [expr {min($y - 50, $bottom)}]
+        set high [expr {max($y + $track + 50, $bottom + 100)}]
+        if {$tight} {
+            set high [expr {max($high, min($low + 740, $top + 50))}]
+            set low [expr {min($low, $high - 740)}]
+        }
+        rect metal2 [expr {$column - 100}] $low [expr {$column + 100}] $high
+        via via2 $column [expr {$y + $track / 2}]
+        if {$finger < 440} {
+            rect metal1 [expr {$column - 150}] [expr {$bottom - 100}] [expr {$column + 150}] [expr {$bottom + 100}]
+        }
+    }
+
+    # Gates up to their tracks, one finger a device
+    for {set k 0} {$k < $fingers} {incr k} {
+        set gate_x [liftree::gate $x $length $fingers $k]
+        set gate [lindex $gates $k]
+        set y [dict get $track_y $gate]
+        rect metal1 [expr {$gate_x - 150}] [expr {$top + 140}] [expr {$gate_x + 150}] [expr {$top + 570}]
+        via via1 $gate_x [expr {$top + 420}]
+        rect metal2 [expr {$gate_x - 100}] [expr {$top + 270}] [expr {$gate_x + 100}] [expr {$y + $track + 50}]
+        via via2 $gate_x [expr {$y + $track / 2}]
+        element "M${name}_$k [lindex $columns $k] $gate [lindex $columns [expr {$k + 1}]] $body sg13_lv_$type $size"
+    }
+}
+
 # Ends of each track of a trimmed row: 0.15 um past the outermost via2 of the net, and at
 # least 0.72 um long for the metal3 area rule
 proc liftree::track_reaches {slots length local track_right body risers track_pitch} {
@@ -530,6 +577,17 @@ proc liftree::track_reaches {slots length local track_right body risers track_pi
             continue
         }
         lassign $unit name fingers drain gate source
+        # An island unit lists its columns and gates
+        if {[llength $unit] == 4} {
+            lassign $unit name fingers columns gates
+            for {set k 0} {$k <= $fingers} {incr k} {
+                dict lappend xs [lindex $columns $k] [liftree::column $x $length $fingers $k]
+            }
+            for {set k 0} {$k < $fingers} {incr k} {
+                dict lappend xs [lindex $gates $k] [liftree::gate $x $length $fingers $k]
+            }
+            continue
+        }
         for {set k 0} {$k <= $fingers} {incr k} {
             set net [expr {$k % 2 ? $source : $drain}]
             if {$net ni $local} {

@@ -15,6 +15,7 @@ set liftree::pair_parameters {
     {tight oneof:0|1 0 quiet}
     {order text {} quiet}
     {track_step integer 410 quiet}
+    {compact oneof:0|1 0 quiet}
 }
 
 # Refuse a parameter that the form does not use, unless it keeps its default
@@ -28,7 +29,7 @@ proc liftree::unused {values form names} {
 }
 
 proc liftree::pair {values} {
-    set values [dict merge {tight 0 order {} track_step 410} $values]
+    set values [dict merge {tight 0 order {} track_step 410 compact 0} $values]
     dict with values {}
     liftree::within l $l 0.13 10.0
     liftree::within w $w 0.15 200.0
@@ -45,14 +46,14 @@ proc liftree::pair {values} {
             return [liftree::common_centroid $values $length]
         }
         single {
-            liftree::unused $values $form {pmos_w series rows shared_source order track_step}
+            liftree::unused $values $form {pmos_w series rows shared_source order track_step compact}
             set finger [liftree::finger_nm w $w $fingers]
             set row [dict create type $type finger $finger length $length dummies $dummies body $body \
                 units [list [list 1 $fingers D G S]] below {D S} above {G} tight $tight]
             return [liftree::rows [list $row] [list D G S $body]]
         }
         stack {
-            liftree::unused $values $form {pmos_w rows shared_source order track_step}
+            liftree::unused $values $form {pmos_w rows shared_source order track_step compact}
             liftree::within series $series 2 4 ""
             set finger [liftree::finger_nm w $w $fingers]
             set nets [list D]
@@ -71,7 +72,7 @@ proc liftree::pair {values} {
             return [liftree::rows [list $row] [concat D $gates S $body]]
         }
         tgate {
-            liftree::unused $values $form {type series rows shared_source body order track_step}
+            liftree::unused $values $form {type series rows shared_source body order track_step compact}
             if {$pmos_w eq ""} {
                 set pmos_w $w
             }
@@ -111,16 +112,31 @@ proc liftree::common_centroid {values length} {
         }
         set below $wanted
     }
+    if {$compact && !$shared_source} {
+        fail "compact = 1 needs shared_source = 1, because its fingers share their source columns"
+    }
     set counts {A 0 B 0}
     set specs {}
     for {set row 0} {$row < $rows} {incr row} {
         set units {}
-        foreach side [expr {$row % 2 ? {B A A B} : {A B B A}}] {
+        set sides [expr {$row % 2 ? {B A A B} : {A B B A}}]
+        # A compact row is one island whose gates run A B B A over the columns D_A S D_B S D_A
+        if {$compact} {
+            lassign $sides first second
+            set columns [list D$first]
+            set gates {}
+            for {set k 0} {$k < $unit_fingers} {incr k} {
+                lappend columns S D$second S D$first
+                lappend gates G$first G$second G$second G$first
+            }
+            lappend units [list I[expr {$row + 1}] [llength $gates] $columns $gates]
+        }
+        foreach side [expr {$compact ? {} : $sides}] {
             dict incr counts $side
             lappend units [list $side[dict get $counts $side] $unit_fingers D$side G$side [dict get $source_of $side]]
         }
         lappend specs [dict create type $type finger $finger length $length dummies $dummies body $body \
-            units $units below $below above {GA GB} tight $tight track_step $track_step]
+            units $units below $below above {GA GB} tight $tight track_step $track_step island $compact]
     }
     set outline [liftree::rows $specs [concat {DA DB GA GB} [lrange $below 2 end] $body]]
     return $outline

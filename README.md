@@ -100,12 +100,23 @@ The same generator draws three other forms, each on the same rows with dummies a
 | body | B | name of the body net; the transmission gate's bodies are VSS and VDD |
 | tight | 0 | 1 runs the source and drain tracks under the devices, which saves 1.2 to 1.6 um a row |
 | order | (none) | source and drain tracks from the tap strip up, for example `DA,SA,SB,DB`, pair only |
+| compact | 0 | 1 draws each row of a pair with one shared source as one island, described below |
 
 A parameter that a form does not use must keep its default. Each finger (w / fingers) must be a
 multiple of 10 nm and at least 0.3 um wide, because the kit draws dog-bone diffusion under
 0.3 um. Under 0.44 um the kit's source and drain Metal1 alone breaks the Metal1 area rule, so
 such a device gets its gate contact at the top only and its source and drain Metal1 is extended
 downwards.
+
+In the compact form (`compact=1`) the units of a row are not drawn as islands of their own.
+Each row is one kit device whose fingers share their diffusion and each carry their own gate
+contact at the top. The gates run A B B A over the columns D_A S D_B S D_A, repeated for more
+fingers (A B B A A B B A for four fingers of each device on one row), and the second row swaps
+A and B. Both centroids still lie at the middle of every row. The dummies stay separate islands
+at both row ends with every terminal on the body. Every column drops onto the track of its net,
+and every gate rises to the track of its own, so the tracks span only the island and its
+dummies. The form needs `shared_source=1`. Each finger is written to the netlist as its own
+device (`MI1_0` to `MI1_7` for the first row of a four-finger pair).
 
 | Port | Layer | Net |
 |---|---|---|
