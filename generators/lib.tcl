@@ -535,20 +535,25 @@ proc liftree::island {unit type finger length x centre base top track track_y ti
     if {[llength $columns] != $fingers + 1 || [llength $gates] != $fingers} {
         fail "island $name has [llength $columns] columns for [llength $gates] gates"
     }
-    liftree::mos [string tolower $name] $type $finger $length $fingers $x $centre 1 0 0
+    liftree::mos [string tolower $name] $type $finger $length $fingers $x $centre 0 0 0
 
-    # Columns down to their tracks
+    # Columns down to their tracks. Each column takes one via1 next to its track instead of the
+    # kit's full-height vias, so that neighbouring source and drain columns overlap little on metal2.
+    # The via's metal1 pad keeps 0.18 um below the gate pads.
     for {set k 0} {$k <= $fingers} {incr k} {
         set column [liftree::column $x $length $fingers $k]
         set y [dict get $track_y [lindex $columns $k]]
-        set low [expr {min($y - 50, $bottom)}]
-        set high [expr {max($y + $track + 50, $bottom + 100)}]
-        if {$tight} {
-            set high [expr {max($high, min($low + 740, $top + 50))}]
-            set low [expr {min($low, $high - 740)}]
-        }
+        set middle [expr {$y + $track / 2}]
+        set via_y [expr {min(max($middle, $bottom + 150), $top - 200)}]
+        set low [expr {min($y - 50, $via_y - 150)}]
+        set high [expr {max($y + $track + 50, $via_y + 150)}]
+        set grow [expr {max(0, 740 - ($high - $low))}]
+        set high [expr {min($top + 50, $high + $grow / 2)}]
+        set low [expr {min($low, $high - 740)}]
         rect metal2 [expr {$column - 100}] $low [expr {$column + 100}] $high
-        via via2 $column [expr {$y + $track / 2}]
+        rect metal1 [expr {$column - 150}] [expr {$via_y - 160}] [expr {$column + 150}] [expr {$via_y + 160}]
+        via via1 $column $via_y
+        via via2 $column $middle
         if {$finger < 440} {
             rect metal1 [expr {$column - 150}] [expr {$bottom - 100}] [expr {$column + 150}] [expr {$bottom + 100}]
         }

@@ -84,6 +84,28 @@ def test_comparator_places_its_pairs_as_subcells(comparator):
     assert PAIRS <= children, f"missing pair subcells: {PAIRS - children}"
 
 
+# Gate counts of the diffusion islands of a subcell that carry gates, left to right
+def islands(library, name):
+    cell = library.cell(library.cell_by_name(name))
+    activ = db.Region(cell.begin_shapes_rec(library.layer(1, 0))).merged()
+    gates = db.Region(cell.begin_shapes_rec(library.layer(5, 0))) & activ
+    found = []
+    for polygon in activ.each():
+        count = gates.interacting(db.Region(polygon)).count()
+        if count:
+            found.append((polygon.bbox().left, count))
+    return [count for _, count in sorted(found)]
+
+
+def test_comparator_input_pairs_share_their_diffusion(comparator):
+    library, top, found = labels(comparator / "comparator.gds")
+    for name in ("comparator_signal_pair", "comparator_reference_pair"):
+        assert islands(library, name) == [1, 8, 1], name
+    assert islands(library, "comparator_latch_nmos_pair") == [1, 1, 1, 1, 1, 1]
+    fingers = [words for words in elements(comparator) if words[0].startswith("MSI1_")]
+    assert [words[2] for words in fingers] == ["HINP", "HINN", "HINN", "HINP"] * 2
+
+
 def elements(out):
     return [line.split() for line in (out / "comparator_layout.spice").read_text().splitlines()
             if line[:1] in ("M", "C")]

@@ -313,7 +313,7 @@ set hold_gap_low [expr {600 + [liftree::nm hold_l $hold_l] + 1660}]
 
 # Input pairs, two copies of one cell
 set input_pair [dict create form pair type nmos w $input_w pmos_w {} l $input_l fingers $input_fingers \
-    rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order DA,S,DB track_step $input_track_step]
+    rows 1 series 2 dummies 1 shared_source 1 body VSS tight 1 order DA,S,DB track_step $input_track_step compact 1]
 set signal_pair [liftree::block comparator_signal_pair {liftree::pair $input_pair}]
 set reference_pair [liftree::block comparator_reference_pair {liftree::pair $input_pair}]
 set shared -400
@@ -592,6 +592,10 @@ set placed_tail [widen $placed_tail {TAIL TCLK} [dict get $line_x TAIL]]
 set placed_tail [widen $placed_tail {TCLK} [dict get $line_x TCLK]]
 set placed_tail [widen $placed_tail {TCLK} -[dict get $line_x TCLK]]
 set placed_tail [widen $placed_tail {TAIL} -[dict get $line_x TAIL]]
+foreach sign {-1 1} {
+    set placed_reference [widen $placed_reference {TAIL} [expr {$sign * [dict get $line_x TAIL]}]]
+    set placed_signal [widen $placed_signal {TAIL} [expr {$sign * [dict get $line_x TAIL]}]]
+}
 mirrored TAIL TAIL [dict get $line_x TAIL] [list $placed_tail $placed_reference $placed_signal]
 set placed_latch_nmos [widen $placed_latch_nmos {XP QN} [dict get $line_x QN]]
 set placed_latch_nmos [widen $placed_latch_nmos {XN QP} [dict get $line_x QP]]
