@@ -115,8 +115,10 @@ fingers (A B B A A B B A for four fingers of each device on one row), and the se
 A and B. Both centroids still lie at the middle of every row. The dummies stay separate islands
 at both row ends with every terminal on the body. Every column drops onto the track of its net,
 and every gate rises to the track of its own, so the tracks span only the island and its
-dummies. The form needs `shared_source=1`. Each finger is written to the netlist as its own
-device (`MI1_0` to `MI1_7` for the first row of a four-finger pair).
+dummies. Each column takes a single via1 beside its track instead of the kit's full-height vias,
+so neighbouring source and drain columns overlap little on Metal2. The form needs
+`shared_source=1`. Each finger is written to the netlist as its own device (`MI1_0` to `MI1_7`
+for the first row of a four-finger pair).
 
 | Port | Layer | Net |
 |---|---|---|
@@ -289,9 +291,10 @@ The sub-ADC's dual-input strong-arm comparator with sampled gates. Each input re
 its input pair through a transmission gate, and each held gate (HINP, HINN, HREFP, HREFN) carries
 two MIM hold units to VSS. The signal, reference, latch NMOS and latch PMOS pairs are `pair`
 generator cells placed as the subcells `comparator_signal_pair`, `comparator_reference_pair`,
-`comparator_latch_nmos_pair` and `comparator_latch_pmos_pair`, each one row of A B B A units between
-dummies. The four pairs are drawn with `track_step=620`, which puts their Metal3 tracks 0.62 um
-apart instead of 0.41 um. The tail, the reset switches and the output logic are tight rows without
+`comparator_latch_nmos_pair` and `comparator_latch_pmos_pair`, each one row between dummies. The
+input pairs are drawn in the compact form (`compact=1`), one shared-diffusion island of eight
+gates A B B A A B B A, and the latch pairs as A B B A units of one finger each. The four pairs
+are drawn with `track_step=620`, which puts their Metal3 tracks 0.62 um apart instead of 0.41 um. The tail, the reset switches and the output logic are tight rows without
 dummies in their own subcells, as in the pair generator's rows, and their tracks are trimmed (row
 key `trim`): each ends just past the outermost via of its net and runs on only as far as the
 Metal4 line of that net. Every device size is a variable at the top of the script, so a resize is
@@ -379,9 +382,9 @@ the Metal4 spine of its group, which `spines` places. The dummies share a TopMet
 drops onto the sheet in every gap. The array lies over the devices, flush with the top edge, and
 covers the upper 29.8 um of the cell for 2 x 2 um units. Their wiring stays on Metal4 and below,
 and the VSS lines over the ring sides tie the sheet down in every gap. The array is 13.04 um wide
-for 2 um units, which sets the width of the cell. It draws the end bars of its dummy frame 0.4 um
-shorter than a unit, which is under the TopMetal1 width of 1.64 um for 2 um units, so the script
-widens them to 1.64 um.
+for 2 um units, which sets the width of the cell. The end bars of its dummy frame are 0.4 um
+shorter than a unit but never under the TopMetal1 width of 1.64 um, which they take for 2 um
+units.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -392,31 +395,32 @@ widens them to 1.64 um.
 | VSS | Metal1 | substrate ring |
 
 The cell is 13.04 um wide and 53.36 um tall (697 um2 as signoff measures the GDS, `make cells` on
-commit ca4d37e). The extracted netlist holds 78 transistors, every finger counted, of which 12 are
+commit d59b322). The extracted netlist holds 78 transistors, every finger counted, of which 12 are
 dummies, and 24 MIM units, of which 16 are dummies. The table gives the extracted wiring
 capacitance, summed over every capacitor on a net, from `make cells` and `signoff extract
-signoff/liftree.toml comparator` on the same commit.
+signoff/liftree.toml comparator` on commit d59b322.
 
 | Net | C, fF | Net | C, fF |
 |---|---|---|---|
-| XP | 14.34 | XN | 14.22 |
-| QP | 16.00 | QN | 17.06 |
-| TAIL | 16.27 | TCLK | 18.26 |
-| HINP | 25.14 | HINN | 25.57 |
-| HREFP | 24.88 | HREFN | 26.02 |
+| XP | 11.14 | XN | 11.05 |
+| QP | 15.99 | QN | 17.05 |
+| TAIL | 12.92 | TCLK | 18.01 |
+| HINP | 24.27 | HINN | 24.77 |
+| HREFP | 24.04 | HREFN | 25.23 |
 | SW | 4.24 | SWB | 3.56 |
 | SN | 6.98 | CLKB | 5.96 |
-| CLK | 11.52 | READY | 15.64 |
+| CLK | 11.50 | READY | 15.63 |
 | OUTP | 7.07 | OUTN | 6.42 |
 | NR | 7.77 | | |
 
-The held gates carry 19.0 fF to 20.4 fF of it to VSS, mostly the sheet over their lines, and HINP
-and HINN couple 1.77 fF into each other along the signal pair's gate tracks (HREFP and HREFN 1.34
-fF). HREFN carries 1.14 fF more than HREFP, nearly all of it to VSS, and HINN 0.43 fF more than
-HINP. The largest couplings are TAIL to XP and to XN 4.0 fF, TAIL to TCLK 3.46 fF, QN to QP 2.35
-fF, QN to XP 2.30 fF, QP to XN 2.10 fF, NR to OUTP 1.96 fF and XP to XN 1.77 fF. SN couples 1.59 fF
-to TCLK, whose channel segment lies next to it in the drive strip. QN carries 1.06 fF more than QP,
-spread over its couplings to VSS, XP, NR and TCLK, while QP couples 0.36 fF more to VDD.
+The held gates carry 18.5 fF to 20.0 fF of it to VSS, mostly the sheet over their lines, and HINP
+and HINN couple 2.05 fF into each other along the signal pair's gate tracks, which the gate
+columns of the other device cross (HREFP and HREFN 1.61 fF). HREFN carries 1.19 fF more than
+HREFP, nearly all of it to VSS, and HINN 0.50 fF more than HINP. The largest couplings are TAIL
+to TCLK 3.42 fF, TAIL to XP and to XN 2.65 fF, QN to QP 2.35 fF, QN to XP 2.30 fF, QP to XN 2.10
+fF, NR to OUTP 1.96 fF and XP to XN 0.80 fF. SN couples 1.59 fF to TCLK, whose channel segment
+lies next to it in the drive strip. QN carries 1.06 fF more than QP, spread over its couplings to
+VSS, XP, NR and TCLK, while QP couples 0.36 fF more to VDD.
 
 ### Switch strips
 
