@@ -29,8 +29,8 @@ xoff3p in vdd out vdd sg13_lv_pmos w=1.0u l=0.13u
 .ends trim_path
 
 * Comparator with its sources and loads
-* The pins are the ideal source nodes. Inputs see 1 kOhm, since the replica is in the comparator,
-* and each reference sees 5 kOhm and one trim path. 5 fF on each output stands for a gate and wire.
+* The pins are the ideal source nodes. Inputs see the 1 kOhm of the stage that drives them, and
+* each reference sees 5 kOhm and one trim path. 5 fF on each output stands for a gate and wire.
 .subckt comparator_case sinp sinn srefp srefn clk outp outn ready vdd vss
 rinp sinp inp 1k
 rinn sinn inn 1k

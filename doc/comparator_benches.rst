@@ -21,8 +21,8 @@ Every comparator in a bench is wrapped in the subcircuit ``comparator_case`` of
    * - Pin
      - Driven by or loaded with
    * - INP, INN
-     - an ideal source through 1 kOhm, because the replica of the trim path is inside the
-       comparator
+     - an ideal source through 1 kOhm, the residue amplifier's output impedance that the plan
+       assumes
    * - REFP, REFN
      - an ideal source through 5 kOhm and one ``trim_path``
    * - CLK

@@ -1100,3 +1100,151 @@ resistor corners, supply and temperature, Monte Carlo and the offset of 8.9 mV, 
 firing simulated as such, the logic and the tree (not built), the wake bench, the disturbance
 that a parent's switches put on its children's inputs, and DRC and LVS. The repeated
 thresholds at ff were not run. Figures of the extracted cell are those of the step.
+
+Runs of the second comparator step
+----------------------------------
+
+The second comparator was sized on its schematic device list with short ngspice decks of the
+step (one thread, block timing, REFP = REFN = VDD/2, 25 mV overdrive, the bench's source network
+of ``benches/comparator_paths.inc``), then drawn in four layout passes, each extracted and run
+with ``signoff sim signoff/liftree.toml comparator_timing``. The decks are not kept in the
+project; the figures below are theirs.
+
+Sizing on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table starts from input pairs of 4 um by 0.3 um, a 4 um tail, latch devices of 2 um and
+1 um, reset switches of 0.5 um, clock inverters of 0.3/0.6 and 0.6/1.2 um, switches of 0.3/0.6 um
+and hold capacitors of about 40 fF, with the switches closing once READY has fallen. Each line
+changes what it names from that start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Variant
+     - Decision at ss
+     - Energy at ff
+   * - start
+     - 400 ps
+     - 131 fJ
+   * - reset switches 0.3 um
+     - 391 ps
+     -
+   * - latch 1.4 um and 0.6 um, reset switches 0.3 um
+     - 375 ps
+     - 124 fJ
+   * - the same with clock inverters 0.45/0.9 um and 0.8/1.6 um
+     - 361 ps
+     - 129 fJ
+   * - the same with clock inverters 0.6/1.2 um and 1.0/2.0 um
+     - 351 ps
+     - 134 fJ
+   * - hold capacitors of about 50 fF
+     - 389 ps
+     - 120 fJ (ss)
+   * - tail 6 um
+     - 395 ps
+     - 124 fJ (ss)
+
+The decision at ss stays above the 330 ps budget in every variant, and the energy at ff stays
+above 120 fJ wherever the decision comes near it. The sizes taken give 378 ps at ss, 277 ps at
+tt and 214 ps at ff, and 126 fJ to 139 fJ. Two constraints set them beyond speed. The input
+pairs are 5 um by 0.3 um, because the offset was 10.6 mV (24 samples) and 10.3 mV (40 samples, larger latch)
+with 4 um pairs and 8.9 mV over 40 samples with 5 um pairs (hand calculations, section Comparator offset sigma). The
+switches are 0.6 um and 1.2 um, because with hold capacitors of about 31 fF, 0.3 um and 0.6 um switches
+left the input 5.7 ns to settle to 3 mV at ss, res_wcs with 15 comparators on 1 kOhm, and
+0.6/1.2 um switches 4.4 ns.
+
+Layout passes
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12
+
+   * - Pass, commit
+     - QP, QN fF
+     - XP, XN fF
+     - Decision at ss
+     - Decision at tt
+     - Energy at ss
+   * - 1, c670e20: first drawing, hold units 2 x 5 um
+     - 28.1, 27.9
+     - 22.1, 21.8
+     - 1328 ps
+     - not run
+     - 439 fJ
+   * - 2, 71e6c30: drive strip under the tail, lines spread
+     - 23.9, 24.5
+     - 21.1, 20.7
+     - 1120 ps
+     - 799 ps
+     - 382 fJ
+   * - 3, 1af1136: tracks trimmed to their vias, 0.62 um track step in the pairs
+     - 15.9, 17.0
+     - 14.6, 14.4
+     - 881 ps
+     - 639 ps
+     - 312 fJ
+   * - 4, ca4d37e: switch drive with the pass gate, hold units 2 x 2 um
+     - 16.0, 17.1
+     - 14.3, 14.2
+     - 954 ps
+     - 660 ps
+     - 304 fJ
+   * - 5, d59b322: input pairs in the pair generator's compact form
+     - 16.0, 17.1
+     - 11.1, 11.1
+     - 902 ps
+     - 633 ps
+     - 297 fJ
+
+Pass 4 is slower than pass 3 because its hold capacitors are smaller (12.6 fF of MIM a gate
+against 31 fF), so the kick pulls the held gates further down. It was taken for the input
+settling (finding D4 below).
+
+A study on the schematic of commit 2b10796, with the wiring of each net of pass 2 added as a
+capacitor to VSS, gave 1206 ps and 387 fJ at ss, against 1120 ps and 382 fJ extracted, so lumped
+wiring reproduces the extracted cell. Taking the wiring off one group at a time showed what each
+group costs at ss: QP and QN 408 ps, XP and XN 240 ps, the clock nets (TCLK, SW, SWB, CLK, CLKB)
+115 ps, the outputs and READY 66 ps, TAIL 14 ps. With every net at about 4 fF the schematic
+decides in 536 ps at ss, 389 ps at tt and 297 ps at ff (184 fJ to 199 fJ), and with about 8 fF
+in 699 ps, 503 ps and 381 ps. Upsizing the latch (NMOS 2.8 um or 4 um), the reset switches, the
+output inverters or the tail (8 um) on the wired schematic moved the decision at ss by 7 % at
+most. The 450 ps row at ss is therefore out of reach for this circuit even with wiring of a few
+fF, and the tt and ff corners need the latch and integrating nodes near 4 fF, which the pair and
+row generators do not reach: the pair generator alone puts about 9 fF to 13 fF on each drain and
+source of a 4 um pair (``signoff extract signoff/liftree.toml pair_input``), and with both input
+pairs in its compact form each integrating node still carries about 11 fF.
+
+Answers to the findings of the review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60
+
+   * - No.
+     - Answer
+   * - D1
+     - Fixed. SW is now SN through an always-on transmission gate (0.3/0.3 um at 0.13 um), whose
+       delay matches the SWB inverter, so both halves of each switch open together. On the
+       schematic the threshold error at 350 mV fell to 1.55 mV (tt), 2.06 mV (ss) and 1.2 mV
+       (ff). A gate length of 0.5 um in the pass gate gave 0.07 mV, 0.63 mV and 0.3 mV, but the
+       drive strip draws one gate length, so 0.13 um was taken.
+   * - D2
+     - Kept. TCLK rises in the same stage as SWB and SW. The review's deck moved the threshold
+       by 0.27 mV when the tail followed four inverters later.
+   * - D3
+     - Not fixed. The case follows only an aborted conversion, and ``signoff/pending`` lists it
+       until the tree core bench measures the conversion after an abort.
+   * - D4
+     - The hold capacitors are now two 2 x 2 um units a gate (12.6 fF), so that with the held
+       line's own 24 fF to 26 fF a gate carries about 37 fF to 38 fF. Input settling at ss then
+       takes 5.58 ns (row 5 ns, listed) and reference settling 12.0 ns (met).
+   * - D5
+     - Listed as rows ``slice_area`` and the review finding S3 of ``signoff/pending``.
+   * - D6, D7
+     - Listed with their figures; the sizing table and the layout passes above are the attempts
+       that show the budgets out of reach in this circuit.

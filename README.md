@@ -492,8 +492,9 @@ The comparator slice places the comparator and the trim tree as subcells, the tr
 comparator, with the n-well over its top tap strip 0.6 um under the comparator's bottom ring
 side. A substrate ring around the tree takes the comparator's bottom ring side as its top
 side, so one ring encloses both. The tree's REFP and REFN lines run on into
-the comparator's pins, and a Metal5 line takes VDD from the tree's top edge to the comparator's
-Metal4 line up the replica's n-well corner. The slice reads both parts from their GDS, because
+the comparator's pins, and a Metal5 line takes VDD from the tree's top edge across the gap to
+the comparator's Metal4 VDD pin at its bottom edge, under the comparator's hold array. The slice
+reads both parts from their GDS, because
 the comparator's `.mag` views do not hold the kit devices that it places, and the port boxes from
 `comparator.pins` and `trim_tree.pins`, which their scripts write.
 
@@ -505,10 +506,9 @@ the comparator's `.mag` views do not hold the kit devices that it places, and th
 | VDD | Metal1 | comparator's n-well ring |
 | VSS | Metal1 | ring, bottom left |
 
-The slice is 13.44 um wide and 110.27 um tall (1486 um2 as signoff measures it, `make cells`
-on commit e08958c), against the 800 um2 of the plan's
-area budget. It holds 217 devices (170 in the tree), 268 when every finger of the comparator
-is counted. `signoff/pending` carries the difference.
+The slice is 13.44 um wide and 116.33 um tall (1568 um2 as signoff measures it, signoff run on
+commit 51ef24e), against the 800 um2 of the plan's area budget. `signoff/pending` carries the
+difference.
 
 ### ladder
 
@@ -745,9 +745,10 @@ a `.subckt` line on `+` lines, which the netlister joins before it compares the 
 | trim tree schematic | `tests/test_trim_tree_schematic.py` (in `make test`) | the netlist of `cells/trim_tree` has the ports in order, two selectors and two predecoders, 85 NMOS and 85 PMOS with their W, L, fingers and bodies, 28 paired transmission gates a selector with complementary gates, the number of gates on every control net, five gates on every group node, on Q and on Y and the loads of Q on X, and one three-gate path of working gates from every tap to the output; a switch-level evaluation of the flattened netlist finds, for every code from 0 to 31, exactly one path of three conducting gates from tap min(code, 16) to each output; each of these checks fails on a planted wrong netlist, and the rule fails and leaves no netlist on a lost wire in `trim_selector`, a missing port and a missing `trim_predecoder` symbol |
 | planted faults | `[[fault]]` entries in `signoff/liftree.toml` | each patch in `tests/faults/` breaks a generator or the comparator's layout script on purpose, and the pair check, the ladder check, the MIM check or the ring check must fail on the cells it then draws, while both LVS tools still match |
 | offset hand calculation | `benches/offset_hand.py` | the offset sigma of the comparator's input stage from the kit's mismatch coefficients and the sign-off schematic, against a Monte Carlo figure given with `--measured` or read from a report; see the hand calculations in `doc/` |
+| energy hand calculation | `benches/energy_hand.py` | the energy of one comparator firing from the switched capacitances of the extracted netlist (`build/extracted/comparator.spice` after `signoff extract signoff/liftree.toml comparator`): wiring, gates and junctions of every net that swings, from the kit's oxide, overlap and junction constants, against a simulated figure given with `--measured` or read from a report; see the hand calculations in `doc/` |
 | slice thresholds | `[[bench]] slice_threshold` and `slice_trim_ideal` in `signoff/liftree.toml` (`benches/slice_search.py`) | own rows of the sign-off at tt_typ, ss_wcs and ff_bcs on the extracted slice and ladder: thresholds of slices 1, 8 and 15 at code 8 on the first and repeated firings, the trim steps from code 0 to 8 and 8 to 16, and at tt the trim step on the ladder over the step on ideal taps; see the comparator benches guide in `doc/` |
 | trim tree and slice layouts | `tests/test_trim_tree_layout.py` (in `make test`) | the ports and devices of the drawn trim tree and slice, the two selector halves mirrored in diffusion, poly, contacts, Metal1 and Metal2, the taps of both sides paired across the middle, the slice refused without its parts, and the strip generator's joins and its refusals of a bad island |
-| comparator studies | `benches/comparator_study.py kick`, `width` or `offset` | schematic studies with the bench's reference paths: threshold against extra load on the signal gates, threshold with the reference pair 20 % wider, and offset sigma with mismatch on one device group at a time; not part of CI |
+| comparator studies | `benches/comparator_study.py kick`, `width` or `offset` | schematic studies with the bench's reference paths: threshold against extra load on the held signal gates, threshold with the reference pair 20 % wider, and offset sigma with mismatch on one device group at a time; not part of CI |
 
 The cells in `signoff/liftree.toml` are the generators at their defaults and at the sizes that
 the comparator will use, with the extremes of the pair's parameters.
