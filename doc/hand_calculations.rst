@@ -468,3 +468,28 @@ repository:
 
    python3 benches/comparator_study.py offset --jobs 3 --samples 30
    /opt/eda/bin/python3 benches/offset_hand.py --netlist build/cells/comparator.spice --measured 5.34
+
+Comparator energy per firing
+----------------------------
+
+Every net of the comparator that swings from rail to rail in a firing draws C x VDD from the
+supply once a firing, when it is charged again, and VDD x C x VDD is its energy. ``benches/
+energy_hand.py`` adds that up from the extracted netlist. A net's capacitance is its wiring (every
+extracted capacitor on it), the gates on it (W x L x Cox plus two overlaps of W x Lov x Cox) and
+the drain and source junctions on it (area x Cj, perimeter x Cjsw and gate edge x Cjg at zero
+bias). The constants come from the kit's PSP model cards (``sg13g2_moslv_parm.lib``): an oxide of
+2.24 nm (NMOS) and 1.97 nm (PMOS), so Cox is 15.4 fF/um2 and 17.5 fF/um2, an overlap of 20.4 nm
+and 16.4 nm on an extracted device, and junctions of 0.98 fF/um2 and 0.86 fF/um2 with 0.025 fF/um
+and 0.032 fF/um of perimeter.
+
+The nets that swing once a firing are CLK (its charge is counted at the pin), CLKB, TCLK, SN, SW,
+SWB and the NOR's stack node, XP and XN (both fall to 0 V while the tail stays on), NR and
+READY. One of QP and QN falls and one of OUTP and OUTN rises, so each of those pairs counts once
+at the mean of its two nets. The ready NOR's stack node discharges after one decision of two, and
+the common source TAIL swings by about 0.2 V. The bench's 5 fF loads on OUTP, OUTN and READY count
+with their nets. The held gates are charged from the input and reference sources, which the bench
+does not count.
+
+On the extracted comparator of commit 194de07 the sum gives 313.0 fJ: 176 fJ for the wiring, 122
+fJ for the gates and junctions and 14 fJ for the bench's loads. TCLK alone takes 47 fJ, READY
+34 fJ and CLK 26 fJ.

@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import block_timing as timing  # noqa: E402
 import comparator_settling as settling  # noqa: E402
 
 NETLIST = ROOT / "benches/netlist"
@@ -33,11 +34,8 @@ FIGURES = ("decision_25mv_ps", "decision_1mv_ps", "ready_25mv_ps", "ready_1mv_ps
            "energy_25mv_fj", "energy_1mv_fj")
 PINS = ("INP", "INN", "REFP", "REFN", "CLK", "OUTP", "OUTN", "READY", "VDD", "VSS")
 
-# Block timing in ns
-HIGH = 3.5
-PERIOD = 10.0
-FALLING = 3.7
-SCALES = {"": 1e9, "f": 1e-6, "p": 1e-3, "n": 1.0, "u": 1e3}
+# The input starts to move as the first firing's clock falls, in ns
+FALLING = timing.rising(0) + timing.HIGH
 
 
 def netlist(schematic, output, work):
@@ -222,46 +220,20 @@ def test_committed_schematics_match_their_writer(tmp_path):
 
 # Clock
 
-def nanoseconds(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnu]?)s?", text, re.I)
-    if not match:
-        raise ValueError(f"'{text}' is not a time")
-    return float(match.group(1)) * SCALES[match.group(2).lower()]
-
-
-# High time and period of every pulse source, refusing any that is not the block's
-def block_clocks(text):
-    clocks = []
-    for line in text.splitlines():
-        match = re.search(r"\bpulse\((.*)\)", line, re.I)
-        if not match:
-            continue
-        fields = re.findall(r"\{[^}]*\}|[^\s,]+", match.group(1))
-        if len(fields) != 7:
-            raise ValueError(f"pulse with {len(fields)} fields: {line}")
-        delay, rise, fall, width, period = (nanoseconds(field) for field in fields[2:])
-        high = width + (rise + fall) / 2
-        if abs(high - HIGH) > 0.001 or abs(period - PERIOD) > 0.001:
-            raise ValueError(f"clock {high:g} ns high in {period:g} ns, not the block's "
-                             f"{HIGH:g} ns in {PERIOD:g} ns: {line}")
-        clocks.append((delay, high, period))
-    if not clocks:
-        raise ValueError("no pulse clock")
-    return clocks
-
-
 @pytest.mark.parametrize("bench, count", [("comparator_timing", 4), ("comparator_settling", 1)])
 def test_decks_fire_in_the_block_timing(decks, bench, count):
-    clocks = block_clocks(decks[bench].read_text())
+    clocks = timing.check_clock(decks[bench].read_text())
     print(f"{bench}: {clocks}")
-    assert clocks == [(pytest.approx(0.2), pytest.approx(HIGH), pytest.approx(PERIOD))] * count
+    assert clocks == [(pytest.approx(timing.HIGH), pytest.approx(timing.PERIOD))] * count
+    delays = re.findall(r"\bpulse\(\S+ \S+ (\S+)", decks[bench].read_text(), re.I)
+    assert [timing.nanoseconds(delay) for delay in delays] == [pytest.approx(timing.FIRST_EDGE)] * count
 
 
 def test_timing_inputs_move_when_the_clock_falls(decks):
     sources = re.findall(r"^v(?:ip|in)\d \S+ cm pwl\((.*)\)$", decks["comparator_timing"].read_text(), re.M)
     assert len(sources) == 8
     for points in sources:
-        times = [nanoseconds(field) for field in points.split()[0::2]]
+        times = [timing.nanoseconds(field) for field in points.split()[0::2]]
         values = points.split()[1::2]
         assert times[1] == pytest.approx(FALLING)
         assert values[0] == values[1] != values[2]
@@ -271,16 +243,16 @@ def test_timing_inputs_move_when_the_clock_falls(decks):
                                            ("3.4n", "10n")])
 def test_other_clocks_are_refused(decks, width, period):
     text = decks["comparator_timing"].read_text().replace("3.48n 10n)", f"{width} {period})", 1)
-    with pytest.raises(ValueError, match="not the block's"):
-        block_clocks(text)
+    with pytest.raises(timing.ClockError):
+        timing.check_clock(text)
 
 
 @pytest.mark.parametrize("text", ["vclk clk 0 pulse(0 1.2 0.2n 20p 3.48n 10n)",
                                   "vclk clk 0 pulse(0 1.2 0.2n 20p 20p 3.48x 10n)",
                                   "vclk clk 0 dc 0"])
 def test_garbled_or_missing_clock_is_refused(text):
-    with pytest.raises(ValueError):
-        block_clocks(text)
+    with pytest.raises(timing.ClockError):
+        timing.check_clock(text)
 
 
 # Timing deck runs, with a header and the cells in front of it as signoff gives them
