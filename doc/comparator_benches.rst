@@ -460,11 +460,10 @@ Rows
 Results on the extracted cell
 -----------------------------
 
-These figures come from ``signoff run signoff/liftree.toml -j 6`` on commit 51ef24e, on the
+These figures come from ``signoff run signoff/liftree.toml -j 7`` on commit 194de07, on the
 extracted comparator. The resistor corners gave the same figures as ``typ`` at every process
 corner, since neither the comparator nor the bench holds a kit resistor, so only the process
-corners are shown. The READY delays and the energies at 1 mV come from ``signoff sim
-signoff/liftree.toml comparator_timing -j 2`` on the same commit.
+corners are shown.
 
 .. list-table::
    :header-rows: 1
@@ -477,92 +476,86 @@ signoff/liftree.toml comparator_timing -j 2`` on the same commit.
      - sf
      - fs
    * - decision at 25 mV, ps
-     - 660.0
-     - 954.3
-     - 487.0
-     - 717.5
-     - 621.1
+     - 633.1
+     - 902.1
+     - 470.6
+     - 680.5
+     - 601.0
    * - decision at 1 mV, ps
-     - 799.6
-     - 1315.5
-     - 545.7
-     - 861.9
-     - 764.1
-   * - READY at 25 mV, ps
-     - 956.2
-     - 1335.0
-     - 718.3
-     - 1012.7
-     - 921.0
+     - 759.5
+     - 1234.7
+     - 521.9
+     - 807.6
+     - 733.3
    * - energy at 25 mV, fJ
-     - 309.4
-     - 303.8
-     - 317.5
-     - 307.4
-     - 311.2
-   * - energy at 1 mV, fJ
-     - 336.4
-     - 321.0
-     - 339.8
-     - 343.9
-     - 329.9
+     - 303.5
+     - 297.3
+     - 312.2
+     - 301.4
+     - 305.3
    * - threshold error at 0 mV, mV
-     - 1.57
-     - 0.81
-     - 2.44
+     - 1.37
+     - 1.03
+     - 2.55
      - 0.79
-     - 2.15
+     - 1.96
+   * - threshold error at 150 mV, mV
+     - 0.59
+     - 2.55
+     - 1.59
+     - 1.27
+     - 0.81
    * - threshold error at 350 mV, mV
-     - 0.88
-     - 3.52
-     - 2.61
-     - 1.66
-     - 1.04
+     - 1.84
+     - 2.05
+     - 3.77
+     - 1.25
+     - 2.41
    * - repeat difference at 350 mV, mV
      - 1.35
      - 1.56
-     - 1.14
-     - 1.76
+     - 0.93
+     - 1.35
      - 1.14
    * - input settling, ns
-     - 4.90
-     - 5.58
-     - 4.52
-     - 4.97
-     - 4.99
-   * - reference settling, ns
-     - 8.43
-     - 12.04
-     - 6.34
-     - 7.70
-     - 9.22
-   * - INP disturbance, mV
-     - 1.23
-     - 1.19
-     - 1.11
-     - 1.25
-     - 1.27
-   * - ladder disturbance, mV
-     - 3.92
-     - 3.30
+     - 4.85
+     - 5.51
      - 4.47
-     - 3.84
-     - 4.33
+     - 4.92
+     - 4.93
+   * - reference settling, ns
+     - 8.29
+     - 11.84
+     - 6.24
+     - 7.58
+     - 9.07
+   * - INP disturbance, mV
+     - 1.19
+     - 1.20
+     - 1.29
+     - 1.28
+     - 1.26
+   * - ladder disturbance, mV
+     - 4.00
+     - 3.34
+     - 4.39
+     - 3.85
+     - 4.40
 
-The threshold error at 150 mV lies between 0.21 mV and 3.13 mV (ss), and the repeat difference
-at 0 and 150 mV between 0.10 mV and 0.52 mV over the 15 corners. The offset sigma over 40
-samples is 7.94 mV. The decision times, the energies, the input settling at ss and the repeat
-difference at 350 mV at sf miss their rows, which ``signoff/pending`` lists with these figures.
+The repeat difference at 0 and 150 mV lies between 0.10 mV and 0.93 mV over the 15 corners. The
+offset sigma over 40 samples is 8.10 mV. The decision times, the energies and the input
+settling at ss miss their rows, which ``signoff/pending`` lists with these figures.
 
 Run time
 --------
 
-On the extracted comparator with its two bench reference paths (78 and 40 transistors), at tt,
+On the extracted comparator of commit 51ef24e with its two bench reference paths (78 and 40
+transistors), at tt,
 one thread, a reltol of 1e-5 and a largest step of 0.5 ns, an operating point and 1.5 ns of
 transient take 0.56 s of analysis, and an operating point and one 10 ns firing 0.90 s (about 2 s
 with ngspice's start and the netlist loading). The threshold bench spends 0.44 s to 0.57 s on a
 first firing and 0.52 s to 0.84 s on each 10 ns cycle of a repeated run, outputs read included.
-The whole sign-off took 14 min 24 s with ``-j 6`` on commit 51ef24e, while other simulations ran
+The whole sign-off took 14 min 21 s with ``-j 7`` on commit 194de07, while other simulations ran
 beside it.
 
 Tests
@@ -725,11 +718,10 @@ its own, once the slice and the ladder are built:
 The calibration bench covers all 15 corners, so these rows run at three corners and the ratio
 at the typical corner only.
 
-These figures come from ``signoff sim signoff/liftree.toml slice_threshold --corner CORNER``
-on commit 8eaca90. Slice 8 holds its threshold within 1.7 mV at code 8, while slices 1 and 15
-decide some 40 mV outside theirs, about 12 % of the reference differential (design review
-record, finding S1). Fired every 10 ns, the searches of slices 1 and 15 at code 8 find no
-threshold within 1 LSB of the ideal one, so the repeated and step rows print 50 mV.
+These figures come from ``signoff run signoff/liftree.toml -j 7`` on commit 194de07, with the
+sampled comparator in the slice. Slices 8 and 15 hold their thresholds within 4.4 mV at code 8,
+while slice 1 decides 10 mV to 11 mV inside its -350 mV, which ``signoff/pending`` lists. The
+comparator bench covers +350 mV only.
 
 .. list-table::
    :header-rows: 1
@@ -740,33 +732,34 @@ threshold within 1 LSB of the ideal one, so the repeated and step rows print 50 
      - ss_wcs
      - ff_bcs
    * - Slice 1, code 8, first firing
-     - -391.11
-     - -387.79
-     - -394.04
+     - -339.16
+     - -339.16
+     - -339.94
    * - Slice 8, code 8, first firing
      - 1.27
-     - 1.66
-     - 0.88
+     - 0.10
+     - 2.44
    * - Slice 15, code 8, first firing
-     - 392.48
-     - 389.55
-     - 395.02
+     - 351.07
+     - 347.75
+     - 354.39
    * - Slice 8, code 0, repeated (after above)
-     - -122.17
-     - -124.71
-     - -119.43
+     - -96.78
+     - -96.29
+     - -96.39
    * - Slice 8, code 16, repeated (after below)
-     - 120.61
-     - 123.93
-     - 117.48
+     - 100.29
+     - 98.54
+     - 102.25
+   * - worst trim step error
+     - 4.10
+     - 2.64
+     - 2.54
 
-The ideal-tap bench at tt (``slice_trim_ideal --corner tt_typ``, same commit) gives a trim
-step ratio of 0.982. Slice 8 steps by 115.2 mV from code 8 to 0 and by 110.9 mV from 8 to 16 on
-the ladder, against 117.4 mV and 112.5 mV on ideal taps, so the ladder is not what makes the
-steps too large. One bench at one corner took 463 s to 523 s with the extraction
-(slice_threshold, 9 first firings at 3.7 s to 6.1 s and 62 to 82 repeated firings at 5.7 s to
-6.6 s, tt alone on one core and ss and ff side by side on two), and 199 s (slice_trim_ideal at
-tt, 27 first firings of four slices at 7.1 s).
+The ideal-tap bench at tt (``slice_trim_ideal``, same run) gives a trim step ratio of 1.002. One
+slice_threshold bench at one corner took about 10 minutes with the extraction (9 first firings
+at 5.0 s to 5.9 s and 67 to 71 repeated firings at 7.6 s to 8.0 s, the three corners side by
+side beside other simulations).
 
 ``tests/test_slice_bench.py`` runs the searches on stand-in slices in Python, and the script on
 the behavioural comparator wrapped in the stand-in slice of ``tests/cases/slice_stub.spice``

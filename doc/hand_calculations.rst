@@ -451,7 +451,9 @@ the rest is ideal.
    * - the reference paths of the bench
      - 0.05 mV
 
-The input devices and the latch add in quadrature (9.18 mV against 9.61 mV). The latch is the
+On the extracted comparator the sign-off row ``comparator_offset_sigma`` gave 8.10 mV over 40
+samples (commit 194de07), 1.27 times the hand value. The input devices and the latch add in
+quadrature on the schematic (9.18 mV against 9.61 mV). The latch is the
 larger share: its NMOS devices are 1.4 um by 0.13 um, chosen for speed. Latch devices of 2 um by
 0.2 um (NMOS) and 1 um by 0.2 um (PMOS) lowered the full sigma from 8.9 mV to 8.3 mV over 40
 samples in a scratch deck, and cost 21 ps of decision time at ss and 12 fJ at ff on the
@@ -493,3 +495,15 @@ does not count.
 On the extracted comparator of commit 194de07 the sum gives 313.0 fJ: 176 fJ for the wiring, 122
 fJ for the gates and junctions and 14 fJ for the bench's loads. TCLK alone takes 47 fJ, READY
 34 fJ and CLK 26 fJ.
+
+The timing bench gave 303.5 fJ at tt on the same commit (``signoff run signoff/liftree.toml``),
+0.97 times the hand value. The junctions are taken at zero bias and every gate at its full
+channel, which both overstate a little. A factor of 2 in the whole sum, such as half of C x VDD2
+taken for the charge drawn or a firing counted twice, would put the ratio at 1.94 or 0.48, and
+twice the wiring at 0.62. Half the wiring (1.35) or a missed net such as TCLK (1.14) stays inside
+the range. ``benches/energy_hand.py`` accepts a ratio from 0.67 to 1.5 and fails outside it.
+
+.. code-block:: sh
+
+   signoff extract signoff/liftree.toml comparator
+   /opt/eda/bin/python3 benches/energy_hand.py --netlist build/extracted/comparator.spice --measured 303.5
