@@ -498,7 +498,7 @@ fJ for the gates and junctions and 14 fJ for the bench's loads. TCLK alone takes
 
 The timing bench gave 303.5 fJ at tt on the same commit (``signoff run signoff/liftree.toml``),
 0.97 times the hand value. The junctions are taken at zero bias and every gate at its full
-channel, which both overstate a little. A factor of 2 in the whole sum, such as half of C x VDD2
+channel, which both overstate a little. A factor of 2 in the whole sum, such as half of C x VDD x VDD
 taken for the charge drawn or a firing counted twice, would put the ratio at 1.94 or 0.48, and
 twice the wiring at 0.62. Half the wiring (1.35) or a missed net such as TCLK (1.14) stays inside
 the range. ``benches/energy_hand.py`` accepts a ratio from 0.67 to 1.5 and fails outside it.
