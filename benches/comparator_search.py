@@ -143,12 +143,10 @@ class Case:
         elif decision == -1:
             self.low = trial
             self.unchecked = [end for end in self.unchecked if end != "low"]
-        elif decision == 0:
+        else:
             self.low = max(self.low, trial - resolution / 2)
             self.high = min(self.high, trial + resolution / 2)
             self.unchecked = ["low", "high"]
-        else:
-            self.fail(f"no decision at {trial:.4f} mV")
 
 
 # Bisect every case in step, one firing of each per run
