@@ -157,6 +157,21 @@ proc liftree::cmim_placement {rows columns counts} {
     return $place
 }
 
+# Place kit MIM unit number count with its lower left corner on (x0, y0) in nm, and check where
+# it landed; the kit's cell reaches 0.6 um past the MIM on every side
+proc liftree::cmim_unit {count x0 y0 width length} {
+    box values [um $x0] [um $y0] [um $x0] [um $y0]
+    magic::gencell sg13g2::cap_cmim unit$count w [um $width] l [um $length] \
+        nx 1 ny 1 guard 0 doports 0
+    select cell unit$count
+    set placed [lmap v [box values] {expr {int(round($v * 1000.0))}}]
+    select clear
+    set expected [list $x0 $y0 [expr {$x0 + $width + 1200}] [expr {$y0 + $length + 1200}]]
+    if {$placed ne $expected} {
+        fail "kit device cap_cmim landed at $placed instead of $expected"
+    }
+}
+
 # Each top plate rises on a TopMetal1 pad into the channel above its row and drops through
 # TopVia1 to a Metal5 island, which lands on a Metal4 track of its group low in that channel.
 # Each bottom plate drops on Metal5 to a Metal4 track of its group high in the channel below
@@ -253,17 +268,7 @@ proc liftree::cmim_array {values} {
         for {set column 0} {$column < $grid_columns} {incr column} {
             set x0 [expr {$column * $pitch_x}]
             set y0 [lindex $row_y $row]
-            incr count
-            box values [um $x0] [um $y0] [um $x0] [um $y0]
-            magic::gencell sg13g2::cap_cmim unit$count w [um $width] l [um $length] \
-                nx 1 ny 1 guard 0 doports 0
-            select cell unit$count
-            set placed [lmap v [box values] {expr {int(round($v * 1000.0))}}]
-            select clear
-            set expected [list $x0 $y0 [expr {$x0 + $plate_x}] [expr {$y0 + $plate_y}]]
-            if {$placed ne $expected} {
-                fail "kit device cap_cmim landed at $placed instead of $expected"
-            }
+            cmim_unit [incr count] $x0 $y0 $width $length
         }
     }
 
@@ -436,17 +441,7 @@ proc liftree::cmim_sheet {width length rows columns counts place dummy spines} {
             lappend line [expr {[dict exists $place $key] ? [dict get $place $key] : -2}]
             set x0 [expr {$column * $pitch_x}]
             set y0 [expr {$row * $pitch_y}]
-            incr count
-            box values [um $x0] [um $y0] [um $x0] [um $y0]
-            magic::gencell sg13g2::cap_cmim unit$count w [um $width] l [um $length] \
-                nx 1 ny 1 guard 0 doports 0
-            select cell unit$count
-            set placed [lmap v [box values] {expr {int(round($v * 1000.0))}}]
-            select clear
-            set expected [list $x0 $y0 [expr {$x0 + $width + 1200}] [expr {$y0 + $length + 1200}]]
-            if {$placed ne $expected} {
-                fail "kit device cap_cmim landed at $placed instead of $expected"
-            }
+            cmim_unit [incr count] $x0 $y0 $width $length
         }
         lappend net $line
     }
