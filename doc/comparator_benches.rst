@@ -215,6 +215,10 @@ jobs, and at 1.2 V and 27 C it gives the figures of the table above.
      - 311.6
      - 167.5
 
+These figures are of single firings. Tracking a full-scale input step between firings fails below
+1.2 V or 27 C at ss and at 1.08 V and -40 C at tt (Design review record, section Supply and
+temperature of the comparator).
+
 The settling bench is not in the datasheet, because its figures come from a script that reads
 the waveforms after the run. Sweep it with signoff instead, for example
 ``signoff sim signoff/liftree.toml comparator_settling --schematic --corner ss_typ --at vdd=1.08,1.32``.

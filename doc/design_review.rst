@@ -1248,3 +1248,10 @@ Answers to the findings of the review
    * - D6, D7
      - Listed with their figures; the sizing table and the layout passes above are the attempts
        that show the budgets out of reach in this circuit.
+
+Supply and temperature of the comparator
+----------------------------------------
+
+- A tracking case on extracted slice 8 (+400 mV, then 1/4 LSB below threshold) fails its second
+  decision at ss below 1.2 V or 27 C and at tt, 1.08 V, -40 C; the project's benches have not
+  run it.
