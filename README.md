@@ -635,8 +635,8 @@ once READY has fallen, that is once both outputs are back in reset. While CLK is
 switches are closed and every gate tracks its source. The comparator and the slice are specified
 at VDD 1.2 V and 27 C, at the 15 corners of cornerMOSlv and cornerRES. Below 1.2 V or 27 C at ss,
 and at 1.08 V and -40 C at tt, the held input gates do not follow a full-scale input step within
-the 6.5 ns reset, and the next decision fails; the project's benches run at 1.2 V and 27 C only
-(Design review record, section Supply and temperature of the comparator).
+the 6.5 ns reset, and the next decision fails; the project's threshold and settling benches run
+at 1.2 V and 27 C only (Design review record, section Supply and temperature of the comparator).
 
 The hold capacitance of a gate is its two MIM units plus the wiring of its held line, which runs
 under the Metal5 sheet of the hold array with a VSS line on each side. The MIM units are sized
